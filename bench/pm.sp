@@ -1,0 +1,50 @@
+* pm: phase margin in unity gain against the input common mode
+* Loop broken at INN by a probe that keeps the DC point: 1 GH from OUT to INN closes the loop
+* at DC, 1 F from an AC source injects at INN. Loop gain T = -v(out)/v(inn); PM = 180 + arg T
+* at |T| = 1. VCM from 0.2 V to VDD-0.2 V in 50 mV steps, plus a 10 mV grid over 0.3 to 1.2 V,
+* where the pairs hand over at every corner and the gm peaks. Rows go to pm.txt;
+* measure/sweep.py (post) prints pm_min_deg, failing if any point is missing.
+.include $ROOT/netlist/poise_rail.spice
+.include $ROOT/bench/harness.inc
+.options method=gear reltol=1e-4
+.csparam vlo=0.2
+.csparam vhi={vdd-0.2}
+.csparam ncoarse={floor((vdd-0.4)/0.05+0.5)+1}
+Vdd vdd 0 {vdd}
+Vddd vddd 0 {vddd}
+Vtmn tmn_drv 0 0
+Vtmp tmp_drv 0 0
+Vcm cm 0 {vdd/2}
+Rinp cm inp 1k
+Lbrk out inn 1e9
+Cbrk inn inj 1
+Vinj inj 0 dc 0 ac 1
+.control
+set num_threads=1
+echo "vcm ok pm ugf" > pm.txt
+let k = 0
+let nall = ncoarse + 91
+repeat $&nall
+  if k < ncoarse
+    let vv = vlo + k*0.05
+  else
+    let vv = 0.3 + (k-ncoarse)*0.01
+  end
+  if vv > vhi
+    let vv = vhi
+  end
+  alter Vcm dc = $&vv
+  op
+  ac dec 20 10k 1g
+  let t = -v(out)/v(inn)
+  let tdb = db(t)
+  let tph = 180/pi*cph(t)
+  meas ac ugf when tdb=0
+  meas ac phu find tph when tdb=0
+  let pmv = 180 + phu
+  echo "$&vv 1 $&pmv $&ugf" >> pm.txt
+  destroy all
+  let k = k + 1
+end
+.endc
+.end

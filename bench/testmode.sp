@@ -1,0 +1,111 @@
+* testmode: each pair alone through the buffer (open loop, OUT held at VDD/2 by the servo).
+*   p_ugf_ratio = UGF(0.5 V, TM_NOFF high) / UGF(0.5 V, normal)
+*   n_ugf_ratio = UGF(VDD-0.5 V, TM_POFF high) / UGF(VDD-0.5 V, normal)
+* Off-state checks (project rows), so that a dead or swapped switch fails:
+*   noff_tail_pct / poff_tail_pct: the switched-off tail's current in % of its on current,
+*     each at a common mode where that pair conducts (VDD-0.5 V for n, 0.5 V for p)
+*   noff_ugf_pct / poff_ugf_pct: UGF in the switched-off pair's own range in % of normal
+*   noff_tail_1us_pct: n tail current 1 us after a TM_NOFF rising edge (Vtmn_edge, 1 ns edge
+*     through 1 kohm), in % of its on current
+* A UGF where the gain never reaches 1 is 0.
+.include $ROOT/netlist/poise_rail.spice
+.include $ROOT/bench/harness.inc
+.include $ROOT/bench/servo.inc
+.options method=gear reltol=1e-4
+.csparam vdddp={vddd}
+.csparam vlo=0.5
+.csparam vhi={vdd-0.5}
+Vdd vdd 0 {vdd}
+Vddd vddd 0 {vddd}
+Vtmn tmn_drv tmn_x 0
+Vtmn_edge tmn_x 0 pwl(0 0 1u 0 1.001u {vddd})
+Vtmp tmp_drv 0 0
+Vcm cm 0 {vdd/2}
+Vac cm inp_drv dc 0 ac 1
+Rinp inp_drv inp 1k
+.control
+set num_threads=1
+save all @n.xdut.xin.xmtn.nsg13_hv_nmos[ids] @n.xdut.xin.xmtp.nsg13_hv_pmos[ids]
+* case list: vcm, TM_NOFF level, TM_POFF level
+let cv = vector(6)
+let cv[0] = vlo
+let cv[1] = vlo
+let cv[2] = vlo
+let cv[3] = vhi
+let cv[4] = vhi
+let cv[5] = vhi
+let cn = vector(6)*0
+let cp = vector(6)*0
+let cn[1] = vdddp
+let cp[2] = vdddp
+let cp[4] = vdddp
+let cn[5] = vdddp
+let ugfs = vector(6)*0 - 1
+let itn = vector(6)*0 - 1
+let itp = vector(6)*0 - 1
+let k = 0
+repeat 6
+  let vv = cv[k]
+  let vn = cn[k]
+  let vp = cp[k]
+  alter Vcm dc = $&vv
+  alter Vtmn dc = $&vn
+  alter Vtmp dc = $&vp
+  op
+  let itn[k] = abs(@n.xdut.xin.xmtn.nsg13_hv_nmos[ids])
+  let itp[k] = abs(@n.xdut.xin.xmtp.nsg13_hv_pmos[ids])
+  ac dec 20 1k 1g
+  let adb = db(v(out)/(v(inp)-v(inn)))
+  let amax = vecmax(adb)
+  if amax > 0
+    meas ac ugfk when adb=0 fall=1
+    let ugfs[k] = ugfk
+  else
+    let ugfs[k] = 0
+  end
+  setplot const
+  destroy all
+  let k = k + 1
+end
+* a normal-mode UGF of 0 (a dead amplifier) must not divide by zero: floor it at 1 Hz,
+* which turns the ratios into huge, failing numbers
+let un = vector(2)
+let un[0] = ugfs[0]
+let un[1] = ugfs[3]
+if un[0] < 1
+  let un[0] = 1
+end
+if un[1] < 1
+  let un[1] = 1
+end
+let ion = vector(2)
+let ion[0] = itn[3]
+let ion[1] = itp[0]
+if ion[0] < 1e-12
+  let ion[0] = 1e-12
+end
+if ion[1] < 1e-12
+  let ion[1] = 1e-12
+end
+let p_ugf_ratio = ugfs[1]/un[0]
+let n_ugf_ratio = ugfs[4]/un[1]
+let noff_tail_pct = 100*itn[5]/ion[0]
+let poff_tail_pct = 100*itp[2]/ion[1]
+let noff_ugf_pct = 100*ugfs[5]/un[1]
+let poff_ugf_pct = 100*ugfs[2]/un[0]
+echo "p_ugf_ratio = $&p_ugf_ratio"
+echo "n_ugf_ratio = $&n_ugf_ratio"
+echo "noff_tail_pct = $&noff_tail_pct"
+echo "poff_tail_pct = $&poff_tail_pct"
+echo "noff_ugf_pct = $&noff_ugf_pct"
+echo "poff_ugf_pct = $&poff_ugf_pct"
+* pin edge: TM_NOFF rises at 1 us with the common mode at VDD-0.5 V (n-pair conducting)
+alter Vcm dc = $&vhi
+alter Vtmp dc = 0
+alter Vtmn dc = 0
+tran 5n 2.2u 0 20n
+meas tran itn1 find @n.xdut.xin.xmtn.nsg13_hv_nmos[ids] at=2u
+let noff_tail_1us_pct = 100*abs(itn1)/ion[0]
+echo "noff_tail_1us_pct = $&noff_tail_1us_pct"
+.endc
+.end

@@ -1,0 +1,47 @@
+* pr_sum: folded-cascode summing stage with floating class-AB control. Poise-Rail,
+* IHP SG13G2, sg13_hv devices.
+*
+* Ports
+*   VDD VSS          analog supply
+*   DN1 DN2          pMOS fold nodes, fed by the n-pair's drains (1 left, 2 right = output side)
+*   DP1 DP2          nMOS fold nodes, fed by the p-pair's drains
+*   GP GN            gates of the output devices MPO and MNO (pr_out)
+*   VBP_F VCP VCN    fold-source bias and cascode gates from pr_bias
+*   VAB_P VAB_N      class-AB control gates from pr_bias
+*
+* The fold sources carry 35 uA each (1.25 x the 28 uA tail, so no cascode starves while
+* slewing). The left branch runs through the floating current source MFP/MFN (biased as the
+* class-AB pair, so both branches look alike) into the low-voltage cascode mirror MB1/MB2,
+* whose gates sit on node B. The right branch runs through the class-AB control pair MABP/MABN
+* between GP and GN: Vsg(MPO) + Vsg(MABP) and Vgs(MNO) + Vgs(MABN) are held by the stacks in
+* pr_bias, which sets the output's quiescent current.
+
+.subckt pr_sum VDD VSS DN1 DN2 DP1 DP2 GP GN VBP_F VCP VCN VAB_P VAB_N
+
+* ---- fold sources: 35 uA at 0.5 uA/um, L = 2 um
+XMF1 DN1 VBP_F VDD VDD sg13_hv_pmos w=70u l=2u ng=7
+XMF2 DN2 VBP_F VDD VDD sg13_hv_pmos w=70u l=2u ng=7
+* ---- pMOS cascodes: 21 to 35 uA at W/L = 14 (Vov ~ 0.3 V); wells tied to their sources
+XMC3 A VCP DN1 DN1 sg13_hv_pmos w=14u l=1u ng=2
+XMC4 GP VCP DN2 DN2 sg13_hv_pmos w=14u l=1u ng=2
+
+* ---- floating current source (left branch), sized as the control pair
+XMFP B VAB_P A A sg13_hv_pmos w=14u l=1u ng=2
+XMFN A VAB_N B VSS sg13_hv_nmos w=5u l=1u
+* ---- class-AB control pair (right branch), ~half of the branch current each
+XMABP GN VAB_P GP GP sg13_hv_pmos w=14u l=1u ng=2
+XMABN GP VAB_N GN VSS sg13_hv_nmos w=5u l=1u
+
+* ---- nMOS cascodes: 21 to 49 uA at W/L = 20
+XMC5 B VCN DP1 VSS sg13_hv_nmos w=20u l=1u ng=2
+XMC6 GN VCN DP2 VSS sg13_hv_nmos w=20u l=1u ng=2
+* ---- bottom mirror: up to 49 uA (branch plus p-pair drain) at ~1 uA/um, L = 2 um
+XMB1 DP1 B VSS VSS sg13_hv_nmos w=42u l=2u ng=4
+XMB2 DP2 B VSS VSS sg13_hv_nmos w=42u l=2u ng=4
+
+* ---- wire-load estimates (replaced by extraction once drawn)
+CW1 A VSS 10f
+CW2 B VSS 10f
+CW3 GP VSS 20f
+CW4 GN VSS 20f
+.ends pr_sum

@@ -17,12 +17,14 @@ Rinp sig inp 1k
 Vfb out inn 0
 .control
 set num_threads=1
+let vos = vector(2)
 op
-let vlo = v(out) - v(sig)
+let vos[0] = v(out) - v(sig)
 alter Vin dc = $&vhi
 op
-let vhi2 = v(out) - v(sig)
-let dvos_mv = (vlo - vhi2)*1e3
+let vos[1] = v(out) - v(sig)
+setplot const
+let dvos_mv = (vos[0] - vos[1])*1e3
 echo "dvos_mv = $&dvos_mv"
 .endc
 .end

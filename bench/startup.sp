@@ -4,7 +4,7 @@
 *   2: VDD ramp in 1 ms, input 0.3 V                3: same, input VDD-0.3 V
 *   4: VDD ramp in 10 us, IBIAS 50 us late, VDDD absent (0 V), input 0.3 V
 * The input at VDD-0.3 V follows the ramp (it can't exceed the supply). Each run writes
-* suK.txt; measure/settle.py (post) prints settle_us: after the event, the time until
+* suK (no extension); measure/settle.py (post) prints settle_us: after the event, the time until
 * |OUT - IN| stays within 1 mV, the run length if never (a dead output at VDD/2 is far off).
 * The deck also prints, as project rows, the worst deviation 20 us after the event from the
 * value 60 us after it, of the supply current (idd_dev_pct) and of every bias line measured
@@ -87,7 +87,7 @@ repeat 5
     end
   end
   linearize v(out) v(sig)
-  wrdata su$&k.txt v(out) v(sig)
+  wrdata su$&k v(out) v(sig)
   setplot const
   destroy all
   let k = k + 1

@@ -3,8 +3,9 @@
 *   n_ugf_ratio = UGF(VDD-0.5 V, TM_POFF high) / UGF(VDD-0.5 V, normal)
 * Off-state checks (project rows), so that a dead or swapped switch fails:
 *   noff_tail_pct / poff_tail_pct: the switched-off tail's current in % of its on current,
-*     each at a common mode where that pair conducts (VDD-0.5 V for n, 0.5 V for p)
-*   noff_ugf_pct / poff_ugf_pct: UGF in the switched-off pair's own range in % of normal
+*     each at a common mode where that pair conducts (VDD-0.2 V for n, 0.2 V for p)
+*   noff_ugf_pct / poff_ugf_pct: UGF in the switched-off pair's own range (VDD-0.2 V for n,
+*     0.2 V for p) in % of normal at the same level
 *   noff_tail_1us_pct: n tail current 1 us after a TM_NOFF rising edge (Vtmn_edge, 1 ns edge
 *     through 1 kohm), in % of its on current
 * A UGF where the gain never reaches 1 is 0.
@@ -15,6 +16,7 @@
 .csparam vdddp={vddd}
 .csparam vlo=0.5
 .csparam vhi={vdd-0.5}
+.csparam vhi2={vdd-0.2}
 Vdd vdd 0 {vdd}
 Vddd vddd 0 {vddd}
 Vtmn tmn_drv tmn_x 0
@@ -26,25 +28,33 @@ Rinp inp_drv inp 1k
 .control
 set num_threads=1
 save all @n.xdut.xin.xmtn.nsg13_hv_nmos[ids] @n.xdut.xin.xmtp.nsg13_hv_pmos[ids]
-* case list: vcm, TM_NOFF level, TM_POFF level
-let cv = vector(6)
+* cases k: vcm, TM_NOFF level, TM_POFF level
+*   0 normal 0.5 V      1 TM_NOFF 0.5 V        (p alone, locked row)
+*   2 normal 0.2 V      3 TM_POFF 0.2 V        (p off in its own range: off checks)
+*   4 normal VDD-0.5 V  5 TM_POFF VDD-0.5 V    (n alone, locked row)
+*   6 normal VDD-0.2 V  7 TM_NOFF VDD-0.2 V    (n off in its own range: off checks)
+* The off checks sit 0.2 V inside the rails, where the other pair is off at every corner;
+* at 0.5 V the n-pair still carries part of the gm at the hot corners (see p_ugf_ratio).
+let cv = vector(8)
 let cv[0] = vlo
 let cv[1] = vlo
-let cv[2] = vlo
-let cv[3] = vhi
+let cv[2] = 0.2
+let cv[3] = 0.2
 let cv[4] = vhi
 let cv[5] = vhi
-let cn = vector(6)*0
-let cp = vector(6)*0
+let cv[6] = vhi2
+let cv[7] = vhi2
+let cn = vector(8)*0
+let cp = vector(8)*0
 let cn[1] = vdddp
-let cp[2] = vdddp
-let cp[4] = vdddp
-let cn[5] = vdddp
-let ugfs = vector(6)*0 - 1
-let itn = vector(6)*0 - 1
-let itp = vector(6)*0 - 1
+let cp[3] = vdddp
+let cp[5] = vdddp
+let cn[7] = vdddp
+let ugfs = vector(8)*0 - 1
+let itn = vector(8)*0 - 1
+let itp = vector(8)*0 - 1
 let k = 0
-repeat 6
+repeat 8
   let vv = cv[k]
   let vn = cn[k]
   let vp = cp[k]
@@ -69,18 +79,21 @@ repeat 6
 end
 * a normal-mode UGF of 0 (a dead amplifier) must not divide by zero: floor it at 1 Hz,
 * which turns the ratios into huge, failing numbers
-let un = vector(2)
+let un = vector(4)
 let un[0] = ugfs[0]
-let un[1] = ugfs[3]
-if un[0] < 1
-  let un[0] = 1
-end
-if un[1] < 1
-  let un[1] = 1
+let un[1] = ugfs[2]
+let un[2] = ugfs[4]
+let un[3] = ugfs[6]
+let j = 0
+repeat 4
+  if un[j] < 1
+    let un[j] = 1
+  end
+  let j = j + 1
 end
 let ion = vector(2)
-let ion[0] = itn[3]
-let ion[1] = itp[0]
+let ion[0] = itn[6]
+let ion[1] = itp[2]
 if ion[0] < 1e-12
   let ion[0] = 1e-12
 end
@@ -88,19 +101,19 @@ if ion[1] < 1e-12
   let ion[1] = 1e-12
 end
 let p_ugf_ratio = ugfs[1]/un[0]
-let n_ugf_ratio = ugfs[4]/un[1]
-let noff_tail_pct = 100*itn[5]/ion[0]
-let poff_tail_pct = 100*itp[2]/ion[1]
-let noff_ugf_pct = 100*ugfs[5]/un[1]
-let poff_ugf_pct = 100*ugfs[2]/un[0]
+let n_ugf_ratio = ugfs[5]/un[2]
+let noff_tail_pct = 100*itn[7]/ion[0]
+let poff_tail_pct = 100*itp[3]/ion[1]
+let noff_ugf_pct = 100*ugfs[7]/un[3]
+let poff_ugf_pct = 100*ugfs[3]/un[1]
 echo "p_ugf_ratio = $&p_ugf_ratio"
 echo "n_ugf_ratio = $&n_ugf_ratio"
 echo "noff_tail_pct = $&noff_tail_pct"
 echo "poff_tail_pct = $&poff_tail_pct"
 echo "noff_ugf_pct = $&noff_ugf_pct"
 echo "poff_ugf_pct = $&poff_ugf_pct"
-* pin edge: TM_NOFF rises at 1 us with the common mode at VDD-0.5 V (n-pair conducting)
-alter Vcm dc = $&vhi
+* pin edge: TM_NOFF rises at 1 us with the common mode at VDD-0.2 V (n-pair conducting)
+alter Vcm dc = $&vhi2
 alter Vtmp dc = 0
 alter Vtmn dc = 0
 tran 5n 2.2u 0 20n

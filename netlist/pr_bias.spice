@@ -41,12 +41,13 @@ XMB7 VCN VBP_T VDD VDD sg13_hv_pmos w=10u l=2u
 XMB8 VCN VCN VSS VSS sg13_hv_nmos w=1u l=3u
 
 * ---- class-AB stacks: 5 uA each, replicas of the output device (1/20 of its W at 1/20 of Iq)
-*      and of the control device (at its density at ~14 uA). Wells tied to their sources.
+*      and of the control device (at its density at ~14 uA: 12.5u of 35u, 4.5u of 12.5u).
+*      Wells tied to their sources.
 XMB9 VABP_M VABP_M VDD VDD sg13_hv_pmos w=1.5u l=0.5u
-XMB10 VAB_P VAB_P VABP_M VABP_M sg13_hv_pmos w=5u l=1u
+XMB10 VAB_P VAB_P VABP_M VABP_M sg13_hv_pmos w=12.5u l=1u ng=2
 XMB11 VAB_P VBN_T VSS VSS sg13_hv_nmos w=5u l=2u
 XMB12 VAB_N VBP_T VDD VDD sg13_hv_pmos w=10u l=2u
-XMB13 VAB_N VAB_N VABN_M VSS sg13_hv_nmos w=1.8u l=1u
+XMB13 VAB_N VAB_N VABN_M VSS sg13_hv_nmos w=4.5u l=1u
 XMB14 VABN_M VABN_M VSS VSS sg13_hv_nmos w=0.5u l=0.5u
 
 * ---- shift target: replicas of the input stage where each pair gives about half of its

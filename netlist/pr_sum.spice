@@ -26,11 +26,15 @@ XMC3 A VCP DN1 DN1 sg13_hv_pmos w=14u l=1u ng=2
 XMC4 GP VCP DN2 DN2 sg13_hv_pmos w=14u l=1u ng=2
 
 * ---- floating current source (left branch), sized as the control pair
-XMFP B VAB_P A A sg13_hv_pmos w=14u l=1u ng=2
-XMFN A VAB_N B VSS sg13_hv_nmos w=5u l=1u
-* ---- class-AB control pair (right branch), ~half of the branch current each
-XMABP GN VAB_P GP GP sg13_hv_pmos w=14u l=1u ng=2
-XMABN GP VAB_N GN VSS sg13_hv_nmos w=5u l=1u
+XMFP B VAB_P A A sg13_hv_pmos w=35u l=1u ng=4
+XMFN A VAB_N B VSS sg13_hv_nmos w=12.5u l=1u ng=2
+* ---- class-AB control pair (right branch), ~half of the branch current each (10 to 17 uA).
+*      The branch current moves from 21 to 35 uA as the n-pair turns off; wide devices near
+*      weak inversion (pMOS 0.3, nMOS 0.9 uA/sq) keep the change of their Vgs, and so of the
+*      output's quiescent current, within +-14% over VCM (5u/14u devices gave +-20%; 4x wider
+*      cost 5 deg of phase margin at ff_hot through the gate capacitance on GP and GN)
+XMABP GN VAB_P GP GP sg13_hv_pmos w=35u l=1u ng=4
+XMABN GP VAB_N GN VSS sg13_hv_nmos w=12.5u l=1u ng=2
 
 * ---- nMOS cascodes: 21 to 49 uA at W/L = 20
 XMC5 B VCN DP1 VSS sg13_hv_nmos w=20u l=1u ng=2

@@ -1,0 +1,57 @@
+# Poise-Rail: rail-to-rail input/output unity-gain buffer, IHP SG13G2 (sg13_hv).
+# Needs ngspice 45, the IHP SG13G2 kit under $PDK_ROOT, python3 with numpy (matplotlib for
+# plots) and the sign-off tool `signoff`. Only SIGNOFF PASS is signed off.
+
+SIGNOFF ?= signoff
+PY      ?= python3
+CONF    := signoff/poise_rail.toml
+SIM     := build/signoff/poise_rail.sim
+
+.PHONY: run test pytest signoff devices tracking crossings mismatch-step plots clean
+
+# Main job: the whole buffer following the telemetry staircase at typical (schematic view);
+# prints its figures and writes build/follow_tt.png.
+run:
+	$(SIGNOFF) sim $(CONF) follow --corner tt
+	$(PY) scripts/plot.py follow $(SIM).follow/spec/follow/tt/follow.txt build/follow_tt.png \
+	  --note "Schematic view, tt 3.3 V 27 C: signoff sim $(CONF) follow --corner tt"
+	@echo "wrote build/follow_tt.png"
+
+# The test command (CI runs it): measurement-code tests, then the whole sign-off run.
+test: pytest signoff
+
+pytest:
+	$(PY) -m pytest -q tests
+
+signoff:
+	$(SIGNOFF) run $(CONF)
+
+# Device data (gm/ID, thresholds at the five corners) -> docs/devices.md
+devices:
+	$(PY) scripts/devsweep.py --out docs/devices.md
+
+# Outside CI, results recorded in docs/design.md: the shifter's tracking with supply at tt.
+tracking:
+	for v in 3.0 3.3 3.6; do $(SIGNOFF) sim $(CONF) cm --corner tt --at vdd=$$v || exit 1; done
+
+# Outside CI: the crossings the specification's ranges allow (ss at 3.6 V cold, ff at 3.0 V hot),
+# each block's shortest benches.
+crossings:
+	for b in cm follow testmode; do \
+	  $(SIGNOFF) sim $(CONF) $$b --corner ss_cold --at vdd=3.6 || exit 1; \
+	  $(SIGNOFF) sim $(CONF) $$b --corner ff_hot --at vdd=3.0 || exit 1; \
+	done
+
+# Outside CI: the random hand-over step over 50 mismatch samples at tt.
+mismatch-step:
+	$(SIGNOFF) sim $(CONF) offstep --corner tt --samples 50
+
+# The committed PNGs in docs/, from the last whole sign-off run's data (schematic view).
+plots:
+	$(PY) scripts/plot.py cm docs/gm_vcm.png $(foreach c,tt ss_cold ff_hot sf_hot fs_hot,$(c)=build/signoff/poise_rail/spec/cm/$(c)/cm.txt) \
+	  --note "Schematic view. Data: cm bench of 'signoff run $(CONF)'; PNG written by scripts/plot.py"
+	$(PY) scripts/plot.py follow build/signoff/poise_rail/spec/follow/tt/follow.txt docs/follow_tt.png \
+	  --note "Schematic view, tt 3.3 V 27 C. Data: follow bench of 'signoff run $(CONF)'; PNG by scripts/plot.py"
+
+clean:
+	rm -rf build

@@ -11,14 +11,16 @@
 *   VAB_P     class-AB control pMOS gate: VDD - Vsg(MPO replica) - Vsg(MABP replica)
 *   VAB_N     class-AB control nMOS gate: Vgs(MNO replica) + Vgs(MABN replica)
 *   VSH       gate of the shifter's tracking sources MS3/MS4 in pr_input
+*   VCS       gate of the n current switch in pr_input: the n side's hand-over level
 *
 * Every current comes from IBIAS through mirrors; there is no self-biased loop besides the
 * shift servo (MO1..MO5), whose only stable state has the replica p gate on its target:
 * with VSH at VDD (It = 0) the servo's error pulls VSH down, with VSH at VSS it pulls it up.
 * Current budget at tt: 10 (reference) + 4 x 5 (line diodes) + 2 x 5 (class-AB stacks)
-* + 2 x 1.2 (edge replicas) + ~6 (shifter replica) + 4 (servo) ~ 52 uA.
+* + 2 x 3.5 (VCS, VB_N) + 1.2 (p edge replica) + ~10 (shifter replica) + 4 (servo) ~ 62 uA
+* (the plan's 60 uA is exceeded by the second VCS stack and the larger shift current).
 
-.subckt pr_bias VDD VSS IBIAS VBN_T VBP_T VBP_F VCP VCN VAB_P VAB_N VSH
+.subckt pr_bias VDD VSS IBIAS VBN_T VBP_T VBP_F VCP VCN VAB_P VAB_N VSH VCS
 
 * ---- reference: 10 uA at 1 uA/um, L = 2 um (the nMOS unit of every sink)
 XMB0 IBIAS IBIAS VSS VSS sg13_hv_nmos w=10u l=2u
@@ -50,28 +52,38 @@ XMB12 VAB_N VBP_T VDD VDD sg13_hv_pmos w=10u l=2u
 XMB13 VAB_N VAB_N VABN_M VSS sg13_hv_nmos w=4.5u l=1u
 XMB14 VABN_M VABN_M VSS VSS sg13_hv_nmos w=0.5u l=0.5u
 
-* ---- shift target: replicas of the input stage where each pair gives about half of its
-*      plateau gm. The pairs sit in moderate inversion (gm grows as about I^0.7), so that is
-*      where the tail carries 0.35 of its current (not 0.5: aligning the half-current points
-*      left a gm peak of 1.48 at tt; 0.29 left a dip at ss_cold and sf_hot). Replicas are 1/4 of
-*      a pair device and 1/8 of a tail, at 0.35 of the tail current / 8 = 1.22 uA.
-* VB: the n-pair's edge = Vgs(n, 2.45 uA) + Vds(n tail in triode at 0.35 of its current)
-XMR1 VB_N VBP_T VDD VDD sg13_hv_pmos w=2.45u l=2u
-XMR2 VB_N VB_N VB_T VSS sg13_hv_nmos w=10u l=1u
-XMR3 VB_T VBN_T VSS VSS sg13_hv_nmos w=3.5u l=2u
-* VA: the p-pair's edge, as a gate level = VDD - Vds(p tail in triode) - Vsg(p, 2.45 uA)
+* ---- hand-over levels. The n side's is set by the current switch: VCS, where the n-pair and
+*      the switch share the tail equally. The p side's is a replica of the p-pair where its
+*      tail carries 0.35 of its current, where the p-pair (moderate inversion, gm ~ I^0.7) gives
+*      about half of its plateau gm (aligning half-current points left a gm peak of 1.48 at tt).
+*      The servo puts the p side's level, shifted, on the n side's.
+* VCS: Vgs of a quarter pair device at the pair's full density (3.5 uA) plus 0.3 V across an
+*      rhigh (86 kohm): the tail's Vdsat plus margin, so the tail stays saturated when the
+*      switch carries it; the n-pair is then off at 0.5 V at every corner
+XMR1 VCS VBP_T VDD VDD sg13_hv_pmos w=7u l=2u
+XMR2 VCS VCS VCSM VSS sg13_hv_nmos w=10u l=1u
+XRR3 VCSM VSS VSS rhigh w=1e-6 l=63e-6
+* CCS: 1 pF cmim holds VCS while the switch devices' gate capacitance kicks it
+XCCS VCS VSS cap_cmim w=26e-6 l=26e-6
+* VB_N: the same stack again for the shift servo's replica follower, so that the kicks on VCS
+*      from a fast input step do not reach the servo and the shift
+XMR3 VB_N VBP_T VDD VDD sg13_hv_pmos w=7u l=2u
+XMR10 VB_N VB_N VBNM VSS sg13_hv_nmos w=10u l=1u
+XRR4 VBNM VSS VSS rhigh w=1e-6 l=63e-6
+* VA: the p-pair's edge, as a gate level = VDD - Vds(p tail in triode) - Vsg(p, 2.45 uA);
+*     replicas 1/4 of a pair device and 1/8 of the tail at 0.35 of the tail current / 8
 XMR4 VA_P VBN_T VSS VSS sg13_hv_nmos w=1.22u l=2u
-XMR5 VA_P VA_P VA_T VA_T sg13_hv_pmos w=18u l=0.5u
+XMR5 VA_P VA_P VA_T VA_T sg13_hv_pmos w=14.5u l=0.4u
 XMR6 VA_T VBP_T VDD VDD sg13_hv_pmos w=7u l=2u
 
 * ---- shifter replica at half scale: follower MR7 (half of MS1) at 2 uA fixed (MR8) plus It/2
-*      (MR9, half of MS3) through 2 x R (two RSP in series, 290 kohm). Its p-gate node GR is servoed
+*      (MR9, half of MS3) through 2 x R (two RSP in series, 108 kohm). Its p-gate node GR is servoed
 *      onto VA with the follower's gate at VB.
-XMR7 VSS VB_N SR SR sg13_hv_pmos w=20u l=0.5u ng=2
+XMR7 VSS VB_N SR SR sg13_hv_pmos w=40u l=0.5u ng=4
 XMR8 SR VBP_T VDD VDD sg13_hv_pmos w=4u l=2u
-XMR9 GR VSH VDD VDD sg13_hv_pmos w=40u l=4u ng=4
-XRR1 GR RMID VSS rhigh w=1e-6 l=106.5e-6
-XRR2 RMID SR VSS rhigh w=1e-6 l=106.5e-6
+XMR9 GR VSH VDD VDD sg13_hv_pmos w=100u l=4u ng=10
+XRR1 GR RMID VSS rhigh w=1e-6 l=40e-6
+XRR2 RMID SR VSS rhigh w=1e-6 l=40e-6
 
 * ---- shift servo: 5-transistor OTA, 4 uA tail; GR on the mirror side, so VSH rises when GR
 *      is high (less It, lower GR): negative feedback. Dominant pole at VSH (CSH + gates).

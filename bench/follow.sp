@@ -16,6 +16,8 @@ Vsig sig 0 pwl(0 {md} 3u {md} {3u+te} {lo} 6u {lo} {6u+te} {hi} 9u {hi} {9u+te} 
 + 24u {hi} {24u+te} {lo})
 Rinp sig inp 1k
 Vfb out inn 0
+* starting guess for the operating point (unity gain: OUT near its input)
+.nodeset v(out)={vdd/2}
 .control
 set num_threads=1
 tran 2n 27u 0 5n

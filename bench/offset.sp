@@ -9,6 +9,8 @@ Vtmp tmp_drv 0 0
 Vin sig 0 {vdd/2}
 Rinp sig inp 1k
 Vfb out inn 0
+* starting guess for the operating point (unity gain: OUT near its input)
+.nodeset v(out)={vdd/2}
 .control
 set num_threads=1
 op

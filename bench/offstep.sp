@@ -15,6 +15,8 @@ Vtmp tmp_drv 0 0
 Vin sig 0 0.5
 Rinp sig inp 1k
 Vfb out inn 0
+* starting guess for the first operating point (unity gain: OUT near its input)
+.nodeset v(out)=0.5
 .control
 set num_threads=1
 let vos = vector(2)

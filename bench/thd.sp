@@ -11,6 +11,8 @@ Vtmp tmp_drv 0 0
 Vsig sig 0 dc {vdd/2} sin({vdd/2} {vdd/2-0.2} 100k)
 Rinp sig inp 1k
 Vfb out inn 0
+* starting guess for the operating point (unity gain: OUT near its input)
+.nodeset v(out)={vdd/2}
 .control
 set num_threads=1
 tran 5n 70u 20u 10n

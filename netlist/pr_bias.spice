@@ -82,8 +82,8 @@ XMR6 VA_T VBP_T VDD VDD sg13_hv_pmos w=7u l=2u
 XMR7 VSS VB_N SR SR sg13_hv_pmos w=40u l=0.5u ng=4
 XMR8 SR VBP_T VDD VDD sg13_hv_pmos w=4u l=2u
 XMR9 GR VSH VDD VDD sg13_hv_pmos w=100u l=4u ng=10
-XRR1 GR RMID VSS rhigh w=1e-6 l=40e-6
-XRR2 RMID SR VSS rhigh w=1e-6 l=40e-6
+XRR1 GR RMID VSS rhigh w=2e-6 l=80e-6
+XRR2 RMID SR VSS rhigh w=2e-6 l=80e-6
 
 * ---- shift servo: 5-transistor OTA, 4 uA tail; GR on the mirror side, so VSH rises when GR
 *      is high (less It, lower GR): negative feedback. Dominant pole at VSH (CSH + gates).

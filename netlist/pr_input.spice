@@ -41,7 +41,7 @@ XMN2 DN1 INN TN VSS sg13_hv_nmos w=40u l=1u ng=4
 *      the output's quiescent current do not move across the hand-over).
 XMCS1 DN1 VCS TN VSS sg13_hv_nmos w=40u l=1u ng=4
 XMCS2 DN2 VCS TN VSS sg13_hv_nmos w=40u l=1u ng=4
-* ---- n tail: 28 uA at 1 uA/um (Vdsat ~ 0.17 V sets V_on); gate switched
+* ---- n tail: 28 uA at 1 uA/um (Vdsat ~ 0.17 V, under the 0.3 V VCS leaves it); gate switched
 XMTN TN TGN VSS VSS sg13_hv_nmos w=28u l=2u ng=2
 * n tail switch: transmission gate from VBN_T, pull-down when NOFF is high
 XMSW1 VBN_T NOFF_B TGN VSS sg13_hv_nmos w=1u l=0.5u
@@ -71,8 +71,9 @@ XMS5 SP VBP_T VDD VDD sg13_hv_pmos w=8u l=2u
 * MS3: tracking current It (~17 uA at tt, ~43 uA at ff_hot, ~2 uA at ss_cold): W/L = 50 so it
 *      stays saturated with the ~0.45 V left above the p gate at ff_hot; L = 4 um for matching
 XMS3 GPP VSH VDD VDD sg13_hv_pmos w=200u l=4u ng=20
-* RSP: 54 kohm rhigh (40 squares at 1 um wide); It * RSP is the tracking part of the shift
-XRSP GPP SP VSS rhigh w=1e-6 l=40e-6
+* RSP: 54 kohm rhigh (40 squares at 2 um wide: the area halves its mismatch, which adds to the
+*      p-pair's offset as a share of the ~1 V I R drop); It * RSP is the tracking part of the shift
+XRSP GPP SP VSS rhigh w=2e-6 l=80e-6
 * CBP: bypass, 1.5 pF cmim (31.6 um square). RSP*CBP = 0.08 us sets how fast the shift settles
 *      after a fast input step: the p gate gets Cgate/CB of the step late through RSP, and the
 *      two sides (INP at once, INN after the output's slew) differ. CB narrows the doublet, R*CB
@@ -83,7 +84,7 @@ XCBP GPP SP cap_cmim w=31.6e-6 l=31.6e-6
 XMS2 VSS INN SN SN sg13_hv_pmos w=80u l=0.5u ng=8
 XMS6 SN VBP_T VDD VDD sg13_hv_pmos w=8u l=2u
 XMS4 GPN VSH VDD VDD sg13_hv_pmos w=200u l=4u ng=20
-XRSN GPN SN VSS rhigh w=1e-6 l=40e-6
+XRSN GPN SN VSS rhigh w=2e-6 l=80e-6
 XCBN GPN SN cap_cmim w=31.6e-6 l=31.6e-6
 
 * ---- wire-load estimates (replaced by extraction once drawn)

@@ -7,5 +7,3 @@ Csv svs 0 1
 Rsv svs 0 1e9
 Bsv inn_drv 0 V = V(cm) + 0.3*tanh(V(svs)/0.3)
 Rinn inn_drv inn 1k
-* starting guess for the operating point: the servo holds OUT at VDD/2
-.nodeset v(out)={vdd/2}

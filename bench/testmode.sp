@@ -116,7 +116,7 @@ echo "poff_ugf_pct = $&poff_ugf_pct"
 alter Vcm dc = $&vhi2
 alter Vtmp dc = 0
 alter Vtmn dc = 0
-tran 5n 2.2u 0 20n
+tran 1n 2.2u 0 5n
 meas tran itn1 find @n.xdut.xin.xmtn.nsg13_hv_nmos[ids] at=2u
 let noff_tail_1us_pct = 100*abs(itn1)/ion[0]
 echo "noff_tail_1us_pct = $&noff_tail_1us_pct"

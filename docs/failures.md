@@ -23,15 +23,21 @@ benches. All on the schematic.
    p-pair's common mode moves with it. Fix: R 290k -> 145k with It doubled, CB 3 pF -> 1 pF
    (R * CB = 0.15 us): settle 0.69 us at tt, 0.94 us at ss_cold. Runs: `signoff sim ... follow
    --corner tt` before and after; all corners in run 1.
-6. **Test mode p misses at ff_hot and fs_hot (pending).** Symptom: testmode.p_ugf_ratio 0.716
+6. **Test mode p missed at ff_hot and fs_hot (fixed by the fourth attempt).** Symptom: testmode.p_ugf_ratio 0.716
    (limit 0.8); at 0.5 V with the p tail off the UGF was 34 to 48% of normal. Cause: the n-pair
    turns on in weak inversion from about 0.4 V at the hot corners. Attempts, all `signoff sim
    ... testmode` at ff_hot and fs_hot:
    (1) n tail Vdsat 0.17 -> 0.34 V (own bias line): 0.728 / 0.757, gm_ratio worse (1.27 at ss_cold);
    (2) n-pair W/L 40 -> 16, 10, 10 (L 2u): 0.77 to 0.87, gm_ratio 1.48 to 1.89 at tt;
    (3) more overlap (alignment at half current): 0.724 / 0.747, gm_ratio 1.41 at ss_cold.
-   None kept. The off check of the switched-off pair's own range is taken at 0.2 V (inside the
-   p-pair's own range at every corner) and passes; the locked row stays pending.
+   (4) a current switch on the n tail (MCS1/MCS2, gate VCS at the n-pair's full-current edge,
+   drains onto both fold nodes): the n-pair now turns off as a differential pair, within a few
+   nUT, and is off at 0.5 V at every corner: 0.809 at ff_hot, 0.91 to 0.96 elsewhere, gm_ratio
+   1.11 to 1.20, and the fold branches keep their current across the hand-over (Iq within +-1.4%).
+   Kept. The off checks of the switched-off pair's own range are taken at 0.2 V and VDD-0.2 V.
+   The p ratio at ff_hot is still near its bound: in the p-alone mode the n tail's 28 uA leaves
+   the fold nodes, the class-AB control current rises and Iq falls from 118 to 94 uA, which lowers
+   the output pole and the UGF (the gm at 100 kHz is unchanged). Run: signoff run, five corners.
 7. **Random hand-over step far over budget (pending).** Symptom: offstep bench (20 samples, tt):
    offset at 0.5 V minus offset at VDD-0.5 V, sigma 12.6 mV (3 sigma 39 mV against 3.6 mV).
    Cause, by switching off mismatch device by device (mm_ok = 0, scratch copies): the resistors
@@ -39,7 +45,9 @@ benches. All on the schematic.
    all of pr_input matched the step is 0.7 mV. Attempts: (1) MS3/MS4 200u/10u: sigma 11.6 mV;
    (2) resistors 4u x 426u and followers 80u/1u: sigma 6.5 mV but UGF 15.6 -> 13.3 MHz at tt;
    (3) resistors 2u x 213u with those followers: sigma 7.8 mV, follow settling 0.995 us at ss_cold.
-   None kept in this cut (they trade the locked settling and UGF margins for a row still missed).
+   None of these was kept as such. With the current switch (case 6) the shift is smaller (I R drop
+   about 1 V at tt) and the followers are 80u/0.5u; the resistors are 54 kohm at 2 um x 80 um:
+   sigma 7.2 mV at tt (`signoff sim ... offstep --corner tt`). Still missed, pending.
 8. **Operating point by transient fallback.** Symptom: signoff noted testmode at ss_cold and some
    offset samples converged only through ngspice's transient op. Fix: itl1 = 500 in [spice]
    options; the same decks then converge directly. Run: the sample's deck rerun by hand.
@@ -47,3 +55,12 @@ benches. All on the schematic.
    1 V the pull-down stack is subthreshold and the ramp coupled into the level shifters' nodes, so
    NOFF and POFF rose to 0.93 V. Fix: 25 um2 cmim on each node; after it the outputs stay below
    0.12 V at all five corners.
+10. **Settling slowed by the current switch.** Symptom: follow_settling 1.36 us at ss_cold (tt
+   0.89 us) once the switch moved the hand-over up. Cause: a tail of about 70 mV decaying with
+   R * CB (0.25 us at ss_cold): on a fast step the p gate first gets Cgate/CB of it through CB and
+   the rest through R, and INP (at once) and INN (after the output's slew) differ, which the loop
+   sees as a differential error. Holding VCS with 1 pF and giving the servo its own VB stack did
+   not change it (so it was not the servo). Fix: R 145k -> 54k with It x 2.7, CB 1 -> 1.5 pF, p-pair
+   at L 0.4 um (less gate capacitance): 0.80 us at ss_cold, 0.34 to 0.80 us over the corners; the
+   shift current at tt rose to about 2 x 21 uA and the power to 0.96 mW. Runs: `signoff sim ...
+   follow --corner ss_cold` for each step, then run 2.

@@ -34,10 +34,11 @@ benches. All on the schematic.
    drains onto both fold nodes): the n-pair now turns off as a differential pair, within a few
    nUT, and is off at 0.5 V at every corner: 0.809 at ff_hot, 0.91 to 0.96 elsewhere, gm_ratio
    1.11 to 1.20, and the fold branches keep their current across the hand-over (Iq within +-1.4%).
-   Kept. The off checks of the switched-off pair's own range are taken at 0.2 V and VDD-0.2 V.
+   Kept (CI run of this landing). The off checks of the switched-off pair's own range are taken at 0.2 V and VDD-0.2 V.
    The p ratio at ff_hot is still near its bound: in the p-alone mode the n tail's 28 uA leaves
    the fold nodes, the class-AB control current rises and Iq falls from 118 to 94 uA, which lowers
-   the output pole and the UGF (the gm at 100 kHz is unchanged). Run: signoff run, five corners.
+   the output pole and the UGF (the gm at 100 kHz is unchanged). Runs: signoff sim testmode per
+   corner, and a scratch copy of the ff_hot deck printing Iq and the gain at 100 kHz and 5 MHz.
 7. **Random hand-over step far over budget (pending).** Symptom: offstep bench (20 samples, tt):
    offset at 0.5 V minus offset at VDD-0.5 V, sigma 12.6 mV (3 sigma 39 mV against 3.6 mV).
    Cause, by switching off mismatch device by device (mm_ok = 0, scratch copies): the resistors
@@ -63,4 +64,4 @@ benches. All on the schematic.
    not change it (so it was not the servo). Fix: R 145k -> 54k with It x 2.7, CB 1 -> 1.5 pF, p-pair
    at L 0.4 um (less gate capacitance): 0.80 us at ss_cold, 0.34 to 0.80 us over the corners; the
    shift current at tt rose to about 2 x 21 uA and the power to 0.96 mW. Runs: `signoff sim ...
-   follow --corner ss_cold` for each step, then run 2.
+   follow --corner ss_cold` for each step, then the CI run of this landing.

@@ -62,11 +62,17 @@ At ss_cold 3.0 V the required shift stays 0.13 V above the follower floor (the r
 0.1 V). At ff_hot the tracking current is large (about 48 uA a side): the resistor had to come
 down to 54 kohm for settling (below), and It * R must still reach 1.7 V there.
 
-Tracking with supply, measured before the current switch (`make tracking`: `signoff sim
-signoff/poise_rail.toml cm --corner tt --at vdd=3.0|3.3|3.6`, run once on the design of the first
-whole run): shift 1.698, 1.996, 2.294 V, gm_ratio 1.099, 1.101, 1.117, ugf_min 14.13, 14.33,
-14.52 MHz. The shift moved 0.298 V for each 0.3 V of supply: one for one, as the technique needs.
-It was not run again on this landing's design.
+Tracking with supply (`make tracking`: `signoff sim signoff/poise_rail.toml cm --corner tt --at
+vdd=3.0|3.3|3.6`, run once on this landing's design, schematic):
+
+| VDD | shift | gm_ratio | ugf_min |
+|---|---|---|---|
+| 3.0 V | 1.275 V | 1.158 | 15.32 MHz |
+| 3.3 V | 1.569 V | 1.165 | 15.50 MHz |
+| 3.6 V | 1.863 V | 1.171 | 15.66 MHz |
+
+The shift moves 0.294 V for each 0.3 V of supply: one for one, as the technique needs (the
+first cut's design before the current switch gave 1.698, 1.996, 2.294 V).
 
 The bypass capacitor CB (1.5 pF across R) makes the p gate follow the input at high frequency;
 it leaves a pole-zero doublet near 2 MHz with a spacing of about 10%, not the plan's "above

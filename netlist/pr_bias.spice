@@ -70,8 +70,8 @@ XCCS VCS VSS cap_cmim w=26e-6 l=26e-6
 XMR3 VB_N VBP_T VDD VDD sg13_hv_pmos w=7u l=2u
 XMR10 VB_N VB_N VBNM VSS sg13_hv_nmos w=10u l=1u
 XRR4 VBNM VSS VSS rhigh w=1e-6 l=63e-6
-* VA: the p-pair's edge, as a gate level = VDD - Vds(p tail in triode) - Vsg(p, 2.45 uA);
-*     replicas 1/4 of a pair device and 1/8 of the tail at 0.35 of the tail current / 8
+* VA: the p-pair's edge, as a gate level = VDD - Vds(p tail in triode) - Vsg(p, 4.9 uA a device):
+*     replicas 1/4 of a pair device and 1/8 of the tail, at 0.35 x 28 uA / 8 = 1.22 uA
 XMR4 VA_P VBN_T VSS VSS sg13_hv_nmos w=1.22u l=2u
 XMR5 VA_P VA_P VA_T VA_T sg13_hv_pmos w=14.5u l=0.4u
 XMR6 VA_T VBP_T VDD VDD sg13_hv_pmos w=7u l=2u

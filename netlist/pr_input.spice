@@ -62,13 +62,13 @@ XMSW5 VBP_T POFF TGP VDD sg13_hv_pmos w=1u l=0.5u
 XMSW6 TGP POFF_B VDD VDD sg13_hv_pmos w=1u l=0.5u
 
 * ---- level shifter, INP side (MS1 follower, MS5 fixed source, MS3 tracking source)
-* MS1: wide and short for weak inversion (5 to 45 uA over the corners, gm/ID ~ 20 /V): its Vsg
-*      is the shifter's floor (0.71 V at ss_cold, 0.12 V under the shift there); own well tied
+* MS1: wide and short for weak inversion (6 to 53 uA over the corners, gm/ID ~ 20 /V): its Vsg
+*      is the shifter's floor (0.72 V at ss_cold, 0.13 V under the shift there); own well tied
 *      to its source SP.
 XMS1 VSS INP SP SP sg13_hv_pmos w=80u l=0.5u ng=8
 * MS5: fixed 4 uA at 0.5 uA/um
 XMS5 SP VBP_T VDD VDD sg13_hv_pmos w=8u l=2u
-* MS3: tracking current It (~17 uA at tt, ~43 uA at ff_hot, ~2 uA at ss_cold): W/L = 50 so it
+* MS3: tracking current It (~16 uA at tt, ~49 uA at ff_hot, ~2 uA at ss_cold): W/L = 50 so it
 *      stays saturated with the ~0.45 V left above the p gate at ff_hot; L = 4 um for matching
 XMS3 GPP VSH VDD VDD sg13_hv_pmos w=200u l=4u ng=20
 * RSP: 54 kohm rhigh (40 squares at 2 um wide: the area halves its mismatch, which adds to the
@@ -77,7 +77,7 @@ XRSP GPP SP VSS rhigh w=2e-6 l=80e-6
 * CBP: bypass, 1.5 pF cmim (31.6 um square). RSP*CBP = 0.08 us sets how fast the shift settles
 *      after a fast input step: the p gate gets Cgate/CB of the step late through RSP, and the
 *      two sides (INP at once, INN after the output's slew) differ. CB narrows the doublet, R*CB
-*      shortens its tail (290k/3 pF: 2.3 us; 145k/1 pF: 1.36 us at ss_cold; 54k/1.5 pF: 0.82 us)
+*      shortens its tail (290k/3 pF: 2.3 us; 145k/1 pF: 1.36 us at ss_cold; 54k/1.5 pF: 0.80 us)
 XCBP GPP SP cap_cmim w=31.6e-6 l=31.6e-6
 
 * ---- level shifter, INN side (MS2, MS6, MS4): same as the INP side

@@ -77,13 +77,13 @@ XMR5 VA_P VA_P VA_T VA_T sg13_hv_pmos w=14.5u l=0.4u
 XMR6 VA_T VBP_T VDD VDD sg13_hv_pmos w=7u l=2u
 
 * ---- shifter replica at half scale: follower MR7 (half of MS1) at 2 uA fixed (MR8) plus It/2
-*      (MR9, half of MS3) through 2 x R (two RSP in series, 108 kohm). Its p-gate node GR is servoed
+*      (MR9, half of MS3) through 2 x R (two RSP in series, 108 kohm rppd). Its p-gate node GR is servoed
 *      onto VA with the follower's gate at VB.
 XMR7 VSS VB_N SR SR sg13_hv_pmos w=40u l=0.5u ng=4
 XMR8 SR VBP_T VDD VDD sg13_hv_pmos w=4u l=2u
 XMR9 GR VSH VDD VDD sg13_hv_pmos w=100u l=4u ng=10
-XRR1 GR RMID VSS rhigh w=2e-6 l=80e-6
-XRR2 RMID SR VSS rhigh w=2e-6 l=80e-6
+XRR1 GR RMID VSS rppd w=2e-6 l=415e-6
+XRR2 RMID SR VSS rppd w=2e-6 l=415e-6
 
 * ---- shift servo: 5-transistor OTA, 4 uA tail; GR on the mirror side, so VSH rises when GR
 *      is high (less It, lower GR): negative feedback. Dominant pole at VSH (CSH + gates).

@@ -21,7 +21,7 @@
 * follower runs at a fixed current (MS5/MS6) plus It and sits in weak inversion; all of the
 * tracking with supply, process and temperature is in It * R, where It is mirrored from the
 * replica servo in pr_bias (same R, same follower, same sources). It can run down to zero.
-* RSx is bypassed by CBx so the p gate follows the input at high frequency; the pole-zero
+* RSx (kit rppd) is bypassed by CBx so the p gate follows the input at high frequency; the pole-zero
 * doublet this leaves is spaced by Cgate/CB (about 10%, near 2 MHz).
 * The n-pair shares its tail with the current switch MCS1/MCS2, whose gate VCS sits at the
 * n-pair's full-current edge: the n-pair turns off as a differential pair would, within a few
@@ -71,20 +71,21 @@ XMS5 SP VBP_T VDD VDD sg13_hv_pmos w=8u l=2u
 * MS3: tracking current It (~16 uA at tt, ~49 uA at ff_hot, ~2 uA at ss_cold): W/L = 50 so it
 *      stays saturated with the ~0.45 V left above the p gate at ff_hot; L = 4 um for matching
 XMS3 GPP VSH VDD VDD sg13_hv_pmos w=200u l=4u ng=20
-* RSP: 54 kohm rhigh (40 squares at 2 um wide: the area halves its mismatch, which adds to the
-*      p-pair's offset as a share of the ~1 V I R drop); It * RSP is the tracking part of the shift
-XRSP GPP SP VSS rhigh w=2e-6 l=80e-6
+* RSP: 54 kohm rppd (208 squares at 2 um wide): its mismatch adds to the p-pair's offset as a
+*      share of the ~1 V I R drop; rppd at 830 um2 left a 5.0 mV sigma hand-over step where rhigh
+*      at 160 um2 left 7.2 mV (offstep, tt). It * RSP is the tracking part of the shift
+XRSP GPP SP VSS rppd w=2e-6 l=415e-6
 * CBP: bypass, 1.5 pF cmim (31.6 um square). RSP*CBP = 0.08 us sets how fast the shift settles
 *      after a fast input step: the p gate gets Cgate/CB of the step late through RSP, and the
 *      two sides (INP at once, INN after the output's slew) differ. CB narrows the doublet, R*CB
-*      shortens its tail (290k/3 pF: 2.3 us; 145k/1 pF: 1.36 us at ss_cold; 54k/1.5 pF: 0.80 us)
+*      shortens its tail (290k/3 pF: 2.3 us; 145k/1 pF: 1.36 us at ss_cold; 54k/1.5 pF: 0.80 us rhigh, 0.66 us rppd)
 XCBP GPP SP cap_cmim w=31.6e-6 l=31.6e-6
 
 * ---- level shifter, INN side (MS2, MS6, MS4): same as the INP side
 XMS2 VSS INN SN SN sg13_hv_pmos w=80u l=0.5u ng=8
 XMS6 SN VBP_T VDD VDD sg13_hv_pmos w=8u l=2u
 XMS4 GPN VSH VDD VDD sg13_hv_pmos w=200u l=4u ng=20
-XRSN GPN SN VSS rhigh w=2e-6 l=80e-6
+XRSN GPN SN VSS rppd w=2e-6 l=415e-6
 XCBN GPN SN cap_cmim w=31.6e-6 l=31.6e-6
 
 * ---- wire-load estimates (replaced by extraction once drawn)

@@ -15,7 +15,7 @@ VDD-0.2 V sine carries harmonics of about 0.29 D, so -60 dB THD allows D of 3.6 
 
 The project row ``offset_step`` (bench ``offstep``: offset at 0.5 V minus offset at VDD-0.5 V,
 20 fixed-seed mismatch samples at tt and at ff_hot, 3 sigma within +-3.6 mV) now gates CI. It is
-missed: 3 sigma 24 mV at tt and 36 mV at ff_hot (CI run of this landing; the first whole run had
+missed: 3 sigma 15 mV at tt and 19 mV at ff_hot (CI run of this landing; the first whole run had
 39 mV at tt). Switching mismatch off device by device showed the resistors, the followers and the
 p-pair with its sources each adding several mV; larger resistors and followers cut it, at a cost
 in UGF and settling (docs/failures.md, case 7). Status: still open, listed in signoff/pending.
@@ -30,5 +30,5 @@ the p tail in triode at 0.35 of its current, where the p-pair gives about half o
 (``VA``); the n side's point is now set by a current switch on the n tail (``VCS``, where pair and
 switch share the tail equally), and the shift servo puts the p-pair's point on it. gm_ratio is
 1.11 to 1.20 over the five corners (CI run of this landing, cm bench). The required shift, the
-follower floor and the placement window were recomputed: 0.85 V against a 0.72 V floor at
+follower floor and the placement window were recomputed: 0.85 V against a 0.73 V floor at
 ss_cold 3.0 V, 2.30 V at ff_hot 3.6 V (docs/design.md). Status: fixed.

@@ -28,19 +28,19 @@ is on `signoff/pending`; not signed off.
 
 | row (locked) | limit | tt | worst corner: figure | view | status |
 |---|---|---|---|---|---|
-| total gm max/min, VCM 0 to VDD (cm.gm_ratio) | <= 1.4 | 1.164 | ss_cold: 1.200 | schematic | met (extracted core pending) |
+| total gm max/min, VCM 0 to VDD (cm.gm_ratio) | <= 1.4 | 1.165 | ss_cold: 1.200 | schematic | met (extracted core pending) |
 | open-loop DC gain at mid-rail (ol.gain_db) | >= 75 dB | 99.7 dB | ff_hot: 80.2 dB | schematic | met |
-| UGF at the worst VCM (cm.ugf_min_mhz) | >= 8 MHz | 15.5 MHz | fs_hot: 11.8 MHz | schematic | met (extracted core pending) |
-| phase margin, VCM 0.2 to VDD-0.2 V (pm.pm_min_deg) | >= 55 deg | 66.7 deg | ff_hot: 60.9 deg | schematic | met |
-| THD, 100 kHz, 0.2 to VDD-0.2 V (thd.thd_db) | <= -60 dB | -72.7 dB | fs_hot: -68.0 dB | schematic | met |
-| p-pair alone, UGF ratio at 0.5 V (testmode.p_ugf_ratio) | 0.8 to 1.2 | 0.949 | ff_hot: 0.809 | schematic | met (thin at ff_hot) |
+| UGF at the worst VCM (cm.ugf_min_mhz) | >= 8 MHz | 15.2 MHz | fs_hot: 11.6 MHz | schematic | met (extracted core pending) |
+| phase margin, VCM 0.2 to VDD-0.2 V (pm.pm_min_deg) | >= 55 deg | 66.5 deg | ff_hot: 60.8 deg | schematic | met |
+| THD, 100 kHz, 0.2 to VDD-0.2 V (thd.thd_db) | <= -60 dB | -72.6 dB | fs_hot: -68.0 dB | schematic | met |
+| p-pair alone, UGF ratio at 0.5 V (testmode.p_ugf_ratio) | 0.8 to 1.2 | 0.950 | ff_hot: 0.810 | schematic | met (thin at ff_hot) |
 | n-pair alone, UGF ratio at VDD-0.5 V (testmode.n_ugf_ratio) | 0.8 to 1.2 | 1.000 | ff_hot: 1.000 | schematic | met |
-| supply power, tt 3.3 V 27 C (power.mw) | <= 1.4 mW | 0.964 mW | tt only | schematic | met |
+| supply power, tt 3.3 V 27 C (power.mw) | <= 1.4 mW | 0.971 mW | tt only | schematic | met |
 | offset 3 sigma at mid-rail, 50 samples (offset.vos_mv, stretch) | <= 9 mV | 6.8 mV | tt only | schematic | met |
 | CMRR 0.2 to VDD-0.2 V (cmrr.cmrr_db, stretch) | >= 66 dB | 94.6 dB | tt only | schematic | met |
 | follow accuracy, tt (follow.err_mv) | <= 1 mV | 0.106 mV | tt only | schematic | met |
-| follow settling (follow.settle_us) | <= 1 us | 0.52 us | ss_cold: 0.80 us | schematic | met |
-| start-up (startup.settle_us) | <= 20 us | 0.60 us | ss_cold: 0.79 us | schematic | met |
+| follow settling (follow.settle_us) | <= 1 us | 0.53 us | ss_cold: 0.66 us | schematic | met |
+| start-up (startup.settle_us) | <= 20 us | 0.58 us | sf_hot: 0.65 us | schematic | met |
 | model UGF error (model.ugf_err_pct) | <= 10 % | - | - | - | not built (pending) |
 | test-mode controller rows (tmctl_*) | as locked | - | - | - | not built (pending) |
 
@@ -49,7 +49,7 @@ Project rows (signoff/poise_rail.toml), CI run: follow error at every corner <= 
 pair's own range <= 5% (0% at every corner); n tail below 1% within 1 us of a TM_NOFF edge
 (0.0004%); output quiescent current within +-15% over VCM (worst +-1.4%); every bias and the
 supply current within 5% of final 20 us after power-up (worst 0.00004%); and the random hand-over
-step offstep.dvos_mv, 3 sigma within +-3.6 mV, which is **missed** (24 mV at tt, 36 mV at ff_hot;
+step offstep.dvos_mv, 3 sigma within +-3.6 mV, which is **missed** (15 mV at tt, 19 mV at ff_hot;
 pending, see docs/design.md). The planted faults (tail switches' polarity swapped, a 10 kohm leak
 from VDD) are caught.
 
@@ -81,7 +81,7 @@ ends **SIGNOFF PASS** is signed off; SIGNOFF OPEN means every failure is on `sig
     make test    # the test command: pytest of the measurement code, then
                  # signoff run signoff/poise_rail.toml (whole); fails on SIGNOFF FAIL or ERROR
 
-`.ci/run` installs what it uses and runs `make test` (335 s on 8 cores in the CI run above).
+`.ci/run` installs what it uses and runs `make test` (338 s on 8 cores in the CI run above).
 
 ## Layout of the repository
 

@@ -52,14 +52,14 @@ Shifter figures printed by the cm bench (CI run; shift_req_v, shift_v, floor_v, 
 
 | corner | required shift VA - VB | actual shift at VCM = VB | follower Vsg (floor) | I R part | follower current | follower gain at 0.3 V |
 |---|---|---|---|---|---|---|
-| ss_cold, 3.0 V | 0.853 V | 0.854 V | 0.722 V | 0.13 V | 5.8 uA | 0.996 |
-| tt, 3.3 V | 1.568 V | 1.569 V | 0.656 V | 0.91 V | 20.3 uA | 0.994 |
-| ff_hot, 3.6 V | 2.301 V | 2.301 V | 0.587 V | 1.71 V | 52.6 uA | 0.989 |
-| sf_hot, 3.0 V | 1.424 V | 1.425 V | 0.531 V | 0.89 V | 19.3 uA | 0.993 |
-| fs_hot, 3.0 V | 1.406 V | 1.408 V | 0.586 V | 0.82 V | 18.1 uA | 0.993 |
+| ss_cold, 3.0 V | 0.853 V | 0.854 V | 0.726 V | 0.13 V | 6.4 uA | 0.996 |
+| tt, 3.3 V | 1.568 V | 1.569 V | 0.659 V | 0.91 V | 21.2 uA | 0.994 |
+| ff_hot, 3.6 V | 2.301 V | 2.301 V | 0.561 V | 1.74 V | 39.8 uA | 0.989 |
+| sf_hot, 3.0 V | 1.424 V | 1.425 V | 0.530 V | 0.90 V | 19.1 uA | 0.993 |
+| fs_hot, 3.0 V | 1.406 V | 1.408 V | 0.585 V | 0.82 V | 17.9 uA | 0.993 |
 
 At ss_cold 3.0 V the required shift stays 0.13 V above the follower floor (the rule asks for
-0.1 V). At ff_hot the tracking current is large (about 48 uA a side): the resistor had to come
+0.1 V). At ff_hot the tracking current is large (about 36 uA a side): the resistor had to come
 down to 54 kohm for settling (below), and It * R must still reach 1.7 V there.
 
 Tracking with supply (`make tracking`: `signoff sim signoff/poise_rail.toml cm --corner tt --at
@@ -78,7 +78,7 @@ The bypass capacitor CB (1.5 pF across R) makes the p gate follow the input at h
 it leaves a pole-zero doublet near 2 MHz with a spacing of about 10%, not the plan's "above
 UGF/3 with < 5%" (that needs R * CB of 30 ns with CB 20 x the gate capacitance: It of about
 80 uA a side). The doublet's tail sets the follow bench's settling (docs/failures.md cases 5, 10):
-0.32 to 0.80 us over the corners (CI run).
+0.37 to 0.66 us over the corners (CI run).
 
 ## Blocks and sizes (reasons are beside each device in netlist/)
 
@@ -91,7 +91,7 @@ UGF/3 with < 5%" (that needs R * CB of 30 ns with CB 20 x the gate capacitance: 
   half-scale shifter replica; the shift servo (4 uA, 1 pF compensation). About 62 uA, above the
   plan's 60 uA. There is no self-biased loop apart from the servo, which has one stable state (or
   It = 0 where the floor is reached), so there is no start-up circuit; the start-up bench shows the
-  buffer within 1 mV of its input 0.42 to 0.79 us after the ramp or the reference (CI run).
+  buffer within 1 mV of its input 0.52 to 0.65 us after the ramp or the reference (CI run).
 - pr_sum: fold sources 35 uA (1.25 x the tail), pMOS and nMOS cascodes, floating current source
   and class-AB control pair of the same sizes (35u/1u pMOS, 12.5u/1u nMOS), low-voltage cascode
   bottom mirror.
@@ -100,16 +100,16 @@ UGF/3 with < 5%" (that needs R * CB of 30 ns with CB 20 x the gate capacitance: 
 - pr_steer: lv decode in the VDDD domain, two current-mirror level shifters whose no-input state is
   "tail on", VDD-domain gates that can never switch both tails off (details in the netlist).
 
-Power at tt: 0.964 mW (CI run). The shifter draws about 2 x 20 uA at tt, above the plan's
+Power at tt: 0.971 mW (CI run). The shifter draws about 2 x 20 uA at tt, above the plan's
 2 x 8 uA, because the resistor was cut to 54 kohm for settling.
 
 ## Known weaknesses of this cut (also in signoff/pending)
 
-- Random hand-over step (offstep.dvos_mv): 3 sigma 24 mV at tt and 36 mV at ff_hot (CI run,
+- Random hand-over step (offstep.dvos_mv): 3 sigma 15 mV at tt and 19 mV at ff_hot (CI run,
   20 samples each) against 3.6 mV. Both sides' I R drops and the followers' and p-pair's Vsg
   add to the p-pair's offset and not to the n-pair's (docs/failures.md case 7). The I R form
   needs a tracking term common to both sides to meet it.
-- Test mode p at ff_hot: 0.809 against 0.8. In the p-alone mode the n tail's current leaves the
+- Test mode p at ff_hot: 0.810 against 0.8. In the p-alone mode the n tail's current leaves the
   fold nodes, Iq drops from 118 to 94 uA and the output pole moves down.
 - Some operating points (an offset sample, the testmode case with the p tail off at 0.2 V, where
   the amplifier has no input gm and the servo can't hold OUT) converge only through ngspice's

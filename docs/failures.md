@@ -32,7 +32,7 @@ benches. All on the schematic.
    (3) more overlap (alignment at half current): 0.724 / 0.747, gm_ratio 1.41 at ss_cold.
    (4) a current switch on the n tail (MCS1/MCS2, gate VCS at the n-pair's full-current edge,
    drains onto both fold nodes): the n-pair now turns off as a differential pair, within a few
-   nUT, and is off at 0.5 V at every corner: 0.809 at ff_hot, 0.91 to 0.96 elsewhere, gm_ratio
+   nUT, and is off at 0.5 V at every corner: 0.81 at ff_hot, 0.90 to 0.96 elsewhere, gm_ratio
    1.11 to 1.20, and the fold branches keep their current across the hand-over (Iq within +-1.4%).
    Kept (CI run of this landing). The off checks of the switched-off pair's own range are taken at 0.2 V and VDD-0.2 V.
    The p ratio at ff_hot is still near its bound: in the p-alone mode the n tail's 28 uA leaves
@@ -47,8 +47,11 @@ benches. All on the schematic.
    (2) resistors 4u x 426u and followers 80u/1u: sigma 6.5 mV but UGF 15.6 -> 13.3 MHz at tt;
    (3) resistors 2u x 213u with those followers: sigma 7.8 mV, follow settling 0.995 us at ss_cold.
    None of these was kept as such. With the current switch (case 6) the shift is smaller (I R drop
-   about 1 V at tt) and the followers are 80u/0.5u; the resistors are 54 kohm at 2 um x 80 um:
-   sigma 7.2 mV at tt (`signoff sim ... offstep --corner tt`). Still missed, pending.
+   about 1 V at tt) and the followers are 80u/0.5u; 54 kohm rhigh at 2 um x 80 um gave sigma
+   7.2 mV at tt. Switching mismatch off by groups then showed the resistors at about 5 mV and the
+   p-pair at about 3 mV; the same resistance in rppd (2 um x 415 um) gives sigma 5.0 mV and also
+   settles faster (0.66 us at ss_cold). Kept. Still missed by a factor of four, pending. Runs:
+   `signoff sim ... offstep --corner tt` (20 samples) for each variant.
 8. **Operating point by transient fallback.** Symptom: signoff noted testmode at ss_cold and some
    offset samples converged only through ngspice's transient op. Fix: itl1 = 500 in [spice]
    options; the same decks then converge directly. Run: the sample's deck rerun by hand.

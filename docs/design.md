@@ -114,6 +114,9 @@ Power at tt: 0.971 mW (CI run). The shifter draws about 2 x 20 uA at tt, above t
 - Some operating points (an offset sample, the testmode case with the p tail off at 0.2 V, where
   the amplifier has no input gm and the servo can't hold OUT) converge only through ngspice's
   transient fallback; signoff notes them.
+- The testmode bench reads the tail currents as device parameters by their schematic names
+  (@n.xdut.xin.xmtn...); once pr_input is drawn and extracted those names change, and the bench
+  must read the currents another way.
 - Not built: layout, Verilog-A model, test-mode controller (signoff/pending).
 
 ## Departures from the architecture

@@ -43,7 +43,8 @@ XMB7 VCN VBP_T VDD VDD sg13_hv_pmos w=10u l=2u
 XMB8 VCN VCN VSS VSS sg13_hv_nmos w=1u l=3u
 
 * ---- class-AB stacks: 5 uA each, replicas of the output device (1/20 of its W at 1/20 of Iq)
-*      and of the control device (at its density at ~14 uA: 12.5u of 35u, 4.5u of 12.5u).
+*      and of the control device (12.5u of 35u, 4.5u of 12.5u: its density at ~14 uA; the
+*      control pair runs at ~10 uA, so its Vgs is a little lower and Iq ~15% above 100 uA).
 *      Wells tied to their sources.
 XMB9 VABP_M VABP_M VDD VDD sg13_hv_pmos w=1.5u l=0.5u
 XMB10 VAB_P VAB_P VABP_M VABP_M sg13_hv_pmos w=12.5u l=1u ng=2

@@ -21,25 +21,27 @@
 * ---- fold sources: 35 uA at 0.5 uA/um, L = 2 um
 XMF1 DN1 VBP_F VDD VDD sg13_hv_pmos w=70u l=2u ng=7
 XMF2 DN2 VBP_F VDD VDD sg13_hv_pmos w=70u l=2u ng=7
-* ---- pMOS cascodes: 21 to 35 uA at W/L = 14 (Vov ~ 0.3 V); wells tied to their sources
+* ---- pMOS cascodes: 21 uA (35 uA with the n tail off in test mode) at W/L = 14; wells tied
+*      to their sources
 XMC3 A VCP DN1 DN1 sg13_hv_pmos w=14u l=1u ng=2
 XMC4 GP VCP DN2 DN2 sg13_hv_pmos w=14u l=1u ng=2
 
 * ---- floating current source (left branch), sized as the control pair
 XMFP B VAB_P A A sg13_hv_pmos w=35u l=1u ng=4
 XMFN A VAB_N B VSS sg13_hv_nmos w=12.5u l=1u ng=2
-* ---- class-AB control pair (right branch), ~half of the branch current each (10 to 17 uA).
-*      The branch current moves from 21 to 35 uA as the n-pair turns off; wide devices near
-*      weak inversion (pMOS 0.3, nMOS 0.9 uA/sq) keep the change of their Vgs, and so of the
-*      output's quiescent current, within +-14% over VCM (5u/14u devices gave +-20%; 4x wider
-*      cost 5 deg of phase margin at ff_hot through the gate capacitance on GP and GN)
+* ---- class-AB control pair (right branch), ~half of the branch current each (~10 uA).
+*      The n current switch in pr_input keeps the branch at 21 uA across the hand-over; only
+*      the test mode with the n tail off moves it to 35 uA. Wide devices near weak inversion
+*      (pMOS 0.3, nMOS 0.9 uA/sq) keep the change of their Vgs, and so of the output's
+*      quiescent current, small: before the switch they held Iq within +-14% over VCM where
+*      5u/14u devices gave +-20% (4x wider cost 5 deg of phase margin at ff_hot)
 XMABP GN VAB_P GP GP sg13_hv_pmos w=35u l=1u ng=4
 XMABN GP VAB_N GN VSS sg13_hv_nmos w=12.5u l=1u ng=2
 
-* ---- nMOS cascodes: 21 to 49 uA at W/L = 20
+* ---- nMOS cascodes: the branch current, 21 uA (35 uA with the n tail off), at W/L = 20
 XMC5 B VCN DP1 VSS sg13_hv_nmos w=20u l=1u ng=2
 XMC6 GN VCN DP2 VSS sg13_hv_nmos w=20u l=1u ng=2
-* ---- bottom mirror: up to 49 uA (branch plus p-pair drain) at ~1 uA/um, L = 2 um
+* ---- bottom mirror: branch plus p-pair drain, 21 to 35 uA (49 uA with the n tail off), L = 2 um
 XMB1 DP1 B VSS VSS sg13_hv_nmos w=42u l=2u ng=4
 XMB2 DP2 B VSS VSS sg13_hv_nmos w=42u l=2u ng=4
 

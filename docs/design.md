@@ -95,7 +95,8 @@ UGF/3 with < 5%" (that needs R * CB of 30 ns with CB 20 x the gate capacitance: 
 - pr_sum: fold sources 35 uA (1.25 x the tail), pMOS and nMOS cascodes, floating current source
   and class-AB control pair of the same sizes (35u/1u pMOS, 12.5u/1u nMOS), low-voltage cascode
   bottom mirror.
-- pr_out: MPO 30u/0.5u, MNO 10u/0.5u at about 100 uA quiescent; 1 pF Miller capacitor on each
+- pr_out: MPO 30u/0.5u, MNO 10u/0.5u at 113 to 116 uA quiescent at tt (iq bench, CI run; the
+  plan's 100 uA by the stacks' ratio); 1 pF Miller capacitor on each
   gate with a 5 kohm rppd nulling resistor (the zero moves into the left half-plane).
 - pr_steer: lv decode in the VDDD domain, two current-mirror level shifters whose no-input state is
   "tail on", VDD-domain gates that can never switch both tails off (details in the netlist).

@@ -26,11 +26,11 @@ pytest:
 signoff:
 	$(SIGNOFF) run $(CONF)
 
-# Device data (gm/ID, thresholds at the five corners) -> docs/devices.md
+# Device data (gm/ID, thresholds at the five corners) -> doc/devices.md
 devices:
-	$(PY) scripts/devsweep.py --out docs/devices.md
+	$(PY) scripts/devsweep.py --out doc/devices.md
 
-# Outside CI, results recorded in docs/design.md: the shifter's tracking with supply at tt.
+# Outside CI, results recorded in doc/design.md: the shifter's tracking with supply at tt.
 tracking:
 	for v in 3.0 3.3 3.6; do $(SIGNOFF) sim $(CONF) cm --corner tt --at vdd=$$v || exit 1; done
 
@@ -46,11 +46,11 @@ crossings:
 mismatch-step:
 	$(SIGNOFF) sim $(CONF) offstep --corner tt --samples 50
 
-# The committed PNGs in docs/, from the last whole sign-off run's data (schematic view).
+# The committed PNGs in doc/, from the last whole sign-off run's data (schematic view).
 plots:
-	$(PY) scripts/plot.py cm docs/gm_vcm.png $(foreach c,tt ss_cold ff_hot sf_hot fs_hot,$(c)=build/signoff/poise_rail/spec/cm/$(c)/cm.txt) \
+	$(PY) scripts/plot.py cm doc/gm_vcm.png $(foreach c,tt ss_cold ff_hot sf_hot fs_hot,$(c)=build/signoff/poise_rail/spec/cm/$(c)/cm.txt) \
 	  --note "Schematic view. Data: cm bench of 'signoff run $(CONF)'; PNG written by scripts/plot.py"
-	$(PY) scripts/plot.py follow build/signoff/poise_rail/spec/follow/tt/follow.txt docs/follow_tt.png \
+	$(PY) scripts/plot.py follow build/signoff/poise_rail/spec/follow/tt/follow.txt doc/follow_tt.png \
 	  --note "Schematic view, tt 3.3 V 27 C. Data: follow bench of 'signoff run $(CONF)'; PNG by scripts/plot.py"
 
 clean:

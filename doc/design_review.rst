@@ -18,7 +18,7 @@ The project row ``offset_step`` (bench ``offstep``: offset at 0.5 V minus offset
 missed: 3 sigma 15 mV at tt and 19 mV at ff_hot (CI run of this landing; the first whole run had
 39 mV at tt). Switching mismatch off device by device showed the resistors, the followers and the
 p-pair with its sources each adding several mV; larger resistors and followers cut it, at a cost
-in UGF and settling (docs/failures.md, case 7). Status: still open, listed in signoff/pending.
+in UGF and settling (doc/failures.md, case 7). Status: still open, listed in signoff/pending.
 
 2. Aligning the wrong points of the two transitions
 ---------------------------------------------------
@@ -31,4 +31,4 @@ the p tail in triode at 0.35 of its current, where the p-pair gives about half o
 switch share the tail equally), and the shift servo puts the p-pair's point on it. gm_ratio is
 1.11 to 1.20 over the five corners (CI run of this landing, cm bench). The required shift, the
 follower floor and the placement window were recomputed: 0.85 V against a 0.73 V floor at
-ss_cold 3.0 V, 2.30 V at ff_hot 3.6 V (docs/design.md). Status: fixed.
+ss_cold 3.0 V, 2.30 V at ff_hot 3.6 V (doc/design.md). Status: fixed.

@@ -2,7 +2,7 @@
 """Device data of sg13_hv_nmos / sg13_hv_pmos at the five corners of Poise-Rail.
 
 Writes ngspice decks into a temporary folder (never the repository), runs `ngspice -b` on them,
-reads the wrdata tables and writes docs/devices.md:
+reads the wrdata tables and writes doc/devices.md:
 
   * per device type, corner and geometry: |Vgs|, gm/ID and the Vdsat estimate 2/(gm/ID) at the
     current densities ID/(W/L) = 0.1, 0.3, 1, 3, 10 uA per square, at |Vds| = 1.0 V and in diode
@@ -21,7 +21,7 @@ counted. At |Vds| = 1.0 V the model gm is cross-checked against the numerical sl
 Any failed ngspice run, short table or value that cannot be found raises an error (exit 1);
 no cell is ever left blank.
 
-Usage: python3 scripts/devsweep.py [--jobs N] [--out docs/devices.md] [--keep]
+Usage: python3 scripts/devsweep.py [--jobs N] [--out doc/devices.md] [--keep]
 """
 
 import argparse
@@ -472,7 +472,7 @@ def report(res, rows, out_path, version):
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--jobs", type=int, default=1, help="parallel ngspice runs (default 1)")
-    ap.add_argument("--out", default="docs/devices.md", help="report path (default docs/devices.md)")
+    ap.add_argument("--out", default="doc/devices.md", help="report path (default doc/devices.md)")
     ap.add_argument("--keep", action="store_true", help="keep the temporary run folder")
     args = ap.parse_args()
     if args.jobs < 1:

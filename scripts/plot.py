@@ -1,4 +1,4 @@
-"""Plots of Poise-Rail bench results (the PNGs in docs/ are written by this script).
+"""Plots of Poise-Rail bench results (the PNGs in doc/ are written by this script).
 
     python3 scripts/plot.py follow FOLLOW_TXT OUT.png [--note TEXT]
         the follow bench's waveform file: input and output against time, and out - in in mV

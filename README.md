@@ -50,11 +50,11 @@ pair's own range <= 5% (0% at every corner); n tail below 1% within 1 us of a TM
 (0.0004%); output quiescent current within +-15% over VCM (worst +-1.4%); every bias and the
 supply current within 5% of final 20 us after power-up (worst 0.00004%); and the random hand-over
 step offstep.dvos_mv, 3 sigma within +-3.6 mV, which is **missed** (15 mV at tt, 19 mV at ff_hot;
-pending, see docs/design.md). The planted faults (tail switches' polarity swapped, a 10 kohm leak
+pending, see doc/design.md). The planted faults (tail switches' polarity swapped, a 10 kohm leak
 from VDD) are caught.
 
-Plots (schematic view, from the same run): `docs/gm_vcm.png` (total gm against common mode at
-the five corners) and `docs/follow_tt.png` (the telemetry staircase at typical).
+Plots (schematic view, from the same run): `doc/gm_vcm.png` (total gm against common mode at
+the five corners) and `doc/follow_tt.png` (the telemetry staircase at typical).
 
 ## Pins and modes
 
@@ -91,8 +91,8 @@ ends **SIGNOFF PASS** is signed off; SIGNOFF OPEN means every failure is on `sig
   cmrr, follow, startup) plus offstep; `harness.inc` and `servo.inc` are shared fragments.
 - `measure/`: THD by coherent FFT, settling, sweep figures (numpy); tests in `tests/`.
 - `signoff/`: the configuration, the locked limits (copied unchanged) and `pending`.
-- `scripts/`: the device sweep (`devsweep.py`, writes `docs/devices.md`) and plots.
-- `docs/`: design notes, device data, the review table, design failures; `doc/design_review.rst`.
+- `scripts/`: the device sweep (`devsweep.py`, writes `doc/devices.md`) and plots.
+- `doc/`: design notes, device data, the review table, design failures; `doc/design_review.rst`.
 - `tests/faults/`: planted faults, applied to a copy by signoff.
 
 The level-shifter technique follows "An analog OP-amp IP-core using 0.18 micrometer CMOS

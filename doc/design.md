@@ -4,11 +4,11 @@ All figures here are from ngspice 45 runs of the hand-written schematics (no lay
 IHP SG13G2 models; each names the run that made it. "The CI run" is `make test` (pytest, then
 `signoff run signoff/poise_rail.toml`, five locked corners) of this landing, run once from a clean
 clone with an empty HOME on 2026-12-25; the README's table comes from it. Other runs are
-`signoff sim` of one bench at one corner, or scratch decks, as named in docs/failures.md.
+`signoff sim` of one bench at one corner, or scratch decks, as named in doc/failures.md.
 
 ## Device data before sizing
 
-`scripts/devsweep.py` (writes `docs/devices.md`; `make devices`) sweeps sg13_hv nMOS and pMOS at
+`scripts/devsweep.py` (writes `doc/devices.md`; `make devices`) sweeps sg13_hv nMOS and pMOS at
 the five locked corners. Constant-current thresholds (W 40u, L 1u): nMOS 0.601 V at tt, 0.702 V
 ss_cold, 0.474 V ff_hot; pMOS 0.676, 0.801, 0.524 V. Between ss_cold and ff_hot, Vth_n + Vth_p
 moves by 0.5 V and VDD by 0.6 V, so the required shift moves by about 1.1 V. The first-order
@@ -21,7 +21,7 @@ estimate at the full-current edges (devices.md) was 0.83 V at ss_cold 3.0 V and 
   the pair), whose gate VCS sits at the n-pair's full-current edge (Vgs at the pair's density
   plus 0.3 V). Below VCS the switch takes the tail's current: the n-pair turns off like a
   differential pair, within a few nUT, instead of through the tail's slow triode region, which at
-  the hot corners left it carrying 28% of the gm at 0.5 V (test mode p failed; docs/failures.md
+  the hot corners left it carrying 28% of the gm at 0.5 V (test mode p failed; doc/failures.md
   case 6). The switch's drains split onto both fold nodes, so the fold branches, the class-AB
   control current and the output's quiescent current do not move across the hand-over (Iq within
   +-1.4% over VCM, CI run, iq bench).
@@ -44,7 +44,7 @@ estimate at the full-current edges (devices.md) was 0.83 V at ss_cold 3.0 V and 
 Alignment: aligning the full-current edges (the plan) or the half-current points (the second
 review) leaves a gm peak, because the pairs are in moderate inversion: half-current alignment gave
 gm_ratio 1.48 at tt. With the switch on the n side and the p replica at 0.35 of the tail current,
-gm_ratio is 1.11 to 1.20 over the five corners (CI run; `docs/gm_vcm.png`). A p replica at 0.30
+gm_ratio is 1.11 to 1.20 over the five corners (CI run; `doc/gm_vcm.png`). A p replica at 0.30
 gave 1.10 to 1.17 in single-bench runs; not taken into this cut, because it moves the hand-over
 and was not run against the other rows.
 
@@ -77,7 +77,7 @@ first cut's design before the current switch gave 1.698, 1.996, 2.294 V).
 The bypass capacitor CB (1.5 pF across R) makes the p gate follow the input at high frequency;
 it leaves a pole-zero doublet near 2 MHz with a spacing of about 10%, not the plan's "above
 UGF/3 with < 5%" (that needs R * CB of 30 ns with CB 20 x the gate capacitance: It of about
-80 uA a side). The doublet's tail sets the follow bench's settling (docs/failures.md cases 5, 10):
+80 uA a side). The doublet's tail sets the follow bench's settling (doc/failures.md cases 5, 10):
 0.37 to 0.66 us over the corners (CI run).
 
 ## Blocks and sizes (reasons are beside each device in netlist/)
@@ -108,7 +108,7 @@ Power at tt: 0.971 mW (CI run). The shifter draws about 2 x 20 uA at tt, above t
 
 - Random hand-over step (offstep.dvos_mv): 3 sigma 15 mV at tt and 19 mV at ff_hot (CI run,
   20 samples each) against 3.6 mV. Both sides' I R drops and the followers' and p-pair's Vsg
-  add to the p-pair's offset and not to the n-pair's (docs/failures.md case 7). The I R form
+  add to the p-pair's offset and not to the n-pair's (doc/failures.md case 7). The I R form
   needs a tracking term common to both sides to meet it.
 - Test mode p at ff_hot: 0.810 against 0.8. In the p-alone mode the n tail's current leaves the
   fold nodes, Iq drops from 118 to 94 uA and the output pole moves down.

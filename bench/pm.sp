@@ -1,8 +1,8 @@
 * pm: phase margin in unity gain against the input common mode
 * Loop broken at INN by a probe that keeps the DC point: 1 GH from OUT to INN closes the loop
 * at DC, 1 F from an AC source injects at INN. Loop gain T = -v(out)/v(inn); PM = 180 + arg T
-* at |T| = 1. VCM from 0.2 V to VDD-0.2 V in 50 mV steps, plus a 10 mV grid over 0.3 to 1.2 V,
-* where the pairs hand over at every corner and the gm peaks. Rows go to pm.txt;
+* at |T| = 1. VCM from 0.2 V to VDD-0.2 V in 50 mV steps, plus a 10 mV grid over VCS +- 0.45 V,
+* where the pairs hand over and the gm peaks (VCS read from the first operating point). Rows go to pm.txt;
 * measure/sweep.py (post) prints pm_min_deg, failing if any point is missing.
 .include $ROOT/netlist/poise_rail.spice
 .include $ROOT/bench/harness.inc
@@ -22,16 +22,25 @@ Vinj inj 0 dc 0 ac 1
 .control
 set num_threads=1
 echo "vcm ok pm ugf" > pm.txt
+let fine = vector(2)
+op
+let fine[0] = v(xdut.vcs) - 0.45
+setplot const
+destroy all
+let vfine = fine[0]
 let k = 0
 let nall = ncoarse + 91
 repeat $&nall
   if k < ncoarse
     let vv = vlo + k*0.05
   else
-    let vv = 0.3 + (k-ncoarse)*0.01
+    let vv = vfine + (k-ncoarse)*0.01
   end
   if vv > vhi
     let vv = vhi
+  end
+  if vv < vlo
+    let vv = vlo
   end
   alter Vcm dc = $&vv
   op

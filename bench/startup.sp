@@ -68,7 +68,7 @@ repeat 5
   if dev > worst[1]
     let worst[1] = dev
   end
-  foreach net vbn_t vcn vab_n
+  foreach net vbn_t vcn vab_n vcs
     let y = v(xdut.$net)
     meas tran ya find y at=$&t20
     meas tran yb find y at=$&tlast
@@ -77,7 +77,7 @@ repeat 5
       let worst[0] = dev
     end
   end
-  foreach net vbp_t vbp_f vcp vab_p vsh
+  foreach net vbp_t vbp_f vcp vab_p
     let y = v(vdd) - v(xdut.$net)
     meas tran ya find y at=$&t20
     meas tran yb find y at=$&tlast

@@ -1,51 +1,41 @@
-* pr_sum: folded-cascode summing stage with floating class-AB control. Poise-Rail,
-* IHP SG13G2, sg13_hv devices.
-*
-* Ports
-*   VDD VSS          analog supply
-*   DN1 DN2          pMOS fold nodes, fed by the n-pair's drains (1 left, 2 right = output side)
-*   DP1 DP2          nMOS fold nodes, fed by the p-pair's drains
-*   GP GN            gates of the output devices MPO and MNO (pr_out)
-*   VBP_F VCP VCN    fold-source bias and cascode gates from pr_bias
-*   VAB_P VAB_N      class-AB control gates from pr_bias
-*
-* The fold sources carry 35 uA each (1.25 x the 28 uA tail, so no cascode starves while
-* slewing). The left branch runs through the floating current source MFP/MFN (biased as the
-* class-AB pair, so both branches look alike) into the low-voltage cascode mirror MB1/MB2,
-* whose gates sit on node B. The right branch runs through the class-AB control pair MABP/MABN
-* between GP and GN: Vsg(MPO) + Vsg(MABP) and Vgs(MNO) + Vgs(MABN) are held by the stacks in
-* pr_bias, which sets the output's quiescent current.
+* pr_sum: folded-cascode summing stage with floating class-AB control
 
-.subckt pr_sum VDD VSS DN1 DN2 DP1 DP2 GP GN VBP_F VCP VCN VAB_P VAB_N
+.subckt pr_sum VDD VSS DN1 DN2 DP1 DP2 GP GN VBP_F VCP VCN VAB_P VAB_N NOFF NOFF_B
 
-* ---- fold sources: 35 uA at 0.5 uA/um, L = 2 um
-XMF1 DN1 VBP_F VDD VDD sg13_hv_pmos w=70u l=2u ng=7
-XMF2 DN2 VBP_F VDD VDD sg13_hv_pmos w=70u l=2u ng=7
-* ---- pMOS cascodes: 21 uA (35 uA with the n tail off in test mode) at W/L = 14; wells tied
-*      to their sources
-XMC3 A VCP DN1 DN1 sg13_hv_pmos w=14u l=1u ng=2
-XMC4 GP VCP DN2 DN2 sg13_hv_pmos w=14u l=1u ng=2
+* fold sources
+* Each is split into the branch's own 21 uA and the n side's 14 uA; the latter is switched off
+* with the n tail, so the branches, the class-AB control and Iq keep their current in test mode.
+XMF1 DN1 VBP_F VDD VDD sg13_hv_pmos w=42u l=2u ng=4     ; 21 uA, the branch current
+XMF2 DN2 VBP_F VDD VDD sg13_hv_pmos w=42u l=2u ng=4     ; as XMF1
+XMF3 DN1 FGS VDD VDD sg13_hv_pmos w=28u l=2u ng=4       ; 14 uA, the n-pair's share; 35 uA in all, 1.25 x the tail
+XMF4 DN2 FGS VDD VDD sg13_hv_pmos w=28u l=2u ng=4       ; as XMF3
 
-* ---- floating current source (left branch), sized as the control pair
-XMFP B VAB_P A A sg13_hv_pmos w=35u l=1u ng=4
-XMFN A VAB_N B VSS sg13_hv_nmos w=12.5u l=1u ng=2
-* ---- class-AB control pair (right branch), ~half of the branch current each (~10 uA).
-*      The n current switch in pr_input keeps the branch at 21 uA across the hand-over; only
-*      the test mode with the n tail off moves it to 35 uA. Wide devices near weak inversion
-*      (pMOS 0.3, nMOS 0.9 uA/sq) keep the change of their Vgs, and so of the output's
-*      quiescent current, small: before the switch they held Iq within +-14% over VCM where
-*      5u/14u devices gave +-20% (4x wider cost 5 deg of phase margin at ff_hot)
-XMABP GN VAB_P GP GP sg13_hv_pmos w=35u l=1u ng=4
-XMABN GP VAB_N GN VSS sg13_hv_nmos w=12.5u l=1u ng=2
+* fold share switch
+XMSW7 VBP_F NOFF_B FGS VSS sg13_hv_nmos w=1u l=0.5u     ; transmission gate from VBP_F
+XMSW8 VBP_F NOFF FGS VDD sg13_hv_pmos w=1u l=0.5u       ; transmission gate from VBP_F
+XMSW9 FGS NOFF_B VDD VDD sg13_hv_pmos w=1u l=0.5u       ; pulls the share's gate up when NOFF is high
 
-* ---- nMOS cascodes: the branch current, 21 uA (35 uA with the n tail off), at W/L = 20
-XMC5 B VCN DP1 VSS sg13_hv_nmos w=20u l=1u ng=2
-XMC6 GN VCN DP2 VSS sg13_hv_nmos w=20u l=1u ng=2
-* ---- bottom mirror: branch plus p-pair drain, 21 to 35 uA (49 uA with the n tail off), L = 2 um
-XMB1 DP1 B VSS VSS sg13_hv_nmos w=42u l=2u ng=4
-XMB2 DP2 B VSS VSS sg13_hv_nmos w=42u l=2u ng=4
+* pmos cascodes, wells on their sources
+XMC3 A VCP DN1 DN1 sg13_hv_pmos w=14u l=1u ng=2         ; W/L 14 at 21 uA in every mode
+XMC4 GP VCP DN2 DN2 sg13_hv_pmos w=14u l=1u ng=2        ; as XMC3
 
-* ---- wire-load estimates (replaced by extraction once drawn)
+* floating current source
+XMFP B VAB_P A A sg13_hv_pmos w=35u l=1u ng=4           ; as XMABP, so both branches look alike
+XMFN A VAB_N B VSS sg13_hv_nmos w=12.5u l=1u ng=2       ; as XMABN
+
+* class-AB control pair
+XMABP GN VAB_P GP GP sg13_hv_pmos w=35u l=1u ng=4       ; ~10 uA at 0.3 uA/sq: near weak inversion, Vsg barely moves with the branch current
+XMABN GP VAB_N GN VSS sg13_hv_nmos w=12.5u l=1u ng=2    ; ~10 uA at 0.9 uA/sq, as XMABP
+
+* nmos cascodes
+XMC5 B VCN DP1 VSS sg13_hv_nmos w=20u l=1u ng=2         ; W/L 20 at the branch current
+XMC6 GN VCN DP2 VSS sg13_hv_nmos w=20u l=1u ng=2        ; as XMC5
+
+* bottom mirror
+XMB1 DP1 B VSS VSS sg13_hv_nmos w=42u l=2u ng=4         ; branch plus p drain, 21 to 35 uA; large gate area for the step, L 2 um for gain
+XMB2 DP2 B VSS VSS sg13_hv_nmos w=42u l=2u ng=4         ; as XMB1
+
+* wire-load estimates, replaced by extraction
 CW1 A VSS 10f
 CW2 B VSS 10f
 CW3 GP VSS 20f

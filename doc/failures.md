@@ -68,3 +68,43 @@ benches. All on the schematic.
    at L 0.4 um (less gate capacitance): 0.80 us at ss_cold, 0.34 to 0.80 us over the corners; the
    shift current at tt rose to about 2 x 21 uA and the power to 0.96 mW. Runs: `signoff sim ...
    follow --corner ss_cold` for each step, then the CI run of this landing.
+11. **Hand-over step still over budget after the tracking moved to VCS.** Symptom: offstep, 20
+   samples: 3 sigma 3.9 mV at tt and 4.2 mV at ff_hot against 3.6 mV, with followers 480u/0.6u,
+   n-pair and switch 140u/3.5u, p-pair 145u/1u. Cause, from runs with mismatch on in one group
+   only: the followers (0.58 mV sigma), the p-pair (0.50), the n-pair (0.54), the switch (0.45) and
+   the summing stage's bottom mirror (0.44, its current changes by the p-pair's 14 uA between the
+   ranges). The kit's dl of 3 nm a device is not scaled by area, so short pMOS devices keep a
+   floor that width does not lower. Fix: p-pair 218u/1.5u, followers 600u/1.5u, follower sources
+   160u/4u; sigma 0.94 mV at tt and 1.00 mV at ff_hot. Runs: `signoff sim ... offstep --samples 20`
+   at tt and ff_hot on scratch copies with mm_ok=0 outside the group (`make step-groups` repeats
+   the table).
+12. **Phase margin lost in the n range with the larger n-pair.** Symptom: pm at ff_hot 47.7 deg at
+   VCM 2.7 V (the p range kept 63 deg) with the n-pair at 140u/3.5u; 57.8 deg with the old 40u/1u.
+   Cause: the large source-side capacitance on the tail node TN turns the loop's common-mode part
+   into equal currents in both fold branches; one side reaches the output through the bottom
+   mirror, whose pole lags, so the two no longer cancel near the UGF. A bottom mirror of 21u/1u
+   gave +5 deg but raised the step's sigma from 0.995 to 1.26 mV, so it was not kept. Fix:
+   n-pair and switch 120u/3u, nulling resistors 19 -> 36 squares (59.7 deg on the schematic).
+   Runs: scratch pm over 2.4 to 3.4 V at ff_hot for each variant.
+13. **Test mode p at ff_hot missed after the redesign.** Symptom: testmode.p_ugf_ratio 0.796
+   against 0.8. Cause: switching the n tail off moves its 28 uA into the cascode branches, so the
+   class-AB control current rises and Iq falls (as in case 6, with a little less margin now).
+   Fix: each fold source split into 21 uA and a 14 uA share that is switched off with the n tail
+   (pr_sum XMF3/XMF4, XMSW7..9 on NOFF); the branches carry 21 uA in every mode and the ratio is
+   1.00 at every corner. Run: `signoff sim ... testmode --corner ff_hot`.
+14. **False operating points at ss_cold in the cm sweep.** Symptom: gm_ratio 21 at ss_cold, with
+   gm 11 uS at some common-mode points. Cause: the operating point failed (gmin and source stepping
+   both failed) and ngspice's transient fallback left the bench's servo unsettled, OUT at 0.03 V.
+   It appeared with the nulling resistor at 30 squares. Fix: rshunt = 1e12 in the [spice] options
+   (1 Tohm from every node to ground, far above any node impedance here); every point then
+   converges. Run: the sample deck rerun by hand with each option.
+15. **Wiring coupling cost 8 deg of phase margin on the extracted core.** Symptom: pm at ff_hot
+   51.5 deg extracted against 59.7 deg on the schematic. Cause: the layout's Metal2 tracks and
+   Metal3 spines ran at the minimum wide-line space, so the differential nets coupled: GPP to GPN
+   201 fF, INP to INN 127 fF, DN1 to DN2 47 fF. Fix: 1.6 um between tracks and spines; the
+   couplings fell to 37, 27 and under 20 fF and the margin to 57.7 deg. Runs: `signoff sim ... pm
+   --corner ff_hot` with and without --schematic, and the extracted netlist's capacitors summed by
+   net pair.
+16. **Metal2 area at the substrate-tie strips' via stacks.** Symptom: DRC M2.d, two errors. Cause: a
+   1 x 2 via_stack PCell from Metal1 to Metal3 leaves a Metal2 pad of about 0.12 um2. Fix: 3 rows.
+   Run: `signoff run signoff/pr_input.toml --only drc,lvs`.

@@ -7,7 +7,7 @@ PY      ?= python3
 CONF    := signoff/poise_rail.toml
 SIM     := build/signoff/poise_rail.sim
 
-.PHONY: run test pytest signoff devices tracking crossings mismatch-step plots clean
+.PHONY: run test pytest layout signoff devices tracking crossings mismatch-step plots clean
 
 # Main job: the whole buffer following the telemetry staircase at typical (schematic view);
 # prints its figures and writes build/follow_tt.png.
@@ -17,8 +17,15 @@ run:
 	  --note "Schematic view, tt 3.3 V 27 C: signoff sim $(CONF) follow --corner tt"
 	@echo "wrote build/follow_tt.png"
 
-# The test command (CI runs it): measurement-code tests, then the whole sign-off run.
-test: pytest signoff
+# The test command (CI runs it): measurement-code tests, the drawn input core, then the whole
+# sign-off run (on the extracted core) and the core's own sign-off (DRC, LVS, core.gm_ratio, fault).
+test: pytest layout signoff
+	$(SIGNOFF) run signoff/pr_input.toml
+
+# The input core's layout (klayout.db and the kit's PCells): build/gds/pr_input.gds
+KLAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
+layout:
+	$(KLAYOUT_PY) layout/pr_input.py
 
 pytest:
 	$(PY) -m pytest -q tests

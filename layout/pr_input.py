@@ -1,0 +1,490 @@
+#!/usr/bin/env python3
+"""pr_input layout: the input core of Poise-Rail, drawn with the kit's PCells (SG13_dev) in klayout.db.
+
+    $PYTHON_EXE layout/pr_input.py [--netlist FILE] [--out FILE]      (make layout)
+    klayout -zz -r scripts/layout_png.py -rd gds=... -rd png=... -rd note=...   (the doc's PNG)
+
+Writes build/gds/pr_input.gds. Device sizes (w, l, ng) are read from netlist/pr_input.spice, so the
+lead's retuning needs only a rerun (--netlist/--out for trials). Floorplan, bottom to top:
+  n switches, n tail beside them | substrate-tie strip | n-pair + current switch (one matched
+  group of four on TN: 2 rows, common centroid, dummies) | substrate-tie strip |
+  left column: p tail, p-pair (2 rows, common centroid, dummies, well on TP), p switches;
+  right column: fixed sources (2 rows, common centroid, dummies), followers (well islands
+  ABBA over BAAB, each well on its own source, dummies)
+A row is one PCell with one finger per gate; every finger's gate and every source/drain stripe is
+taken by a Metal1 stub to its net's Metal2 track beside the row. Each track runs to a Metal3 spine
+line of its net: on the left (where the ports are labelled) or, for the right column and the n tail,
+on the right; Metal2 bridges over the top and under the bottom join the two spines. The second row
+of an array is the first one reversed, which puts every device's centroid in the array's centre.
+A dummy's gate and outer stripe take the end stripe's net, so LVS drops it (shorted).
+"""
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+K = os.environ.get("PDK_ROOT", "/opt/pdk") + "/ihp-sg13g2/libs.tech/klayout"
+sys.path[:0] = [K + "/python", K + "/python/pycell4klayout-api/source/python"]
+import klayout.db as db  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402,F401  (registers SG13_dev)
+
+ROOT = Path(__file__).resolve().parents[1]
+NETLIST = ROOT / "netlist/pr_input.spice"
+OUT = ROOT / "build/gds/pr_input.gds"
+
+# ---- rules and pitches (um). The wide-line spacings stand here once.
+M1_E = 0.22        # M1.e: Metal1 space where a line is wider than 0.3 um
+M2_E = 0.24        # M2.e: Metal2 space where a line is wider than 0.39 um
+M3_E = 0.24        # M3.e: Metal3 likewise
+TRACK = 0.60       # Metal2 tracks and Metal3 spine lines: wide lines
+SPACE = 1.60       # between tracks, well above M2.e and M3.e: the differential nets run side by side
+PITCH2 = TRACK + max(M2_E, SPACE)
+PITCH3 = TRACK + max(M3_E, SPACE)
+VIA = 0.19         # Via1 / Via2 (V1.a, V2.a)
+CNT, CNT_PITCH, CNT_ENC = 0.16, 0.34, 0.07   # Cnt.a, Cnt.a + Cnt.b, Cnt.d
+HEAD_Y = 0.30      # poly contacts this far past the Activ edge (Cnt.e 0.14, past the PCell's end-cap)
+STUB = VIA + 0.10  # Metal1 stub: via plus the 0.05 end-cap each side (V1.c1)
+FINGER_MAX = 10.0  # model validity: W <= 10 um a finger
+GRID = 0.005
+WELL_ENC = 0.62    # NW.c1 / NW.e1: NWell around P+ and n-tie Activ inside ThickGateOx
+WELL_GAP = 2.5     # NW.b1 1.8, and the ntap's nBuLay: NBL.c 3.2 / NBL.d 2.2 less its inset
+TIE_W = 1.0        # ntap1/ptap1 width (NBL.a: ntap1 1 um wide); their Metal1 (0.84 um) is wide
+TIE_M1_IN = 0.08   # the tie PCell's Metal1 inset from its Activ
+LOOP_X = 0.25      # dummy loop: its Metal1 runs this far outside the row's Activ
+NBL_F = 0.74       # ntap's nBuLay (0.24 past its Activ) to unrelated P+ Activ, NBL.f 0.5
+# tie Activ to the row's Activ: the tie's wide Metal1 stands M1_E off the dummy's loop, or NBL.f
+TIE_GAP = round(max(LOOP_X + STUB + M1_E - TIE_M1_IN, NBL_F), 3)
+SD_CLEAR = 0.45    # row Activ edge to the first source/drain track's edge
+GATE_CLEAR = 0.90  # row Activ edge to the first gate track's edge (poly contact head below)
+BAND_GAP = 2.5     # between bands' boxes (wells of different nets, NW.d1, NW.f1)
+SPINE_GAP = 2.0    # spine to the bands
+
+L_ = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0),
+      "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Metal3.label": (30, 25),
+      "NWell": (31, 0), "ThickGateOx": (44, 0)}
+
+
+def um(text):
+    """'140u' or '1e-6' or '0.5u' in um."""
+    m = re.fullmatch(r"([-+.\deE]+)([a-zA-Z]*)", text)
+    scale = {"": 1e6, "u": 1, "n": 1e-3, "m": 1e3, "p": 1e-6}[m[2].lower()[:1]]
+    return float(m[1]) * scale
+
+
+def sizes(path):
+    """The subcircuit's ports, and {name: dict(nets, model, w, l, ng)} of each X device in it
+    (inline ';' comments cut)."""
+    found, ports = {}, []
+    for line in path.read_text().splitlines():
+        line = line.split(";")[0].split("$")[0].strip()
+        if line.lower().startswith(".subckt"):
+            ports = [n.upper() for n in line.split()[2:]]
+        if not re.match(r"X", line, re.I):
+            continue
+        words = line.split()
+        params = dict(w.lower().split("=") for w in words if "=" in w)
+        found[words[0].upper()] = dict(nets=[n.upper() for n in words[1:5]], model=words[5].lower(),
+                                       w=um(params["w"]), l=um(params["l"]), ng=int(params.get("ng", 1)))
+    return ports, found
+
+
+def fingers(dev):
+    """Fingers and finger width: ng, or a multiple of it where a finger would pass 10 um."""
+    nf = dev["ng"] * math.ceil(dev["w"] / dev["ng"] / FINGER_MAX - 1e-9)
+    fw = round(dev["w"] / nf / GRID) * GRID
+    if fw < 0.3:
+        fw = round(fw / 0.01) * 0.01
+    return nf, round(fw, 3)
+
+
+class Drawing:
+    def __init__(self):
+        self.ly = db.Layout()
+        self.ly.dbu = 0.001
+        self.top = self.ly.create_cell("pr_input")
+        self.tracks = []   # (net, y, x_left, x_right, spine side 'L' or 'R')
+        self.side = "L"
+        self.ties = []     # (net, y) of Metal1 tie strips that reach the spine on Metal1
+        self.labels = {}
+
+    def box(self, layer, x1, y1, x2, y2):
+        self.top.shapes(self.ly.layer(*L_[layer])).insert(
+            db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+    def via(self, layer, x, y):
+        self.box(layer, x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+
+    def pcell(self, name, x, y, **params):
+        cell = self.ly.create_cell(name, "SG13_dev", params)
+        self.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x, y)))
+        return cell
+
+    def boxes(self, cell, layer, x, y):
+        it = cell.begin_shapes_rec(self.ly.layer(*L_[layer]))
+        out = []
+        while not it.at_end():
+            b = it.shape().dbox.transformed(it.dtrans())
+            out.append(db.DBox(b.left + x, b.bottom + y, b.right + x, b.top + y))
+            it.next()
+        return sorted(out, key=lambda b: (b.left, b.bottom))
+
+
+D = None
+
+
+def segment(x, y, kind, L, fw, gates, stripes, dummies, gate_up, ties, tracks_g, tracks_sd):
+    """One PCell row at Activ origin (x, y): gates[i] = gate net of finger i, stripes[j] = net of
+    stripe j (len(gates)+1). With dummies, a finger is added at each end whose gate and outer stripe
+    take the end stripe's net. ties: net of the tie strips at both ends (ptap1 for nmos, ntap1 for
+    pmos) or None. tracks_g/tracks_sd: {net: y} of the tracks on the gate / source-drain side.
+    Returns (x_left, x_right) of the segment with its ties."""
+    gates, stripes = list(gates), list(stripes)
+    if dummies:
+        gates = [stripes[0]] + gates + [stripes[-1]]
+        stripes = [stripes[0]] + stripes + [stripes[-1]]
+    nf = len(gates)
+    cell = D.pcell(kind + "HV", x, y, w=fw * nf * 1e-6, l=L * 1e-6, ng=nf)
+    polys, metal = D.boxes(cell, "GatPoly", x, y), D.boxes(cell, "Metal1", x, y)
+    assert len(polys) == nf and len(metal) == nf + 1, (kind, L, fw, nf, len(polys), len(metal))
+    x_l, x_r = x, metal[-1].right + 0.07
+    sgn = 1 if gate_up else -1
+    edge_g, edge_sd = (y + fw, y) if gate_up else (y, y + fw)
+    # poly contact heads on the gate side, one Metal1 pad each
+    pads = []
+    h0, h1 = HEAD_Y, HEAD_Y + CNT       # the contacts' rows, from the Activ edge
+    for p in polys:
+        D.box("GatPoly", p.left, edge_g, p.right, edge_g + sgn * (h1 + CNT_ENC))
+        n = max(1, int((p.width() - 2 * CNT_ENC - CNT) / CNT_PITCH + 1e-9) + 1)
+        span = CNT + (n - 1) * CNT_PITCH
+        c0 = p.center().x - span / 2
+        for k in range(n):
+            cx = c0 + k * CNT_PITCH
+            D.box("Cont", cx, edge_g + sgn * h0, cx + CNT, edge_g + sgn * h1)
+        pads.append((c0 - 0.05, c0 + span + 0.05))   # M1.c1 end-caps
+        D.box("Metal1", pads[-1][0], edge_g + sgn * (h0 - 0.04), pads[-1][1], edge_g + sgn * (h1 + 0.04))
+    # gate stubs to the gate tracks (left part of the gate when gates point up, right part when down)
+    for i, (p, net) in enumerate(zip(polys, gates)):
+        if dummies and i in (0, nf - 1):
+            continue
+        sx = p.left + STUB / 2 if gate_up else p.right - STUB / 2
+        ty = tracks_g[net]
+        D.box("Metal1", sx - STUB / 2, edge_g + sgn * (h0 - 0.04), sx + STUB / 2, ty + sgn * (VIA / 2 + 0.05))
+        D.via("Via1", sx, ty)
+    # source/drain stubs to their tracks
+    for m, net in zip(metal, stripes):
+        sx = m.center().x
+        ty = tracks_sd[net]
+        D.box("Metal1", sx - STUB / 2, edge_sd + sgn * 0.2, sx + STUB / 2, ty - sgn * (VIA / 2 + 0.05))
+        D.via("Via1", sx, ty)
+    # dummies: gate pad looped round the row's end to the outer stripe's stub
+    if dummies:
+        for pad, m, side in ((pads[0], metal[0], -1), (pads[-1], metal[-1], 1)):
+            xo = (x_l - LOOP_X) if side < 0 else (x_r + LOOP_X)
+            xi = xo + side * STUB
+            a, b = sorted((xi, m.center().x))
+            D.box("Metal1", min(a, pad[0]), edge_g + sgn * (h0 - 0.04), max(b, pad[1]), edge_g + sgn * (h1 + 0.04))
+            D.box("Metal1", xo, edge_g + sgn * (h1 + 0.04), xi, edge_sd - sgn * (h1 + 0.04))
+            D.box("Metal1", a, edge_sd - sgn * (h0 - 0.04), b, edge_sd - sgn * (h1 + 0.04))
+    # ties at both ends, their Metal1 taken to the tie net's source/drain track
+    left, right = x_l, x_r
+    if ties:
+        tl = round(max(fw, 1.0) / 0.01) * 0.01
+        for tx in (x_l - TIE_GAP - TIE_W, x_r + TIE_GAP):
+            tcell = D.pcell("ptap1" if kind == "nmos" else "ntap1", tx, y + (fw - tl) / 2, w=TIE_W * 1e-6, l=tl * 1e-6)
+            tm = D.boxes(tcell, "Metal1", tx, y + (fw - tl) / 2)[0]
+            ty = tracks_sd[ties]
+            D.box("Metal1", tm.left, tm.center().y, tm.right, ty - sgn * (VIA / 2 + 0.05))
+            D.via("Via1", tm.center().x, ty)
+        left, right = x_l - TIE_GAP - TIE_W, x_r + TIE_GAP + TIE_W
+    return left, right
+
+
+def channel(edge, sgn, clear, nets):
+    """{net: y} of tracks stacked away from an Activ edge (sgn +1 up, -1 down)."""
+    return {net: edge + sgn * (clear + TRACK / 2 + k * PITCH2) for k, net in enumerate(nets)}
+
+
+def extent(edge, sgn, clear, nets):
+    return edge + sgn * (clear + len(nets) * PITCH2)
+
+
+def pair_row(devs, nper):
+    """Finger gates and stripe nets of one row of an array. devs: [(gate, drain group)] where each
+    drain group is the list of (gate net) sharing that drain; two drain groups, interleaved in
+    2-finger units ABBA, and within a group finger by finger ABBA."""
+    groups = []
+    for drain, members in devs:
+        seq = []
+        for k in range(nper * len(members)):
+            seq.append(members[[0, 1, 1, 0][k % 4] % len(members)])
+        groups.append([drain, seq])
+    units = sum(len(g[1]) for g in groups) // 2
+    gates, drains = [], []
+    for k in range(units):
+        g = groups[[0, 1, 1, 0][k % 4] % len(groups)]
+        if not g[1]:
+            g = next(h for h in groups if h[1])
+        gates += g[1][:2]
+        g[1] = g[1][2:]
+        drains.append(g[0])
+    return gates, drains
+
+
+def stripes_of(source, drains):
+    s = [source]
+    for d in drains:
+        s += [d, source]
+    return s
+
+
+def array(x, y, kind, L, fw, devs, nper, source, tie, well):
+    """Two mirrored rows: row 0 gates up, row 1 (the first reversed) gates down above it.
+    devs: [(drain, [gate of each device on that drain])]. Returns the band's box (x1, y1, x2, y2)."""
+    gate_nets = list(dict.fromkeys(g for _, gs in devs for g in gs))
+    sd_nets = list(dict.fromkeys([d for d, _ in devs] + [source] + [tie] * bool(tie)))
+    gates, drains = pair_row(devs, nper)
+    st = stripes_of(source, drains)
+    y = y + SD_CLEAR + len(sd_nets) * PITCH2           # y: the band's foot; now row 0's Activ
+    x = x + (TIE_W + TIE_GAP if tie else 0) + (WELL_ENC if well else 0)
+    sd0 = channel(y, -1, SD_CLEAR, sd_nets)
+    y0_bot = extent(y, -1, SD_CLEAR, sd_nets)
+    g0 = channel(y + fw, 1, GATE_CLEAR, gate_nets)
+    top0 = extent(y + fw, 1, GATE_CLEAR, gate_nets)
+    gap = top0 - (y + fw) + GATE_CLEAR + len(gate_nets) * PITCH2
+    if well == "islands":
+        gap = max(gap, 2 * WELL_ENC + WELL_GAP)
+    y1 = y + fw + gap
+    g1 = channel(y1, -1, GATE_CLEAR, gate_nets)
+    sd1 = channel(y1 + fw, 1, SD_CLEAR, sd_nets)
+    y1_top = extent(y1 + fw, 1, SD_CLEAR, sd_nets)
+    left, right = segment(x, y, kind, L, fw, gates, st, True, True, tie, g0, sd0)
+    segment(x, y1, kind, L, fw, gates[::-1], st[::-1], True, False, tie, g1, sd1)
+    for net, ty in list(sd0.items()) + list(g0.items()) + list(g1.items()) + list(sd1.items()):
+        D.tracks.append((net, ty, left, right, D.side))
+    if well:
+        D.box("NWell", left - WELL_ENC, y - WELL_ENC, right + WELL_ENC, y1 + fw + WELL_ENC)
+    return left, y0_bot, right, y1_top
+
+
+def islands(x, y, fw, L, isl, nper, gate_of, source_of, drain):
+    """Followers: two rows of well islands; isl = pattern of row 0 (e.g. 'ABBA'), row 1 its swap.
+    Adjacent islands of one device merge. Each island: dummies, ntaps on its source."""
+    gate_nets, sd_nets = [gate_of["A"], gate_of["B"]], [source_of["A"], source_of["B"], drain]
+    y = y + SD_CLEAR + len(sd_nets) * PITCH2
+    sd0 = channel(y, -1, SD_CLEAR, sd_nets)
+    y0_bot = extent(y, -1, SD_CLEAR, sd_nets)
+    g0 = channel(y + fw, 1, GATE_CLEAR, gate_nets)
+    gap = max(extent(y + fw, 1, GATE_CLEAR, gate_nets) - (y + fw) + GATE_CLEAR + len(gate_nets) * PITCH2,
+              2 * WELL_ENC + WELL_GAP)
+    y1 = y + fw + gap
+    g1 = channel(y1, -1, GATE_CLEAR, gate_nets)
+    sd1 = channel(y1 + fw, 1, SD_CLEAR, sd_nets)
+    y1_top = extent(y1 + fw, 1, SD_CLEAR, sd_nets)
+    swap = {"A": "B", "B": "A"}
+    right = x
+    for row, (yy, up, gt, st_) in enumerate(((y, True, g0, sd0), (y1, False, g1, sd1))):
+        pat = isl if row == 0 else "".join(swap[c] for c in isl)
+        runs = re.findall(r"A+|B+", pat)
+        xx = x
+        for run in runs:
+            d = run[0]
+            n = nper * len(run)
+            src = source_of[d]
+            # left tie sits TIE_GAP + TIE_W left of the Activ
+            ax = xx + TIE_W + TIE_GAP + WELL_ENC
+            l_, r_ = segment(ax, yy, "pmos", L, fw, [gate_of[d]] * n, stripes_of(src, [drain] * (n // 2)),
+                             True, up, src, gt, st_)
+            D.box("NWell", l_ - WELL_ENC, yy - WELL_ENC, r_ + WELL_ENC, yy + fw + WELL_ENC)
+            xx = r_ + WELL_ENC + WELL_GAP
+        right = max(right, xx - WELL_GAP)
+    for net, ty in list(sd0.items()) + list(g0.items()) + list(g1.items()) + list(sd1.items()):
+        D.tracks.append((net, ty, x, right, D.side))
+    return x, y0_bot, right, y1_top
+
+
+def single(x, y, kind, segs, gate_up, tie, well):
+    """One row of segments (each: L, fw, gates, stripes, dummies), a track for each net that it
+    uses (taken from the segments, so that the netlist's wiring is drawn). Returns the band's box."""
+    gate_nets = list(dict.fromkeys(n for seg in segs for n in seg[2]))
+    sd_nets = list(dict.fromkeys([tie] * bool(tie) + [n for seg in segs for n in seg[3]]))
+    sgn = 1 if gate_up else -1
+    fw = max(s[1] for s in segs)
+    # put the row so that its lower edge (channel included) sits at y
+    below = SD_CLEAR + len(sd_nets) * PITCH2 if gate_up else GATE_CLEAR + len(gate_nets) * PITCH2
+    ya = y + below
+    edge_g, edge_sd = (ya + fw, ya) if gate_up else (ya, ya + fw)
+    gt = channel(edge_g, sgn, GATE_CLEAR, gate_nets)
+    st = channel(edge_sd, -sgn, SD_CLEAR, sd_nets)
+    top = ya + fw + (GATE_CLEAR + len(gate_nets) * PITCH2 if gate_up else SD_CLEAR + len(sd_nets) * PITCH2)
+    xx = x + (TIE_W + TIE_GAP if tie else 0) + (WELL_ENC if well else 0)
+    right = xx
+    for L, w, gates, stripes, dummies in segs:
+        l_, r_ = segment(xx, ya, kind, L, w, gates, stripes, dummies, gate_up, tie, gt, st)
+        right = r_
+        xx = r_ + TIE_W + 2.0 + (TIE_GAP if tie else 0)
+    for net, ty in list(gt.items()) + list(st.items()):
+        D.tracks.append((net, ty, x, right, D.side))
+    if well:
+        D.box("NWell", x, ya - WELL_ENC, right + WELL_ENC, ya + fw + WELL_ENC)
+    return x, y, right + (WELL_ENC if well else 0), top
+
+
+def tie_strip(x, y, width, net):
+    """A horizontal substrate-tie strip (ptap1) whose Metal1 runs left to the spine."""
+    c = D.pcell("ptap1", x, y, w=width * 1e-6, l=TIE_W * 1e-6)
+    D.ties.append((net, D.boxes(c, "Metal1", x, y)[0]))
+
+
+def build(netlist=NETLIST, out=OUT):
+    global D
+    D = Drawing()
+    ports, dev = sizes(Path(netlist))
+
+    def sz(name):
+        return (*fingers(dev[name]), dev[name]["l"])
+
+    def switch(name):
+        nf, fw, L = sz(name)
+        assert nf == 1, f"{name}: switches are drawn single-finger"
+        drain, gate, source = dev[name]["nets"][:3]
+        return L, fw, gate, drain, source
+
+    def group(*names):
+        """A matched group's wiring from the netlist: [(drain, [gates])], common source, bulk."""
+        size = sz(names[0])
+        assert all(sz(n) == size for n in names), f"{names}: a matched group holds equal devices"
+        by_drain = {}
+        for n in names:
+            by_drain.setdefault(dev[n]["nets"][0], []).append(dev[n]["nets"][1])
+        (source, bulk), = {tuple(dev[n]["nets"][2:4]) for n in names}
+        return size, list(by_drain.items()), source, bulk
+
+    def tail(name):
+        nf, fw, L = sz(name)
+        drain, gate, source, bulk = dev[name]["nets"]
+        return [(L, fw, [gate] * nf, stripes_of(source, [drain] * (nf // 2)), True)], bulk
+
+    # every net, in the spine's order: ports first, then the inner nets (labelled too: benches probe them)
+    nets = ports + sorted({n for d in dev.values() for n in d["nets"]} - set(ports))
+    spine_x = {n: i * PITCH3 + TRACK / 2 for i, n in enumerate(nets)}
+    x0 = len(nets) * PITCH3 + SPINE_GAP
+    boxes = []
+
+    def add(box):
+        boxes.append(box)
+        return box[3] + BAND_GAP
+
+    # n switches (at the edge): SW1 and SW3 share TGN; SW4 beside. To the left spine.
+    L1, w1, g1, d1, s1 = switch("XMSW1")
+    L3, w3, g3, d3, s3 = switch("XMSW3")
+    L4, w4, g4, d4, s4 = switch("XMSW4")
+    assert s1 == d3 and (L1, w1) == (L3, w3)
+    nsw = single(x0, 0.0, "nmos", [(L1, w1, [g1, g3], [d1, s1, s3], False), (L4, w4, [g4], [d4, s4], False)],
+                 True, "VSS", False)
+    boxes.append(nsw)
+    # n tail beside them, under the n group; to the right spine
+    segs, bulk = tail("XMTN")
+    D.side = "R"
+    y = add(single(nsw[2] + WELL_GAP, 0.0, "nmos", segs, True, bulk, False))
+    D.side = "L"
+    y = max(y, nsw[3] + BAND_GAP)
+    y_strip1, y = y, y + TIE_W + BAND_GAP
+    # n-pair and n current switch: one matched group of four on TN (MN1 and MCS2 drain into DN2)
+    (nf, fw, L), devs, source, bulk = group("XMN1", "XMN2", "XMCS2", "XMCS1")
+    assert nf % 2 == 0 and len(devs) == 2, "n group: two drains, even fingers a device (half in each row)"
+    quad = array(x0, y, "nmos", L, fw, devs, nf // 2, source, None, None)
+    y = add(quad)
+    tie_strip(quad[0], y_strip1, quad[2] - quad[0], bulk)
+    tie_strip(quad[0], y, quad[2] - quad[0], bulk)
+    y += TIE_W + BAND_GAP
+    # Above: two columns. Left (to the left spine): p tail, p-pair, p switches. Right (to a spine
+    # of its own on the right, joined to the left one by Metal2 bridges over the top): the fixed
+    # sources and the followers.
+    y_up = y
+    # p tail, well on VDD
+    segs, bulk = tail("XMTP")
+    y = add(single(x0, y, "pmos", segs, True, bulk, True))
+    # p-pair, well on TP (MP1: gate GPP, drain DP2)
+    (nf, fw, L), devs, source, bulk = group("XMP1", "XMP2")
+    assert nf % 4 == 0 and len(devs) == 2, "p-pair: 2-finger units, half in each row"
+    y = add(array(x0, y, "pmos", L, fw, devs, nf // 2, source, bulk, "one"))
+    # p switches (at the edge), well on VDD: SW2 alone; SW5 and SW6 share TGP
+    L2, w2, g2, d2, s2 = switch("XMSW2")
+    L5, w5, g5, d5, s5 = switch("XMSW5")
+    L6, w6, g6, d6, s6 = switch("XMSW6")
+    assert s5 == d6 and (L5, w5) == (L6, w6)
+    y_left = add(single(x0, y, "pmos", [(L2, w2, [g2], [d2, s2], False), (L5, w5, [g5, g6], [d5, s5, s6], False)],
+                        False, dev["XMSW6"]["nets"][3], True))
+    x1 = max(b[2] for b in boxes[-3:]) + WELL_GAP
+    D.side, y = "R", y_up
+    # fixed sources MS3 (drain GPP) and MS4 (GPN), well on VDD
+    (nf, fw, L), devs, source, bulk = group("XMS3", "XMS4")
+    assert nf % 4 == 0 and len(devs) == 2, "sources: 2-finger units, half in each row"
+    y = add(array(x1, y, "pmos", L, fw, devs, nf // 2, source, bulk, "one"))
+    # followers: well islands ABBA over BAAB, each well on its own source
+    nf, fw, L = sz("XMS1")
+    assert sz("XMS2") == (nf, fw, L) and nf % 4 == 0, "followers: 2 or 4 islands a device, even fingers each"
+    (d1, g1, s1, b1), (d2, g2, s2, b2) = dev["XMS1"]["nets"], dev["XMS2"]["nets"]
+    assert d1 == d2 and (s1, s2) == (b1, b2), "followers: common drain, each well on its own source"
+    pattern = "ABBA" if nf % 8 == 0 else "AB"   # row 0; row 1 swapped: BAAB or BA
+    y = add(islands(x1, y, fw, L, pattern, nf // (2 * pattern.count("A")), {"A": g1, "B": g2}, {"A": s1, "B": s2}, d1))
+    y_top = max(y, y_left)
+
+    # spines: each track runs to its net's Metal3 line and lands there on a Via2
+    right_nets = [n for n in nets if any(t[0] == n and t[4] == "R" for t in D.tracks)]
+    x2 = max(t[3] for t in D.tracks if t[4] == "R") + SPINE_GAP
+    spine_r = {n: x2 + i * PITCH3 + TRACK / 2 for i, n in enumerate(right_nets)}
+    lo, hi = {}, {}
+
+    def reach(key, yy):
+        lo[key], hi[key] = min(lo.get(key, yy), yy), max(hi.get(key, yy), yy)
+
+    for net, ty, xl, xr, side in D.tracks:
+        if side == "L":
+            D.box("Metal2", spine_x[net] - TRACK / 2, ty - TRACK / 2, xr, ty + TRACK / 2)
+            D.via("Via2", spine_x[net], ty)
+        else:
+            D.box("Metal2", xl, ty - TRACK / 2, spine_r[net] + TRACK / 2, ty + TRACK / 2)
+            D.via("Via2", spine_r[net], ty)
+        reach((net, side), ty)
+    for net, m in D.ties:
+        D.box("Metal1", spine_x[net] - TRACK / 2, m.bottom, m.left + 0.1, m.top)
+        D.pcell("via_stack", spine_x[net], m.center().y, b_layer="Metal1", t_layer="Metal3",
+                vn_columns=1, vn_rows=3)
+        reach((net, "L"), m.center().y)
+    # bridges join each right spine line to its left one: under the bottom for nets that the
+    # right side uses only there (the n tail's), else over the top
+    below = [n for n in right_nets if max(t[1] for t in D.tracks if t[0] == n and t[4] == "R") < y_up]
+    above = [n for n in right_nets if n not in below]
+    for net in right_nets:
+        k = (below if net in below else above).index(net)
+        yb = y_top + TRACK / 2 + k * PITCH2 if net in above else -BAND_GAP - TRACK / 2 - k * PITCH2
+        D.box("Metal2", spine_x[net] - TRACK / 2, yb - TRACK / 2, spine_r[net] + TRACK / 2, yb + TRACK / 2)
+        for x in (spine_x[net], spine_r[net]):
+            D.via("Via2", x, yb)
+        reach((net, "L"), yb)
+        reach((net, "R"), yb)
+    for (net, side) in lo:
+        x = (spine_x if side == "L" else spine_r)[net]
+        D.box("Metal3", x - TRACK / 2, lo[net, side] - TRACK, x + TRACK / 2, hi[net, side] + TRACK)
+        if side == "L":
+            D.top.shapes(D.ly.layer(*L_["Metal3.label"])).insert(
+                db.DText(net, db.DTrans(x, (lo[net, side] + hi[net, side]) / 2)))
+    b = D.top.dbbox()
+    D.box("ThickGateOx", b.left - 0.5, b.bottom - 0.5, b.right + 0.5, b.top + 0.5)
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    D.ly.write(str(out))
+    b = D.top.dbbox()
+    print(f"wrote {out}: {b.width():.1f} x {b.height():.1f} um")
+    return D
+
+
+if __name__ == "__main__":
+    import argparse
+    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    ap.add_argument("--netlist", default=NETLIST, help="schematic to read the sizes from")
+    ap.add_argument("--out", default=OUT, help="GDS to write")
+    a = ap.parse_args()
+    build(a.netlist, a.out)

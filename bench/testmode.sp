@@ -1,14 +1,7 @@
-* testmode: each pair alone through the buffer (open loop, OUT held at VDD/2 by the servo).
-*   p_ugf_ratio = UGF(0.5 V, TM_NOFF high) / UGF(0.5 V, normal)
-*   n_ugf_ratio = UGF(VDD-0.5 V, TM_POFF high) / UGF(VDD-0.5 V, normal)
-* Off-state checks (project rows), so that a dead or swapped switch fails:
-*   noff_tail_pct / poff_tail_pct: the switched-off tail's current in % of its on current,
-*     each at a common mode where that pair conducts (VDD-0.2 V for n, 0.2 V for p)
-*   noff_ugf_pct / poff_ugf_pct: UGF in the switched-off pair's own range (VDD-0.2 V for n,
-*     0.2 V for p) in % of normal at the same level
-*   noff_tail_1us_pct: n tail current 1 us after a TM_NOFF rising edge (Vtmn_edge, 1 ns edge
-*     through 1 kohm), in % of its on current
-* A UGF where the gain never reaches 1 is 0.
+* testmode: each pair alone through the buffer, and the switched-off tail
+* Tail currents are read at pr_sum's fold nodes (n: fold sources minus pMOS cascodes; p: bottom
+* mirror minus nMOS cascodes), because pr_sum keeps its schematic device names when pr_input is
+* extracted. A UGF where the gain never reaches 1 is 0.
 .include $ROOT/netlist/poise_rail.spice
 .include $ROOT/bench/harness.inc
 .include $ROOT/bench/servo.inc
@@ -27,14 +20,17 @@ Vac cm inp_drv dc 0 ac 1
 Rinp inp_drv inp 1k
 .control
 set num_threads=1
-save all @n.xdut.xin.xmtn.nsg13_hv_nmos[ids] @n.xdut.xin.xmtp.nsg13_hv_pmos[ids]
+save all @n.xdut.xsum.xmf1.nsg13_hv_pmos[ids] @n.xdut.xsum.xmf2.nsg13_hv_pmos[ids]
++ @n.xdut.xsum.xmf3.nsg13_hv_pmos[ids] @n.xdut.xsum.xmf4.nsg13_hv_pmos[ids]
++ @n.xdut.xsum.xmc3.nsg13_hv_pmos[ids] @n.xdut.xsum.xmc4.nsg13_hv_pmos[ids]
++ @n.xdut.xsum.xmb1.nsg13_hv_nmos[ids] @n.xdut.xsum.xmb2.nsg13_hv_nmos[ids]
++ @n.xdut.xsum.xmc5.nsg13_hv_nmos[ids] @n.xdut.xsum.xmc6.nsg13_hv_nmos[ids]
 * cases k: vcm, TM_NOFF level, TM_POFF level
 *   0 normal 0.5 V      1 TM_NOFF 0.5 V        (p alone, locked row)
 *   2 normal 0.2 V      3 TM_POFF 0.2 V        (p off in its own range: off checks)
 *   4 normal VDD-0.5 V  5 TM_POFF VDD-0.5 V    (n alone, locked row)
 *   6 normal VDD-0.2 V  7 TM_NOFF VDD-0.2 V    (n off in its own range: off checks)
-* The off checks sit 0.2 V inside the rails, where the other pair is off at every corner;
-* at 0.5 V the n-pair still carries part of the gm at the hot corners (see p_ugf_ratio).
+* The off checks sit 0.2 V inside the rails, where the other pair is off at every corner.
 let cv = vector(8)
 let cv[0] = vlo
 let cv[1] = vlo
@@ -62,8 +58,8 @@ repeat 8
   alter Vtmn dc = $&vn
   alter Vtmp dc = $&vp
   op
-  let itn[k] = abs(@n.xdut.xin.xmtn.nsg13_hv_nmos[ids])
-  let itp[k] = abs(@n.xdut.xin.xmtp.nsg13_hv_pmos[ids])
+  let itn[k] = @n.xdut.xsum.xmf1.nsg13_hv_pmos[ids] + @n.xdut.xsum.xmf2.nsg13_hv_pmos[ids] + @n.xdut.xsum.xmf3.nsg13_hv_pmos[ids] + @n.xdut.xsum.xmf4.nsg13_hv_pmos[ids] - @n.xdut.xsum.xmc3.nsg13_hv_pmos[ids] - @n.xdut.xsum.xmc4.nsg13_hv_pmos[ids]
+  let itp[k] = @n.xdut.xsum.xmb1.nsg13_hv_nmos[ids] + @n.xdut.xsum.xmb2.nsg13_hv_nmos[ids] - @n.xdut.xsum.xmc5.nsg13_hv_nmos[ids] - @n.xdut.xsum.xmc6.nsg13_hv_nmos[ids]
   ac dec 20 1k 1g
   let adb = db(v(out)/(v(inp)-v(inn)))
   let amax = vecmax(adb)
@@ -102,8 +98,8 @@ if ion[1] < 1e-12
 end
 let p_ugf_ratio = ugfs[1]/un[0]
 let n_ugf_ratio = ugfs[5]/un[2]
-let noff_tail_pct = 100*itn[7]/ion[0]
-let poff_tail_pct = 100*itp[3]/ion[1]
+let noff_tail_pct = 100*abs(itn[7])/ion[0]
+let poff_tail_pct = 100*abs(itp[3])/ion[1]
 let noff_ugf_pct = 100*ugfs[7]/un[3]
 let poff_ugf_pct = 100*ugfs[3]/un[1]
 echo "p_ugf_ratio = $&p_ugf_ratio"
@@ -117,7 +113,8 @@ alter Vcm dc = $&vhi2
 alter Vtmp dc = 0
 alter Vtmn dc = 0
 tran 1n 2.2u 0 5n
-meas tran itn1 find @n.xdut.xin.xmtn.nsg13_hv_nmos[ids] at=2u
+let itnt = @n.xdut.xsum.xmf1.nsg13_hv_pmos[ids] + @n.xdut.xsum.xmf2.nsg13_hv_pmos[ids] + @n.xdut.xsum.xmf3.nsg13_hv_pmos[ids] + @n.xdut.xsum.xmf4.nsg13_hv_pmos[ids] - @n.xdut.xsum.xmc3.nsg13_hv_pmos[ids] - @n.xdut.xsum.xmc4.nsg13_hv_pmos[ids]
+meas tran itn1 find itnt at=2u
 let noff_tail_1us_pct = 100*abs(itn1)/ion[0]
 echo "noff_tail_1us_pct = $&noff_tail_1us_pct"
 .endc

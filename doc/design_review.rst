@@ -1,34 +1,188 @@
-Design review cases held for the plan
-=====================================
+Design review
+=============
 
-Cases from the second review of the plan that held when simulated, in the project's own words.
-Each names the run that shows it and where it now stands. Runs are on the schematic.
+The table holds every case found by the reviews of the plan (R1 to R10, S1 and S2), of the
+first cut (R11 to R13) and of the change to the shifter's tracking (R14 to R16). High severity
+means a specification row fails or a check passes a broken circuit. Medium means a check reads
+wrong or a case is not shown. "First redesign runs" are ``signoff sim`` runs of the design with
+the tracking on VCS, on the schematic. "First-cut CI run" is the whole sign-off run of the first
+cut, also on the schematic. Nothing is drawn yet, so every extracted-core run is still open.
 
-1. The shifter's I R drop turns mismatch into a hand-over step
---------------------------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 7 24 16 22
 
-Each side's p gate sits ``It * R`` (about 0.9 V at tt, 1.7 V at ff_hot) above its follower's
-source, and each side has its own tracking source, resistor and follower. Their mismatch is an
-offset of the p-pair that the n-pair does not have, so the output steps as a signal crosses the
-hand-over. A rectangular error wave of height D with the hand-over near 0.7 V on a 0.2 V to
-VDD-0.2 V sine carries harmonics of about 0.29 D, so -60 dB THD allows D of 3.6 mV.
-
-The project row ``offset_step`` (bench ``offstep``: offset at 0.5 V minus offset at VDD-0.5 V,
-20 fixed-seed mismatch samples at tt and at ff_hot, 3 sigma within +-3.6 mV) now gates CI. It is
-missed: 3 sigma 15 mV at tt and 19 mV at ff_hot (CI run of this landing; the first whole run had
-39 mV at tt). Switching mismatch off device by device showed the resistors, the followers and the
-p-pair with its sources each adding several mV; larger resistors and followers cut it, at a cost
-in UGF and settling (doc/failures.md, case 7). Status: still open, listed in signoff/pending.
-
-2. Aligning the wrong points of the two transitions
----------------------------------------------------
-
-Aligning the full-current edges leaves both pairs nearly fully on at the join. Simulation
-refined the case: at the half-current points the pairs (moderate inversion) still give more than
-half of their gm each, and gm_ratio was 1.48 at tt. The p side's replica stack in pr_bias holds
-the p tail in triode at 0.35 of its current, where the p-pair gives about half of its plateau gm
-(``VA``); the n side's point is now set by a current switch on the n tail (``VCS``, where pair and
-switch share the tail equally), and the shift servo puts the p-pair's point on it. gm_ratio is
-1.11 to 1.20 over the five corners (CI run of this landing, cm bench). The required shift, the
-follower floor and the placement window were recomputed: 0.85 V against a 0.73 V floor at
-ss_cold 3.0 V, 2.30 V at ff_hot 3.6 V (doc/design.md). Status: fixed.
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R1
+     - Shifter floor at ss_cold, 3.0 V. A follower at useful current needs more shift than the
+       hand-over allows, which leaves a dead band (gm ratio above 1.4, UGF under 8 MHz).
+     - high
+     - Followers MS1/MS2 wide, in weak inversion, on fixed 40 uA sources. The tracking moved
+       to VCS on the n side, so the shift needs no I R term.
+     - cm at the five corners (gm_ratio, ugf_min_mhz and the hand-over figures)
+     - First redesign runs: gm_ratio 1.11 to 1.16, ugf_min 12.3 MHz (fs_hot).
+   * - R2
+     - Body effect. Followers in a shared well at VDD shift about 0.3 V more than their replica
+       and gain about 0.8, so the p plateau lies 20% under the n plateau.
+     - high
+     - Followers, p-pair and every p replica each in a well tied to its own source. The p-pair
+       is sized so that gm_p times the follower gain equals gm_n.
+     - cm (fol_gain, gm_ratio) at the five corners, then on the extracted core
+     - First redesign runs: gm_ratio 1.11 to 1.16. Extracted core open.
+   * - R3
+     - UGF arithmetic. With hot mobility, MIM at wcs and the output's Cgd, the worst corner
+       lands near 7.5 MHz on the extracted layout.
+     - high
+     - Input gm of at least 190 uS at typical against about 2 pF of Miller capacitance, so
+       10 MHz is designed at the slow-hot corners.
+     - cm ugf_min_mhz at sf_hot and fs_hot, then on the extracted core
+     - First redesign runs: 12.3 MHz worst (fs_hot). Extracted core open.
+   * - R4
+     - Phase at the gm peak leaves 40 to 48 degrees. The fold branch current changes with the
+       n-pair's share across the hand-over and moves Iq by 15 to 35%.
+     - high
+     - Nulling resistors in pr_out, follower and fold poles above 8 times the highest UGF. The
+       n current switch keeps the fold branches at 21 uA, and the wide control pair runs near
+       weak inversion.
+     - pm on a 10 mV grid over 0.3 to 1.2 V, and iq (row iq_over_cm)
+     - First-cut CI run: pm worst 60.8 degrees (ff_hot), Iq within +-1.4%. With the redesign,
+       iq at tt gives +-0.52%. pm was not rerun.
+   * - R5
+     - THD at the allowed spread. A gm ratio of 1.4 and a 4 mV random step between the pairs
+       each give about -60 dB.
+     - high
+     - gm ratio of at most 1.15 and UGF of at least 10 MHz by design. The random step is cut by
+       the redesign (R11).
+     - thd at the five corners, and offstep (row offset_step, 20 samples at tt and ff_hot)
+     - First redesign runs: gm_ratio 1.11 to 1.16, offstep 3 sigma 3.9 mV (tt) and 4.2 mV
+       (ff_hot) against 3.6 mV, still open. thd was not rerun.
+   * - R6
+     - Test mode unobservable. At 0.5 V the other pair is off anyway, so a dead tail switch
+       reads a ratio of 1.00 and passes. The pin table made the single-pair modes unreachable,
+       and a latching level shifter holds a random state with VDDD absent.
+     - high
+     - Pin table fixed. Current-mirror level shifters whose no-input state is "tail on". The
+       testmode bench prints the off tail's current, the UGF in the off pair's own range and
+       the n tail 1 us after a pin edge, each judged by a project row.
+     - testmode at the five corners, the faults tail_switch_polarity and
+       tail_switch_polarity_off, and a copy with both tail switches held on
+     - With the redesign: off tails at most 0.0018%, off-range UGF 0%, n tail 1 us after the
+       edge at most 0.032% at the five corners. The copy with the switches held on reads 100%
+       in every off figure (tt). Faults fail their rows in the first-cut CI run.
+   * - R7
+     - p alone at ff_hot. The n-pair still carries 20 to 30% of the gm at 0.5 V, so
+       p_ugf_ratio is about 0.7.
+     - high
+     - The n current switch hands the n side over at VCS, above 0.5 V at every corner.
+     - testmode p_ugf_ratio at the five corners
+     - With the redesign: 0.796 at ff_hot against 0.8, missed. 0.89 to 0.95 at the other
+       corners. The first-cut CI run had 0.810 at ff_hot.
+   * - R8
+     - Power sign. A delivering source has negative current, so VDD times i(VDD) passes any
+       limit.
+     - high
+     - mw = -mean(V i) over VDD and VDDD, and a value that is not positive fails. The reference
+       is drawn from the same VDD source.
+     - power, and the fault power_leak (10 kohm from VDD to VSS)
+     - Met in the first-cut CI run (0.971 mW at tt). power_leak fails the power row.
+   * - R9
+     - A dead output at VDD/2 reads as settled, and a clipped follow output also settles.
+     - high
+     - Start-up is judged on abs(OUT - IN) with the input at 0.3 V and at VDD-0.3 V, and the
+       run length is printed if it never settles. Biases and supply current are checked at
+       20 us. follow err_mv is judged at every corner.
+     - startup (rows startup, startup_bias and startup_idd) and follow (row follow_err_all)
+     - Met in the first-cut CI run (worst 0.65 us at sf_hot). The design has no start-up
+       device, so the copy without one was not run.
+   * - R10
+     - A failed meas keeps the previous value, so a sweep's worst case drops exactly the point
+       where it should fail.
+     - high
+     - Every sweep presets a failing value, counts its points and prints failing figures if one
+       is missing.
+     - measure/sweep.py and measure/recover.py with their pytest cases
+     - Met in the measurement code. The cm copy with a shift 0.3 V too large was not run.
+   * - S1
+     - The shifter's I R drop (about 0.9 V at tt, 1.7 V at ff_hot) turns the mismatch of each
+       side's source, resistor and follower into an offset of the p-pair alone, so the output
+       steps at the hand-over. A 3.6 mV step already gives -60 dB THD.
+     - high
+     - The resistors are removed. The shift is a follower Vsg alone, and the tracking sits on
+       VCS, which both sides share (R11).
+     - offstep (row offset_step)
+     - First redesign runs: 3 sigma 3.9 mV (tt) and 4.2 mV (ff_hot) against 3.6 mV, still open.
+       The first cut had 15 and 19 mV.
+   * - S2
+     - Aligning the full-current edges leaves both pairs near full gm at the join. Aligning the
+       half-current points still gave a gm ratio of 1.48 at tt.
+     - high
+     - The p side's point is where its tail carries 0.35 of its current (about half its plateau
+       gm). The n side hands over at VCS through the current switch, and the replica stack in
+       pr_bias puts VCS plus a follower Vsg on the p edge.
+     - cm gm_ratio at the five corners
+     - First redesign runs: 1.11 to 1.16.
+   * - R11
+     - Random hand-over step. thd with 20 mismatch samples at ff_hot misses -60 dB in 8 of them
+       (worst -51 dB). The step's sigma at tt was 5.0 mV, with the p-pair, the two I R drops
+       and the followers each near 2 mV.
+     - high
+     - Tracking on VCS, shared by both sides. Shifter as followers on fixed sources alone. Pair
+       and follower areas from the kit's mismatch coefficients, and gm_p times the follower
+       gain equal to gm_n.
+     - offstep and thd, 20 samples at tt and ff_hot
+     - First redesign runs: offstep 3 sigma 3.9 mV (tt) and 4.2 mV (ff_hot) against 3.6 mV,
+       still open. thd with mismatch was not rerun.
+   * - R12
+     - The testmode bench read the tail currents as device parameters by their schematic names
+       inside pr_input. Those names change on the extracted core, so the off-tail rows would
+       read nothing or fail for the wrong reason.
+     - medium
+     - The tails are read through pr_sum, which stays schematic: n tail = MF1 + MF2 - MC3 - MC4
+       (fold sources minus pMOS cascodes), p tail = MB1 + MB2 - MC5 - MC6 (bottom mirror minus
+       nMOS cascodes).
+     - testmode at the five corners, then on the extracted core
+     - Schematic, tt and ss_cold: p_ugf_ratio, n_ugf_ratio and the off-range UGFs are
+       unchanged, and the off tails stay below 1e-5%. The 1 us edge figure rose from 8e-7% to
+       0.024% (tt), because it now includes the n-pair's current into the tail node, which the
+       tail device's own current missed. Extracted core open.
+   * - R13
+     - The start-up of the shift servo, the one self-biased loop, was not shown. Every run
+       started it from the operating point.
+     - medium
+     - The redesign removed the servo. VCS is now a node of one replica stack in pr_bias, held
+       by 1 pF. The vcsinit bench forces VCS to 0 V and to VDD and times its return to within
+       1% of its operating point (row vcs_start, at most 20 us at every corner).
+     - vcsinit at the five corners
+     - With the redesign: 0.82 to 1.42 us, worst 1.42 us at ss_cold (from VDD).
+   * - R14
+     - Follower pole. A p-pair 12 times larger on 8 uA followers puts the pole at 20 to 26 MHz
+       against a 17 MHz UGF, which leaves about 30 degrees in the p range and a slow p gate.
+     - high
+     - The p-pair takes about 1 mV of the step (about 5 times the first cut's area), and each
+       follower runs at 40 uA with its pole above 12 times the highest UGF.
+     - pm at every corner over the p range, and follow settling
+     - First redesign runs: ugf_min 12.3 MHz (fs_hot). pm and follow were not rerun.
+   * - R15
+     - Switch devices in strong inversion. The n-pair takes half the tail 0.3 V below VCS while
+       the p edge stays on VCS, so both pairs are near full gm over 0.2 V (gm ratio about 1.8).
+       At ss_cold the n tail enters triode over the p range.
+     - high
+     - The current switch devices are the n-pair's size and run at its density. Their share of
+       the step is cut by area.
+     - cm at tt and ss_cold, and offstep by groups
+     - First redesign runs: gm_ratio 1.11 to 1.16.
+   * - R16
+     - Floors at 40 uA. At ss_cold, 3.0 V a follower of the first cut's size leaves VCS only
+       0.03 V above the switch's Vgs plus the tail's Vdsat. At ff_hot, 3.6 V only 0.35 to
+       0.47 V is left across the follower's source.
+     - high
+     - Followers widened with their current (480u/0.6u, about 0.05 uA per square). The fixed
+       sources MS3/MS4 are 80u/2u (W/L 40).
+     - cm at ss_cold and ff_hot (tail_vds_v, src_vsd_v) and the hand-over crossings
+     - First redesign runs: gm_ratio 1.11 to 1.16, ugf_min 12.3 MHz. The sources' W/L of 40 is
+       under the 50 that the case asks for, and the floor margins were not recorded here.

@@ -129,3 +129,94 @@ Power at tt: 0.971 mW (CI run). The shifter draws about 2 x 20 uA at tt, above t
   placement window could not keep the n-pair under 10% of the gm at 0.5 V at the hot corners).
 - The shifter draws about 2 x 20 uA at tt (plan: 2 x 8 uA), and pr_bias about 62 uA (plan: 60 uA).
 - The shifter's doublet sits near 2 MHz with about 10% spacing (plan: above UGF/3, < 5%).
+
+## Summing stage, output stage and steering
+
+### Top-level pins
+
+| Pin | Type | Function |
+|---|---|---|
+| VDD, VSS | supply | analog supply, 3.0 to 3.6 V |
+| VDDD | supply | test-pin supply, 1.08 to 1.32 V |
+| INP, INN | input | amplifier inputs (INN tied to OUT as a buffer) |
+| OUT | output | buffer output |
+| IBIAS | input | 10 uA reference current into the pin |
+| TM_NOFF, TM_POFF | input | VDDD logic, decoded by pr_steer (table below) |
+
+### Summing stage (pr_sum)
+
+The n-pair's drains feed the pMOS fold nodes DN1 and DN2, and the p-pair's drains feed the
+nMOS fold nodes DP1 and DP2 (index 2 is the output side). Each fold source carries 35 uA, 1.25
+times the 28 uA tail, so no cascode starves while the stage slews. The left branch runs through
+the floating current source MFP/MFN into the low-voltage cascode mirror MB1/MB2, whose gates
+sit on node B. The right branch runs through the class-AB control pair MABP/MABN between GP and
+GN. The floating source is sized as the control pair, so both branches sit at the same voltages.
+
+| Port | Function |
+|---|---|
+| DN1, DN2 | pMOS fold nodes, from the n-pair and the n current switch |
+| DP1, DP2 | nMOS fold nodes, from the p-pair |
+| GP, GN | gates of the output devices MPO and MNO |
+| VBP_F, VCP, VCN | fold-source bias and cascode gates from pr_bias |
+| VAB_P, VAB_N | class-AB control gates from pr_bias |
+
+The stacks in pr_bias hold Vsg(MPO) + Vsg(MABP) and Vgs(MNO) + Vgs(MABN), which sets the
+output's quiescent current. The n current switch in pr_input keeps each branch at 21 uA across
+the hand-over, and only the test mode with the n tail off moves it to 35 uA. The control pair
+runs near weak inversion (pMOS 0.3 uA/sq, nMOS 0.9 uA/sq at about 10 uA each), so its Vgs, and
+with it Iq, moves little with the branch current. Before the current switch existed, these
+sizes held Iq within +-14% over the common mode where 5u/14u devices gave +-20%. The 4 times
+wider devices cost 5 degrees of phase margin at ff_hot.
+
+### Output stage (pr_out)
+
+MPO (30u/0.5u) and MNO (10u/0.5u) run at about 115 uA with an overdrive near 0.3 V. The
+class-AB stacks are 1/20 replicas at 5 uA, which gives 100 uA by ratio. The control pair runs
+above the stacks' density, which puts Iq at 114.6 to 115.9 uA over the common mode at tt (iq
+bench). In triode MPO sources more than 0.5 mA 0.15 V below VDD. The rated load is 5 pF in
+parallel with 20 kohm to VDD/2.
+
+Each gate has a 1 pF cmim Miller capacitor in series with a 19-square rppd nulling resistor of
+about 5 kohm. This is well above 1/gm of the output devices (about 1.5 kohm), so the zero lies
+in the left half-plane, where it adds phase near the UGF.
+
+### Test-mode steering (pr_steer)
+
+| TM_NOFF | TM_POFF | n tail | p tail |
+|---|---|---|---|
+| 0 | 0 | on | on |
+| 1 | 0 | off | on |
+| 0 | 1 | on | off |
+| 1 | 1 | on | on |
+| VDDD absent or pins undriven | | on | on |
+
+The pins are decoded in the VDDD domain by minimum-length sg13_lv gates. Their gate-oxide
+leakage dominates there and draws 0.14 nA (tt) to 16 nA (ff, 105 C) from VDDD in normal mode.
+Each pin has a 0.5 Mohm rhigh pull-down, so an undriven pin reads 0. A pin driver sources 1.3
+to 3.8 uA into it when high, and pin leakage of tens of nA moves the pin by less than 30 mV.
+
+Two current-mirror level shifters carry the decode to VDD. They have no cross-coupled latch and
+therefore no stored state. The decoded signal turns on the hv nMOS MN1, whose current the hv
+pMOS mirror copies three times into XN (or XP). That node is held low by a weak pull-down whose
+gate is on VDD, so it works without VDDD, and, while VDDD is up and the mode is not selected,
+by MN3 from the complementary decode. With no input, or with VDDD absent, X stays low and the
+tail stays on. The hv nMOS threshold at ss, -40 C is about 0.67 V, so 1.08 V gives about 0.4 V
+of drive and the shifter trips at VDDD = 0.93 V there. MN1 carries 1.0 uA (ss, -40 C, 1.08 V)
+to 2.4 uA (ff, 105 C, 1.32 V), and the mirror's 3.0 uA at ss, -40 C is 2.5 times the
+pull-down's 1.2 uA. The pull-down draws 0.7 uA (ss, 105 C) to 2.2 uA (ff, -40 C, 3.6 V) at
+VDD/2. The 40 fF capacitor on X is needed because both outputs otherwise followed VDD up to
+about 0.9 V during a 10 us ramp (tt), while the pull-down stack was still subthreshold.
+
+The VDD-domain gates form NOFF = XN and not XP, and POFF = XP and not XN, so no state of the two
+shifters can switch both tails off. XN and XP sit within 50 mV of VDD when high, so these gates
+draw no static current. The steering draws only leakage in normal mode, and in a test mode one
+shifter's input branch plus its pull-down, 2 to 4 uA (6 uA at ff, -40 C, 3.6 V). No device sees
+more than VDD (hv) or VDDD and the pin level (lv). The sizes were checked at the five corners
+with VDD 3.3, 3.0, 3.6, 3.0 and 3.0 V and VDDD 1.2, 1.08, 1.32, 1.08 and 1.08 V.
+
+The testmode bench reads each tail as the current that its pair delivers to pr_sum: the n tail
+as the fold sources' current minus the pMOS cascodes' (MF1 + MF2 - MC3 - MC4), and the p tail as
+the bottom mirror's minus the nMOS cascodes' (MB1 + MB2 - MC5 - MC6). These devices keep their
+names when pr_input is extracted. After a TM_NOFF edge the n-pair keeps charging the tail node
+TN for a while, and this reading includes that current, while the tail device's own current
+does not.

@@ -7,7 +7,7 @@ PY      ?= python3
 CONF    := signoff/poise_rail.toml
 SIM     := build/signoff/poise_rail.sim
 
-.PHONY: run test pytest layout signoff devices tracking crossings mismatch-step plots clean
+.PHONY: run test pytest layout signoff devices tracking crossings mismatch-step step-groups plots clean
 
 # Main job: the whole buffer following the telemetry staircase at typical (schematic view);
 # prints its figures and writes build/follow_tt.png.
@@ -41,17 +41,34 @@ devices:
 tracking:
 	for v in 3.0 3.3 3.6; do $(SIGNOFF) sim $(CONF) cm --corner tt --at vdd=$$v || exit 1; done
 
-# Outside CI: the crossings the specification's ranges allow (ss at 3.6 V cold, ff at 3.0 V hot),
-# each block's shortest benches.
+# Outside CI: the crossings the specification's ranges allow, each block's shortest benches, one
+# run at a time, each in build/crossings/CROSSING_BENCH. The passives set against the transistors
+# need corners of their own (bench/crossings.toml). --samples 0 leaves out the mismatch rows,
+# which would otherwise add 20 thd samples at each corner.
+XCONF    := bench/crossings.toml
+XBENCHES := cm pm thd testmode follow
+XRUNS    := ss_cold,3.6 ff_hot,3.0 ss_cold_bcs, ff_hot_wcs,
 crossings:
-	for b in cm follow testmode; do \
-	  $(SIGNOFF) sim $(CONF) $$b --corner ss_cold --at vdd=3.6 || exit 1; \
-	  $(SIGNOFF) sim $(CONF) $$b --corner ff_hot --at vdd=3.0 || exit 1; \
-	done
+	@failed=; \
+	for x in $(XRUNS); do \
+	  corner=$${x%,*}; vdd=$${x#*,}; \
+	  for b in $(XBENCHES); do \
+	    run=$$corner$${vdd:+_$$vdd}_$$b; \
+	    $(SIGNOFF) sim $(XCONF) $$b --corner $$corner $${vdd:+--at vdd=$$vdd} --samples 0 -j 2 \
+	      --out build/crossings/$$run \
+	      || failed="$$failed $$run"; \
+	  done; \
+	done; \
+	if [ -n "$$failed" ]; then echo "crossings FAILED:$$failed (logs in build/crossings/)" >&2; exit 1; fi
 
-# Outside CI: the random hand-over step over 50 mismatch samples at tt.
+# Outside CI: the random hand-over step over 100 mismatch samples at tt and ff_hot (the rows
+# take 20), and its split by device groups on the schematic (scripts/step_groups.py).
 mismatch-step:
-	$(SIGNOFF) sim $(CONF) offstep --corner tt --samples 50
+	$(SIGNOFF) sim $(CONF) offstep --corner tt,ff_hot --samples 100 --out build/mismatch_step
+
+step-groups:
+	$(PY) scripts/step_groups.py --design current --corner tt
+	$(PY) scripts/step_groups.py --design current --corner ff_hot
 
 # The committed PNGs in doc/, from the last whole sign-off run's data (schematic view).
 plots:

@@ -13,7 +13,8 @@ Cload out 0 5p
 Emid mid 0 vdd 0 0.5
 Rtmn tmn 0 1k
 Rtmp tmp 0 1k
-Vin inp 0 {vdd/2}
+Vin sig 0 {vdd/2}
+Rinp sig inp 1k
 Vfb out inn 0
 .control
 set num_threads=1

@@ -1,23 +1,5 @@
 #!/usr/bin/env python3
-"""pr_input layout: the input core of Poise-Rail, drawn with the kit's PCells (SG13_dev) in klayout.db.
-
-    $PYTHON_EXE layout/pr_input.py [--netlist FILE] [--out FILE]      (make layout)
-    klayout -zz -r scripts/layout_png.py -rd gds=... -rd png=... -rd note=...   (the doc's PNG)
-
-Writes build/gds/pr_input.gds. Device sizes (w, l, ng) are read from netlist/pr_input.spice, so the
-lead's retuning needs only a rerun (--netlist/--out for trials). Floorplan, bottom to top:
-  n switches, n tail beside them | substrate-tie strip | n-pair + current switch (one matched
-  group of four on TN: 2 rows, common centroid, dummies) | substrate-tie strip |
-  left column: p tail, p-pair (2 rows, common centroid, dummies, well on TP), p switches;
-  right column: fixed sources (2 rows, common centroid, dummies), followers (well islands
-  ABBA over BAAB, each well on its own source, dummies)
-A row is one PCell with one finger per gate; every finger's gate and every source/drain stripe is
-taken by a Metal1 stub to its net's Metal2 track beside the row. Each track runs to a Metal3 spine
-line of its net: on the left (where the ports are labelled) or, for the right column and the n tail,
-on the right; Metal2 bridges over the top and under the bottom join the two spines. The second row
-of an array is the first one reversed, which puts every device's centroid in the array's centre.
-A dummy's gate and outer stripe take the end stripe's net, so LVS drops it (shorted).
-"""
+"""pr_input layout: the input core drawn with the kit's PCells in klayout.db (make layout)."""
 import math
 import os
 import re
@@ -47,7 +29,7 @@ HEAD_Y = 0.30      # poly contacts this far past the Activ edge (Cnt.e 0.14, pas
 STUB = VIA + 0.10  # Metal1 stub: via plus the 0.05 end-cap each side (V1.c1)
 FINGER_MAX = 10.0  # model validity: W <= 10 um a finger
 GRID = 0.005
-WELL_ENC = 0.62    # NW.c1 / NW.e1: NWell around P+ and n-tie Activ inside ThickGateOx
+WELL_ENC = 0.65    # NW.c1 / NW.e1 (0.62): NWell around P+ and n-tie Activ inside ThickGateOx, on a 5 nm grid margin
 WELL_GAP = 2.5     # NW.b1 1.8, and the ntap's nBuLay: NBL.c 3.2 / NBL.d 2.2 less its inset
 TIE_W = 1.0        # ntap1/ptap1 width (NBL.a: ntap1 1 um wide); their Metal1 (0.84 um) is wide
 TIE_M1_IN = 0.08   # the tie PCell's Metal1 inset from its Activ
@@ -59,6 +41,8 @@ SD_CLEAR = 0.45    # row Activ edge to the first source/drain track's edge
 GATE_CLEAR = 0.90  # row Activ edge to the first gate track's edge (poly contact head below)
 BAND_GAP = 2.5     # between bands' boxes (wells of different nets, NW.d1, NW.f1)
 SPINE_GAP = 2.0    # spine to the bands
+CHUNK_W = 30.0     # a row with well ties is cut into pieces this wide, each tied at both ends (LU.a 20 um)
+FINGER_GAP = 0.38  # finger pitch of the hv PCells beyond L
 
 L_ = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0),
       "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Metal3.label": (30, 25),
@@ -140,6 +124,17 @@ def segment(x, y, kind, L, fw, gates, stripes, dummies, gate_up, ties, tracks_g,
     pmos) or None. tracks_g/tracks_sd: {net: y} of the tracks on the gate / source-drain side.
     Returns (x_left, x_right) of the segment with its ties."""
     gates, stripes = list(gates), list(stripes)
+    per = max(2, int(CHUNK_W / (L + FINGER_GAP)) - 2 * bool(dummies)) // 2 * 2
+    if ties and len(gates) > per:
+        n = math.ceil(len(gates) / math.ceil(len(gates) / per) / 2) * 2
+        left, xx, i = None, x, 0
+        while i < len(gates):
+            j = min(i + n, len(gates))
+            l_, r_ = segment(xx, y, kind, L, fw, gates[i:j], stripes[i:j + 1], dummies, gate_up, ties,
+                             tracks_g, tracks_sd)
+            left = l_ if left is None else left
+            xx, i = r_ + 2.2 + TIE_W + TIE_GAP, j
+        return left, r_
     if dummies:
         gates = [stripes[0]] + gates + [stripes[-1]]
         stripes = [stripes[0]] + stripes + [stripes[-1]]
@@ -190,9 +185,10 @@ def segment(x, y, kind, L, fw, gates, stripes, dummies, gate_up, ties, tracks_g,
     left, right = x_l, x_r
     if ties:
         tl = round(max(fw, 1.0) / 0.01) * 0.01
+        ty0 = y + round((fw - tl) / 2 / GRID) * GRID
         for tx in (x_l - TIE_GAP - TIE_W, x_r + TIE_GAP):
-            tcell = D.pcell("ptap1" if kind == "nmos" else "ntap1", tx, y + (fw - tl) / 2, w=TIE_W * 1e-6, l=tl * 1e-6)
-            tm = D.boxes(tcell, "Metal1", tx, y + (fw - tl) / 2)[0]
+            tcell = D.pcell("ptap1" if kind == "nmos" else "ntap1", tx, ty0, w=TIE_W * 1e-6, l=tl * 1e-6)
+            tm = D.boxes(tcell, "Metal1", tx, ty0)[0]
             ty = tracks_sd[ties]
             D.box("Metal1", tm.left, tm.center().y, tm.right, ty - sgn * (VIA / 2 + 0.05))
             D.via("Via1", tm.center().x, ty)

@@ -7,10 +7,10 @@ XMPO OUT GP VDD VDD sg13_hv_pmos w=36u l=0.5u ng=4      ; 24 x the stack's repli
 XMNO OUT GN VSS VSS sg13_hv_nmos w=12u l=0.5u ng=2      ; 24 x the stack's replica, ~140 uA for the output pole
 
 * miller compensation
-XCMP GP CMPX cap_cmim w=26e-6 l=26e-6                   ; 1 pF
-XRZP CMPX OUT VSS rppd w=1e-6 l=36e-6                   ; ~9.5 kohm, far above 1/gm of MPO: the zero adds phase near the UGF
-XCMN GN CMNX cap_cmim w=26e-6 l=26e-6                   ; as XCMP
-XRZN CMNX OUT VSS rppd w=1e-6 l=36e-6                   ; as XRZP
+XCMP GP CMPX cap_cmim w=28.5e-6 l=28.5e-6               ; 1.2 pF
+XRZP CMPX OUT VSS rppd w=1e-6 l=26e-6                   ; ~6.9 kohm: the zero adds phase near the UGF; 36 sq lifted the ss_cold UGF to 41 MHz
+XCMN GN CMNX cap_cmim w=28.5e-6 l=28.5e-6               ; as XCMP
+XRZN CMNX OUT VSS rppd w=1e-6 l=26e-6                   ; as XRZP
 
 * wire-load estimate, replaced by extraction
 CW1 OUT VSS 30f

@@ -147,7 +147,9 @@ Power at tt: 0.971 mW (CI run). The shifter draws about 2 x 20 uA at tt, above t
 
 The n-pair's drains feed the pMOS fold nodes DN1 and DN2, and the p-pair's drains feed the
 nMOS fold nodes DP1 and DP2 (index 2 is the output side). Each fold source carries 35 uA, 1.25
-times the 28 uA tail, so no cascode starves while the stage slews. The left branch runs through
+times the 28 uA tail, so no cascode starves while the stage slews. It is split into the branch's
+own 21 uA (MF1, MF2) and the n side's 14 uA share (MF3, MF4), which NOFF switches off with the n
+tail. The left branch runs through
 the floating current source MFP/MFN into the low-voltage cascode mirror MB1/MB2, whose gates
 sit on node B. The right branch runs through the class-AB control pair MABP/MABN between GP and
 GN. The floating source is sized as the control pair, so both branches sit at the same voltages.
@@ -159,10 +161,11 @@ GN. The floating source is sized as the control pair, so both branches sit at th
 | GP, GN | gates of the output devices MPO and MNO |
 | VBP_F, VCP, VCN | fold-source bias and cascode gates from pr_bias |
 | VAB_P, VAB_N | class-AB control gates from pr_bias |
+| NOFF, NOFF_B | from pr_steer: the fold share is off while the n tail is off |
 
 The stacks in pr_bias hold Vsg(MPO) + Vsg(MABP) and Vgs(MNO) + Vgs(MABN), which sets the
 output's quiescent current. The n current switch in pr_input keeps each branch at 21 uA across
-the hand-over, and only the test mode with the n tail off moves it to 35 uA. The control pair
+the hand-over, and the switched fold share keeps it there in both test modes. The control pair
 runs near weak inversion (pMOS 0.3 uA/sq, nMOS 0.9 uA/sq at about 10 uA each), so its Vgs, and
 with it Iq, moves little with the branch current. Before the current switch existed, these
 sizes held Iq within +-14% over the common mode where 5u/14u devices gave +-20%. The 4 times
@@ -170,15 +173,15 @@ wider devices cost 5 degrees of phase margin at ff_hot.
 
 ### Output stage (pr_out)
 
-MPO (30u/0.5u) and MNO (10u/0.5u) run at about 115 uA with an overdrive near 0.3 V. The
-class-AB stacks are 1/20 replicas at 5 uA, which gives 100 uA by ratio. The control pair runs
-above the stacks' density, which puts Iq at 114.6 to 115.9 uA over the common mode at tt (iq
-bench). In triode MPO sources more than 0.5 mA 0.15 V below VDD. The rated load is 5 pF in
-parallel with 20 kohm to VDD/2.
+MPO (36u/0.5u) and MNO (12u/0.5u) run at about 140 uA with an overdrive near 0.3 V, 24 times the
+class-AB stacks' replicas at 5 uA; the control pair runs a little above the stacks' density, so
+Iq sits above the ratio's 120 uA. In triode MPO sources more than 0.5 mA 0.15 V below VDD. The
+rated load is 5 pF in parallel with 20 kohm to VDD/2.
 
-Each gate has a 1 pF cmim Miller capacitor in series with a 19-square rppd nulling resistor of
-about 5 kohm. This is well above 1/gm of the output devices (about 1.5 kohm), so the zero lies
-in the left half-plane, where it adds phase near the UGF.
+Each gate has a 1.2 pF cmim Miller capacitor in series with a 26-square rppd nulling resistor of
+about 6.9 kohm, well above 1/gm of the output devices, so the zero lies in the left half-plane
+and adds phase near the UGF. A 36-square resistor with 1 pF lifted the open-loop gain so far at
+ss_cold that the loop crossed near 41 MHz with 40 degrees of margin (doc/failures.md case 17).
 
 ### Test-mode steering (pr_steer)
 
@@ -215,7 +218,7 @@ more than VDD (hv) or VDDD and the pin level (lv). The sizes were checked at the
 with VDD 3.3, 3.0, 3.6, 3.0 and 3.0 V and VDDD 1.2, 1.08, 1.32, 1.08 and 1.08 V.
 
 The testmode bench reads each tail as the current that its pair delivers to pr_sum: the n tail
-as the fold sources' current minus the pMOS cascodes' (MF1 + MF2 - MC3 - MC4), and the p tail as
+as the fold sources' current minus the pMOS cascodes' (MF1 + MF2 + MF3 + MF4 - MC3 - MC4), and the p tail as
 the bottom mirror's minus the nMOS cascodes' (MB1 + MB2 - MC5 - MC6). These devices keep their
 names when pr_input is extracted. After a TM_NOFF edge the n-pair keeps charging the tail node
 TN for a while, and this reading includes that current, while the tail device's own current

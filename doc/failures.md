@@ -108,3 +108,13 @@ benches. All on the schematic.
 16. **Metal2 area at the substrate-tie strips' via stacks.** Symptom: DRC M2.d, two errors. Cause: a
    1 x 2 via_stack PCell from Metal1 to Metal3 leaves a Metal2 pad of about 0.12 um2. Fix: 3 rows.
    Run: `signoff run signoff/pr_input.toml --only drc,lvs`.
+17. **Phase margin cliff at ss_cold with the larger nulling resistor.** Symptom: pm on the
+   extracted core at ss_cold 39.8 deg at VCM 1.41 V (the hand-over), loop UGF 41 MHz, with 1 pF
+   Miller capacitors and 36-square nulling resistors chosen for ff_hot. Cause: at the cold corner
+   the zero lifted the open-loop gain so far that the crossing jumped past it to where the output
+   and fold poles act; 26 squares gave 26 MHz and 64.7 deg, 32 squares 33 MHz. The quick scratch
+   sweeps used to pick the resistor had missed the ss_cold hand-over at 1.4 V. Fix: Miller
+   capacitors 1.2 pF and nulling resistors 26 squares; over VCS - 0.2 V to VCS + 0.4 V the margin
+   is 74.7 deg (ss_cold), 65.6 (ff_hot), 72.5 (tt), 79.1 (sf_hot), 78.6 (fs_hot), and ugf_min at
+   fs_hot 11.2 MHz. Runs: `signoff sim ... pm` (extracted) at ss_cold and ff_hot with each
+   resistor, then a scratch pm with a 20 mV grid around VCS at the five corners.

@@ -1,21 +1,29 @@
 #!/usr/bin/env python3
 """pr_input layout: the input core drawn with the kit's PCells in klayout.db (make layout)."""
+import atexit
 import math
 import os
 import re
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 
 K = os.environ.get("PDK_ROOT", "/opt/pdk") + "/ihp-sg13g2/libs.tech/klayout"
 sys.path[:0] = [K + "/python", K + "/python/pycell4klayout-api/source/python"]
 import klayout.db as db  # noqa: E402
+
+# The kit's PCell library writes and deletes fixed file names in the temp folder at import, so
+# builds that run side by side (signoff's faults) collide: each run gets a folder of its own.
+tempfile.tempdir = tempfile.mkdtemp(prefix="pr_input_layout_")
+atexit.register(shutil.rmtree, tempfile.tempdir, True)
 import sg13g2_pycell_lib  # noqa: E402,F401  (registers SG13_dev)
 
 ROOT = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "netlist/pr_input.spice"
 OUT = ROOT / "build/gds/pr_input.gds"
 
-# ---- rules and pitches (um). The wide-line spacings stand here once.
+# rules and pitches in um; the wide-line spacings stand here once
 M1_E = 0.22        # M1.e: Metal1 space where a line is wider than 0.3 um
 M2_E = 0.24        # M2.e: Metal2 space where a line is wider than 0.39 um
 M3_E = 0.24        # M3.e: Metal3 likewise

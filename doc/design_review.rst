@@ -25,7 +25,8 @@ passes a broken circuit. Medium means a check reads wrong or a case is not shown
      - Followers MS1/MS2 wide, in weak inversion, on fixed 40 uA sources. The tracking moved
        to VCS on the n side, so the shift needs no I R term.
      - cm at the five corners (gm_ratio, ugf_min_mhz and the hand-over figures)
-     - First redesign runs: gm_ratio 1.11 to 1.16, ugf_min 12.3 MHz (fs_hot).
+     - CI run: gm_ratio 1.107 to 1.155, ugf_min 11.2 MHz worst (fs_hot), all on the extracted core.
+       The n tail keeps 0.52 V of Vds at ss_cold with the switch on.
    * - R2
      - Body effect. Followers in a shared well at VDD shift about 0.3 V more than their replica
        and gain about 0.8, so the p plateau lies 20% under the n plateau.
@@ -33,7 +34,8 @@ passes a broken circuit. Medium means a check reads wrong or a case is not shown
      - Followers, p-pair and every p replica each in a well tied to its own source. The p-pair
        is sized so that gm_p times the follower gain equals gm_n.
      - cm (fol_gain, gm_ratio) at the five corners, then on the extracted core
-     - First redesign runs: gm_ratio 1.11 to 1.16. Extracted core open.
+     - CI run, extracted core: gm_ratio 1.107 to 1.155; follower gain 0.9992 to 0.9994 (cm runs of
+       this landing); core.gm_ratio on the core alone in the pr_input run.
    * - R3
      - UGF arithmetic. With hot mobility, MIM at wcs and the output's Cgd, the worst corner
        lands near 7.5 MHz on the extracted layout.
@@ -41,7 +43,7 @@ passes a broken circuit. Medium means a check reads wrong or a case is not shown
      - Input gm of at least 190 uS at typical against about 2 pF of Miller capacitance, so
        10 MHz is designed at the slow-hot corners.
      - cm ugf_min_mhz at sf_hot and fs_hot, then on the extracted core
-     - First redesign runs: 12.3 MHz worst (fs_hot). Extracted core open.
+     - CI run, extracted core: ugf_min 11.2 MHz (fs_hot) and 11.4 MHz (sf_hot), 15.7 MHz at tt.
    * - R4
      - Phase at the gm peak leaves 40 to 48 degrees. The fold branch current changes with the
        n-pair's share across the hand-over and moves Iq by 15 to 35%.
@@ -49,9 +51,9 @@ passes a broken circuit. Medium means a check reads wrong or a case is not shown
      - Nulling resistors in pr_out, follower and fold poles above 8 times the highest UGF. The
        n current switch keeps the fold branches at 21 uA, and the wide control pair runs near
        weak inversion.
-     - pm on a 10 mV grid over 0.3 to 1.2 V, and iq (row iq_over_cm)
-     - First-cut CI run: pm worst 60.8 degrees (ff_hot), Iq within +-1.4%. With the redesign,
-       iq at tt gives +-0.52%. pm was not rerun.
+     - pm with a 10 mV grid over VCS +- 0.45 V, and iq (row iq_over_cm)
+     - CI run: pm worst 65.6 degrees (ff_hot, at the hand-over), Iq within +-0.95% over the common
+       mode (ss_cold).
    * - R5
      - THD at the allowed spread. A gm ratio of 1.4 and a 4 mV random step between the pairs
        each give about -60 dB.
@@ -59,8 +61,7 @@ passes a broken circuit. Medium means a check reads wrong or a case is not shown
      - gm ratio of at most 1.15 and UGF of at least 10 MHz by design. The random step is cut by
        the redesign (R11).
      - thd at the five corners, and offstep (row offset_step, 20 samples at tt and ff_hot)
-     - First redesign runs: gm_ratio 1.11 to 1.16, offstep 3 sigma 3.9 mV (tt) and 4.2 mV
-       (ff_hot) against 3.6 mV, still open. thd was not rerun.
+     - CI run: thd -65.1 dB worst (ss_cold); the random step and THD under mismatch are met (R11).
    * - R6
      - Test mode unobservable. At 0.5 V the other pair is off anyway, so a dead tail switch
        reads a ratio of 1.00 and passes. The pin table made the single-pair modes unreachable,
@@ -78,10 +79,11 @@ passes a broken circuit. Medium means a check reads wrong or a case is not shown
      - p alone at ff_hot. The n-pair still carries 20 to 30% of the gm at 0.5 V, so
        p_ugf_ratio is about 0.7.
      - high
-     - The n current switch hands the n side over at VCS, above 0.5 V at every corner.
+     - The n current switch hands the n side over at VCS, above 0.5 V at every corner, and the fold
+       sources drop the n side's 14 uA share when the n tail is off.
      - testmode p_ugf_ratio at the five corners
-     - With the redesign: 0.796 at ff_hot against 0.8, missed. 0.89 to 0.95 at the other
-       corners. The first-cut CI run had 0.810 at ff_hot.
+     - CI run: p_ugf_ratio 1.0005 to 1.005 at the five corners. The fold share that is switched off
+       with the n tail keeps Iq in the p-alone mode (doc/failures.md case 13).
    * - R8
      - Power sign. A delivering source has negative current, so VDD times i(VDD) passes any
        limit.
@@ -115,8 +117,7 @@ passes a broken circuit. Medium means a check reads wrong or a case is not shown
      - The resistors are removed. The shift is a follower Vsg alone, and the tracking sits on
        VCS, which both sides share (R11).
      - offstep (row offset_step)
-     - First redesign runs: 3 sigma 3.9 mV (tt) and 4.2 mV (ff_hot) against 3.6 mV, still open.
-       The first cut had 15 and 19 mV.
+     - CI run: 3 sigma 3.00 mV (tt) and 3.29 mV (ff_hot), met.
    * - S2
      - Aligning the full-current edges leaves both pairs near full gm at the join. Aligning the
        half-current points still gave a gm ratio of 1.48 at tt.
@@ -125,7 +126,7 @@ passes a broken circuit. Medium means a check reads wrong or a case is not shown
        gm). The n side hands over at VCS through the current switch, and the replica stack in
        pr_bias puts VCS plus a follower Vsg on the p edge.
      - cm gm_ratio at the five corners
-     - First redesign runs: 1.11 to 1.16.
+     - CI run: gm_ratio 1.107 to 1.155.
    * - R11
      - Random hand-over step. thd with 20 mismatch samples at ff_hot misses -60 dB in 8 of them
        (worst -51 dB). The step's sigma at tt was 5.0 mV, with the p-pair, the two I R drops
@@ -134,9 +135,10 @@ passes a broken circuit. Medium means a check reads wrong or a case is not shown
      - Tracking on VCS, shared by both sides. Shifter as followers on fixed sources alone. Pair
        and follower areas from the kit's mismatch coefficients, and gm_p times the follower
        gain equal to gm_n.
-     - offstep and thd, 20 samples at tt and ff_hot
-     - First redesign runs: offstep 3 sigma 3.9 mV (tt) and 4.2 mV (ff_hot) against 3.6 mV,
-       still open. thd with mismatch was not rerun.
+     - offstep and thd, 20 samples at tt and ff_hot (rows offset_step and thd_mismatch); make step-
+       groups; make mismatch-step
+     - CI run, extracted core: offstep 3 sigma 3.00 mV (tt) and 3.29 mV (ff_hot); thd_mismatch worst
+       -64.5 dB (tt) and -63.5 dB (ff_hot). The first cut had 15 and 19 mV and -51 dB.
    * - R12
      - The testmode bench read the tail currents as device parameters by their schematic names
        inside pr_input. Those names change on the extracted core, so the off-tail rows would
@@ -146,10 +148,9 @@ passes a broken circuit. Medium means a check reads wrong or a case is not shown
        (fold sources minus pMOS cascodes), p tail = MB1 + MB2 - MC5 - MC6 (bottom mirror minus
        nMOS cascodes).
      - testmode at the five corners, then on the extracted core
-     - Schematic, tt and ss_cold: p_ugf_ratio, n_ugf_ratio and the off-range UGFs are
-       unchanged, and the off tails stay below 1e-5%. The 1 us edge figure rose from 8e-7% to
-       0.024% (tt), because it now includes the n-pair's current into the tail node, which the
-       tail device's own current missed. Extracted core open.
+     - CI run, extracted core: off tails at most 0.0008%, off-range UGF 0%, n tail 1 us after the edge
+       at most 0.063%; the faults tail_switch_polarity and tail_switch_polarity_off fail
+       testmode_n and poff_ugf with the layout rebuilt from the patched netlist.
    * - R13
      - The start-up of the shift servo, the one self-biased loop, was not shown. Every run
        started it from the operating point.
@@ -158,15 +159,16 @@ passes a broken circuit. Medium means a check reads wrong or a case is not shown
        by 1 pF. The vcsinit bench forces VCS to 0 V and to VDD and times its return to within
        1% of its operating point (row vcs_start, at most 20 us at every corner).
      - vcsinit at the five corners
-     - With the redesign: 0.82 to 1.42 us, worst 1.42 us at ss_cold (from VDD).
+     - CI run: 1.11 to 1.44 us, worst 1.44 us at ss_cold.
    * - R14
      - Follower pole. A p-pair 12 times larger on 8 uA followers puts the pole at 20 to 26 MHz
        against a 17 MHz UGF, which leaves about 30 degrees in the p range and a slow p gate.
      - high
-     - The p-pair takes about 1 mV of the step (about 5 times the first cut's area), and each
-       follower runs at 40 uA with its pole above 12 times the highest UGF.
+     - The p-pair is 218u/1.5u (about 9 times the first cut's area), each follower runs at 40 uA
+       (600u/1.5u), and the p gate carries no bypass doublet.
      - pm at every corner over the p range, and follow settling
-     - First redesign runs: ugf_min 12.3 MHz (fs_hot). pm and follow were not rerun.
+     - CI run, extracted core: pm 72.5 to 79.1 degrees in the p range corners, 65.6 at ff_hot (n
+       range), follow settling 0.32 to 0.36 us.
    * - R15
      - Switch devices in strong inversion. The n-pair takes half the tail 0.3 V below VCS while
        the p edge stays on VCS, so both pairs are near full gm over 0.2 V (gm ratio about 1.8).
@@ -175,17 +177,18 @@ passes a broken circuit. Medium means a check reads wrong or a case is not shown
      - The current switch devices are the n-pair's size and run at its density. Their share of
        the step is cut by area.
      - cm at tt and ss_cold, and offstep by groups
-     - First redesign runs: gm_ratio 1.11 to 1.16.
+     - CI run: gm_ratio 1.107 to 1.155.
    * - R16
      - Floors at 40 uA. At ss_cold, 3.0 V a follower of the first cut's size leaves VCS only
        0.03 V above the switch's Vgs plus the tail's Vdsat. At ff_hot, 3.6 V only 0.35 to
        0.47 V is left across the follower's source.
      - high
-     - Followers widened with their current (480u/0.6u, about 0.05 uA per square). The fixed
-       sources MS3/MS4 are 80u/2u (W/L 40).
+     - Followers 600u/1.5u at 40 uA (0.1 uA per square). The fixed sources MS3/MS4 are 160u/4u (W/L 40
+       on the 0.5 uA/um line), which keep 0.51 V of Vsd at the hand-over at ff_hot, above their
+       saturation voltage.
      - cm at ss_cold and ff_hot (tail_vds_v, src_vsd_v) and the hand-over crossings
-     - First redesign runs: gm_ratio 1.11 to 1.16, ugf_min 12.3 MHz. The sources' W/L of 40 is
-       under the 50 that the case asks for, and the floor margins were not recorded here.
+     - cm (extracted core): n tail Vds with the switch on 0.52 V at ss_cold; follower source Vsd at
+       the hand-over 0.51 V at ff_hot. Crossings in doc/design.md.
    * - V1
      - Test pins with VDDD absent. If the n tail switch and the fold-share switch took separate
        level shifters and came up in different states, a cascode branch would carry 7 uA (fold
@@ -194,7 +197,7 @@ passes a broken circuit. Medium means a check reads wrong or a case is not shown
      - No change. Both switches take the same NOFF and NOFF_B from pr_steer, whose current-mirror
        level shifters have "tail on" as their no-input state, so they cannot disagree.
      - startup run 4 (VDDD absent, late reference) and testmode at the five corners
-     - STATUS_V1
+     - CI run: startup (with VDDD absent) and testmode rows met at the five corners.
    * - V2
      - VCS is moved by the switch gates' charge as the input crosses it: about -24/+17 mV at
        100 kHz (tt), and +109/-131 mV on a full-scale step, settling within 2 mV in 0.4 to
@@ -203,7 +206,7 @@ passes a broken circuit. Medium means a check reads wrong or a case is not shown
      - None. The estimated THD cost is 0.2 to 1.7 dB; 5 pF on VCS would halve the error but slow
        its settling to about 1.1 us.
      - thd and thd_mismatch at their corners, follow settling
-     - STATUS_V2
+     - CI run: thd -65.1 dB worst, thd_mismatch -63.5 dB worst, follow settling 0.36 us worst.
    * - V3
      - A sigma of 0.94 to 1.0 mV from 20 samples has a 95% upper bound of 1.37 times that, above
        the 1.2 mV budget, so the rows' 20 samples cannot show the budget by themselves.

@@ -3,8 +3,8 @@
 .subckt pr_out VDD VSS GP GN OUT
 
 * output devices
-XMPO OUT GP VDD VDD sg13_hv_pmos w=36u l=0.5u ng=4      ; 24 x the stack's replica, ~140 uA; > 0.5 mA in triode 0.15 V from VDD
-XMNO OUT GN VSS VSS sg13_hv_nmos w=12u l=0.5u ng=2      ; 24 x the stack's replica, ~140 uA for the output pole
+XMPO OUT GP VDD VDD sg13_hv_pmos w=36u l=0.5u ng=4      ; 24 x the stack's replica, ~136 uA at tt; > 0.5 mA in triode 0.15 V from VDD
+XMNO OUT GN VSS VSS sg13_hv_nmos w=12u l=0.5u ng=2      ; 24 x the stack's replica, ~136 uA at tt, for the output pole
 
 * miller compensation
 XCMP GP CMPX cap_cmim w=28.5e-6 l=28.5e-6               ; 1.2 pF

@@ -118,3 +118,11 @@ benches. All on the schematic.
    is 74.7 deg (ss_cold), 65.6 (ff_hot), 72.5 (tt), 79.1 (sf_hot), 78.6 (fs_hot), and ugf_min at
    fs_hot 11.2 MHz. Runs: `signoff sim ... pm` (extracted) at ss_cold and ff_hot with each
    resistor, then a scratch pm with a 20 mV grid around VCS at the five corners.
+18. **Planted faults' layout rebuilds collided.** Symptom: the clean-clone CI run ended SIGNOFF
+   FAIL at the faults check: "the fault's build failed" for tail_switch_polarity_off, with
+   FileNotFoundError for /tmp/bondpad_code_pre.py in the kit's PCell import. Cause: the kit's
+   PCell library writes and deletes fixed file names in the temp folder, and signoff rebuilt the
+   layout for two faults side by side. Fix: layout/pr_input.py gives each run a temp folder of its
+   own. Runs: `.ci/run` from a clean clone, then `signoff run signoff/poise_rail.toml --only
+   faults` on the mended commit. The same run first showed both netlist patches without their
+   deliberate-test-bug header (lost when they were regenerated); restored.

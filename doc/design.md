@@ -179,30 +179,29 @@ The shortest bench of each block (cm, pm, thd, testmode, follow) is run outside 
 crossings that the ranges allow: ss at 3.6 V and -40 C, ff at 3.0 V and 105 C, and the passives
 set against the transistors (ss, -40 C, 3.0 V with res and cap at bcs; ff, 105 C, 3.6 V with res
 and cap at wcs, corners of `bench/crossings.toml`). `make crossings` runs the 20 runs with
-`--samples 0`; pr_input is extracted in each.
+`--samples 0`. The figures below are from those commands on this landing's design (run eight at a
+time, each with its own folder), pr_input extracted.
 
-On this landing's design (1.2 pF Miller capacitors, 26-square nulling resistors) these runs were
-made:
+| bench | figure | limit | ss, 3.6 V, -40 C | ff, 3.0 V, 105 C | ss, 3.0 V, -40 C, bcs | ff, 3.6 V, 105 C, wcs |
+|---|---|---|---|---|---|---|
+| cm | gm_ratio | <= 1.4 | 1.155 | 1.139 | 1.151 | 1.155 |
+| cm | ugf_min_mhz | >= 8 MHz | 19.2 | 12.9 | 18.7 | 11.9 |
+| cm | tail_vds_v, src_vsd_v | | 0.998, 0.802 V | 1.140, 0.512 V | 0.518, 0.801 V | 1.633, 0.513 V |
+| pm | pm_min_deg | >= 55 deg | 73.2 (see below) | 65.2 | 63.8 | 79.0 |
+| thd | thd_db | <= -60 dB | -65.8 | -66.8 | -65.9 | -66.3 |
+| testmode | p_ugf_ratio, n_ugf_ratio | 0.8 to 1.2 | 1.004, 1.003 | 1.000, 1.002 | 1.004, 1.002 | 1.001, 1.002 |
+| testmode | off tails, off UGF, 1 us edge | 1 %, 5 %, 1 % | 0.0003 %, 0 %, 0.038 % | 0.0005 %, 0 %, 0.058 % | 0.0001 %, 0 %, 0.039 % | 0.0008 %, 0 %, 0.056 % |
+| follow | err_mv, settle_us | 2 mV, 1 us | 0.051 mV, 0.38 us | 0.232 mV, 0.27 us | 0.045 mV, 0.26 us | 0.257 mV, 0.44 us |
 
-| bench | figure | limit | ss, 3.6 V, -40 C | ss, 3.0 V, -40 C, res/cap bcs |
-|---|---|---|---|---|
-| cm | gm_ratio | <= 1.4 | 1.155 | not run |
-| cm | ugf_min_mhz | >= 8 MHz | 19.2 | not run |
-| cm | vcs_v, tail_vds_v, src_vsd_v | | 1.989, 0.998, 0.802 V | not run |
-| pm | pm_min_deg | >= 55 deg | 73.2 over the first 80 of 157 points (the hand-over included), then a 20-minute time-out under load | 63.8 at 1.40 V |
-| thd | thd_db | <= -60 dB | -65.8 | not run |
-| testmode | p_ugf_ratio, n_ugf_ratio | 0.8 to 1.2 | 1.004, 1.003 | not run |
-| testmode | off tails, off UGF, 1 us edge | 1 %, 5 %, 1 % | 0.0003 %, 0 %, 0.038 % | not run |
-| follow | err_mv, settle_us | 2 mV, 1 us | 0.051 mV, 0.38 us | not run |
+The first pass of these runs, on the previous compensation (1 pF, 36 squares), missed pm at ss,
+3.0 V, -40 C with res and cap at bcs: 49.4 degrees at 1.41 V with a loop UGF of 33 MHz. That is
+the cliff of doc/failures.md case 17, which the present compensation removes.
 
-The other crossings were run on the previous compensation (1 pF, 36 squares) only: every figure
-met its limit there except pm at ss, 3.0 V, -40 C with res and cap at bcs, 49.4 degrees at 1.41 V
-with a loop UGF of 33 MHz. That is the cliff of doc/failures.md case 17, which the present
-compensation removes (63.8 degrees in the table above). On that compensation the ff, 3.0 V, 105 C
-crossing gave gm_ratio 1.139, pm 60.1 degrees, thd -67.5 dB, p and n ratios 1.000 and 1.004,
-follow settling 0.25 us; the ff, 3.6 V, 105 C wcs crossing gm_ratio 1.155, pm 66.0 degrees, thd
--67.2 dB, follow settling 0.38 us. The remaining crossings on this landing's design are not run
-yet; they stay listed as open in signoff/pending.
+pm at ss, 3.6 V, -40 C converges slowly at the cold corner: the figure is the worst over the
+whole 50 mV grid (hand-over at VCS = 1.99 V included) and the first 14 points of the 10 mV grid;
+the run had not finished its fine grid when this was written, and it stays open on
+signoff/pending. The ss, 3.0 V, -40 C bcs pm figure is from the same command on the commit that
+set the present compensation.
 
 ## Margins and known weaknesses
 

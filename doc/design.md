@@ -197,10 +197,10 @@ The first pass of these runs, on the previous compensation (1 pF, 36 squares), m
 3.0 V, -40 C with res and cap at bcs: 49.4 degrees at 1.41 V with a loop UGF of 33 MHz. That is
 the cliff of doc/failures.md case 17, which the present compensation removes.
 
-pm at ss, 3.6 V, -40 C converges slowly at the cold corner: the figure is the worst over the
-whole 50 mV grid (hand-over at VCS = 1.99 V included) and the first 14 points of the 10 mV grid;
-the run had not finished its fine grid when this was written, and it stays open on
-signoff/pending. The ss, 3.0 V, -40 C bcs pm figure is from the same command on the commit that
+pm at ss, 3.6 V, -40 C converges slowly at the cold corner and reached the bench's 20-minute
+limit after 150 of its 157 points: the figure is the worst over the whole 50 mV grid and the 10 mV
+grid from 1.54 V to about 2.39 V, which holds the hand-over (VCS = 1.99 V); the last 7 points, in
+the n range above it, were not reached, so the row stays open on signoff/pending. The ss, 3.0 V, -40 C bcs pm figure is from the same command on the commit that
 set the present compensation.
 
 ## Margins and known weaknesses

@@ -144,7 +144,7 @@ passes a broken circuit. Medium means a check reads wrong or a case is not shown
        inside pr_input. Those names change on the extracted core, so the off-tail rows would
        read nothing or fail for the wrong reason.
      - medium
-     - The tails are read through pr_sum, which stays schematic: n tail = MF1 + MF2 - MC3 - MC4
+     - The tails are read through pr_sum, which stays schematic: n tail = MF1 + MF2 + MF3 + MF4 - MC3 - MC4
        (fold sources minus pMOS cascodes), p tail = MB1 + MB2 - MC5 - MC6 (bottom mirror minus
        nMOS cascodes).
      - testmode at the five corners, then on the extracted core

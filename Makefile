@@ -3,11 +3,13 @@
 # plots) and the sign-off tool `signoff`. Only SIGNOFF PASS is signed off.
 
 SIGNOFF ?= signoff
+comma   := ,
 PY      ?= python3
 CONF    := signoff/poise_rail.toml
 SIM     := build/signoff/poise_rail.sim
 
-.PHONY: run test pytest layout signoff devices tracking crossings mismatch-step step-groups plots clean
+.PHONY: run test pytest layout signoff devices tracking crossings mismatch-step step-groups plots \
+        model-fit model-cards model-thd model-spectrum tmctl-flow clean
 
 # Main job: the whole buffer following the telemetry staircase at typical (schematic view);
 # prints its figures and writes build/follow_tt.png.
@@ -69,6 +71,28 @@ mismatch-step:
 step-groups:
 	$(PY) scripts/step_groups.py --design current --corner tt
 	$(PY) scripts/step_groups.py --design current --corner ff_hot
+
+# The model's parameters at the five corners (the model bench, as in the sign-off run), the
+# cards committed under model/cards/ (generated, with their generator named inside), and the
+# records too long for CI, run on those cards: THD against frequency and swing, and a long
+# spectrum at 100 kHz (scripts/model_thd.py; results recorded in doc/datasheet.md).
+CORNERS  := tt,ss_cold,ff_hot,sf_hot,fs_hot
+MODELFIT := build/model_fit/spec/model
+model-fit:
+	$(SIGNOFF) sim $(CONF) model --corner $(CORNERS) -j 5 --out build/model_fit
+
+model-cards:
+	for c in $(subst $(comma), ,$(CORNERS)); do cp $(MODELFIT)/$$c/poise_rail_$$c.lib model/cards/ || exit 1; done
+
+model-thd:
+	$(PY) scripts/model_thd.py --cards $(MODELFIT) --out build/model_thd | tee build/model_thd.md
+
+model-spectrum:
+	$(PY) scripts/model_thd.py --cards $(MODELFIT) --out build/model_spectrum --spectrum | tee build/model_spectrum.md
+
+# The controller through the stock OpenROAD flow alone (the tmctl_flow bench runs the same script)
+tmctl-flow:
+	flow/run.sh build/tmctl_flow
 
 # The committed PNGs in doc/, from the last whole sign-off run's data (schematic view).
 plots:

@@ -1,0 +1,247 @@
+* model bench runs, the same for the transistors and for the model (bench/model_fixture.inc):
+*   sweep.txt   mode vcm k ugf: open-loop |A| at 100 kHz times 2 pi 100 kHz (gm/Cm) against
+*               VCM, in normal mode (0), TM_NOFF (1, p-pair alone) and TM_POFF (2, n-pair
+*               alone); the UGF only in the model's normal-mode sweep (else 0)
+*   ugf.txt     vcm ugf phase: open-loop UGF and phase there, normal mode, at the five points
+*   resp_p.txt, resp_n.txt   frequency hdb hph: open-loop response, 100 kHz to 1 GHz, at 1.0 V
+*               (p-pair alone) and VDD-0.2 V (n-pair alone)
+*   dc.txt      name value: hand-over level, DC gain at VDD/2, supply current, IBIAS pin,
+*               output swing at each rail (open loop, 50 mV overdrive), rated load; unity-gain
+*               offset (out - in) at 0.5 V and VDD-0.5 V, where one pair works alone
+*   slew.txt    unity-gain transient: 0.8 V steps in the p-pair's range, then in the n-pair's
+*   tails.txt   unity-gain transient at 0.5 V (the p tail in full, the n tail through its
+*               current switch): TM_NOFF pulse, then TM_POFF pulse; the tail currents read at
+*               pr_sum's fold nodes (transistors only)
+* Each ac analysis finds its own operating point (no op before it).
+* Needs .csparam vmax (VDD), vdddp (VDDD), vho (hand-over VCM, or -1: read VCS), xtor (1 for
+* the transistors).
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+if xtor = 1
+  save all @n.xdut.xsum.xmf1.nsg13_hv_pmos[ids] @n.xdut.xsum.xmf2.nsg13_hv_pmos[ids]
+  + @n.xdut.xsum.xmf3.nsg13_hv_pmos[ids] @n.xdut.xsum.xmf4.nsg13_hv_pmos[ids]
+  + @n.xdut.xsum.xmc3.nsg13_hv_pmos[ids] @n.xdut.xsum.xmc4.nsg13_hv_pmos[ids]
+  + @n.xdut.xsum.xmb1.nsg13_hv_nmos[ids] @n.xdut.xsum.xmb2.nsg13_hv_nmos[ids]
+  + @n.xdut.xsum.xmc5.nsg13_hv_nmos[ids] @n.xdut.xsum.xmc6.nsg13_hv_nmos[ids]
+end
+let res = vector(8)
+let vpts = vector(5)
+
+* operating point at VDD/2: supply current, IBIAS pin, hand-over level
+op
+let res[0] = -i(vdd)
+let res[1] = v(ibias)
+if vho < 0
+  let res[2] = v(xdut.vcs)
+else
+  let res[2] = vho
+end
+ac dec 10 0.5 10
+let adb = db(v(out)/(v(inp)-v(inn)))
+meas ac gdb find adb at=1
+let res[3] = gdb
+setplot const
+destroy all
+
+* output swing: open loop, 50 mV overdrive each way, servo off
+alter Gsv gain = 0
+alter Vac dc = -0.05
+op
+let res[4] = v(out)
+alter Vac dc = 0.05
+op
+let res[5] = v(out)
+alter Vac dc = 0
+alter Gsv gain = 1u
+setplot const
+destroy all
+let iq = res[0]
+let vib = res[1]
+let vhov = res[2]
+let gdbv = res[3]
+let vhi = res[4]
+let vlo = res[5]
+echo "name value" > dc.txt
+echo "iq $&iq" >> dc.txt
+echo "vibias $&vib" >> dc.txt
+echo "vho $&vhov" >> dc.txt
+echo "gain_db $&gdbv" >> dc.txt
+echo "vout_hi $&vhi" >> dc.txt
+echo "vout_lo $&vlo" >> dc.txt
+
+* gm/Cm against VCM: each pair alone on a grid about the hand-over (plus both plateaus), and
+* normal mode within 0.15 V of the hand-over; the model in normal mode over 0 V to VDD, with
+* its UGF, where it is cheap
+let grid = vector(19)
+let grid[0] = 0.2
+let grid[1] = 0.5
+let grid[2] = vmax - 0.5
+let grid[3] = vmax - 0.2
+let dv = vector(15)
+let dv[0] = -0.3
+let dv[1] = -0.2
+let dv[2] = -0.15
+let dv[3] = -0.1
+let dv[4] = -0.075
+let dv[5] = -0.05
+let dv[6] = -0.025
+let dv[7] = 0
+let dv[8] = 0.025
+let dv[9] = 0.05
+let dv[10] = 0.075
+let dv[11] = 0.1
+let dv[12] = 0.15
+let dv[13] = 0.2
+let dv[14] = 0.3
+let k = 0
+repeat 15
+  let grid[k+4] = vhov + dv[k]
+  let k = k + 1
+end
+echo "mode vcm k ugf" > sweep.txt
+let nfull = floor(vmax/0.05 + 0.5) + 1
+let m = 0
+while m < 3
+  let vn = 0
+  let vp = 0
+  if m = 1
+    let vn = vdddp
+  end
+  if m = 2
+    let vp = vdddp
+  end
+  alter Vtmn dc = $&vn
+  alter Vtmp dc = $&vp
+  let k = 0
+  let npts = 19
+  let full = 0
+  if m = 0
+    if xtor = 1
+      let k = 6
+      let npts = 17
+    else
+      let npts = nfull
+      let full = 1
+    end
+  end
+  while k < npts
+    if full = 1
+      let vv = k*0.05
+      if vv > vmax
+        let vv = vmax
+      end
+    else
+      let vv = grid[k]
+    end
+    alter Vcm dc = $&vv
+    if full = 1
+      ac dec 20 10k 1g
+      let adb = db(v(out)/(v(inp)-v(inn)))
+      meas ac ugfk when adb=0
+      meas ac a100k find adb at=100k
+      let kk = 2*pi*1e5*10^(a100k/20)
+    else
+      ac lin 1 100k 100k
+      let kk = 2*pi*1e5*mag(v(out)/(v(inp)-v(inn)))
+      let ugfk = 0
+    end
+    echo "$&m $&vv $&kk $&ugfk" >> sweep.txt
+    setplot const
+    destroy all
+    let k = k + 1
+  end
+  let m = m + 1
+end
+alter Vtmn dc = 0
+alter Vtmp dc = 0
+
+* UGF and phase at the five points, normal mode
+let vpts[0] = 0.2
+let vpts[1] = 0.5
+let vpts[2] = vhov
+let vpts[3] = vmax/2
+let vpts[4] = vmax - 0.5
+echo "vcm ugf phase" > ugf.txt
+let k = 0
+repeat 5
+  let vv = vpts[k]
+  alter Vcm dc = $&vv
+  ac dec 40 10k 1g
+  let h = v(out)/(v(inp)-v(inn))
+  let adb = db(h)
+  let aph = 180/pi*cph(h)
+  meas ac ugfk when adb=0
+  meas ac phk find aph at=ugfk
+  echo "$&vv $&ugfk $&phk" >> ugf.txt
+  setplot const
+  destroy all
+  let k = k + 1
+end
+
+* open-loop response of each pair's path: the p-pair alone at 1.0 V, the n-pair alone at
+* VDD-0.2 V (normal mode), for the non-dominant poles and zeros
+let vrp = 1.0
+let vrn = vmax - 0.2
+alter Vcm dc = $&vrp
+ac dec 40 100k 1g
+let h = v(out)/(v(inp)-v(inn))
+let hdb = db(h)
+let hph = 180/pi*cph(h)
+wrdata resp_p.txt hdb hph
+setplot const
+destroy all
+alter Vcm dc = $&vrn
+ac dec 40 100k 1g
+let h = v(out)/(v(inp)-v(inn))
+let hdb = db(h)
+let hph = 180/pi*cph(h)
+wrdata resp_n.txt hdb hph
+setplot const
+destroy all
+
+* unity gain from here on
+alter Rinn resistance = 1e12
+alter Rfb resistance = 1m
+let vlo1 = 0.5
+let vhi1 = vmax - 0.5
+alter Vcm dc = $&vlo1
+op
+let res[6] = (v(out) - v(inp))
+alter Vcm dc = $&vhi1
+op
+let res[7] = (v(out) - v(inp))
+setplot const
+destroy all
+let vosp = res[6]
+let vosn = res[7]
+echo "vos_lo $&vosp" >> dc.txt
+echo "vos_hi $&vosn" >> dc.txt
+alter Vcm dc = 0
+let lo1 = 0.2
+let hi1 = 1.0
+let lo2 = vmax - 1.0
+let hi2 = vmax - 0.2
+alter @Vstep[pwl] = [ 0 $&lo1 1u $&lo1 1.01u $&hi1 2u $&hi1 2.01u $&lo1 3u $&lo1 3.01u $&lo2 4u $&lo2 4.01u $&hi2 5u $&hi2 5.01u $&lo2 6u $&lo2 ]
+tran 1n 6u 0 2n
+linearize v(out) v(inp)
+wrdata slew.txt v(out) v(inp)
+setplot const
+destroy all
+
+* tail restart and turn-off
+alter @Vstep[pwl] = [ 0 0 1 0 ]
+let vt = 0.5
+alter Vcm dc = $&vt
+alter @Vtmn_edge[pwl] = [ 0 0 1u 0 1.01u $&vdddp 3u $&vdddp 3.01u 0 ]
+alter @Vtmp_edge[pwl] = [ 0 0 5u 0 5.01u $&vdddp 7u $&vdddp 7.01u 0 ]
+if xtor = 1
+  tran 2n 9u 0 5n
+  let itn = @n.xdut.xsum.xmf1.nsg13_hv_pmos[ids] + @n.xdut.xsum.xmf2.nsg13_hv_pmos[ids] + @n.xdut.xsum.xmf3.nsg13_hv_pmos[ids] + @n.xdut.xsum.xmf4.nsg13_hv_pmos[ids] - @n.xdut.xsum.xmc3.nsg13_hv_pmos[ids] - @n.xdut.xsum.xmc4.nsg13_hv_pmos[ids]
+  let itp = @n.xdut.xsum.xmb1.nsg13_hv_nmos[ids] + @n.xdut.xsum.xmb2.nsg13_hv_nmos[ids] - @n.xdut.xsum.xmc5.nsg13_hv_nmos[ids] - @n.xdut.xsum.xmc6.nsg13_hv_nmos[ids]
+  linearize itn itp
+  wrdata tails.txt itn itp
+end
+.endc

@@ -1,0 +1,238 @@
+"""Fits of the Verilog-A model's parameters to the model bench's runs (bench/model_runs.inc).
+
+Each function takes arrays or the bench's files and returns parameters in the model's own names
+(model/poise_rail.va); anything that can't be fitted raises BadInput, so the bench fails.
+"""
+import math
+
+import numpy as np
+from scipy.optimize import curve_fit, least_squares
+
+from measure.tables import BadInput, column, read
+
+CM = 2.4e-12
+SR_LO, SR_HI = 0.2, 0.8
+
+
+def logistic(v, amplitude, centre, width):
+    return amplitude / (1.0 + np.exp(-(v - centre) / width))
+
+
+def fit_transition(vcm, k, rising):
+    """amplitude, centre, width of k = A / (1 + exp(-(v - c) / w)) for a pair that turns on as
+    VCM rises (n) or, with rising False, as it falls (p: fitted on -v, centre returned in V)."""
+    vcm = np.asarray(vcm, float)
+    k = np.asarray(k, float)
+    if len(vcm) < 6 or len(vcm) != len(k) or not np.all(np.isfinite(k)) or not np.all(np.isfinite(vcm)):
+        raise BadInput("transition fit: too few or non-finite points")
+    x = vcm if rising else -vcm
+    order = np.argsort(x)
+    x, k = x[order], k[order]
+    top = np.max(k)
+    if not top > 0:
+        raise BadInput("transition fit: no gm in the curve")
+    half = np.flatnonzero(k >= 0.5 * top)
+    if len(half) == 0 or half[0] == 0:
+        raise BadInput("transition fit: the curve has no rising edge inside the sweep")
+    guess = (top, x[half[0]], 0.05)
+    try:
+        (a, c, w), _ = curve_fit(logistic, x, k, p0=guess, bounds=([0, x[0], 1e-3], [10 * top, x[-1], 1.0]),
+                                 maxfev=20000)
+    except (RuntimeError, ValueError) as e:
+        raise BadInput(f"transition fit did not converge: {e}")
+    rms = float(np.sqrt(np.mean((logistic(x, a, c, w) - k) ** 2)) / a)
+    return {"amplitude": float(a), "centre": float(c if rising else -c), "width": float(w), "rms": rms}
+
+
+def hand_over_excess(vcm, k, n, p):
+    """a of k = (kn + kp) (1 + a sn sp), least squares over the normal-mode points, where kn, kp
+    are the fitted single-pair curves and sn, sp their shares (0 to 1): the gm that normal mode
+    has beyond the sum of the pairs alone, largest where both are half on."""
+    vcm = np.asarray(vcm, float)
+    k = np.asarray(k, float)
+    if len(k) < 3 or not np.all(np.isfinite(k)) or not np.all(k > 0):
+        raise BadInput("hand-over excess: too few or unmeasured normal-mode points")
+    sn = logistic(vcm, 1.0, n["centre"], n["width"])
+    sp = logistic(-vcm, 1.0, -p["centre"], p["width"])
+    both = n["amplitude"] * sn + p["amplitude"] * sp
+    weight = sn * sp
+    if not np.sum(weight ** 2) > 1e-6:
+        raise BadInput("hand-over excess: no point where both pairs work")
+    return float(np.sum((k / both - 1.0) * weight) / np.sum(weight ** 2))
+
+
+def slew_rate(t, v, t0, t1):
+    """Slew rate in V/s of the edge of v within [t0, t1]: 20 % to 80 % of the step between the
+    level just before t0 and the level at t1, rising or falling."""
+    t = np.asarray(t, float)
+    v = np.asarray(v, float)
+    before = v[(t < t0) & (t > t0 - 0.1 * (t1 - t0))]
+    inside = np.flatnonzero((t >= t0) & (t <= t1))
+    if len(before) == 0 or len(inside) < 10:
+        raise BadInput(f"slew: no samples around {t0:g} s")
+    v0, v1 = before[-1], v[inside[-1]]
+    step = v1 - v0
+    if abs(step) < 0.05:
+        raise BadInput(f"slew: no step after {t0:g} s ({step:g} V)")
+    tw, vw = t[inside], (v[inside] - v0) / step
+    t_lo = _crossing(tw, vw, SR_LO)
+    t_hi = _crossing(tw, vw, SR_HI)
+    if not t_hi > t_lo:
+        raise BadInput(f"slew: edge after {t0:g} s not monotonic")
+    return (SR_HI - SR_LO) * abs(step) / (t_hi - t_lo)
+
+
+def _crossing(t, y, level):
+    above = np.flatnonzero(y >= level)
+    if len(above) == 0 or above[0] == 0:
+        raise BadInput(f"no crossing of {level:g}")
+    i = above[0]
+    return t[i - 1] + (level - y[i - 1]) * (t[i] - t[i - 1]) / (y[i] - y[i - 1])
+
+
+def tail_times(t, i, t_edge_off, t_edge_on, min_on=5e-6):
+    """Turn-off and restart times of a tail current: the time from the pin edge at t_edge_off
+    until i falls below 10 % of its on value, and from t_edge_on until it is back above 90 %.
+    The on value must exceed min_on (the tails carry about 28 uA)."""
+    t = np.asarray(t, float)
+    i = np.asarray(i, float)
+    on = i[(t < t_edge_off) & (t > 0.8 * t_edge_off)]
+    if len(on) == 0 or not np.mean(on) > min_on:
+        raise BadInput(f"tail: under {min_on:g} A before the off edge, so not a tail that is on")
+    level = np.mean(on)
+    after_off = (t >= t_edge_off) & (t < t_edge_on)
+    below = np.flatnonzero(after_off & (i < 0.1 * level))
+    if len(below) == 0:
+        raise BadInput("tail: never below 10 % after the off edge")
+    after_on = np.flatnonzero((t >= t_edge_on) & (i > 0.9 * level))
+    if len(after_on) == 0:
+        raise BadInput("tail: never back above 90 % after the on edge")
+    return float(t[below[0]] - t_edge_off), float(t[after_on[0]] - t_edge_on)
+
+
+def scalars(path):
+    """name value rows of dc.txt as {name: value}."""
+    with open(path) as f:
+        lines = [ln.split() for ln in f if ln.strip()]
+    if not lines or lines[0] != ["name", "value"]:
+        raise BadInput(f"{path}: no 'name value' header")
+    out = {}
+    for fields in lines[1:]:
+        if len(fields) != 2:
+            raise BadInput(f"{path}: bad row {fields}")
+        try:
+            out[fields[0]] = float(fields[1])
+        except ValueError:
+            raise BadInput(f"{path}: bad value {fields}")
+    return out
+
+
+def sweep_modes(path, modes=(1, 2)):
+    """sweep.txt as {mode: (vcm, k, ugf)} for the modes asked (0 normal, 1 p alone, 2 n alone);
+    each must be there with six points or more."""
+    table = read(path)
+    mode, vcm, k, ugf = (column(table, n, path) for n in ("mode", "vcm", "k", "ugf"))
+    out = {}
+    for m in modes:
+        sel = mode == m
+        if sel.sum() < 6:
+            raise BadInput(f"{path}: mode {m} has {sel.sum()} points")
+        out[m] = (vcm[sel], k[sel], ugf[sel])
+    return out
+
+
+def fit_all(run, vdd, vddd):
+    """Model parameters from a transistor run folder (files of bench/model_runs.inc)."""
+    dc = scalars(f"{run}/dc.txt")
+    for name in ("iq", "vibias", "vho", "gain_db", "vout_hi", "vout_lo", "vos_lo", "vos_hi"):
+        if name not in dc or not math.isfinite(dc[name]):
+            raise BadInput(f"{run}/dc.txt: no {name}")
+    modes = sweep_modes(f"{run}/sweep.txt", (0, 1, 2))
+    n = fit_transition(*modes[2][:2], rising=True)
+    p = fit_transition(*modes[1][:2], rising=False)
+    params = {
+        "gmn": n["amplitude"] * CM, "vcn": n["centre"], "wn": n["width"],
+        "gmp": p["amplitude"] * CM, "vcp": p["centre"], "wp": p["width"],
+        "cm": CM,
+    }
+    params["ahand"] = hand_over_excess(*modes[0][:2], n, p)
+
+    # DC gain at VDD/2 sets the first-stage resistance
+    vm = vdd / 2
+    gm_mid = (logistic(vm, n["amplitude"], n["centre"], n["width"])
+              + logistic(-vm, p["amplitude"], -p["centre"], p["width"])) * CM
+    params["r1"] = 10 ** (dc["gain_db"] / 20) / gm_mid
+
+    # each path's non-dominant poles and zero from its pair's open-loop response
+    resp_rms = []
+    for side in ("n", "p"):
+        resp = read(f"{run}/resp_{side}.txt")
+        f, hdb, hph = (column(resp, c) for c in ("frequency", "hdb", "hph"))
+        tauz, tau2, q2, rms = fit_pole_zero(f, hdb, hph, 2 * math.pi * f[0] * 10 ** (hdb[0] / 20))
+        params.update({f"tauz{side}": tauz, f"tau2{side}": tau2, f"q2{side}": q2})
+        resp_rms.append(rms)
+
+    # slew: p-pair steps from 1 us, n-pair steps from 3 us (bench/model_runs.inc)
+    tr = read(f"{run}/slew.txt")
+    t, vout = column(tr, "time"), column(tr, "v(out)")
+    sp = [slew_rate(t, vout, a, a + 1e-6) for a in (1e-6, 2e-6)]
+    sn = [slew_rate(t, vout, a, a + 1e-6) for a in (4e-6, 5e-6)]
+    params["ilimp"] = float(np.mean(sp)) * CM
+    params["ilimn"] = float(np.mean(sn)) * CM
+
+    params["vol"] = max(dc["vout_lo"], 1e-3)
+    params["voh"] = max(vdd - dc["vout_hi"], 1e-3)
+    params["iq"] = dc["iq"] - 10e-6
+    params["vibias"] = dc["vibias"]
+    params["vosp"] = dc["vos_lo"]
+    params["vosn"] = dc["vos_hi"]
+
+    tails = read(f"{run}/tails.txt")
+    t = column(tails, "time")
+    n_off, n_on = tail_times(t, column(tails, "itn"), 1.01e-6, 3.01e-6)
+    p_off, p_on = tail_times(t, column(tails, "itp"), 5.01e-6, 7.01e-6)
+    ln10 = math.log(10)
+    params.update(taunoff=n_off / ln10, taunon=n_on / ln10, taupoff=p_off / ln10, taupon=p_on / ln10)
+
+    record = {"fit_rms_n": n["rms"], "fit_rms_p": p["rms"], "fit_rms_resp_n_db": resp_rms[0], "fit_rms_resp_p_db": resp_rms[1], "vho": dc["vho"],
+              "slew_p_rise": sp[0], "slew_p_fall": sp[1], "slew_n_rise": sn[0], "slew_n_fall": sn[1],
+              "tail_n_off": n_off, "tail_n_on": n_on, "tail_p_off": p_off, "tail_p_on": p_on}
+    return params, record
+
+
+def fit_pole_zero(freq, hdb, hph, k):
+    """Zero and non-dominant pole pair, H2 = (1 + s tauz) / (1 + s tau2 / q2 + s^2 tau2^2), that
+    turn the integrator k / s into the measured open-loop response, fitted in log magnitude and
+    phase from UGF/20 (far above the dominant pole) to twice the UGF. Returns tauz, tau2, q2 and
+    the fit's rms error in dB (phase counted as 8.7 dB per radian)."""
+    freq, hdb, hph = (np.asarray(a, float) for a in (freq, hdb, hph))
+    if len(freq) < 10 or not (np.all(np.isfinite(hdb)) and np.all(np.isfinite(hph))) or not k > 0:
+        raise BadInput("pole-zero fit: too few or non-finite points")
+    above = np.flatnonzero(hdb <= 0)
+    if len(above) == 0 or above[0] == 0:
+        raise BadInput("pole-zero fit: the gain never crosses 0 dB")
+    f_u = freq[above[0]]
+    band = (freq <= 2 * f_u) & (freq >= f_u / 20)
+    if band.sum() < 8:
+        raise BadInput("pole-zero fit: fewer than 8 points in the band")
+    s = 2j * math.pi * freq[band]
+    measured = hdb[band] / 20 * math.log(10) + 1j * np.radians(hph[band])
+    scale = 1 / (2 * math.pi * f_u)
+
+    def error(x):
+        tz, tau, q = x[0] * scale, math.exp(x[1]) * scale, math.exp(x[2])
+        model = np.log(k / s * (1 + s * tz) / (1 + s * tau / q + (s * tau) ** 2))
+        d = model - measured
+        d = d.real + 1j * ((d.imag + math.pi) % (2 * math.pi) - math.pi)
+        return np.concatenate([d.real, d.imag])
+
+    best = None
+    for q0 in (0.3, 0.7, 1.5):
+        fit = least_squares(error, [0.0, math.log(0.2), math.log(q0)],
+                            bounds=([-20.0, math.log(1e-3), math.log(0.05)], [20.0, math.log(20.0), math.log(20.0)]))
+        if fit.success and (best is None or fit.cost < best.cost):
+            best = fit
+    if best is None:
+        raise BadInput("pole-zero fit did not converge")
+    rms_db = float(np.sqrt(np.mean(best.fun ** 2)) * 20 / math.log(10))
+    return float(best.x[0] * scale), float(math.exp(best.x[1]) * scale), float(math.exp(best.x[2])), rms_db

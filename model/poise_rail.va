@@ -1,0 +1,137 @@
+// Poise-Rail behavioural model for OpenVAF. Continuous time only, so no cross, timer,
+// transition, idtmod or absdelay: the test-pin lags are RC nodes instead.
+// Defaults are the tt card (model/cards/poise_rail_tt.lib, 3.3 V, 27 C) to four digits; the
+// model bench refits every parameter at each corner.
+
+`include "constants.vams"
+`include "disciplines.vams"
+
+module poise_rail(VDD, VSS, VDDD, INP, INN, OUT, IBIAS, TM_NOFF, TM_POFF);
+    inout VDD, VSS, VDDD, INP, INN, OUT, IBIAS, TM_NOFF, TM_POFF;
+    electrical VDD, VSS, VDDD, INP, INN, OUT, IBIAS, TM_NOFF, TM_POFF;
+    electrical xn, xp, yn, yp, dyn, dyp, sn, sp;
+
+    // input pairs: plateau gm, hand-over centre and width (V above VSS), gm excess where both
+    // work, tail-limited current
+    parameter real gmn = 0.0002172 from (0:inf);
+    parameter real gmp = 0.0002196 from (0:inf);
+    parameter real vcn = 1.924;
+    parameter real wn = 0.04981 from (0:inf);
+    parameter real vcp = 1.934;
+    parameter real wp = 0.05943 from (0:inf);
+    parameter real ahand = -0.0005865 from (-4:inf);
+    parameter real ilimn = 2.581e-05 from (0:inf);
+    parameter real ilimp = 2.243e-05 from (0:inf);
+    parameter real vosn = 3.571e-05;
+    parameter real vosp = 5.777e-05;
+    parameter real vos = 0;
+
+    // first stage (Miller integrator); each pair's path to the output has its own
+    // non-dominant pole pair and zero (n: fold cascodes, p: bottom mirror)
+    parameter real cm = 2.4e-12 from (0:inf);
+    parameter real r1 = 4.659e+08 from (0:inf);
+    parameter real tau2n = 3.822e-09 from (0:inf);
+    parameter real q2n = 1.11 from (0:inf);
+    parameter real tauzn = 2.063e-09;
+    parameter real tau2p = 3.78e-09 from (0:inf);
+    parameter real q2p = 0.8447 from (0:inf);
+    parameter real tauzp = 3.764e-09;
+
+    // output swing and drive
+    parameter real vol = 0.01093 from [0:inf);
+    parameter real voh = 0.01379 from [0:inf);
+    parameter real vsoft = 0.02 from (0:inf);
+    parameter real rout = 20 from (0:inf);
+
+    // supply and reference
+    parameter real iq = 0.0003519 from [0:inf);
+    parameter real vibias = 0.7922 from (0:inf);
+    parameter real iref = 10e-6 from (0:inf);
+
+    // test pins: decode threshold at VDDD/2, tail lags
+    parameter real vtw = 0.03 from (0:inf);
+    parameter real taunon = 2.432e-08 from (0:inf);
+    parameter real taunoff = 1.824e-08 from (0:inf);
+    parameter real taupon = 7.904e-08 from (0:inf);
+    parameter real taupoff = 1.824e-08 from (0:inf);
+
+    real vcm_in, vd, vdd, biasok, noff, poff, tn, tp, kn, kp, taun, taup;
+    real in1, ip1, vmid, vlo, vhi, vsum, vc, vo, iout, ibias;
+
+    analog function real sig;
+        input u;
+        real u;
+        sig = (u > -40) ? 1.0 / (1.0 + exp(-u)) : exp(u);
+    endfunction
+
+    analog function real softplus;
+        input u, s;
+        real u, s;
+        softplus = (u / s > 30) ? u : s * ln(1.0 + exp(u / s));
+    endfunction
+
+    analog begin
+        vdd = V(VDD, VSS);
+        vcm_in = 0.5 * (V(INP, VSS) + V(INN, VSS));
+
+        // reference pin: a diode-like load; no reference, no tails
+        I(IBIAS, VSS) <+ iref * V(IBIAS, VSS) / vibias;
+        ibias = iref * V(IBIAS, VSS) / vibias;
+        biasok = sig((ibias - 0.5 * iref) / (0.05 * iref));
+
+        // test-pin decode (xor), then each tail's on/off lag
+        noff = sig((V(TM_NOFF, VSS) - 0.5 * V(VDDD, VSS)) / vtw);
+        poff = sig((V(TM_POFF, VSS) - 0.5 * V(VDDD, VSS)) / vtw);
+        tn = 1.0 - noff * (1.0 - poff);
+        tp = 1.0 - poff * (1.0 - noff);
+        taun = taunoff + (taunon - taunoff) * sig((tn - V(sn)) / 0.01);
+        taup = taupoff + (taupon - taupoff) * sig((tp - V(sp)) / 0.01);
+        I(sn) <+ (V(sn) - tn) / taun;
+        I(sn) <+ ddt(V(sn));
+        I(sp) <+ (V(sp) - tp) / taup;
+        I(sp) <+ ddt(V(sp));
+
+        // pair weights against the input common mode: logistic transitions
+        kn = biasok * V(sn) * sig((vcm_in - vcn) / wn);
+        kp = biasok * V(sp) * sig((vcp - vcm_in) / wp);
+
+        // offset: each pair's own, weighted by its share of the gm
+        vd = V(INP, INN) + vos + (kn * gmn * vosn + kp * gmp * vosp) / (kn * gmn + kp * gmp + 1e-12);
+
+        // differential current, each pair limited by its tail (slew)
+        in1 = (1 + ahand * kn * kp) * kn * ilimn * tanh(gmn * vd / ilimn);
+        ip1 = (1 + ahand * kn * kp) * kp * ilimp * tanh(gmp * vd / ilimp);
+
+        // first stage: Miller integrator with its output resistance (gain, dominant pole), one
+        // state for each pair's current, referred to the output about VDD/2; their sum is held
+        // inside the swing by a smooth clamp
+        vmid = 0.5 * vdd;
+        vlo = vol;
+        vhi = vdd - voh;
+        vsum = vmid + V(xn, VSS) + V(xp, VSS);
+        vc = vlo + softplus(vsum - vlo, vsoft) - softplus(vsum - vhi, vsoft);
+        I(VSS, xn) <+ in1;
+        I(xn, VSS) <+ ddt(cm * V(xn, VSS)) + V(xn, VSS) / r1 + (vsum - vc) / 1e3;
+        I(VSS, xp) <+ ip1;
+        I(xp, VSS) <+ ddt(cm * V(xp, VSS)) + V(xp, VSS) / r1 + (vsum - vc) / 1e3;
+
+        // non-dominant pole pair and zero of each path:
+        // tau2^2 y'' + tau2/q2 y' + y = x + tauz x', with dy = tau2 y'
+        I(dyn, VSS) <+ (V(dyn, VSS) - ddt(tau2n * V(yn, VSS))) / 1e3;
+        I(yn, VSS) <+ (V(yn, VSS) + V(dyn, VSS) / q2n + ddt(tau2n * V(dyn, VSS))
+                      - V(xn, VSS) - ddt(tauzn * V(xn, VSS))) / 1e3;
+        I(dyp, VSS) <+ (V(dyp, VSS) - ddt(tau2p * V(yp, VSS))) / 1e3;
+        I(yp, VSS) <+ (V(yp, VSS) + V(dyp, VSS) / q2p + ddt(tau2p * V(dyp, VSS))
+                      - V(xp, VSS) - ddt(tauzp * V(xp, VSS))) / 1e3;
+        vo = vmid + V(yn, VSS) + V(yp, VSS);
+        vo = vlo + softplus(vo - vlo, vsoft) - softplus(vo - vhi, vsoft);
+
+        // output stage: sources from VDD, sinks to VSS
+        iout = (vo - V(OUT, VSS)) / rout;
+        I(VDD, OUT) <+ softplus(iout, 1e-6);
+        I(OUT, VSS) <+ softplus(-iout, 1e-6);
+
+        // quiescent supply current
+        I(VDD, VSS) <+ iq * biasok;
+    end
+endmodule

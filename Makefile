@@ -94,12 +94,20 @@ model-spectrum:
 tmctl-flow:
 	flow/run.sh build/tmctl_flow
 
-# The committed PNGs in doc/, from the last whole sign-off run's data (schematic view).
+# The committed PNGs in doc/, from a whole sign-off run's data (RUN, pr_input extracted) and the
+# model's THD on that run's cards. THD_POINTS: the thd bench's figure at each corner, from RUN.
+RUN    ?= build/signoff/poise_rail/spec
+NOTE   ?= signoff run $(CONF)
 plots:
-	$(PY) scripts/plot.py cm doc/gm_vcm.png $(foreach c,tt ss_cold ff_hot sf_hot fs_hot,$(c)=build/signoff/poise_rail/spec/cm/$(c)/cm.txt) \
-	  --note "Schematic view. Data: cm bench of 'signoff run $(CONF)'; PNG written by scripts/plot.py"
-	$(PY) scripts/plot.py follow build/signoff/poise_rail/spec/follow/tt/follow.txt doc/follow_tt.png \
-	  --note "Schematic view, tt 3.3 V 27 C. Data: follow bench of 'signoff run $(CONF)'; PNG by scripts/plot.py"
+	$(PY) scripts/plot.py cm doc/gm_vcm.png $(foreach c,tt ss_cold ff_hot sf_hot fs_hot,$(c)=$(RUN)/cm/$(c)/cm.txt) \
+	  --note "pr_input extracted, other blocks schematic. Data: cm bench of '$(NOTE)'; PNG by scripts/plot.py"
+	$(PY) scripts/plot.py ugfpm doc/ugf_pm_vcm.png $(foreach c,tt ss_cold ff_hot sf_hot fs_hot,$(c)=$(RUN)/cm/$(c)/cm.txt,$(RUN)/pm/$(c)/pm.txt) \
+	  --note "pr_input extracted, other blocks schematic. Data: cm and pm benches of '$(NOTE)'; PNG by scripts/plot.py"
+	$(PY) scripts/plot.py follow $(RUN)/follow/tt/follow.txt doc/follow_tt.png \
+	  --note "pr_input extracted, tt 3.3 V 27 C. Data: follow bench of '$(NOTE)'; PNG by scripts/plot.py"
+	$(PY) scripts/model_thd.py --cards $(RUN)/model --out build/plots_thd > build/plots_thd.md
+	$(PY) scripts/plot.py thd doc/thd_freq.png build/plots_thd/thd.csv $(THD_POINTS) \
+	  --note "Lines: the model on the cards of '$(NOTE)' (scripts/model_thd.py). Circles: thd bench, same run, transistors."
 
 clean:
 	rm -rf build

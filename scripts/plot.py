@@ -4,6 +4,11 @@
         the follow bench's waveform file: input and output against time, and out - in in mV
     python3 scripts/plot.py cm OUT.png CORNER=CM_TXT [CORNER=CM_TXT ...] [--note TEXT]
         the cm bench's tables: total input gm against the input common mode, one line a corner
+    python3 scripts/plot.py ugfpm OUT.png CORNER=CM_TXT,PM_TXT [...] [--note TEXT]
+        open-loop UGF (cm bench) and unity-gain phase margin (pm bench) against common mode
+    python3 scripts/plot.py thd OUT.png THD_CSV [CORNER=THD_DB ...] [--note TEXT]
+        the model's THD against frequency (scripts/model_thd.py's thd.csv), one line a corner,
+        with the transistors' thd bench figure at 100 kHz as a marker for each corner given
 
 --note names the run that made the data and its view (schematic, extracted or model); it is
 printed on the plot. A missing or garbled file stops the script with an error.
@@ -58,9 +63,61 @@ def plot_cm(pairs, out, note):
     fig.savefig(out, dpi=90)
 
 
+def plot_ugfpm(pairs, out, note):
+    fig, (a, b) = plt.subplots(2, 1, figsize=(7, 5.5), sharex=True)
+    for pair in pairs:
+        corner, paths = pair.split("=", 1)
+        cm_path, pm_path = paths.split(",")
+        t = read(cm_path)
+        a.plot(column(t, "vcm", cm_path), column(t, "ugf", cm_path) / 1e6, label=corner, lw=1)
+        t = read(pm_path)
+        vcm, pm = column(t, "vcm", pm_path), column(t, "pm", pm_path)
+        order = vcm.argsort()
+        b.plot(vcm[order], pm[order], label=corner, lw=1)
+    a.axhline(8, color="gray", lw=0.6, ls=":")
+    a.set_ylabel("open-loop UGF (MHz)")
+    a.set_title("Poise-Rail: UGF and phase margin against common mode", fontsize=10)
+    a.legend(fontsize=8, ncol=5)
+    a.grid(alpha=0.3)
+    b.axhline(55, color="gray", lw=0.6, ls=":")
+    b.set_ylabel("phase margin, unity gain (deg)")
+    b.set_xlabel("input common mode (V)")
+    b.grid(alpha=0.3)
+    fig.text(0.01, 0.005, note, fontsize=7)
+    fig.tight_layout(rect=(0, 0.03, 1, 1))
+    fig.savefig(out, dpi=90)
+
+
+def plot_thd(csv, points, out, note):
+    rows = [line.strip().split(",") for line in open(csv)][1:]
+    rows = [r for r in rows if len(r) == 4 and r[1] == "freq"]
+    if not rows:
+        raise SystemExit(f"{csv}: no THD-against-frequency rows")
+    fig, a = plt.subplots(figsize=(7, 4))
+    corners = list(dict.fromkeys(r[0] for r in rows))
+    colours = {}
+    for corner in corners:
+        sel = sorted((float(r[2]), float(r[3])) for r in rows if r[0] == corner)
+        line, = a.semilogx([x for x, _ in sel], [y for _, y in sel], lw=1, marker=".", label=f"{corner}, model")
+        colours[corner] = line.get_color()
+    for point in points:
+        corner, value = point.split("=", 1)
+        a.semilogx([100e3], [float(value)], marker="o", ls="none", mfc="none",
+                   color=colours.get(corner, "k"), label=f"{corner}, transistors")
+    a.axhline(-60, color="gray", lw=0.6, ls=":")
+    a.set_xlabel("frequency (Hz)")
+    a.set_ylabel("THD, unity gain, 0.2 V to VDD-0.2 V (dB)")
+    a.set_title("Poise-Rail: THD against frequency", fontsize=10)
+    a.legend(fontsize=7, ncol=2)
+    a.grid(alpha=0.3)
+    fig.text(0.01, 0.005, note, fontsize=7)
+    fig.tight_layout(rect=(0, 0.03, 1, 1))
+    fig.savefig(out, dpi=90)
+
+
 def main(argv=None):
     p = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    p.add_argument("kind", choices=["follow", "cm"])
+    p.add_argument("kind", choices=["follow", "cm", "ugfpm", "thd"])
     p.add_argument("args", nargs="+")
     p.add_argument("--note", default="")
     a = p.parse_args(argv)
@@ -68,10 +125,18 @@ def main(argv=None):
         if len(a.args) != 2:
             p.error("follow takes FOLLOW_TXT OUT.png")
         plot_follow(a.args[0], a.args[1], a.note)
-    else:
+    elif a.kind == "cm":
         if len(a.args) < 2:
             p.error("cm takes OUT.png CORNER=CM_TXT ...")
         plot_cm(a.args[1:], a.args[0], a.note)
+    elif a.kind == "ugfpm":
+        if len(a.args) < 2:
+            p.error("ugfpm takes OUT.png CORNER=CM_TXT,PM_TXT ...")
+        plot_ugfpm(a.args[1:], a.args[0], a.note)
+    else:
+        if len(a.args) < 2:
+            p.error("thd takes OUT.png THD_CSV [CORNER=THD_DB ...]")
+        plot_thd(a.args[1], a.args[2:], a.args[0], a.note)
 
 
 if __name__ == "__main__":

@@ -230,6 +230,65 @@ are listed in the step's section above.
 - The layout is a first floorplan: 306.9 um by 191.8 um with an empty corner, wiring at a wide
   space to keep the differential nets apart.
 
+## The behavioural model
+
+`model/poise_rail.va` has the pins of poise_rail and reads as the amplifier's equations. Each
+pair's share of the gm follows the input common mode as a logistic step (centre and width per
+pair), and each pair's current is limited by its tail through a tanh, which sets the slew rate.
+Each pair drives a Miller integrator with the first stage's resistance, so the DC gain and the
+dominant pole come out of the same two numbers. Each pair's path to the output then has its own
+non-dominant pole pair and zero, because the n path runs through the fold cascodes and the p path
+through the bottom mirror, and their high-frequency responses differ. A smooth clamp sets the
+output swing. TM_NOFF and TM_POFF are decoded as the circuit decodes them (either alone selects),
+and each tail follows its pin through first-order lags with separate on and off time constants.
+The model also carries each pair's own offset, the quiescent supply current and a resistive load
+on IBIAS. It uses no cross, timer, transition, idtmod or absdelay.
+
+The command bench `model` fits every parameter at each corner from transistor runs of the whole
+amplifier (pr_input extracted, the other blocks as schematics), then runs the same deck on the
+model and prints the agreement. The runs and what each parameter comes from:
+
+| run (bench/model_runs.inc) | parameters |
+|---|---|
+| open loop, 100 kHz gain against VCM with TM_POFF (n-pair alone) and TM_NOFF (p-pair alone) | gmn, vcn, wn and gmp, vcp, wp (logistic fits) |
+| open loop, normal mode within 0.15 V of VCS | ahand, the gm that both pairs together have beyond their sum (it comes out under 0.3 %) |
+| open loop at VDD/2, gain at 1 Hz | r1 |
+| open-loop response at 1.0 V (p-pair alone) and VDD-0.2 V (n-pair alone), UGF/20 to 2 x UGF | tau2p, q2p, tauzp and tau2n, q2n, tauzn |
+| unity gain, 0.8 V steps in each pair's range | ilimp, ilimn (slew rate times Cm) |
+| open loop, 50 mV overdrive each way | vol, voh |
+| unity gain at 0.5 V and VDD-0.5 V | vosp, vosn |
+| operating point | iq, vibias |
+| unity gain at 0.5 V, TM_NOFF and TM_POFF pulses, tail currents at pr_sum's fold nodes | taunon, taunoff, taupon, taupoff |
+
+The model and the transistors are then compared on the open-loop UGF at 0.2 V, 0.5 V, the
+hand-over (VCS), VDD/2 and VDD-0.5 V, both from the same run. The points cover each pair alone,
+the hand-over and mid-rail; the architecture's list (0.2 V, 1.0 V, VDD/2, VDD-1.0 V, VDD-0.2 V)
+misses the hand-over, where the model is hardest to match. None of the five points is used by a
+fit. The cards of the five corners are committed in `model/cards/` (written by
+`make model-fit model-cards`), and the model's defaults are the tt card.
+
+Four cuts were needed to bring the worst UGF error under 10% (doc/failures.md case 19): a single
+second pole gave 16.5% at tt, because the nulling zero and the output pole pair lift the gain
+near the crossing; a pole pair and zero fitted at VDD/2 gave 10.7% at ss_cold; the hand-over
+excess term changed nothing (the 100 kHz gm of normal mode is the sum of the pairs alone); a pole
+pair and zero for each pair's path gave 2.6 to 7.1% (ss_cold, at VDD-0.5 V; 6.7% at the
+hand-over). The model's UGF is below the transistors' at every point but one, by 0 to 7%.
+
+The model leaves out the input capacitance and the output stage's nonlinearity. Its THD at
+100 kHz is 5 to 17 dB below the transistors' (doc/datasheet.md), so its THD figures are a lower
+bound and are recorded as such (doc/failures.md case 21).
+
+## Test-mode controller
+
+`rtl/pr_tmctl.sv` (doc/tmctl.md) synchronises the tester's two-bit request, resets to normal,
+reads the illegal code as normal, and enters a single-pair mode only after 64 cycles of normal,
+so a change from one single-pair mode to the other always has both tails on in between. At the
+50 MHz tester clock the hold is 1.28 us. The slowest tail restart is the p tail's, 0.17 to 0.19
+us to 90% over the five corners (model bench), so the hold has a factor of about 6.7. The
+controller is synthesised and routed by the kit's stock OpenROAD flow (flow/run.sh) and timed
+at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners with a 5% derate. The flow's own
+LVS (`make lvs`) fails as installed and is not run.
+
 ## Departures from the architecture
 
 - pr_bias has VCS, the n current switch's gate, as an output, and pr_input a matching port; the
@@ -240,6 +299,8 @@ are listed in the step's section above.
   loop, instead of in an I R term of the shift or a servo; the shift is a follower Vsg alone.
 - The followers run at 40 uA, so the supply current is above the plan's 300 uA (power in the
   table of the README).
+- The model is compared at 0.2 V, 0.5 V, VCS, VDD/2 and VDD-0.5 V, not at the architecture's
+  0.2 V, 1.0 V, VDD/2, VDD-1.0 V and VDD-0.2 V (section The behavioural model).
 
 ## Summing stage, output stage and steering
 

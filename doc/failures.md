@@ -126,3 +126,32 @@ benches. All on the schematic.
    own. Runs: `.ci/run` from a clean clone, then `signoff run signoff/poise_rail.toml --only
    faults` on the mended commit. The same run first showed both netlist patches without their
    deliberate-test-bug header (lost when they were regenerated); restored.
+19. **Model UGF 16.5% off the transistors.** Symptom: the model bench's first cut, a single
+   second pole fitted from the phase at the UGF, read UGF 14.4 MHz against 16.4 MHz at tt (ugf_err
+   16.5%). Cause: between 1 and 30 MHz the open-loop gain falls slower than 20 dB a decade with
+   little phase lag, the mark of the nulling zero against a complex output pole pair, which one
+   real pole can't follow. Fix, in three steps: a pole pair and a zero fitted to the response at
+   VDD/2 (rms 0.07 dB) left 10.7% at ss_cold, at the hand-over; a hand-over gm excess term fitted
+   from normal-mode points came out at -0.3% and changed nothing; a pole pair and zero for each
+   pair's path, fitted at 1.0 V and VDD-0.2 V, gave 2.6 to 7.1% over the five corners. Runs:
+   `signoff sim signoff/poise_rail.toml model --corner tt,ss_cold,ff_hot,sf_hot,fs_hot` after
+   each step.
+20. **Tail restart read at the wrong common mode.** Symptom: at ss_cold the model bench fitted
+   a p-tail turn-off of 0.30 us and a restart of 12 ns. Cause: the tail transient ran at VDD/2,
+   1.5 V at ss_cold, above VCS (1.39 V), where the p tail is at its edge and carries 1.2 uA, so
+   the 10% and 90% levels were of a tail that was hardly on. Fix: the transient runs at 0.5 V,
+   where the p tail is on in full and the n tail flows through its current switch, and the fit
+   fails a tail under 5 uA. Run: the model bench at the five corners (restart 0.17 to 0.19 us).
+21. **Model THD far below the transistors'.** Symptom: `make model-thd` at 100 kHz, 0.2 V to
+   VDD-0.2 V: -84.7 dB at tt and -70.5 dB at ss_cold, against -67.7 and -65.1 dB from the thd
+   bench. Cause: partly the 1 kohm source on the inputs' nonlinear capacitance (the thd bench at
+   tt with the source resistor shorted reads -72.3 dB); the model has no input capacitance and no
+   output-stage nonlinearity. Not fixed: the model's THD is recorded as a lower bound
+   (doc/datasheet.md). Runs: `make model-fit model-thd`, and the thd deck with `Rinp` at 1 mohm
+   through `signoff sim` at tt (a scratch copy of the bench).
+22. **Reset test read x from a register that silicon would clear.** Symptom: the first Icarus
+   reset test printed unknown_outputs = 6. Cause: random values were deposited into flip-flops
+   whose asynchronous clear was already held low, and a simulator clears only on the clear's
+   edge, so x stayed. Fix: the test sets the reset synchroniser to 2'b11 first and writes it last,
+   so a clear left active gives a real edge. Run: bench/tmctl_reset.sh (200 trials, seed 1).
+

@@ -91,10 +91,11 @@ VDDD/2, and the error of a follower is its output minus its input.
 | coverage | a follower never checked with its tail on, or never with its tail off |
 
 The 60 ns window bridges the 100 ns in which a held output crosses the triangle inside the band.
-It also sets the time resolution of both_off. With the model's default tail lags (100 ns on,
-20 ns off) a change straight from one single-pair mode to the other shows both followers lost
-only within that window, so the hold check on the pins is the one that catches a missing wait
-for certain.
+It also sets the time resolution of both_off. The model's default tail lags are the tt fit
+(restart time constants 24 ns for the n tail and 79 ns for the p tail, turn-off 18 ns for both),
+so a change straight from one single-pair mode to the other leaves both tails off for well under
+0.1 us. Both followers are then seen lost only within that window, so the hold check on the pins
+is the one that catches a missing wait for certain.
 
 `bench/tmctl_reset.sh` runs `bench/tmctl_reset.sv` in Icarus. Each of 200 trials (seed 1) starts
 from a random state: every register bit of the controller is written 0, 1 or x, and the first
@@ -110,10 +111,12 @@ condition.
 
 ## Results
 
-Run on this machine with the default HOLD_CYCLES and the model's default parameters.
+Run on this machine with the default HOLD_CYCLES and the model's default parameters (the tt
+card), through `signoff sim signoff/poise_rail.toml BENCH`.
 
-| command | figure | time |
+| bench | figure | time |
 |---|---|---|
-| `bench/tmctl_sim.sh` | failures = 0 | 4 s |
-| `bench/tmctl_sim.sh` on a copy with mbb_wait_dropped.patch | failures = 19 (hold 16, both_off 3) | 4 s |
-| `bench/tmctl_reset.sh` | unknown_outputs = 0 | 1 s |
+| tmctl_sim | failures = 0 | 4 s |
+| tmctl_sim on a copy with mbb_wait_dropped.patch | failures = 19 (hold 16, both_off 3) | 4 s |
+| tmctl_reset | unknown_outputs = 0 | 1 s |
+| tmctl_flow (flow/run.sh) | setup slack 4.28 ns (slow), hold slack 0.10 ns (fast), 0 route violations | 74 s |

@@ -1,0 +1,244 @@
+# Poise-Rail: rail-to-rail input/output unity-gain buffer, IHP SG13G2
+
+Poise-Rail buffers a telemetry voltage anywhere from ground to the supply into the sampling input
+of an ADC. It runs from 3.0 to 3.6 V (sg13_hv devices) over -40 to 105 C on a 10 uA reference, and
+drives 5 pF in parallel with 20 kohm to mid-supply with its output within 20 mV of either rail.
+Complementary input pairs hand over at one level, VCS: a level shifter lifts the p-pair's gates by
+one follower Vsg, and a replica stack in the bias block places VCS one follower Vsg under the
+p-pair's edge, so the total input gm stays within 16% of flat at every corner. A folded-cascode
+summing stage with floating class-AB control drives a class-AB common-source output with Miller
+compensation. Two test pins switch either tail off so that a tester can measure each pair alone;
+a small controller in the test-pin domain sequences them.
+
+```
+ IBIAS (10 uA in) -> pr_bias -- bias lines, class-AB stacks, VCS replica stack --> all blocks
+ VDDD (1.2 V) -+
+ TM_NOFF ------+-> pr_steer -- NOFF NOFF_B POFF POFF_B (VDD levels) --> pr_input, pr_sum
+ TM_POFF ------+
+ (TM_NOFF, TM_POFF driven by pr_tmctl from the tester's clk, rst_n, mode_req[1:0]; VDDD logic)
+ INP -+---------> pr_input: n-pair + current switch (VCS) -- DN1 DN2 -> pr_sum: folded cascode -- GP -> pr_out -> OUT
+ INN -+   followers MS1/MS2 -> p-pair ------------------- DP1 DP2 ->   + floating class-AB  -- GN ->  + Miller
+                                                                                                         caps
+```
+
+Every figure below names the run that made it and its view: "extracted" is the whole buffer with
+the input core pr_input as its drawn and extracted layout (Magic, capacitance only) and the other
+blocks as their schematics; "model" is `model/poise_rail.va` on the card fitted at that corner.
+
+## Pins
+
+| pin | direction | description |
+|---|---|---|
+| VDD, VSS | supply | analog supply 3.0 to 3.6 V, ground |
+| VDDD | supply | test-pin supply 1.08 to 1.32 V; may be absent (normal mode) |
+| INP, INN | input | non-inverting and inverting inputs, 0 V to VDD; INN is tied to OUT as a buffer |
+| OUT | output | rated load 5 pF in parallel with 20 kohm to VDD/2 |
+| IBIAS | input | 10 uA reference current flowing into the pin |
+| TM_NOFF | input | VDDD logic, pulled down: high switches the n tail off (p-pair alone) |
+| TM_POFF | input | VDDD logic, pulled down: high switches the p tail off (n-pair alone) |
+
+## Modes
+
+| TM_NOFF | TM_POFF | mode |
+|---|---|---|
+| 0 | 0 | normal, both tails on |
+| 1 | 0 | p-pair alone |
+| 0 | 1 | n-pair alone |
+| 1 | 1 | normal |
+| VDDD absent | | normal |
+
+No pin state, supply order or power-up leaves both tails off. A direct change from one
+single-pair mode to the other would leave both tails off while the idle tail restarts (up to
+0.19 us to 90% of its current), so the pins should pass through normal in between. The
+test-mode controller `pr_tmctl` (doc/tmctl.md) does this: it synchronises a two-bit request from
+the tester clock's domain, reads reset and the illegal code as normal, and enters a single-pair
+mode only after 64 cycles of normal (1.28 us at 50 MHz).
+
+| controller port | direction | description |
+|---|---|---|
+| clk | input | tester clock, at most 50 MHz |
+| rst_n | input | active-low reset, asynchronous assertion, synchronised release |
+| mode_req[1:0] | input | 00 normal, 01 p-pair alone, 10 n-pair alone, 11 normal |
+| tm_noff, tm_poff | output | to TM_NOFF and TM_POFF, registered, never both high |
+
+## Electrical characteristics
+
+Rated load, unity gain unless stated, input through 1 kohm. Min and max are over the five
+corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, passives wcs), ff_hot (3.6 V, 105 C, passives
+bcs), sf_hot and fs_hot (3.0 V, 105 C); the corner of each extreme is named. Run: the CI run of
+commit b68424f (`.ci/run`, 2026-12-25, `signoff run signoff/poise_rail.toml`), which ended with
+every row met. Rows marked with a bench are that bench's figures; "model bench" rows come from
+the transistor runs that the model bench makes at each corner (its fit.txt).
+
+| parameter | conditions | min | typ (tt) | max | unit | view |
+|---|---|---|---|---|---|---|
+| supply power | idle at VDD/2, 10 uA reference included, tt only | | 1.194 | | mW | extracted, power |
+| supply current | idle at VDD/2, reference not included | 308 (ss_cold) | 352 | 363 (ff_hot) | uA | extracted, model bench |
+| total input gm, max over min | VCM 0 V to VDD, OUT held at VDD/2 | | 1.107 | 1.155 (ff_hot) | | extracted, cm |
+| hand-over level VCS | | 1.39 (ss_cold) | 1.95 | 2.55 (ff_hot) | V | extracted, model bench |
+| open-loop DC gain | VCM = VDD/2 | 86.3 (ff_hot) | 100.2 | 104.6 (ss_cold) | dB | extracted, ol |
+| open-loop UGF, worst VCM | VCM 0 V to VDD | 11.19 (fs_hot) | 15.72 | 18.15 (ss_cold) | MHz | extracted, cm |
+| phase margin | VCM 0.2 V to VDD-0.2 V, worst | 65.6 (ff_hot) | 72.5 | 79.1 (sf_hot) | deg | extracted, pm |
+| slew rate, p-pair range | 0.8 V steps between 0.2 V and 1.0 V, 20 to 80%, fall / rise | 7.7 (sf_hot, fall) | 8.8 / 9.8 | 10.9 (ff_hot, rise) | V/us | extracted, model bench |
+| slew rate, n-pair range | 0.8 V steps between VDD-1.0 V and VDD-0.2 V, fall / rise | 8.4 (ss_cold, fall) | 9.4 / 12.1 | 13.3 (ff_hot, rise) | V/us | extracted, model bench |
+| output to rail | open loop, 50 mV overdrive, rated load, low / high side | | 11 / 14 | 17 (fs_hot, high side) | mV | extracted, model bench |
+| THD | 100 kHz, 0.2 V to VDD-0.2 V | | -67.7 | -65.1 (ss_cold) | dB | extracted, thd |
+| THD under mismatch | as above, each of 20 samples at tt and ff_hot | | -64.5 worst | -63.5 (ff_hot, sample 15) | dB | extracted, thd |
+| input offset, 3 sigma | VCM = VDD/2, 50 samples, tt only | | 5.8 | | mV | extracted, offset |
+| hand-over step, 3 sigma | offset at 0.5 V minus offset at VDD-0.5 V, 20 samples | | 3.00 | 3.29 (ff_hot) | mV | extracted, offstep |
+| CMRR | DC, VCM 0.2 V to VDD-0.2 V, tt only | | 98.5 | | dB | extracted, cmrr |
+| follow error | telemetry staircase, settled abs(out - in) | 0.045 (ss_cold) | 0.068 | 0.257 (ff_hot) | mV | extracted, follow |
+| settling to 1 mV | telemetry staircase, 10 ns input edges | 0.315 (ss_cold) | 0.323 | 0.364 (sf_hot) | us | extracted, follow |
+| start-up | after the supply ramp, to within 1 mV of the input | 0.84 (ff_hot) | 0.92 | 1.03 (ss_cold) | us | extracted, startup |
+| VCS start from a rail | to within 1% of its value | 1.11 (sf_hot) | 1.13 | 1.44 (ss_cold) | us | extracted, vcsinit |
+| output quiescent current over VCM | deviation about the middle of its range, VCM 0 V to VDD | | 0.57 | 0.95 (ss_cold) | +-% | extracted, iq |
+| UGF, p-pair alone over normal | VCM = 0.5 V | 1.0005 (ff_hot) | 1.0015 | 1.0054 (ss_cold) | | extracted, testmode |
+| UGF, n-pair alone over normal | VCM = VDD-0.5 V | 1.0018 (sf_hot) | 1.0024 | 1.0027 (ss_cold) | | extracted, testmode |
+| switched-off tail current | in % of its on current | | 0.0002 | 0.0008 (ff_hot) | % | extracted, testmode |
+| n tail 1 us after TM_NOFF rises | in % of its on current | | 0.047 | 0.063 (sf_hot) | % | extracted, testmode |
+| tail turn-off | pin edge to 10% of the tail current, VCM = 0.5 V | 36 (ff_hot, n) | 42 | 72 (sf_hot, p) | ns | extracted, model bench |
+| tail restart | pin edge to 90% of the tail current, VCM = 0.5 V, n / p | 52 (ff_hot, n) | 56 / 182 | 190 (ss_cold, p) | ns | extracted, model bench |
+
+## Hand-over step and THD under mismatch
+
+An offset that the p path has and the n path has not makes the output step as the signal crosses
+VCS. A rectangular error of height D on the full-scale sine carries harmonics of up to about
+0.29 D, so -60 dB of THD allows a step of 3.6 mV. The step's 3 sigma over 20 fixed-seed samples is
+3.00 mV at tt and 3.29 mV at ff_hot, and THD stays at -63.5 dB or better in each of the same
+samples at both corners (CI run). Over 100 samples the step's sigma is 0.93 mV at tt and 1.00 mV
+at ff_hot (`make mismatch-step`, run before the layout's last change; doc/design.md). The
+largest remaining share of the step is the summing stage's bottom mirror (0.52 mV of 0.98 mV
+sigma at tt, schematic, `make step-groups`).
+
+## Test modes
+
+With TM_NOFF high the n tail and the n side's 14 uA fold share switch off together, so each fold
+branch keeps 21 uA and the p-pair alone has the UGF of normal mode within 0.6% at every corner.
+With TM_POFF high the n-pair alone matches normal mode within 0.3%. A switched-off tail carries
+under 0.001% of its current, and the UGF in the switched-off pair's own range is 0 (no crossing).
+A tail turns off within 36 to 72 ns of its pin edge and restarts to 90% within 52 to 66 ns (n)
+and 168 to 190 ns (p). The controller's 64-cycle pass through normal (1.28 us at 50 MHz) covers
+the slowest restart almost seven times over.
+
+| controller figure | result | run |
+|---|---|---|
+| self-checking bench around the model (tmctl_sim), failed checks | 0 | CI run |
+| reset test in Icarus from 200 random states, unknown outputs | 0 | CI run |
+| setup slack, slow corner (1.08 V, 125 C) and fast corner (1.32 V, -40 C), 5% derate | 4.28 ns (slow) | CI run, flow/run.sh |
+| hold slack, both corners, 5% derate | 0.10 ns (fast) | CI run, flow/run.sh |
+| detailed-route violations | 0 | CI run, flow/run.sh |
+
+The controller is placed and routed by the kit's stock OpenROAD flow on a 150 um by 150 um die
+(the power ring needs a core of 100 um); the flow's own LVS fails as installed and is not run.
+
+## Typical curves
+
+![gm against common mode](gm_vcm.png)
+
+Total input gm against the input common mode at the five corners (cm bench, CI run, extracted).
+The small dip and peak at VCS is the hand-over; the level of each corner follows the pairs' gm.
+
+![UGF and phase margin against common mode](ugf_pm_vcm.png)
+
+Open-loop UGF (cm bench) and unity-gain phase margin (pm bench) against the input common mode
+(CI run, extracted). The margin is lowest at ff_hot just above VCS, where the n range adds the
+bottom mirror's lag.
+
+![THD against frequency](thd_freq.png)
+
+THD against frequency, 0.2 V to VDD-0.2 V: lines from the model on each corner's card fitted in
+the CI run (`make plots`, scripts/model_thd.py), circles from the thd bench of the same run
+(transistors, 100 kHz). Above 300 kHz the output slews (a full-scale sine at 1 MHz needs 9 V/us).
+The model reads 5 to 17 dB below the transistors at 100 kHz because it leaves out the
+input capacitance seen through the 1 kohm source and the output stage's nonlinearity (with the
+source resistor shorted the transistors read -72.3 dB at tt), so the model's THD is a lower bound
+(doc/failures.md case 21).
+
+![input core layout](pr_input_layout.png)
+
+The input core pr_input as drawn by layout/pr_input.py (306.9 um by 191.8 um): common-centroid
+n-pair and current switch, p-pair rows with dummies, followers in their own wells. It is clean in
+DRC and LVS and simulated as extracted in every row above (`signoff run signoff/pr_input.toml`,
+SIGNOFF PASS, core.gm_ratio 1.107 / 1.151 / 1.155 at tt / ss_cold / ff_hot).
+
+## Behavioural model
+
+`model/poise_rail.va` (OpenVAF) has the buffer's pins. Each corner's parameters are in
+`model/cards/poise_rail_CORNER.lib`, written by the model bench from transistor runs at that
+corner (doc/design.md gives the runs and equations). The model's defaults are the tt card. Load
+it in ngspice with `osdi poise_rail.osdi` after `openvaf model/poise_rail.va`, then `.include` a
+card and instantiate `N1 VDD VSS VDDD INP INN OUT IBIAS TM_NOFF TM_POFF poise_rail_tt`.
+
+Open-loop UGF, transistors / model, MHz, at the five comparison points (model bench, CI run):
+
+| corner | 0.2 V | 0.5 V | VCS | VDD/2 | VDD-0.5 V |
+|---|---|---|---|---|---|
+| tt (VCS 1.95 V) | 16.37 / 16.12 (-1.5%) | 16.37 / 16.12 (-1.5%) | 18.15 / 17.19 (-5.3%) | 16.23 / 16.03 (-1.2%) | 16.62 / 15.98 (-3.9%) |
+| ss_cold (VCS 1.39 V) | 21.01 / 20.78 (-1.1%) | 21.00 / 20.78 (-1.0%) | 23.14 / 21.58 (-6.7%) | 19.14 / 19.11 (-0.2%) | 19.07 / 17.71 (-7.1%) |
+| ff_hot (VCS 2.55 V) | 13.65 / 13.64 (-0.0%) | 13.66 / 13.64 (-0.1%) | 15.14 / 14.75 (-2.6%) | 13.62 / 13.64 (+0.1%) | 14.68 / 14.57 (-0.7%) |
+| sf_hot (VCS 1.91 V) | 11.90 / 11.81 (-0.8%) | 11.90 / 11.81 (-0.8%) | 13.03 / 12.55 (-3.7%) | 11.84 / 11.77 (-0.6%) | 12.48 / 12.21 (-2.1%) |
+| fs_hot (VCS 1.81 V) | 11.73 / 11.66 (-0.7%) | 11.73 / 11.66 (-0.6%) | 13.11 / 12.60 (-3.9%) | 11.62 / 11.53 (-0.8%) | 12.87 / 12.50 (-2.8%) |
+
+The model's own figures in the same run:
+
+| figure | tt | ss_cold | ff_hot | sf_hot | fs_hot |
+|---|---|---|---|---|---|
+| gm max over min, 0 V to VDD | 1.081 | 1.120 | 1.136 | 1.093 | 1.135 |
+| lowest UGF, 0 V to VDD (MHz) | 15.75 | 17.71 | 13.26 | 11.48 | 11.26 |
+| DC gain (dB) | 100.2 | 104.6 | 86.3 | 88.9 | 92.5 |
+| slowest slew rate (V/us) | 9.2 | 8.5 | 10.1 | 8.0 | 8.0 |
+
+The model's gm is a sum of two logistic steps, so it has no dip and peak at the hand-over and its
+gm ratio reads 0.02 to 0.03 below the transistors'. Its slew rate is the mean of the rising and
+falling rates, so it lies between them. Records made with the model (`make model-thd`,
+`make model-spectrum`, on the cards of the CI run):
+
+THD at 100 kHz against the sine's distance from each rail (dB):
+
+| distance (V) | tt | ss_cold | ff_hot | sf_hot | fs_hot |
+|---|---|---|---|---|---|
+| 1000 | -106.7 | -106.2 | -92.0 | -95.8 | -99.1 |
+| 3000 | -106.1 | -100.2 | -91.8 | -95.6 | -97.2 |
+| 10000 | -102.5 | -90.4 | -90.3 | -93.3 | -90.2 |
+| 30000 | -94.7 | -80.9 | -84.7 | -86.6 | -81.1 |
+| 100000 | -84.7 | -70.5 | -74.9 | -76.4 | -70.5 |
+| 300000 | -73.8 | -61.3 | -63.4 | -64.2 | -59.6 |
+| 1e+06 | -36.4 | -41.7 | -33.7 | -32.5 | -32.7 |
+
+THD at 100 kHz against the sine's distance from each rail (V), dB
+
+| distance (V) | tt | ss_cold | ff_hot | sf_hot | fs_hot |
+|---|---|---|---|---|---|
+| 0.05 | -50.5 | -49.6 | -50.9 | -47.5 | -47.3 |
+| 0.1 | -67.5 | -65.2 | -67.0 | -63.3 | -62.4 |
+| 0.2 | -84.7 | -70.5 | -74.9 | -76.4 | -70.5 |
+| 0.4 | -83.4 | -70.5 | -74.6 | -75.5 | -70.1 |
+| 0.8 | -79.8 | -70.5 | -75.1 | -73.8 | -69.3 |
+| 1.2 | -77.2 | -70.7 | -88.3 | -82.6 | -78.1 |
+
+Harmonics of a 64-period record at 100 kHz, 0.2 V to VDD-0.2 V (dB below the fundamental):
+
+| k | tt | ss_cold | ff_hot | sf_hot | fs_hot |
+|---|---|---|---|---|---|
+| 2 | -99.0 | -71.5 | -78.5 | -81.1 | -73.0 |
+| 3 | -93.6 | -109.7 | -81.1 | -88.0 | -82.2 |
+| 4 | -93.5 | -79.7 | -98.4 | -87.2 | -81.1 |
+| 5 | -100.6 | -101.6 | -85.1 | -85.1 | -81.4 |
+| 6 | -90.8 | -83.6 | -85.6 | -101.9 | -88.6 |
+| 7 | -99.9 | -101.6 | -102.1 | -84.6 | -81.0 |
+| 8 | -92.1 | -86.3 | -85.9 | -90.1 | -105.7 |
+| 9 | -92.2 | -101.8 | -87.2 | -88.4 | -82.0 |
+| 10 | -97.8 | -88.3 | -101.0 | -85.5 | -88.5 |
+
+THD rises to -62 to -67 dB when the sine's peaks come within 0.1 V of a rail and to -47 to
+-51 dB at 0.05 V, where the output clips. These model figures share the lower-bound caveat above.
+
+## Views and files
+
+| view | file |
+|---|---|
+| schematics | netlist/pr_*.spice, top netlist/poise_rail.spice |
+| input core layout | layout/pr_input.py (build/gds/pr_input.gds, not committed) |
+| behavioural model | model/poise_rail.va, model/cards/*.lib |
+| test-mode controller | rtl/pr_tmctl.sv, flow/ (doc/tmctl.md) |
+| sign-off | signoff/poise_rail.toml, signoff/pr_input.toml, signoff/pending |

@@ -2,7 +2,8 @@
 * VCM from 0 V to VDD in 50 mV steps, both ends included, with OUT held at VDD/2 by the servo
 * (bench/servo.inc); each point writes "vcm ok gm ugf" to cm.txt, which measure/sweep.py cm reads.
 * gm = 2 pi f Cm |A| at 100 kHz with the nominal Cm = 2.4 pF (Cm cancels in gm_ratio); UGF where
-* the open-loop gain crosses 0 dB. Node voltages only (no device probes), so it runs on an
+* the open-loop gain crosses 0 dB. The ac analysis finds its own operating point, so no op
+* precedes it. Node voltages only (no device probes), so it runs on an
 * extracted netlist too. Needs the sources Vcm (common mode) and the nodes inp, inn, out.
 .csparam vmax={vdd}
 .csparam npts={floor(vdd/0.05+0.5)+1}
@@ -16,7 +17,6 @@ repeat $&npts
     let vv = vmax
   end
   alter Vcm dc = $&vv
-  op
   ac dec 20 10k 1g
   let adb = db(v(out)/(v(inp)-v(inn)))
   meas ac a100k find adb at=100k

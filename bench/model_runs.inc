@@ -72,9 +72,8 @@ echo "gain_db $&gdbv" >> dc.txt
 echo "vout_hi $&vhi" >> dc.txt
 echo "vout_lo $&vlo" >> dc.txt
 
-* gm/Cm against VCM: each pair alone on a grid about the hand-over (plus both plateaus), and
-* normal mode within 0.15 V of the hand-over; the model in normal mode over 0 V to VDD, with
-* its UGF, where it is cheap
+* gm/Cm against VCM: each pair alone on a grid about the hand-over (plus both plateaus); the
+* model also in normal mode over 0 V to VDD, with its UGF, where it is cheap
 let grid = vector(19)
 let grid[0] = 0.2
 let grid[1] = 0.5
@@ -104,6 +103,9 @@ end
 echo "mode vcm k ugf" > sweep.txt
 let nfull = floor(vmax/0.05 + 0.5) + 1
 let m = 0
+if xtor = 1
+  let m = 1
+end
 while m < 3
   let vn = 0
   let vp = 0
@@ -119,13 +121,8 @@ while m < 3
   let npts = 19
   let full = 0
   if m = 0
-    if xtor = 1
-      let k = 6
-      let npts = 17
-    else
-      let npts = nfull
-      let full = 1
-    end
+    let npts = nfull
+    let full = 1
   end
   while k < npts
     if full = 1

@@ -43,7 +43,6 @@ repeat $&nall
     let vv = vlo
   end
   alter Vcm dc = $&vv
-  op
   ac dec 20 10k 1g
   let t = -v(out)/v(inn)
   let tdb = db(t)

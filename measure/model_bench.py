@@ -24,7 +24,7 @@ from measure import model_fit  # noqa: E402
 from measure.tables import BadInput, column, fail, read, show  # noqa: E402
 
 KIT_OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
-CARD_ORDER = ("gmn", "vcn", "wn", "gmp", "vcp", "wp", "ahand", "ilimn", "ilimp", "cm", "r1", "tau2n", "q2n",
+CARD_ORDER = ("gmn", "vcn", "wn", "gmp", "vcp", "wp", "ilimn", "ilimp", "cm", "r1", "tau2n", "q2n",
               "tauzn", "tau2p", "q2p", "tauzp", "vol", "voh", "vosn", "vosp", "iq", "vibias", "taunon", "taunoff", "taupon", "taupoff")
 
 

@@ -44,23 +44,6 @@ def fit_transition(vcm, k, rising):
     return {"amplitude": float(a), "centre": float(c if rising else -c), "width": float(w), "rms": rms}
 
 
-def hand_over_excess(vcm, k, n, p):
-    """a of k = (kn + kp) (1 + a sn sp), least squares over the normal-mode points, where kn, kp
-    are the fitted single-pair curves and sn, sp their shares (0 to 1): the gm that normal mode
-    has beyond the sum of the pairs alone, largest where both are half on."""
-    vcm = np.asarray(vcm, float)
-    k = np.asarray(k, float)
-    if len(k) < 3 or not np.all(np.isfinite(k)) or not np.all(k > 0):
-        raise BadInput("hand-over excess: too few or unmeasured normal-mode points")
-    sn = logistic(vcm, 1.0, n["centre"], n["width"])
-    sp = logistic(-vcm, 1.0, -p["centre"], p["width"])
-    both = n["amplitude"] * sn + p["amplitude"] * sp
-    weight = sn * sp
-    if not np.sum(weight ** 2) > 1e-6:
-        raise BadInput("hand-over excess: no point where both pairs work")
-    return float(np.sum((k / both - 1.0) * weight) / np.sum(weight ** 2))
-
-
 def slew_rate(t, v, t0, t1):
     """Slew rate in V/s of the edge of v within [t0, t1]: 20 % to 80 % of the step between the
     level just before t0 and the level at t1, rising or falling."""
@@ -147,7 +130,7 @@ def fit_all(run, vdd, vddd):
     for name in ("iq", "vibias", "vho", "gain_db", "vout_hi", "vout_lo", "vos_lo", "vos_hi"):
         if name not in dc or not math.isfinite(dc[name]):
             raise BadInput(f"{run}/dc.txt: no {name}")
-    modes = sweep_modes(f"{run}/sweep.txt", (0, 1, 2))
+    modes = sweep_modes(f"{run}/sweep.txt")
     n = fit_transition(*modes[2][:2], rising=True)
     p = fit_transition(*modes[1][:2], rising=False)
     params = {
@@ -155,7 +138,6 @@ def fit_all(run, vdd, vddd):
         "gmp": p["amplitude"] * CM, "vcp": p["centre"], "wp": p["width"],
         "cm": CM,
     }
-    params["ahand"] = hand_over_excess(*modes[0][:2], n, p)
 
     # DC gain at VDD/2 sets the first-stage resistance
     vm = vdd / 2

@@ -11,15 +11,13 @@ module poise_rail(VDD, VSS, VDDD, INP, INN, OUT, IBIAS, TM_NOFF, TM_POFF);
     electrical VDD, VSS, VDDD, INP, INN, OUT, IBIAS, TM_NOFF, TM_POFF;
     electrical xn, xp, yn, yp, dyn, dyp, sn, sp;
 
-    // input pairs: plateau gm, hand-over centre and width (V above VSS), gm excess where both
-    // work, tail-limited current
+    // input pairs: plateau gm, hand-over centre and width (V above VSS), tail-limited current
     parameter real gmn = 0.0002172 from (0:inf);
     parameter real gmp = 0.0002196 from (0:inf);
     parameter real vcn = 1.924;
     parameter real wn = 0.04981 from (0:inf);
     parameter real vcp = 1.934;
     parameter real wp = 0.05943 from (0:inf);
-    parameter real ahand = -0.0005865 from (-4:inf);
     parameter real ilimn = 2.581e-05 from (0:inf);
     parameter real ilimp = 2.243e-05 from (0:inf);
     parameter real vosn = 3.571e-05;
@@ -99,8 +97,8 @@ module poise_rail(VDD, VSS, VDDD, INP, INN, OUT, IBIAS, TM_NOFF, TM_POFF);
         vd = V(INP, INN) + vos + (kn * gmn * vosn + kp * gmp * vosp) / (kn * gmn + kp * gmp + 1e-12);
 
         // differential current, each pair limited by its tail (slew)
-        in1 = (1 + ahand * kn * kp) * kn * ilimn * tanh(gmn * vd / ilimn);
-        ip1 = (1 + ahand * kn * kp) * kp * ilimp * tanh(gmp * vd / ilimp);
+        in1 = kn * ilimn * tanh(gmn * vd / ilimn);
+        ip1 = kp * ilimp * tanh(gmp * vd / ilimp);
 
         // first stage: Miller integrator with its output resistance (gain, dominant pole), one
         // state for each pair's current, referred to the output about VDD/2; their sum is held

@@ -131,21 +131,3 @@ def test_pole_zero_no_crossing_fails():
     f, hdb, ph = response(2 * np.pi * 14e6, 4e-9, 3.8e-9, 0.83)
     with pytest.raises(BadInput):
         model_fit.fit_pole_zero(f, hdb + 200, ph, 2 * np.pi * 14e6)
-
-
-@pytest.mark.parametrize("a", [0.3, -0.2])
-def test_hand_over_excess_known_answer(a):
-    n = {"amplitude": 9e7, "centre": 1.92, "width": 0.05}
-    p = {"amplitude": 9.1e7, "centre": 1.94, "width": 0.06}
-    v = np.linspace(1.8, 2.1, 11)
-    sn = model_fit.logistic(v, 1.0, 1.92, 0.05)
-    sp = model_fit.logistic(-v, 1.0, -1.94, 0.06)
-    k = (9e7 * sn + 9.1e7 * sp) * (1 + a * sn * sp)
-    assert model_fit.hand_over_excess(v, k, n, p) == pytest.approx(a, rel=1e-6)
-
-
-def test_hand_over_excess_far_from_hand_over_fails():
-    n = {"amplitude": 9e7, "centre": 1.92, "width": 0.05}
-    p = {"amplitude": 9.1e7, "centre": 1.94, "width": 0.06}
-    with pytest.raises(BadInput):
-        model_fit.hand_over_excess(np.linspace(0.2, 0.5, 5), np.full(5, 9e7), n, p)

@@ -251,7 +251,6 @@ model and prints the agreement. The runs and what each parameter comes from:
 | run (bench/model_runs.inc) | parameters |
 |---|---|
 | open loop, 100 kHz gain against VCM with TM_POFF (n-pair alone) and TM_NOFF (p-pair alone) | gmn, vcn, wn and gmp, vcp, wp (logistic fits) |
-| open loop, normal mode within 0.15 V of VCS | ahand, the gm that both pairs together have beyond their sum (it comes out under 0.3 %) |
 | open loop at VDD/2, gain at 1 Hz | r1 |
 | open-loop response at 1.0 V (p-pair alone) and VDD-0.2 V (n-pair alone), UGF/20 to 2 x UGF | tau2p, q2p, tauzp and tau2n, q2n, tauzn |
 | unity gain, 0.8 V steps in each pair's range | ilimp, ilimn (slew rate times Cm) |
@@ -269,8 +268,9 @@ fit. The cards of the five corners are committed in `model/cards/` (written by
 
 Four cuts were needed to bring the worst UGF error under 10% (doc/failures.md case 19): a single
 second pole gave 16.5% at tt, because the nulling zero and the output pole pair lift the gain
-near the crossing; a pole pair and zero fitted at VDD/2 gave 10.7% at ss_cold; the hand-over
-excess term changed nothing (the 100 kHz gm of normal mode is the sum of the pairs alone); a pole
+near the crossing; a pole pair and zero fitted at VDD/2 gave 10.7% at ss_cold; a term for gm
+that both pairs together have beyond their sum changed nothing (the 100 kHz gm of normal mode is
+the sum of the pairs alone within 0.3%) and was removed; a pole
 pair and zero for each pair's path gave 2.6 to 7.1% (ss_cold, at VDD-0.5 V; 6.7% at the
 hand-over). The model's UGF is below the transistors' at every point but one, by 0 to 7%.
 

@@ -126,16 +126,16 @@ benches. All on the schematic.
    own. Runs: `.ci/run` from a clean clone, then `signoff run signoff/poise_rail.toml --only
    faults` on the mended commit. The same run first showed both netlist patches without their
    deliberate-test-bug header (lost when they were regenerated); restored.
-19. **Model UGF 16.5% off the transistors.** Symptom: the model bench's first cut, a single
-   second pole fitted from the phase at the UGF, read UGF 14.4 MHz against 16.4 MHz at tt (ugf_err
-   16.5%). Cause: between 1 and 30 MHz the open-loop gain falls slower than 20 dB a decade with
-   little phase lag, the mark of the nulling zero against a complex output pole pair, which one
-   real pole can't follow. Fix, in three steps: a pole pair and a zero fitted to the response at
-   VDD/2 (rms 0.07 dB) left 10.7% at ss_cold, at the hand-over; a hand-over gm excess term fitted
-   from normal-mode points came out at -0.3% and changed nothing; a pole pair and zero for each
-   pair's path, fitted at 1.0 V and VDD-0.2 V, gave 2.6 to 7.1% over the five corners. Runs:
-   `signoff sim signoff/poise_rail.toml model --corner tt,ss_cold,ff_hot,sf_hot,fs_hot` after
-   each step.
+19. **Model UGF 16.5% off the transistors.** Symptom: the model bench's first cut, a single second
+   pole fitted from the phase at the UGF, read UGF 14.4 MHz against 16.4 MHz at tt (ugf_err 16.5%).
+   Cause: between 1 and 30 MHz the open-loop gain falls slower than 20 dB a decade with little phase
+   lag, the mark of the nulling zero against a complex output pole pair, which one real pole can't
+   follow. Fix, in three steps: a pole pair and a zero fitted to the response at VDD/2 (rms 0.07 dB)
+   left 10.7% at ss_cold, at the hand-over; a hand-over gm excess term fitted from normal-mode
+   points came out within 0.3% of zero, changed nothing and was removed; a pole pair and zero for
+   each pair's path, fitted at 1.0 V and VDD-0.2 V, gave 2.6 to 7.1% over the five corners. Runs:
+   `signoff sim signoff/poise_rail.toml model --corner tt,ss_cold,ff_hot,sf_hot,fs_hot` after each
+   step.
 20. **Tail restart read at the wrong common mode.** Symptom: at ss_cold the model bench fitted
    a p-tail turn-off of 0.30 us and a restart of 12 ns. Cause: the tail transient ran at VDD/2,
    1.5 V at ss_cold, above VCS (1.39 V), where the p tail is at its edge and carries 1.2 uA, so

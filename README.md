@@ -27,7 +27,7 @@ for transistors. The reference manual is doc/datasheet.md.
 
 ## Results
 
-Run: `.ci/run` from a clean clone with an empty HOME on 2026-12-25, commit b68424f (pytest, the
+Run: `.ci/run` from a clean clone with an empty HOME on 2026-12-25, commit 127cb83 (pytest, the
 layout, `signoff run signoff/poise_rail.toml` at the five locked corners, then `signoff run
 signoff/pr_input.toml`). View: "extracted" is the whole buffer with pr_input (input pairs, level
 shifter, tails, tail switches) as its drawn and extracted layout (Magic, capacitance only) and the
@@ -35,9 +35,10 @@ other blocks as their schematics; signoff labels these rows "on the schematic" b
 five cells have no layout. "Model" is the Verilog-A model on the card fitted at that corner; "logic"
 is the controller's RTL, "routed" its layout from the stock flow. Verdict: SIGNOFF PASS for
 poise_rail (spec 30 of 30 rows met, 5 of 5 planted faults caught) and for pr_input (DRC, LVS,
-extraction, core.gm_ratio, its layout fault caught); `make test` took 2715 s on 8 cores (spec 1278
-s, faults 1015 s, then pr_input), over the 30 minutes the specification aims at. One item outside CI
-stays open on `signoff/pending` (below), a project row that signoff does not judge.
+extraction, core.gm_ratio, its layout fault caught); `make test` took 2135 s on 8 cores (spec 1058
+s, faults 864 s, then pr_input), over the 30 minutes the specification aims at: the extracted pm
+sweeps (about 150 points a corner) and the faults' reruns at every corner dominate. One item outside
+CI stays open on `signoff/pending` (below), a project row that signoff does not judge.
 
 | row (locked, signoff/poise_rail.limits.toml) | limit | tt | worst corner: figure | view | status |
 |---|---|---|---|---|---|
@@ -54,7 +55,7 @@ stays open on `signoff/pending` (below), a project row that signoff does not jud
 | follow accuracy (follow.err_mv) | <= 1 mV | 0.068 mV | tt only | extracted | met |
 | follow settling (follow.settle_us) | <= 1 us | 0.32 us | sf_hot: 0.36 us | extracted | met |
 | start-up (startup.settle_us) | <= 20 us | 0.92 us | ss_cold: 1.03 us | extracted | met |
-| model UGF error at five VCM points (model.ugf_err_pct) | <= 10 % | 5.3 % | ss_cold: 7.1 % | model against extracted | met |
+| model UGF error at five VCM points (model.ugf_err_pct) | <= 10 % | 5.2 % | ss_cold: 7.1 % | model against extracted | met |
 | controller bench failures (tmctl_sim.failures) | 0 | 0 | one run | logic and model | met |
 | unknown outputs after reset (tmctl_reset.unknown_outputs) | 0 | 0 | one run | logic | met |
 | setup slack, slow and fast, 5% derate (tmctl_flow.setup_slack_ns) | >= 0 | 4.28 ns | one run (slow) | routed | met |

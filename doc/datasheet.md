@@ -66,7 +66,7 @@ mode only after 64 cycles of normal (1.28 us at 50 MHz).
 Rated load, unity gain unless stated, input through 1 kohm. Min and max are over the five
 corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, passives wcs), ff_hot (3.6 V, 105 C, passives
 bcs), sf_hot and fs_hot (3.0 V, 105 C); the corner of each extreme is named. Run: the CI run of
-commit b68424f (`.ci/run`, 2026-12-25, `signoff run signoff/poise_rail.toml`), which ended with
+commit 127cb83 (`.ci/run`, 2026-12-25, `signoff run signoff/poise_rail.toml`), which ended with
 every row met. Rows marked with a bench are that bench's figures; "model bench" rows come from
 the transistor runs that the model bench makes at each corner (its fit.txt).
 
@@ -173,8 +173,8 @@ Open-loop UGF, transistors / model, MHz, at the five comparison points (model be
 
 | corner | 0.2 V | 0.5 V | VCS | VDD/2 | VDD-0.5 V |
 |---|---|---|---|---|---|
-| tt (VCS 1.95 V) | 16.37 / 16.12 (-1.5%) | 16.37 / 16.12 (-1.5%) | 18.15 / 17.19 (-5.3%) | 16.23 / 16.03 (-1.2%) | 16.62 / 15.98 (-3.9%) |
-| ss_cold (VCS 1.39 V) | 21.01 / 20.78 (-1.1%) | 21.00 / 20.78 (-1.0%) | 23.14 / 21.58 (-6.7%) | 19.14 / 19.11 (-0.2%) | 19.07 / 17.71 (-7.1%) |
+| tt (VCS 1.95 V) | 16.37 / 16.12 (-1.5%) | 16.37 / 16.12 (-1.5%) | 18.15 / 17.19 (-5.2%) | 16.23 / 16.03 (-1.2%) | 16.62 / 15.98 (-3.9%) |
+| ss_cold (VCS 1.39 V) | 21.01 / 20.78 (-1.1%) | 21.00 / 20.78 (-1.0%) | 23.14 / 21.61 (-6.6%) | 19.14 / 19.11 (-0.1%) | 19.07 / 17.71 (-7.1%) |
 | ff_hot (VCS 2.55 V) | 13.65 / 13.64 (-0.0%) | 13.66 / 13.64 (-0.1%) | 15.14 / 14.75 (-2.6%) | 13.62 / 13.64 (+0.1%) | 14.68 / 14.57 (-0.7%) |
 | sf_hot (VCS 1.91 V) | 11.90 / 11.81 (-0.8%) | 11.90 / 11.81 (-0.8%) | 13.03 / 12.55 (-3.7%) | 11.84 / 11.77 (-0.6%) | 12.48 / 12.21 (-2.1%) |
 | fs_hot (VCS 1.81 V) | 11.73 / 11.66 (-0.7%) | 11.73 / 11.66 (-0.6%) | 13.11 / 12.60 (-3.9%) | 11.62 / 11.53 (-0.8%) | 12.87 / 12.50 (-2.8%) |
@@ -183,8 +183,8 @@ The model's own figures in the same run:
 
 | figure | tt | ss_cold | ff_hot | sf_hot | fs_hot |
 |---|---|---|---|---|---|
-| gm max over min, 0 V to VDD | 1.081 | 1.120 | 1.136 | 1.093 | 1.135 |
-| lowest UGF, 0 V to VDD (MHz) | 15.75 | 17.71 | 13.26 | 11.48 | 11.26 |
+| gm max over min, 0 V to VDD | 1.081 | 1.120 | 1.136 | 1.092 | 1.135 |
+| lowest UGF, 0 V to VDD (MHz) | 15.75 | 17.71 | 13.25 | 11.48 | 11.26 |
 | DC gain (dB) | 100.2 | 104.6 | 86.3 | 88.9 | 92.5 |
 | slowest slew rate (V/us) | 9.2 | 8.5 | 10.1 | 8.0 | 8.0 |
 
@@ -197,38 +197,26 @@ THD at 100 kHz against the sine's distance from each rail (dB):
 
 | distance (V) | tt | ss_cold | ff_hot | sf_hot | fs_hot |
 |---|---|---|---|---|---|
-| 1000 | -106.7 | -106.2 | -92.0 | -95.8 | -99.1 |
-| 3000 | -106.1 | -100.2 | -91.8 | -95.6 | -97.2 |
-| 10000 | -102.5 | -90.4 | -90.3 | -93.3 | -90.2 |
-| 30000 | -94.7 | -80.9 | -84.7 | -86.6 | -81.1 |
-| 100000 | -84.7 | -70.5 | -74.9 | -76.4 | -70.5 |
-| 300000 | -73.8 | -61.3 | -63.4 | -64.2 | -59.6 |
-| 1e+06 | -36.4 | -41.7 | -33.7 | -32.5 | -32.7 |
-
-THD at 100 kHz against the sine's distance from each rail (V), dB
-
-| distance (V) | tt | ss_cold | ff_hot | sf_hot | fs_hot |
-|---|---|---|---|---|---|
 | 0.05 | -50.5 | -49.6 | -50.9 | -47.5 | -47.3 |
 | 0.1 | -67.5 | -65.2 | -67.0 | -63.3 | -62.4 |
 | 0.2 | -84.7 | -70.5 | -74.9 | -76.4 | -70.5 |
 | 0.4 | -83.4 | -70.5 | -74.6 | -75.5 | -70.1 |
-| 0.8 | -79.8 | -70.5 | -75.1 | -73.8 | -69.3 |
-| 1.2 | -77.2 | -70.7 | -88.3 | -82.6 | -78.1 |
+| 0.8 | -79.7 | -70.5 | -75.2 | -73.8 | -69.3 |
+| 1.2 | -77.2 | -70.7 | -88.3 | -82.5 | -78.1 |
 
 Harmonics of a 64-period record at 100 kHz, 0.2 V to VDD-0.2 V (dB below the fundamental):
 
 | k | tt | ss_cold | ff_hot | sf_hot | fs_hot |
 |---|---|---|---|---|---|
-| 2 | -99.0 | -71.5 | -78.5 | -81.1 | -73.0 |
-| 3 | -93.6 | -109.7 | -81.1 | -88.0 | -82.2 |
-| 4 | -93.5 | -79.7 | -98.4 | -87.2 | -81.1 |
-| 5 | -100.6 | -101.6 | -85.1 | -85.1 | -81.4 |
-| 6 | -90.8 | -83.6 | -85.6 | -101.9 | -88.6 |
-| 7 | -99.9 | -101.6 | -102.1 | -84.6 | -81.0 |
-| 8 | -92.1 | -86.3 | -85.9 | -90.1 | -105.7 |
-| 9 | -92.2 | -101.8 | -87.2 | -88.4 | -82.0 |
-| 10 | -97.8 | -88.3 | -101.0 | -85.5 | -88.5 |
+| 2 | -99.1 | -71.5 | -78.5 | -81.1 | -73.0 |
+| 3 | -93.6 | -108.6 | -81.1 | -88.0 | -82.1 |
+| 4 | -93.5 | -79.6 | -98.3 | -87.3 | -81.1 |
+| 5 | -100.5 | -101.2 | -85.1 | -85.1 | -81.4 |
+| 6 | -90.8 | -83.6 | -85.6 | -102.0 | -88.7 |
+| 7 | -99.9 | -101.2 | -102.1 | -84.6 | -81.0 |
+| 8 | -92.1 | -86.3 | -85.9 | -90.1 | -105.4 |
+| 9 | -92.2 | -101.5 | -87.2 | -88.4 | -82.0 |
+| 10 | -97.8 | -88.2 | -101.1 | -85.5 | -88.5 |
 
 THD rises to -62 to -67 dB when the sine's peaks come within 0.1 V of a rail and to -47 to
 -51 dB at 0.05 V, where the output clips. These model figures share the lower-bound caveat above.

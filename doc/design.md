@@ -272,7 +272,7 @@ near the crossing; a pole pair and zero fitted at VDD/2 gave 10.7% at ss_cold; a
 that both pairs together have beyond their sum changed nothing (the 100 kHz gm of normal mode is
 the sum of the pairs alone within 0.3%) and was removed; a pole
 pair and zero for each pair's path gave 2.6 to 7.1% (ss_cold, at VDD-0.5 V; 6.7% at the
-hand-over). The model's UGF is below the transistors' at every point but one, by 0 to 7%.
+hand-over; CI run of commit 127cb83, model against the extracted core). The model's UGF is below the transistors' at every point but one, by 0 to 7%.
 
 The model leaves out the input capacitance and the output stage's nonlinearity. Its THD at
 100 kHz is 5 to 17 dB below the transistors' (doc/datasheet.md), so its THD figures are a lower
@@ -284,7 +284,8 @@ bound and are recorded as such (doc/failures.md case 21).
 reads the illegal code as normal, and enters a single-pair mode only after 64 cycles of normal,
 so a change from one single-pair mode to the other always has both tails on in between. At the
 50 MHz tester clock the hold is 1.28 us. The slowest tail restart is the p tail's, 0.17 to 0.19
-us to 90% over the five corners (model bench), so the hold has a factor of about 6.7. The
+us to 90% over the five corners (the model bench's transistor runs in the CI run of commit
+127cb83, extracted core), so the hold has a factor of about 6.7. The
 controller is synthesised and routed by the kit's stock OpenROAD flow (flow/run.sh) and timed
 at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) corners with a 5% derate. The flow's own
 LVS (`make lvs`) fails as installed and is not run.

@@ -111,8 +111,10 @@ condition.
 
 ## Results
 
-Run on this machine with the default HOLD_CYCLES and the model's default parameters (the tt
-card), through `signoff sim signoff/poise_rail.toml BENCH`.
+Default HOLD_CYCLES and the model's default parameters (the tt card). Figures from the CI run of
+commit 127cb83 (`signoff run signoff/poise_rail.toml`, its tmctl benches and its mbb_wait_dropped
+fault); the split of the fault's failures by check and the times from `signoff sim
+signoff/poise_rail.toml BENCH` on the same RTL.
 
 | bench | figure | time |
 |---|---|---|

@@ -8,7 +8,7 @@ PY      ?= python3
 CONF    := signoff/poise_rail.toml
 SIM     := build/signoff/poise_rail.sim
 
-.PHONY: run test pytest layout signoff devices tracking crossings mismatch-step step-groups plots \
+.PHONY: run test pytest layout signoff signoff-core devices tracking crossings mismatch-step step-groups plots \
         model-fit model-cards model-thd model-spectrum tmctl-flow clean
 
 # Main job: the whole buffer following the telemetry staircase at typical (schematic view);
@@ -20,9 +20,11 @@ run:
 	@echo "wrote build/follow_tt.png"
 
 # The test command (CI runs it): measurement-code tests, the drawn input core, then the whole
-# sign-off run (on the extracted core) and the core's own sign-off (DRC, LVS, core.gm_ratio, fault).
-test: pytest layout signoff
-	$(SIGNOFF) run signoff/pr_input.toml
+# sign-off run (on the extracted core) beside the core's own sign-off (DRC, LVS, core.gm_ratio,
+# fault). The two runs write to their own folders (build/signoff/poise_rail, build/signoff/pr_input)
+# and plant their faults in their own copies of the project, so they run side by side.
+test: pytest layout
+	$(MAKE) -j2 --output-sync=target signoff signoff-core
 
 # The input core's layout (klayout.db and the kit's PCells): build/gds/pr_input.gds
 KLAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
@@ -34,6 +36,9 @@ pytest:
 
 signoff:
 	$(SIGNOFF) run $(CONF)
+
+signoff-core:
+	$(SIGNOFF) run signoff/pr_input.toml
 
 # Device data (gm/ID, thresholds at the five corners) -> doc/devices.md
 devices:

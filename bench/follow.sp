@@ -2,7 +2,8 @@
 * 1 kohm with 10 ns edges, rated load. Levels: VDD/2, 0.2 V, VDD-0.2 V (full scale up),
 * VDD/2, 0.45 V and 1.05 V (both sides of the pairs' hand-over), 0.2 V, VDD-0.2 V, 0.2 V
 * (full scale both ways). Each level lasts 3 us. measure/settle.py (post) prints err_mv (worst
-* settled |out - in|) and settle_us (worst time until out stays within 1 mV of its settled value).
+* settled |out - in|), settle_us (worst time until out stays within 1 mV of its settled value)
+* and overshoot_mv (largest excursion of out past its new settled level).
 .include $ROOT/netlist/poise_rail.spice
 .include $ROOT/bench/harness.inc
 .options method=gear reltol=1e-4

@@ -12,6 +12,8 @@
 *   tails.txt   unity-gain transient at 0.5 V (the p tail in full, the n tail through its
 *               current switch): TM_NOFF pulse, then TM_POFF pulse; the tail currents read at
 *               pr_sum's fold nodes (transistors only)
+* The operating point (bench/model_op.inc) and the gm sweeps (bench/model_sweep.inc) are
+* shared with the model_gm bench (bench/model_gm.inc).
 * Each ac analysis finds its own operating point (no op before it).
 * Needs .csparam vmax (VDD), vdddp (VDDD), vho (hand-over VCM, or -1: read VCS), xtor (1 for
 * the transistors).
@@ -27,18 +29,10 @@ if xtor = 1
   + @n.xdut.xsum.xmb1.nsg13_hv_nmos[ids] @n.xdut.xsum.xmb2.nsg13_hv_nmos[ids]
   + @n.xdut.xsum.xmc5.nsg13_hv_nmos[ids] @n.xdut.xsum.xmc6.nsg13_hv_nmos[ids]
 end
-let res = vector(8)
+.include model_op.inc
 let vpts = vector(5)
 
-* operating point at VDD/2: supply current, IBIAS pin, hand-over level
-op
-let res[0] = -i(vdd)
-let res[1] = v(ibias)
-if vho < 0
-  let res[2] = v(xdut.vcs)
-else
-  let res[2] = vho
-end
+* DC gain at VDD/2
 ac dec 10 0.5 10
 let adb = db(v(out)/(v(inp)-v(inn)))
 meas ac gdb find adb at=1
@@ -58,102 +52,14 @@ alter Vac dc = 0
 alter Gsv gain = 1u
 setplot const
 destroy all
-let iq = res[0]
-let vib = res[1]
-let vhov = res[2]
 let gdbv = res[3]
 let vhi = res[4]
 let vlo = res[5]
-echo "name value" > dc.txt
-echo "iq $&iq" >> dc.txt
-echo "vibias $&vib" >> dc.txt
-echo "vho $&vhov" >> dc.txt
 echo "gain_db $&gdbv" >> dc.txt
 echo "vout_hi $&vhi" >> dc.txt
 echo "vout_lo $&vlo" >> dc.txt
 
-* gm/Cm against VCM: each pair alone on a grid about the hand-over (plus both plateaus); the
-* model also in normal mode over 0 V to VDD, with its UGF, where it is cheap
-let grid = vector(19)
-let grid[0] = 0.2
-let grid[1] = 0.5
-let grid[2] = vmax - 0.5
-let grid[3] = vmax - 0.2
-let dv = vector(15)
-let dv[0] = -0.3
-let dv[1] = -0.2
-let dv[2] = -0.15
-let dv[3] = -0.1
-let dv[4] = -0.075
-let dv[5] = -0.05
-let dv[6] = -0.025
-let dv[7] = 0
-let dv[8] = 0.025
-let dv[9] = 0.05
-let dv[10] = 0.075
-let dv[11] = 0.1
-let dv[12] = 0.15
-let dv[13] = 0.2
-let dv[14] = 0.3
-let k = 0
-repeat 15
-  let grid[k+4] = vhov + dv[k]
-  let k = k + 1
-end
-echo "mode vcm k ugf" > sweep.txt
-let nfull = floor(vmax/0.05 + 0.5) + 1
-let m = 0
-if xtor = 1
-  let m = 1
-end
-while m < 3
-  let vn = 0
-  let vp = 0
-  if m = 1
-    let vn = vdddp
-  end
-  if m = 2
-    let vp = vdddp
-  end
-  alter Vtmn dc = $&vn
-  alter Vtmp dc = $&vp
-  let k = 0
-  let npts = 19
-  let full = 0
-  if m = 0
-    let npts = nfull
-    let full = 1
-  end
-  while k < npts
-    if full = 1
-      let vv = k*0.05
-      if vv > vmax
-        let vv = vmax
-      end
-    else
-      let vv = grid[k]
-    end
-    alter Vcm dc = $&vv
-    if full = 1
-      ac dec 20 10k 1g
-      let adb = db(v(out)/(v(inp)-v(inn)))
-      meas ac ugfk when adb=0
-      meas ac a100k find adb at=100k
-      let kk = 2*pi*1e5*10^(a100k/20)
-    else
-      ac lin 1 100k 100k
-      let kk = 2*pi*1e5*mag(v(out)/(v(inp)-v(inn)))
-      let ugfk = 0
-    end
-    echo "$&m $&vv $&kk $&ugfk" >> sweep.txt
-    setplot const
-    destroy all
-    let k = k + 1
-  end
-  let m = m + 1
-end
-alter Vtmn dc = 0
-alter Vtmp dc = 0
+.include model_sweep.inc
 
 * UGF and phase at the five points, normal mode
 let vpts[0] = 0.2

@@ -7,6 +7,9 @@
 .include $ROOT/netlist/poise_rail.spice
 .include $ROOT/bench/harness.inc
 .options method=gear reltol=1e-4
+* Every ac finds its own operating point from scratch, where Newton's direct attempt fails at
+* every point (500 iterations) before gmin stepping converges: go straight to gmin stepping.
+.options noopiter
 .csparam vlo=0.2
 .csparam vhi={vdd-0.2}
 .csparam ncoarse={floor((vdd-0.4)/0.05+0.5)+1}

@@ -11,7 +11,7 @@
 * from its own rail (bias_dev_pct).
 .include $ROOT/netlist/poise_rail.spice
 .options method=gear reltol=1e-4
-.param tr=10u tib=0 vinhi=0 vdddon=1
+.param tr=10u tib=0 vinhi=0 vdddon=1 tbrk=1
 Vdd vdd 0 pwl(0 0 {tr} {vdd})
 Vddd vddd 0 pwl(0 0 {tr} {vddd*vdddon})
 Iref vdd ibias pwl(0 0 {tib} 0 {tib+10n} 10u)
@@ -24,6 +24,10 @@ Rtmp tmp 0 1k
 Bsig sig 0 V = {vinhi} > 0.5 ? max(V(vdd)-0.3, 0) : min(0.3, V(vdd))
 Rinp sig inp 1k
 Vfb out inn 0
+* The 1 ms ramps run at a 1 us step limit; from the ramp's end this idle source's breakpoints,
+* every 50 ns, give the settling the same time points as the 10 us runs.
+Vbrk brk 0 pwl(0 0 50n 0) r=0 td={tbrk}
+Rbrk brk 0 1k
 .control
 set num_threads=1
 set wr_singlescale
@@ -60,7 +64,15 @@ repeat 5
   let tend = tev + 60e-6
   let t20 = tev + 20e-6
   let tlast = tend - 20e-9
-  tran 10n $&tend 0 50n
+  if trk > 100e-6
+    alterparam tbrk = $&trk
+    reset
+    tran 10n $&tend 0 1u
+  else
+    alterparam tbrk = 1
+    reset
+    tran 10n $&tend 0 50n
+  end
   let y = -i(Vdd)
   meas tran ya find y at=$&t20
   meas tran yb find y at=$&tlast

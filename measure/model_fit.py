@@ -124,12 +124,9 @@ def sweep_modes(path, modes=(1, 2)):
     return out
 
 
-def fit_all(run, vdd, vddd):
-    """Model parameters from a transistor run folder (files of bench/model_runs.inc)."""
-    dc = scalars(f"{run}/dc.txt")
-    for name in ("iq", "vibias", "vho", "gain_db", "vout_hi", "vout_lo", "vos_lo", "vos_hi"):
-        if name not in dc or not math.isfinite(dc[name]):
-            raise BadInput(f"{run}/dc.txt: no {name}")
+def fit_gm(run):
+    """The pairs' transitions (gmn, vcn, wn, gmp, vcp, wp, with cm) from the single-pair sweeps
+    in a run folder's sweep.txt, and the fits' rms errors."""
     modes = sweep_modes(f"{run}/sweep.txt")
     n = fit_transition(*modes[2][:2], rising=True)
     p = fit_transition(*modes[1][:2], rising=False)
@@ -138,11 +135,21 @@ def fit_all(run, vdd, vddd):
         "gmp": p["amplitude"] * CM, "vcp": p["centre"], "wp": p["width"],
         "cm": CM,
     }
+    return params, {"fit_rms_n": n["rms"], "fit_rms_p": p["rms"]}
+
+
+def fit_all(run, vdd, vddd):
+    """Model parameters from a transistor run folder (files of bench/model_runs.inc)."""
+    dc = scalars(f"{run}/dc.txt")
+    for name in ("iq", "vibias", "vho", "gain_db", "vout_hi", "vout_lo", "vos_lo", "vos_hi"):
+        if name not in dc or not math.isfinite(dc[name]):
+            raise BadInput(f"{run}/dc.txt: no {name}")
+    params, gm_record = fit_gm(run)
 
     # DC gain at VDD/2 sets the first-stage resistance
     vm = vdd / 2
-    gm_mid = (logistic(vm, n["amplitude"], n["centre"], n["width"])
-              + logistic(-vm, p["amplitude"], -p["centre"], p["width"])) * CM
+    gm_mid = (logistic(vm, params["gmn"], params["vcn"], params["wn"])
+              + logistic(-vm, params["gmp"], -params["vcp"], params["wp"]))
     params["r1"] = 10 ** (dc["gain_db"] / 20) / gm_mid
 
     # each path's non-dominant poles and zero from its pair's open-loop response
@@ -176,7 +183,7 @@ def fit_all(run, vdd, vddd):
     ln10 = math.log(10)
     params.update(taunoff=n_off / ln10, taunon=n_on / ln10, taupoff=p_off / ln10, taupon=p_on / ln10)
 
-    record = {"fit_rms_n": n["rms"], "fit_rms_p": p["rms"], "fit_rms_resp_n_db": resp_rms[0], "fit_rms_resp_p_db": resp_rms[1], "vho": dc["vho"],
+    record = {**gm_record, "fit_rms_resp_n_db": resp_rms[0], "fit_rms_resp_p_db": resp_rms[1], "vho": dc["vho"],
               "slew_p_rise": sp[0], "slew_p_fall": sp[1], "slew_n_rise": sn[0], "slew_n_fall": sn[1],
               "tail_n_off": n_off, "tail_n_on": n_on, "tail_p_off": p_off, "tail_p_on": p_on}
     return params, record

@@ -7,8 +7,12 @@ T(i+1), the last one to the end of the file, length L_i. Over the last `tail` fr
     err_i    = |settled_out_i - settled_in_i|
     settle_i = t_i - Ti, t_i = when |out - settled_out_i| last falls to `band` (0 if never
                outside); L_i if it is still outside in the tail (never settled)
+    over_i   = max(s_i (out - settled_out_i), 0) over the step, s_i = sign(settled_in_i -
+               settled_in_(i-1)), the input before T0 standing for settled_in_(-1);
+               max |out - settled_out_i| if the input moves by no more than `band` (no direction)
 
-    err_mv = max_i err_i * 1e3,  settle_us = max_i settle_i * 1e6
+    err_mv = max_i err_i * 1e3,  settle_us = max_i settle_i * 1e6,
+    overshoot_mv = max_i over_i * 1e3
 
 startup: per file (one run) with its ramp end Tr, on the samples from Tr on:
 
@@ -48,7 +52,8 @@ def last_exit(t, dev, band):
 
 
 def follow(t, out, inp, steps, band=1e-3, tail=0.2):
-    """(worst err, worst settle, per-step details) of a staircase; times in s, volts in V."""
+    """(worst err, worst settle, worst overshoot, per-step details) of a staircase; times in s,
+    volts in V."""
     _check(t, out, inp)
     steps = np.asarray(steps, dtype=float)
     if len(steps) < 1 or np.any(np.diff(steps) <= 0) or steps[0] < t[0] or steps[-1] >= t[-1]:
@@ -56,6 +61,8 @@ def follow(t, out, inp, steps, band=1e-3, tail=0.2):
     if not 0 < tail < 1:
         raise BadInput("tail must lie between 0 and 1")
     ends = np.append(steps[1:], t[-1])
+    before = t < steps[0]
+    i_old = inp[before][-1] if np.any(before) else inp[0]
     details = []
     for k, (t0, t1) in enumerate(zip(steps, ends)):
         last = k == len(steps) - 1
@@ -73,9 +80,19 @@ def follow(t, out, inp, steps, band=1e-3, tail=0.2):
             settle = t1 - t0
         else:
             settle = t_exit - t0
-        details.append((t0, i_fin, o_fin, abs(o_fin - i_fin), settle))
+        details.append((t0, i_fin, o_fin, abs(o_fin - i_fin), settle,
+                        overshoot(o - o_fin, i_fin - i_old, band)))
+        i_old = i_fin
     err = max(d[3] for d in details)
-    return err, max(d[4] for d in details), details
+    return err, max(d[4] for d in details), max(d[5] for d in details), details
+
+
+def overshoot(dev, move, band):
+    """Largest excursion of dev (out less its settled level) past the level in the direction
+    of the input's move; either way if the input moved by no more than band."""
+    if abs(move) <= band:
+        return float(np.max(np.abs(dev)))
+    return max(float(np.max(np.sign(move) * dev)), 0.0)
 
 
 def startup(t, out, inp, t_ramp, band=1e-3):
@@ -138,11 +155,13 @@ def main(argv=None):
         if not a.band > 0:
             raise BadInput("band must be positive")
         if a.mode == "follow":
-            err, settle, details = follow(*_waves(a.file, a), _times(a.steps), a.band, a.tail)
-            for t0, i_fin, o_fin, e, st in details:
+            err, settle, over, details = follow(*_waves(a.file, a), _times(a.steps), a.band,
+                                                a.tail)
+            for t0, i_fin, o_fin, e, st, ov in details:
                 print(f"step at {t0 * 1e6:.4g} us: in {i_fin:.6g} V, out {o_fin:.6g} V, "
-                      f"err {e * 1e3:.4g} mV, settle {st * 1e6:.4g} us", file=sys.stderr)
-            show({"err_mv": err * 1e3, "settle_us": settle * 1e6})
+                      f"err {e * 1e3:.4g} mV, settle {st * 1e6:.4g} us, "
+                      f"overshoot {ov * 1e3:.4g} mV", file=sys.stderr)
+            show({"err_mv": err * 1e3, "settle_us": settle * 1e6, "overshoot_mv": over * 1e3})
         else:
             after = _times(a.after)
             if len(after) == 1:

@@ -11,7 +11,7 @@ k*periods (k = 2..harmonics, those below Nyquist):
 The fundamental must carry at least half the record's AC power, else the signal is not a sine
 at f0 (wrong f0, non-integer number of periods, dead output) and the check fails.
 
-    python3 measure/thd.py FILE --col 'v(out)' --f0 100e3 --periods 5 [--harmonics 10] [--name thd_db]
+    python3 measure/thd.py FILE --col 'v(out)' --f0 100e3 --periods 1 [--harmonics 10] [--name thd_db]
 """
 import argparse
 import pathlib

@@ -26,26 +26,26 @@ def staircase(levels, taus, length=2e-6, offset=0.0, t0=0.5e-6):
 
 
 def test_exponential_step_settles_in_tau_ln1000():
-    err, settle, _ = follow(*staircase([0.2, 1.2], [TAU]))
+    err, settle, _, _ = follow(*staircase([0.2, 1.2], [TAU]))
     assert settle == pytest.approx(TAU * LN1000, rel=0.02)
     assert err < 1e-6
 
 
 def test_band_is_used():
-    _, settle, _ = follow(*staircase([0.2, 1.2], [TAU]), band=1e-2)
+    _, settle, _, _ = follow(*staircase([0.2, 1.2], [TAU]), band=1e-2)
     assert settle == pytest.approx(TAU * np.log(100), rel=0.02)
 
 
 @pytest.mark.parametrize("offset", [3e-3, -3e-3])
 def test_offset_gives_err(offset):
-    err, settle, _ = follow(*staircase([0.2, 3.1, 1.65], [TAU, TAU], offset=offset))
+    err, settle, _, _ = follow(*staircase([0.2, 3.1, 1.65], [TAU, TAU], offset=offset))
     assert err * 1e3 == pytest.approx(3.0, rel=1e-3)
     assert settle == pytest.approx(TAU * np.log(2900), rel=0.02)
 
 
 @pytest.mark.parametrize("taus", [(TAU, 2 * TAU), (2 * TAU, TAU)])
 def test_worst_of_unequal_steps_both_orders(taus):
-    _, settle, details = follow(*staircase([0.2, 1.2, 2.2], taus))
+    _, settle, _, details = follow(*staircase([0.2, 1.2, 2.2], taus))
     assert settle == pytest.approx(2 * TAU * LN1000, rel=0.02)
     assert len(details) == 2
 
@@ -55,7 +55,7 @@ def test_worst_err_both_orders(first):
     t, out, inp, steps = staircase([0.2, 1.2, 2.2], [TAU, TAU])
     late = t >= steps[1]
     out = out + np.where(late ^ first, 5e-3, 1e-3)
-    err, _, _ = follow(t, out, inp, steps)
+    err, _, _, _ = follow(t, out, inp, steps)
     assert err * 1e3 == pytest.approx(5.0, rel=1e-3)
 
 
@@ -64,11 +64,52 @@ def test_never_settles_gives_step_length():
     t, out, inp, steps = staircase([0.2, 1.2, 2.2], [TAU, TAU])
     ring = (t >= steps[1]) & (t < steps[1] + 2e-6)
     out = out + np.where(ring, 5e-3 * np.sin(2 * np.pi * 10e6 * t), 0)
-    _, settle, _ = follow(t, out, inp, steps)
+    _, settle, _, _ = follow(t, out, inp, steps)
     assert settle == pytest.approx(2e-6)
     # Too slow to settle in its step: still outside in the tail.
-    _, settle, _ = follow(*staircase([0.2, 1.2], [2e-6]))
+    _, settle, _, _ = follow(*staircase([0.2, 1.2], [2e-6]))
     assert settle == pytest.approx(2e-6)
+
+
+def bumped(levels, bumps, at=1.2e-6, width=30e-9):
+    """Staircase whose output after step i also carries a bump of bumps[i] volts, signed along
+    the step (positive: past the new level), `at` after the edge, where the lag has settled."""
+    t, out, inp, steps = staircase(levels, [TAU] * (len(levels) - 1))
+    for ti, lo, hi, bump in zip(steps, levels, levels[1:], bumps):
+        out += np.sign(hi - lo) * bump * np.exp(-(((t - ti - at) / width) ** 2))
+    return t, out, inp, steps
+
+
+def test_overshoot_of_falling_step():
+    # 3.1 V to 1.65 V: 85 mV below the new level
+    _, _, over, details = follow(*bumped([3.1, 1.65], [85e-3]))
+    assert over * 1e3 == pytest.approx(85.0, rel=1e-3)
+    assert details[0][5] == over
+
+
+@pytest.mark.parametrize("levels", [[3.1, 1.65], [0.2, 1.65]])
+def test_overshoot_sign(levels):
+    # a bump back towards the old level is no overshoot, and a clean lag has none
+    _, _, over, _ = follow(*bumped(levels, [-40e-3]))
+    assert over < 1e-6
+    _, _, over, _ = follow(*staircase(levels, [TAU]))
+    assert over < 1e-6
+
+
+@pytest.mark.parametrize("bumps", [(40e-3, 85e-3), (85e-3, 40e-3)])
+def test_worst_overshoot_both_orders(bumps):
+    _, _, over, details = follow(*bumped([3.1, 1.65, 0.2, 1.65], bumps + (10e-3,)))
+    assert over * 1e3 == pytest.approx(85.0, rel=1e-3)
+    assert sorted(d[5] * 1e3 for d in details) == pytest.approx([10.0, 40.0, 85.0], abs=0.05)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_overshoot_without_a_move_counts_either_way(sign):
+    # input held: a 20 mV disturbance of either sign counts
+    t, out, inp, steps = staircase([1.65, 1.65, 0.2], [TAU, TAU])
+    out = out + sign * 20e-3 * np.exp(-(((t - steps[0] - 1e-6) / 50e-9) ** 2))
+    _, _, over, _ = follow(t, out, inp, steps)
+    assert over * 1e3 == pytest.approx(20.0, rel=1e-3)
 
 
 @pytest.mark.parametrize("steps", [[0.1e-6, 0.05e-6], [5e-6], [-1e-6], []])
@@ -135,10 +176,20 @@ def test_follow_cli(tmp_path):
     code, figures, err = run("settle.py", "follow", f, "--out", "v(out)", "--in", "v(inp)",
                              "--steps", ",".join(map(str, steps)))
     assert code == 0, err
-    assert set(figures) == {"err_mv", "settle_us"}
+    assert set(figures) == {"err_mv", "settle_us", "overshoot_mv"}
     assert float(figures["err_mv"]) == pytest.approx(3.0, rel=1e-3)
     assert float(figures["settle_us"]) == pytest.approx(0.1 * np.log(2900), rel=0.02)
+    assert float(figures["overshoot_mv"]) < 1e-3
     assert "step at" in err
+
+
+def test_follow_cli_overshoot(tmp_path):
+    t, out, inp, steps = bumped([1.65, 0.2, 3.1, 1.65], [0, 30e-3, 85e-3])
+    f = write_wave(tmp_path / "follow.txt", t, out=out, inp=inp)
+    code, figures, err = run("settle.py", "follow", f, "--out", "v(out)", "--in", "v(inp)",
+                             "--steps", ",".join(map(str, steps)))
+    assert code == 0, err
+    assert float(figures["overshoot_mv"]) == pytest.approx(85.0, rel=1e-3)
 
 
 @pytest.mark.parametrize("case, reason", [

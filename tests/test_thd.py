@@ -47,6 +47,15 @@ def test_takes_the_last_periods_only():
     assert thd_db(t, x, F0, 5) == pytest.approx(-46.02, abs=0.05)
 
 
+def test_one_period_as_the_bench_takes_it():
+    # 2.5 us of a distorted start, then one clean period on the bench's 5 ns grid
+    t, x = sine(3e-3, 4e-3, periods=1.25, dt=5e-9)
+    early = t < 0.25 / F0
+    x[early] += 0.3 * np.sin(2 * 2 * np.pi * F0 * t[early])
+    assert thd_db(t, x, F0, 1) == pytest.approx(-46.02, abs=0.05)
+    assert thd_db(*sine(6e-3, 8e-3, periods=1, dt=5e-9), F0, 1) == pytest.approx(-40.00, abs=0.05)
+
+
 def test_harmonics_above_nyquist_are_left_out():
     # 20 samples a period: bins 10..45 of 100; the 10th harmonic (bin 50) is not counted.
     t, x = sine(3e-3, 4e-3, dt=0.5e-6)

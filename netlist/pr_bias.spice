@@ -16,7 +16,8 @@ XMB4 VBP_F VBP_F VDD VDD sg13_hv_pmos w=10u l=2u            ; own diode, so tail
 XMB5 VCP VBN_T VSS VSS sg13_hv_nmos w=5u l=2u               ; 5 uA
 XMB6 VCP VCP VDD VDD sg13_hv_pmos w=1u l=2u                 ; 10 uA/sq, leaves the fold sources ~0.35 V
 XMB7 VCN VBP_T VDD VDD sg13_hv_pmos w=10u l=2u              ; 5 uA
-XMB8 VCN VCN VSS VSS sg13_hv_nmos w=1u l=3u                 ; 15 uA/sq, leaves the bottom mirror ~0.3 V
+XMB8 VCN VCN VCNR VSS sg13_hv_nmos w=1u l=3u                ; 15 uA/sq, leaves the bottom mirror ~0.3 V
+XRCN VCNR VSS VSS rppd w=1e-6 l=38.5e-6                    ; 10 kohm, lifts VCN by the bottom mirror's source drop
 
 * class-AB stacks, wells on their sources
 XMB9 VABP_M VABP_M VDD VDD sg13_hv_pmos w=1.5u l=0.5u       ; 1/24 of MPO at 5 uA
@@ -31,11 +32,14 @@ XMB14 VABN_M VABN_M VSS VSS sg13_hv_nmos w=0.5u l=0.5u      ; 1/24 of MNO at 5 u
 * at the p-pair's edge, where the pair gives about half its plateau gm. VA_P is the p gate level
 * there, and VCS hangs one follower Vsg below it. The n side hands over at VCS, so the two edges
 * meet at every supply, process and temperature without a loop.
-XMR6 VA_T VBP_T VDD VDD sg13_hv_pmos w=14u l=2u ng=2        ; quarter of the p tail, 7 uA if saturated
-XMR5 VA_P VA_P VA_T VA_T sg13_hv_pmos w=109u l=1.5u ng=12   ; half a p-pair device at 2.45 uA
-XMR7 VCS VCS VA_P VA_P sg13_hv_pmos w=36.75u l=1.5u ng=4    ; follower replica, 2.45 of 40 uA
-XMR4 VCS VBN_T VSS VSS sg13_hv_nmos w=2.45u l=2u            ; 2.45 uA = 0.35 x 7 uA
-XCCS VCS VSS cap_cmim w=26e-6 l=26e-6                       ; 1 pF holds VCS against the switch gates' kicks
+* The switch gates take and return their channel charge as the input crosses VCS. The stack is
+* therefore four units wide at the units' current densities, which keeps the level and divides
+* its resistance by four, and a 7.4 pF cmim shares the charge of a full-scale step.
+XMR6 VA_T VBP_T VDD VDD sg13_hv_pmos w=56u l=2u ng=8        ; the p tail's size, 28 uA if saturated
+XMR5 VA_P VA_P VA_T VA_T sg13_hv_pmos w=436u l=1.5u ng=48   ; two p-pair devices at 9.8 uA
+XMR7 VCS VCS VA_P VA_P sg13_hv_pmos w=147u l=1.5u ng=16     ; follower replica, 9.8 of 40 uA
+XMR4 VCS VBN_T VSS VSS sg13_hv_nmos w=9.8u l=2u ng=4        ; 9.8 uA = 0.35 x 28 uA
+XCCS VCS VSS cap_cmim w=70e-6 l=70e-6                       ; 7.4 pF, full-scale step kick 16 mV at tt
 
 * wire-load estimates
 CW1 VBN_T VSS 20f

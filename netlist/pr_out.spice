@@ -8,7 +8,7 @@ XMNO OUT GN VSS VSS sg13_hv_nmos w=12u l=0.5u ng=2      ; 24 x the stack's repli
 
 * miller compensation
 XCMP GP CMPX cap_cmim w=28.5e-6 l=28.5e-6               ; 1.2 pF
-XRZP CMPX OUT VSS rppd w=1e-6 l=26e-6                   ; ~6.9 kohm: the zero adds phase near the UGF; 36 sq lifted the ss_cold UGF to 41 MHz
+XRZP CMPX OUT VSS rppd w=1e-6 l=26e-6                   ; 26 sq, ~6.9 kohm, above 1/gm of MPO and MNO: a left-half-plane zero near the UGF
 XCMN GN CMNX cap_cmim w=28.5e-6 l=28.5e-6               ; as XCMP
 XRZN CMNX OUT VSS rppd w=1e-6 l=26e-6                   ; as XRZP
 

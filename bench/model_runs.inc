@@ -28,6 +28,7 @@ if xtor = 1
   + @n.xdut.xsum.xmc3.nsg13_hv_pmos[ids] @n.xdut.xsum.xmc4.nsg13_hv_pmos[ids]
   + @n.xdut.xsum.xmb1.nsg13_hv_nmos[ids] @n.xdut.xsum.xmb2.nsg13_hv_nmos[ids]
   + @n.xdut.xsum.xmc5.nsg13_hv_nmos[ids] @n.xdut.xsum.xmc6.nsg13_hv_nmos[ids]
+  + @n.xdut.xsum.xmcl1.nsg13_hv_nmos[ids] @n.xdut.xsum.xmcl2.nsg13_hv_nmos[ids]
 end
 .include model_op.inc
 let vpts = vector(5)
@@ -143,7 +144,7 @@ alter @Vtmp_edge[pwl] = [ 0 0 5u 0 5.01u $&vdddp 7u $&vdddp 7.01u 0 ]
 if xtor = 1
   tran 2n 9u 0 5n
   let itn = @n.xdut.xsum.xmf1.nsg13_hv_pmos[ids] + @n.xdut.xsum.xmf2.nsg13_hv_pmos[ids] + @n.xdut.xsum.xmf3.nsg13_hv_pmos[ids] + @n.xdut.xsum.xmf4.nsg13_hv_pmos[ids] - @n.xdut.xsum.xmc3.nsg13_hv_pmos[ids] - @n.xdut.xsum.xmc4.nsg13_hv_pmos[ids]
-  let itp = @n.xdut.xsum.xmb1.nsg13_hv_nmos[ids] + @n.xdut.xsum.xmb2.nsg13_hv_nmos[ids] - @n.xdut.xsum.xmc5.nsg13_hv_nmos[ids] - @n.xdut.xsum.xmc6.nsg13_hv_nmos[ids]
+  let itp = @n.xdut.xsum.xmb1.nsg13_hv_nmos[ids] + @n.xdut.xsum.xmb2.nsg13_hv_nmos[ids] - @n.xdut.xsum.xmc5.nsg13_hv_nmos[ids] - @n.xdut.xsum.xmc6.nsg13_hv_nmos[ids] + @n.xdut.xsum.xmcl1.nsg13_hv_nmos[ids] + @n.xdut.xsum.xmcl2.nsg13_hv_nmos[ids]
   linearize itn itp
   wrdata tails.txt itn itp
 end

@@ -1,6 +1,6 @@
 * testmode: each pair alone through the buffer, and the switched-off tail
 * Tail currents are read at pr_sum's fold nodes (n: fold sources minus pMOS cascodes; p: bottom
-* mirror minus nMOS cascodes), because pr_sum keeps its schematic device names when pr_input is
+* mirror and p drain clamps minus nMOS cascodes), because pr_sum keeps its schematic device names when pr_input is
 * extracted. A UGF where the gain never reaches 1 is 0.
 .include $ROOT/netlist/poise_rail.spice
 .include $ROOT/bench/harness.inc
@@ -25,6 +25,7 @@ save all @n.xdut.xsum.xmf1.nsg13_hv_pmos[ids] @n.xdut.xsum.xmf2.nsg13_hv_pmos[id
 + @n.xdut.xsum.xmc3.nsg13_hv_pmos[ids] @n.xdut.xsum.xmc4.nsg13_hv_pmos[ids]
 + @n.xdut.xsum.xmb1.nsg13_hv_nmos[ids] @n.xdut.xsum.xmb2.nsg13_hv_nmos[ids]
 + @n.xdut.xsum.xmc5.nsg13_hv_nmos[ids] @n.xdut.xsum.xmc6.nsg13_hv_nmos[ids]
++ @n.xdut.xsum.xmcl1.nsg13_hv_nmos[ids] @n.xdut.xsum.xmcl2.nsg13_hv_nmos[ids]
 * cases k: vcm, TM_NOFF level, TM_POFF level
 *   0 normal 0.5 V      1 TM_NOFF 0.5 V        (p alone, locked row)
 *   2 normal 0.2 V      3 TM_POFF 0.2 V        (p off in its own range: off checks)
@@ -59,7 +60,7 @@ repeat 8
   alter Vtmp dc = $&vp
   op
   let itn[k] = @n.xdut.xsum.xmf1.nsg13_hv_pmos[ids] + @n.xdut.xsum.xmf2.nsg13_hv_pmos[ids] + @n.xdut.xsum.xmf3.nsg13_hv_pmos[ids] + @n.xdut.xsum.xmf4.nsg13_hv_pmos[ids] - @n.xdut.xsum.xmc3.nsg13_hv_pmos[ids] - @n.xdut.xsum.xmc4.nsg13_hv_pmos[ids]
-  let itp[k] = @n.xdut.xsum.xmb1.nsg13_hv_nmos[ids] + @n.xdut.xsum.xmb2.nsg13_hv_nmos[ids] - @n.xdut.xsum.xmc5.nsg13_hv_nmos[ids] - @n.xdut.xsum.xmc6.nsg13_hv_nmos[ids]
+  let itp[k] = @n.xdut.xsum.xmb1.nsg13_hv_nmos[ids] + @n.xdut.xsum.xmb2.nsg13_hv_nmos[ids] - @n.xdut.xsum.xmc5.nsg13_hv_nmos[ids] - @n.xdut.xsum.xmc6.nsg13_hv_nmos[ids] + @n.xdut.xsum.xmcl1.nsg13_hv_nmos[ids] + @n.xdut.xsum.xmcl2.nsg13_hv_nmos[ids]
   ac dec 20 1k 1g
   let adb = db(v(out)/(v(inp)-v(inn)))
   let amax = vecmax(adb)

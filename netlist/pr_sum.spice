@@ -32,19 +32,14 @@ XMC5 B VCN DP1 VSS sg13_hv_nmos w=20u l=1u ng=2         ; W/L 20 at the branch c
 XMC6 GN VCN DP2 VSS sg13_hv_nmos w=20u l=1u ng=2        ; as XMC5
 
 * bottom mirror
-* The mirror carries the p-pair's current in the p range only, so its error does not cancel
-* between the ranges. Source resistors make a threshold error give nearly the same current
-* error at 22 and 38 uA, which takes most of the mirror's share out of the hand-over step.
-XMB1 DP1 B SB1 VSS sg13_hv_nmos w=42u l=2u ng=4        ; branch plus p drain, 22 to 38 uA; large gate area for the step, L 2 um for gain
-XMB2 DP2 B SB2 VSS sg13_hv_nmos w=42u l=2u ng=4        ; as XMB1
-XRB1 SB1 VSS VSS rppd w=4u l=22.5u                      ; ~1.5 kohm, gm R ~0.5, 57 mV at 38 uA; 2 kohm cost 24% of the fs_hot UGF
-XRB2 SB2 VSS VSS rppd w=4u l=22.5u                      ; as XRB1
+XMB1 DP1 B VSS VSS sg13_hv_nmos w=42u l=2u ng=4         ; branch plus p drain, 21 to 35 uA; large gate area for the step, L 2 um for gain
+XMB2 DP2 B VSS VSS sg13_hv_nmos w=42u l=2u ng=4         ; as XMB1
 
 * p drain clamps
 * A falling step puts the whole p tail into DP2 while the mirror sinks only the branch current,
 * so MC6 turns off and DP2 rises toward the p tail node. The clamps hold DP1 and DP2 within one
 * threshold of VSS, so the p path gets its signal back before OUT overshoots.
-XMCL1 DP1 DP1 VSS VSS sg13_hv_nmos w=2u l=1u           ; ~10 uA at 0.3 V of overdrive; 75 nA at the 0.42 V idle level at ff_hot
+XMCL1 DP1 DP1 VSS VSS sg13_hv_nmos w=2u l=1u           ; ~10 uA at 0.3 V of overdrive; 25 nA at the 0.37 V idle level at ff_hot
 XMCL2 DP2 DP2 VSS VSS sg13_hv_nmos w=2u l=1u           ; as XMCL1
 
 * wire-load estimates, replaced by extraction

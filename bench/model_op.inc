@@ -1,11 +1,6 @@
 * operating point at VDD/2: supply current, IBIAS pin and hand-over level, the first rows of
 * dc.txt; vhov stays in the const plot for the sweeps
 let res = vector(8)
-* The transistors' operating point never converges by plain Newton from a cold start (500
-* iterations lost each time): go straight to gmin stepping.
-if xtor = 1
-  option noopiter
-end
 op
 let res[0] = -i(vdd)
 let res[1] = v(ibias)

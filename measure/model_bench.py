@@ -43,6 +43,16 @@ def spiceinit(folder, extra=()):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
+def log_faults(log):
+    """Lines of an ngspice log that void the run: errors, aborts, a time step too small, and an
+    operating point that gmin and source stepping both missed, which ngspice replaces silently by
+    a transient one (the fit would then read a point that is not the circuit's)."""
+    marks = ("simulation(s) aborted", "timestep too small", "source stepping failed",
+             "transient op started")
+    return [ln for ln in log.splitlines() if ln.lower().startswith(("error", "fatal"))
+            or any(m in ln.lower() for m in marks)]
+
+
 def ngspice(folder, deck_text, outputs):
     folder.mkdir(parents=True, exist_ok=True)
     for name in outputs:
@@ -51,8 +61,7 @@ def ngspice(folder, deck_text, outputs):
     p = subprocess.run(["ngspice", "-b", "run.sp", "-o", "run.log"], cwd=folder,
                        capture_output=True, text=True)
     log = (folder / "run.log").read_text(errors="replace") if (folder / "run.log").exists() else ""
-    bad = [ln for ln in log.splitlines() if ln.lower().startswith(("error", "fatal"))
-           or "simulation(s) aborted" in ln.lower() or "timestep too small" in ln.lower()]
+    bad = log_faults(log)
     missing = [name for name in outputs if not (folder / name).exists()]
     if p.returncode != 0 or bad or missing:
         raise BadInput(f"ngspice in {folder} failed (exit {p.returncode}; {bad[:3]}; missing {missing})")

@@ -101,3 +101,14 @@ def test_cli_without_signoff_fails(monkeypatch):
         monkeypatch.delenv(name, raising=False)
     code, figures, err = run("model_gm.py")
     assert code == 1 and figures == {"gm_ratio": "1e9"} and "not set" in err
+
+
+def test_log_faults_reads_a_missed_operating_point():
+    clean = "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+    assert model_bench.log_faults(clean) == []
+    missed = clean + ("Warning: Dynamic gmin stepping failed\nWarning: source stepping failed\n"
+                      "Note: Transient op started\nNote: Transient op finished successfully\n")
+    assert model_bench.log_faults(missed) == ["Warning: source stepping failed",
+                                              "Note: Transient op started"]
+    assert model_bench.log_faults("Error: no such vector adb\n") == ["Error: no such vector adb"]
+    assert model_bench.log_faults("doAnalyses: TRAN:  Timestep too small\n") != []

@@ -34,11 +34,13 @@ layout:
 pytest:
 	$(PY) -m pytest -q tests
 
+# signoff's own makes (fault builds, the controller's flow) must not inherit this make's jobs
+NOJOBS := env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL
 signoff:
-	$(SIGNOFF) run $(CONF)
+	$(NOJOBS) $(SIGNOFF) run $(CONF)
 
 signoff-core:
-	$(SIGNOFF) run signoff/pr_input.toml
+	$(NOJOBS) $(SIGNOFF) run signoff/pr_input.toml
 
 # Device data (gm/ID, thresholds at the five corners) -> doc/devices.md
 devices:

@@ -25,6 +25,10 @@ case "$work/" in
   "$root"/*) die "$work is inside the repository's sources (use a folder under build/)" ;;
 esac
 
+# The stock flow's Makefile is run serially. A make above this script (make -j2 test) would
+# otherwise hand its jobserver down through MAKEFLAGS, and the flow's steps then race.
+unset MAKEFLAGS MFLAGS MAKELEVEL
+
 orfs() {
   make -C "$work" -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$config" FLOW_HOME="$FLOW_HOME" \
     WORK_HOME="$work" NUM_CORES=2 "$@"

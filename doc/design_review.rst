@@ -2,11 +2,14 @@ Design review
 =============
 
 The table holds every case found by the reviews of the plan (R1 to R10, S1 and S2), of the
-first cut (R11 to R13), of the planned change to the shifter's tracking (R14 to R16) and of the
+first cut (R11 to R13), of the planned change to the shifter's tracking (R14 to R16), of the
 change as built (V1 to V3: one fresh reading of the specification and the changed plan, with
-small decks of the reviewer's own). High severity means a specification row fails or a check
-passes a broken circuit. Medium means a check reads wrong or a case is not shown. "CI run" is
-``make test`` of this landing from a clean clone, with pr_input extracted; other runs are named.
+small decks of the reviewer's own), and of the built buffer with the plan beyond the
+specification (R17 to R21, V4 to V8). High severity means a specification row fails or a check
+passes a broken circuit. Medium means a check reads wrong or a case is not shown. "CI run" in
+the rows up to V3 is ``make test`` of the landing that closed them (commit 127cb83), in R17 to V8
+``make test`` of this landing (commit 7feb26b); both from a clean clone, with pr_input extracted.
+Other runs are named.
 
 .. list-table::
    :header-rows: 1
@@ -216,3 +219,94 @@ passes a broken circuit. Medium means a check reads wrong or a case is not shown
      - make mismatch-step (extracted core)
      - Sigma 0.93 mV (tt) and 1.00 mV (ff_hot) over 100 samples, 3 sigma 2.80 and 3.11 mV;
        the budget is met with about 15% margin.
+   * - R17
+     - CI time. ``make test`` took 1914 to 2135 s against the 30-minute aim: 45 THD transients of 7
+       periods, the pm sweeps, the 1 ms start-up ramps, and the model fault rerunning the whole
+       model bench at five corners one after another.
+     - medium
+     - THD from one period after a 2.5 us settle (the same figure to 0.001 dB at the five corners
+       and 5 mismatch samples); the model fault on a gm-only bench (model_gm); pm's operating
+       points straight to gmin stepping; the slow start-up ramps at a 1 us step with
+       50 ns points after the ramp; the two sign-off runs side by side.
+     - clean-clone ``.ci/run``, time printed; CPU table in doc/design.md
+     - CI run: ``make test`` 1645 s (spec 1013 s, faults 607 s, pr_input beside them); every row,
+       corner, sample and fault kept.
+   * - R18
+     - pm at ss, 3.6 V, -40 C stopped at its bench's 20-minute limit after 150 of 157 points.
+     - low
+     - The pm sweep's operating points go straight to gmin stepping, a third less time.
+     - ``make crossings`` (pm at ss, 3.6 V, -40 C)
+     - ``make crossings`` on commit e6ddb27: all 156 points, pm 73.3 deg at 2.00 V; every other
+       crossing met (doc/design.md, Crossings). Closed.
+   * - R19
+     - The model's THD at 100 kHz reads 5 to 17 dB under the transistors'.
+     - medium
+     - Planned: model fit for THD, project row model_thd_err (V8).
+     - model bench at the five corners
+     - planned
+   * - R20
+     - The follow bench's falling step from VDD-0.2 V to VDD/2 overshoots by 85 mV (tt) and
+       91 mV (ff_hot), not stated in the datasheet.
+     - low
+     - The cause is the p drain DP2 lifted to the p tail node while slewing, not the VCS kick.
+       A diode-connected 2u/1u clamp on each p drain in pr_sum. The follow bench prints
+       overshoot_mv; the datasheet states it at each corner.
+     - follow at the five corners (overshoot_mv)
+     - CI run: overshoot 13.5 mV (tt), 2.8 (ss_cold), 26.2 (ff_hot), 0.02 (sf_hot), 0.27 mV
+       (fs_hot), settling 0.37 us worst; stated in the datasheet.
+   * - R21
+     - The hand-over step's margin: 3.29 mV at ff_hot on the rows' draw, 3.59 mV on another draw
+       of 40, against 3.6 mV, with a mean of +0.25 to +0.60 mV.
+     - medium
+     - The mean is chance (within 0.4 standard errors of the nominal step over 100 samples).
+       Three attempts on the bottom mirror (source degeneration 2, 1 and 1.5 kohm) cut the step
+       below 3.0 mV but cost 1.6 to 2.3 dB of nominal THD and up to 24% of the fs_hot UGF, so none
+       is kept. The 100-sample aim of 3.0 mV stays on signoff/pending.
+     - ``make mismatch-step`` (100 samples), thd with 20 samples
+     - make mismatch-step: 3.03 mV (tt) and 3.29 mV (ff_hot) against the 3.0 mV aim, open on
+       signoff/pending; CI run: offset_step 3.29 mV, thd_mismatch -63.6 dB worst.
+   * - V4
+     - Power-down: with GP at VDD, GN at VSS and only the mirror lines clamped, the class-AB
+       control pair carries 14 to 27 uA (tt) and over 200 uA (ss_cold) through the released
+       stacks.
+     - high
+     - Planned: VAB_P and VCP to VDD, VAB_N and VCN to VSS in power-down; the pd bench prints the
+       pair's current.
+     - pd at the five corners
+     - planned
+   * - V5
+     - Faults stop reaching the simulation once a leaf is drawn, since a patched netlist is not
+       what the extraction holds.
+     - high
+     - Planned: faults on drawn leaves change what the leaf's script reads and rebuild with
+       ``make layout``.
+     - the faults check on the drawn buffer
+     - planned
+   * - V6
+     - The top's LVS has no leaf subcircuits, and the port-net wire estimates vanish with the
+       leaves' extraction.
+     - medium
+     - Planned: an LVS netlist with the five leaves; port-net estimates in the top netlist, later
+       from the top's extraction; pm at ff_hot on the flat extraction.
+     - the top's configuration
+     - planned
+   * - V7
+     - The model fault reruns the whole model bench at five corners one after another (about
+       750 s of the faults stage).
+     - medium
+     - The fault edge_fraction on the short bench model_gm (gm sweeps of each pair alone, the
+       pair transitions fitted, the model's normal-mode sweep), about 120 CPU-s a corner against
+       195; the same gm_ratio as the model bench to 2.3e-5.
+     - clean-clone ``.ci/run``
+     - CI run: faults stage 607 s (764 to 864 s before); edge_fraction caught at every corner
+       (model_gm.gm_ratio 1.57 to 1.66).
+   * - V8
+     - The VCS kick (about 20 mV at 100 kHz, more on a step) was thought to move the n share as much
+       as the whole gm peak, and is missing from the model.
+     - medium
+     - Sized first: with VCS held ideal THD improves by 0.1 to 0.2 dB only; the 1 kohm source on
+       the changing input capacitance is worth 3.6 to 4.6 dB. The kick is cut about five-fold
+       (VCS stack four units wide, 7.4 pF). The model's part is planned with the THD fit.
+     - thd at tt and ss_cold with VCS held (scratch), thd's vcs_kick_mv at the five corners
+     - Scratch runs (doc/design.md, The hand-over level's kick); CI run: vcs_kick_mv 6.8 to 8.3 mV
+       (32 to 41 before), THD -65.2 dB worst. The model's part: planned.

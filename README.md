@@ -27,71 +27,74 @@ for transistors. The reference manual is doc/datasheet.md.
 
 ## Results
 
-Run: `.ci/run` from a clean clone with an empty HOME on 2026-12-25, commit 127cb83 (pytest, the
-layout, `signoff run signoff/poise_rail.toml` at the five locked corners, then `signoff run
+Run: `.ci/run` from a clean clone with an empty HOME on 2026-12-25, commit 7feb26b (pytest, the
+layout, then `signoff run signoff/poise_rail.toml` at the five locked corners beside `signoff run
 signoff/pr_input.toml`). View: "extracted" is the whole buffer with pr_input (input pairs, level
 shifter, tails, tail switches) as its drawn and extracted layout (Magic, capacitance only) and the
 other blocks as their schematics; signoff labels these rows "on the schematic" because four of the
-five cells have no layout. "Model" is the Verilog-A model on the card fitted at that corner; "logic"
-is the controller's RTL, "routed" its layout from the stock flow. Verdict: SIGNOFF PASS for
-poise_rail (spec 30 of 30 rows met, 5 of 5 planted faults caught) and for pr_input (DRC, LVS,
-extraction, core.gm_ratio, its layout fault caught); `make test` took 2135 s on 8 cores (spec 1058
-s, faults 864 s, then pr_input), over the 30 minutes the specification aims at: the extracted pm
-sweeps (about 150 points a corner) and the faults' reruns at every corner dominate. One item outside
-CI stays open on `signoff/pending` (below), a project row that signoff does not judge.
+five cells have no layout. "Model" is the Verilog-A model on the card fitted at that corner;
+"logic" is the controller's RTL, "routed" its layout from the stock flow. Verdict: SIGNOFF PASS for poise_rail (spec 30 of 30 rows met, 5 of 5 planted faults caught) and for pr_input (DRC, LVS, extraction, core.gm_ratio, its layout fault caught);
+`make test` took 1645 (spec 1013 s and faults 607 s for the main configuration, pr_input's 365 s beside them) s on 8 cores. Only SIGNOFF PASS is signed off. The project's own aims
+that are not met, and the parts not built yet, stand on `signoff/pending` (below).
 
 | row (locked, signoff/poise_rail.limits.toml) | limit | tt | worst corner: figure | view | status |
 |---|---|---|---|---|---|
-| total gm max/min, VCM 0 to VDD (cm.gm_ratio) | <= 1.4 | 1.107 | ff_hot: 1.155 | extracted | met |
-| open-loop DC gain at mid-rail (ol.gain_db) | >= 75 dB | 100.2 dB | ff_hot: 86.3 dB | extracted | met |
+| total gm max/min, VCM 0 to VDD (cm.gm_ratio) | <= 1.4 | 1.107 | ff_hot: 1.156 | extracted | met |
+| open-loop DC gain at mid-rail (ol.gain_db) | >= 75 dB | 100.2 dB | ff_hot: 86.0 dB | extracted | met |
 | UGF at the worst VCM (cm.ugf_min_mhz) | >= 8 MHz | 15.7 MHz | fs_hot: 11.2 MHz | extracted | met |
 | phase margin, VCM 0.2 to VDD-0.2 V (pm.pm_min_deg) | >= 55 deg | 72.5 deg | ff_hot: 65.6 deg | extracted | met |
-| THD, 100 kHz, 0.2 to VDD-0.2 V (thd.thd_db) | <= -60 dB | -67.7 dB | ss_cold: -65.1 dB | extracted | met |
+| THD, 100 kHz, 0.2 to VDD-0.2 V (thd.thd_db) | <= -60 dB | -67.9 dB | ss_cold: -65.2 dB | extracted | met |
 | p-pair alone, UGF ratio at 0.5 V (testmode.p_ugf_ratio) | 0.8 to 1.2 | 1.001 | ss_cold: 1.005 | extracted | met |
 | n-pair alone, UGF ratio at VDD-0.5 V (testmode.n_ugf_ratio) | 0.8 to 1.2 | 1.002 | ss_cold: 1.003 | extracted | met |
-| supply power, tt 3.3 V 27 C (power.mw) | <= 1.4 mW | 1.194 mW | tt only | extracted | met |
+| supply power, tt 3.3 V 27 C (power.mw) | <= 1.4 mW | 1.220 mW | tt only | extracted | met |
 | offset 3 sigma at mid-rail, 50 samples (offset.vos_mv, stretch) | <= 9 mV | 5.8 mV | tt only | extracted | met |
 | CMRR 0.2 to VDD-0.2 V (cmrr.cmrr_db, stretch) | >= 66 dB | 98.5 dB | tt only | extracted | met |
 | follow accuracy (follow.err_mv) | <= 1 mV | 0.068 mV | tt only | extracted | met |
-| follow settling (follow.settle_us) | <= 1 us | 0.32 us | sf_hot: 0.36 us | extracted | met |
-| start-up (startup.settle_us) | <= 20 us | 0.92 us | ss_cold: 1.03 us | extracted | met |
-| model UGF error at five VCM points (model.ugf_err_pct) | <= 10 % | 5.2 % | ss_cold: 7.1 % | model against extracted | met |
+| follow settling (follow.settle_us) | <= 1 us | 0.34 us | sf_hot: 0.37 us | extracted | met |
+| start-up (startup.settle_us) | <= 20 us | 0.95 us | ss_cold: 1.08 us | extracted | met |
+| model UGF error at five VCM points (model.ugf_err_pct) | <= 10 % | 5.3 % | ss_cold: 7.1 % | model against extracted | met |
 | controller bench failures (tmctl_sim.failures) | 0 | 0 | one run | logic and model | met |
 | unknown outputs after reset (tmctl_reset.unknown_outputs) | 0 | 0 | one run | logic | met |
 | setup slack, slow and fast, 5% derate (tmctl_flow.setup_slack_ns) | >= 0 | 4.28 ns | one run (slow) | routed | met |
 | hold slack, slow and fast, 5% derate (tmctl_flow.hold_slack_ns) | >= 0 | 0.10 ns | one run (fast) | routed | met |
 | detailed-route violations (tmctl_flow.route_violations) | 0 | 0 | one run | routed | met |
-| input core alone (core.gm_ratio, signoff/pr_input.toml) | <= 1.4 | 1.107 | ff_hot: 1.155 (ss_cold 1.151) | extracted core alone | met |
+| input core alone (core.gm_ratio, signoff/pr_input.toml) | <= 1.4 | 1.107 | ff_hot: 1.156 (ss_cold 1.151) | extracted core alone | met |
 
 | project row (signoff/poise_rail.toml) | limit | worst corner: figure | view | status |
 |---|---|---|---|---|
 | random hand-over step, 3 sigma of 20 samples (offstep.dvos_mv), tt and ff_hot | +-3.6 mV | ff_hot: 3.29 mV (tt 3.00 mV) | extracted | met |
-| THD in every one of 20 mismatch samples (thd_mismatch), tt and ff_hot | <= -60 dB | ff_hot: -63.5 dB (tt -64.5 dB) | extracted | met |
-| follow error at every corner (follow_err_all) | <= 2 mV | ff_hot: 0.26 mV | extracted | met |
+| THD in every one of 20 mismatch samples (thd_mismatch), tt and ff_hot | <= -60 dB | ff_hot: -63.6 dB (tt -64.7 dB) | extracted | met |
+| follow error at every corner (follow_err_all) | <= 2 mV | ff_hot: 0.27 mV | extracted | met |
 | switched-off tail current (noff_tail, poff_tail) | <= 1 % | ff_hot: 0.0008 % | extracted | met |
 | UGF in the switched-off pair's own range (noff_ugf, poff_ugf) | <= 5 % | 0 % at every corner | extracted | met |
-| n tail 1 us after a TM_NOFF edge (noff_edge) | <= 1 % | sf_hot: 0.063 % | extracted | met |
+| n tail 1 us after a TM_NOFF edge (noff_edge) | <= 1 % | sf_hot: 0.062 % | extracted | met |
 | output quiescent current over VCM (iq_over_cm) | +-15 % | ss_cold: +-0.95 % | extracted | met |
 | biases and supply current 20 us after power-up (startup_bias, startup_idd) | <= 5 % | fs_hot: 0.00003 % | extracted | met |
-| VCS started from each rail (vcs_start) | <= 20 us | ss_cold: 1.44 us | extracted | met |
-| the model's gm max/min, VCM 0 to VDD (model_gm_ratio) | <= 1.4 | ff_hot: 1.136 (tt 1.081) | model | met |
+| VCS started from each rail (vcs_start) | <= 20 us | ss_cold: 1.61 us | extracted | met |
+| the model's gm max/min, VCM 0 to VDD (model_gm_ratio, bench model_gm) | <= 1.4 | ff_hot: 1.137 (tt 1.081) | model | met |
+
+Recorded with the rows, gating nothing: the largest overshoot of the follow staircase
+(follow.overshoot_mv) is 13.5 mV at tt and 26.2 mV at ff_hot, and the hand-over level's kick on
+the thd bench's sine (thd.vcs_kick_mv) 6.8 to 8.3 mV.
 
 pr_input as drawn: DRC clean (the kit's KLayout deck), LVS match (Magic and netgen), 306.9 um by
 191.8 um. Planted faults, each caught in the CI run: the tail switches' polarity swapped (fails
-testmode_n, 0 at every corner, and poff_ugf), a 10 kohm leak from VDD (fails power, 2.29 mW), the
-VCS replica's sink at 0.7 instead of 0.35 of the tail replica's current (fails model_gm_ratio,
-1.57 to 1.64 at the five corners), the controller's make-before-break wait dropped (fails
-tmctl_bench, 19 failed checks), and one n-pair finger on the wrong input in the layout (fails
-pr_input's LVS).
+testmode_n and poff_ugf), a 10 kohm leak from VDD (fails power), the VCS replica's sink at 0.7
+instead of 0.35 of the tail replica's current (fails model_gm_ratio, 1.57 to 1.66 at the five corners), the controller's
+make-before-break wait dropped (fails tmctl_bench), and one n-pair finger on the wrong input in
+the layout (fails pr_input's LVS).
 
-Not met or not built, with the reason (also on `signoff/pending`): pm at the crossing ss, 3.6 V,
--40 C (outside CI, `make crossings`) reached its bench's 20-minute limit after 150 of 157 points,
-worst 73.2 deg, the last 7 points in the n range not reached. The specification's own-script
-measurement of LU.b and of the wide-metal spaces is not written, because signoff's DRC applies
-the kit's rules (LU.b, M1.e to M5.e, TM2.bR) to every drawn block and the project writes no second
-check of what signoff checks. The controller's flow runs without the flow's own `make lvs`, which
-fails as installed. The model's THD is 5 to 17 dB below the transistors' at 100 kHz (no input
-capacitance or output-stage nonlinearity in the model), so its THD records are a lower bound.
+Not met or not built, with the reason (also on `signoff/pending`): the hand-over step over 100
+samples (`make mismatch-step`) reads 3.03 mV at tt and 3.29 mV at ff_hot (abs(mean) + 3 sigma)
+against an aim of 3.0 mV; three attempts on the summing stage's bottom mirror cut it below
+3.0 mV but cost 1.6 to 2.3 dB of THD, so none is kept (doc/design.md). The power-down mode, the
+drawing of the other four blocks and of the top with its LEF, and the model's fit for THD are
+planned and not built. The specification's own-script measurement of LU.b and of the wide-metal
+spaces is not written, because signoff's DRC applies the kit's rules (LU.b, M1.e to M5.e, TM2.bR)
+to every drawn block and the project writes no second check of what signoff checks. The
+controller's flow runs without the flow's own `make lvs`, which fails as installed. The model's
+THD is 5 to 17 dB below the transistors' at 100 kHz (no input capacitance or output-stage
+nonlinearity in the model), so its THD records are a lower bound.
 
 The datasheet (`doc/datasheet.md`) has the electrical characteristics at the five corners and
 the main curves: `doc/gm_vcm.png`, `doc/ugf_pm_vcm.png` and `doc/follow_tt.png` from the CI run
@@ -125,9 +128,10 @@ signed off; SIGNOFF OPEN means every failure is on `signoff/pending`.
     make run     # main job: the buffer following the telemetry staircase at typical; prints the
                  # figures and writes build/follow_tt.png
     make test    # the test command: pytest, the input core's layout, then signoff run on
-                 # signoff/poise_rail.toml and signoff/pr_input.toml; fails on SIGNOFF FAIL or ERROR
+                 # signoff/poise_rail.toml and signoff/pr_input.toml side by side; fails on
+                 # SIGNOFF FAIL or ERROR
 
-`.ci/run` installs what it uses and runs `make layout` and `make test`.
+`.ci/run` installs what it uses and runs `make test`.
 
 Outside CI, with results recorded in doc/design.md and doc/datasheet.md: `make crossings` (the
 shortest bench of each block at the crossings of the ranges), `make mismatch-step` (the hand-over
@@ -147,13 +151,15 @@ long spectrum), `make tmctl-flow` (the controller through the flow alone) and `m
   flow for ihp-sg13g2.
 - `bench/`: plain ngspice decks, one a locked row group (cm, ol, pm, thd, testmode, power, offset,
   cmrr, follow, startup), the project's offstep, iq and vcsinit, and core (the drawn core alone);
-  `harness.inc`, `servo.inc` and `cm_sweep.inc` are shared fragments; the model bench's runs
-  (`model_fixture.inc`, `model_runs.inc`); the controller's benches (`tmctl_sim`, `tmctl_reset`).
-- `measure/`: THD by coherent FFT, settling, recovery, sweep figures, the model's fit and bench,
-  the controller's checker and the flow's figures (numpy, scipy); tests in `tests/`.
+  `harness.inc`, `servo.inc` and `cm_sweep.inc` are shared fragments; the model benches' runs
+  (`model_fixture.inc`, `model_op.inc`, `model_sweep.inc`, `model_runs.inc`, `model_gm.inc`);
+  the controller's benches (`tmctl_sim`, `tmctl_reset`).
+- `measure/`: THD by coherent FFT, settling and overshoot, recovery, sweep figures, the model's
+  fit and its two benches (model, model_gm), the controller's checker and the flow's figures
+  (numpy, scipy); tests in `tests/`.
 - `signoff/`: the two configurations, the locked limits (copied unchanged) and `pending`.
-- `scripts/`: the device sweep, the step split by groups, the model's THD, plots and the layout's
-  PNG.
+- `scripts/`: the device sweep, the step split by groups, the model's THD, plots, the layout's
+  PNG and the table of the benches' run times (`scripts/run_times.py`).
 - `doc/`: datasheet, design notes, the controller's reference, device data, design failures,
   `design_review.rst`.
 - `tests/faults/`: planted faults, applied to a copy by signoff.

@@ -66,49 +66,70 @@ mode only after 64 cycles of normal (1.28 us at 50 MHz).
 Rated load, unity gain unless stated, input through 1 kohm. Min and max are over the five
 corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, passives wcs), ff_hot (3.6 V, 105 C, passives
 bcs), sf_hot and fs_hot (3.0 V, 105 C); the corner of each extreme is named. Run: the CI run of
-commit 127cb83 (`.ci/run`, 2026-12-25, `signoff run signoff/poise_rail.toml`), which ended with
+commit 7feb26b (`.ci/run`, 2026-12-25, `signoff run signoff/poise_rail.toml`), which ended with
 every row met. Rows marked with a bench are that bench's figures; "model bench" rows come from
 the transistor runs that the model bench makes at each corner (its fit.txt).
 
 | parameter | conditions | min | typ (tt) | max | unit | view |
 |---|---|---|---|---|---|---|
-| supply power | idle at VDD/2, 10 uA reference included, tt only | | 1.194 | | mW | extracted, power |
-| supply current | idle at VDD/2, reference not included | 308 (ss_cold) | 352 | 363 (ff_hot) | uA | extracted, model bench |
-| total input gm, max over min | VCM 0 V to VDD, OUT held at VDD/2 | | 1.107 | 1.155 (ff_hot) | | extracted, cm |
-| hand-over level VCS | | 1.39 (ss_cold) | 1.95 | 2.55 (ff_hot) | V | extracted, model bench |
-| open-loop DC gain | VCM = VDD/2 | 86.3 (ff_hot) | 100.2 | 104.6 (ss_cold) | dB | extracted, ol |
-| open-loop UGF, worst VCM | VCM 0 V to VDD | 11.19 (fs_hot) | 15.72 | 18.15 (ss_cold) | MHz | extracted, cm |
+| supply power | idle at VDD/2, 10 uA reference included, tt only | | 1.220 | | mW | extracted, power |
+| supply current | idle at VDD/2, reference not included | 316 (ss_cold) | 360 | 371 (ff_hot) | uA | extracted, model bench |
+| total input gm, max over min | VCM 0 V to VDD, OUT held at VDD/2 | | 1.107 | 1.156 (ff_hot) | | extracted, cm |
+| hand-over level VCS | | 1.39 (ss_cold) | 1.94 | 2.55 (ff_hot) | V | extracted, model bench |
+| hand-over level's kick | VCS peak to peak on the 100 kHz sine of the thd bench | 6.8 (sf_hot) | 7.9 | 8.3 (ff_hot) | mV | extracted, thd |
+| open-loop DC gain | VCM = VDD/2 | 86.0 (ff_hot) | 100.2 | 104.6 (ss_cold) | dB | extracted, ol |
+| open-loop UGF, worst VCM | VCM 0 V to VDD | 11.18 (fs_hot) | 15.72 | 18.15 (ss_cold) | MHz | extracted, cm |
 | phase margin | VCM 0.2 V to VDD-0.2 V, worst | 65.6 (ff_hot) | 72.5 | 79.1 (sf_hot) | deg | extracted, pm |
-| slew rate, p-pair range | 0.8 V steps between 0.2 V and 1.0 V, 20 to 80%, fall / rise | 7.7 (sf_hot, fall) | 8.8 / 9.8 | 10.9 (ff_hot, rise) | V/us | extracted, model bench |
-| slew rate, n-pair range | 0.8 V steps between VDD-1.0 V and VDD-0.2 V, fall / rise | 8.4 (ss_cold, fall) | 9.4 / 12.1 | 13.3 (ff_hot, rise) | V/us | extracted, model bench |
+| slew rate, p-pair range | 0.8 V steps between 0.2 V and 1.0 V, 20 to 80%, fall / rise | 7.7 (sf_hot, fall) | 8.9 / 9.9 | 10.9 (ff_hot, rise) | V/us | extracted, model bench |
+| slew rate, n-pair range | 0.8 V steps between VDD-1.0 V and VDD-0.2 V, fall / rise | 8.5 (ss_cold, fall) | 9.4 / 12.1 | 13.5 (ff_hot, rise) | V/us | extracted, model bench |
 | output to rail | open loop, 50 mV overdrive, rated load, low / high side | | 11 / 14 | 17 (fs_hot, high side) | mV | extracted, model bench |
-| THD | 100 kHz, 0.2 V to VDD-0.2 V | | -67.7 | -65.1 (ss_cold) | dB | extracted, thd |
-| THD under mismatch | as above, each of 20 samples at tt and ff_hot | | -64.5 worst | -63.5 (ff_hot, sample 15) | dB | extracted, thd |
+| THD | 100 kHz, 0.2 V to VDD-0.2 V | | -67.9 | -65.2 (ss_cold) | dB | extracted, thd |
+| THD under mismatch | as above, each of 20 samples at tt and ff_hot | | -64.7 worst | -63.6 (ff_hot) | dB | extracted, thd |
 | input offset, 3 sigma | VCM = VDD/2, 50 samples, tt only | | 5.8 | | mV | extracted, offset |
-| hand-over step, 3 sigma | offset at 0.5 V minus offset at VDD-0.5 V, 20 samples | | 3.00 | 3.29 (ff_hot) | mV | extracted, offstep |
+| hand-over step, abs(mean) + 3 sigma | offset at 0.5 V minus offset at VDD-0.5 V, 20 samples | | 3.00 | 3.29 (ff_hot) | mV | extracted, offstep |
 | CMRR | DC, VCM 0.2 V to VDD-0.2 V, tt only | | 98.5 | | dB | extracted, cmrr |
-| follow error | telemetry staircase, settled abs(out - in) | 0.045 (ss_cold) | 0.068 | 0.257 (ff_hot) | mV | extracted, follow |
-| settling to 1 mV | telemetry staircase, 10 ns input edges | 0.315 (ss_cold) | 0.323 | 0.364 (sf_hot) | us | extracted, follow |
-| start-up | after the supply ramp, to within 1 mV of the input | 0.84 (ff_hot) | 0.92 | 1.03 (ss_cold) | us | extracted, startup |
-| VCS start from a rail | to within 1% of its value | 1.11 (sf_hot) | 1.13 | 1.44 (ss_cold) | us | extracted, vcsinit |
+| follow error | telemetry staircase, settled abs(out - in) | 0.045 (ss_cold) | 0.068 | 0.268 (ff_hot) | mV | extracted, follow |
+| settling to 1 mV | telemetry staircase, 10 ns input edges | 0.323 (ss_cold) | 0.340 | 0.374 (sf_hot) | us | extracted, follow |
+| step overshoot | telemetry staircase, largest excursion past the new level | 0.02 (sf_hot) | 13.5 | 26.2 (ff_hot) | mV | extracted, follow |
+| start-up | after the supply ramp, to within 1 mV of the input | 0.86 (ff_hot) | 0.95 | 1.08 (ss_cold) | us | extracted, startup |
+| VCS start from a rail | to within 1% of its value | 1.15 (ff_hot) | 1.29 | 1.61 (ss_cold) | us | extracted, vcsinit |
 | output quiescent current over VCM | deviation about the middle of its range, VCM 0 V to VDD | | 0.57 | 0.95 (ss_cold) | +-% | extracted, iq |
-| UGF, p-pair alone over normal | VCM = 0.5 V | 1.0005 (ff_hot) | 1.0015 | 1.0054 (ss_cold) | | extracted, testmode |
+| UGF, p-pair alone over normal | VCM = 0.5 V | 1.0003 (ff_hot) | 1.0013 | 1.0051 (ss_cold) | | extracted, testmode |
 | UGF, n-pair alone over normal | VCM = VDD-0.5 V | 1.0018 (sf_hot) | 1.0024 | 1.0027 (ss_cold) | | extracted, testmode |
 | switched-off tail current | in % of its on current | | 0.0002 | 0.0008 (ff_hot) | % | extracted, testmode |
-| n tail 1 us after TM_NOFF rises | in % of its on current | | 0.047 | 0.063 (sf_hot) | % | extracted, testmode |
-| tail turn-off | pin edge to 10% of the tail current, VCM = 0.5 V | 36 (ff_hot, n) | 42 | 72 (sf_hot, p) | ns | extracted, model bench |
-| tail restart | pin edge to 90% of the tail current, VCM = 0.5 V, n / p | 52 (ff_hot, n) | 56 / 182 | 190 (ss_cold, p) | ns | extracted, model bench |
+| n tail 1 us after TM_NOFF rises | in % of its on current | | 0.047 | 0.062 (sf_hot) | % | extracted, testmode |
+| tail turn-off | pin edge to 10% of the tail current, VCM = 0.5 V | 36 (ff_hot, n) | 40 / 42 | 74 (sf_hot, p) | ns | extracted, model bench |
+| tail restart | pin edge to 90% of the tail current, VCM = 0.5 V, n / p | 52 (ff_hot, n) | 58 / 182 | 194 (ss_cold, p) | ns | extracted, model bench |
 
 ## Hand-over step and THD under mismatch
 
 An offset that the p path has and the n path has not makes the output step as the signal crosses
 VCS. A rectangular error of height D on the full-scale sine carries harmonics of up to about
-0.29 D, so -60 dB of THD allows a step of 3.6 mV. The step's 3 sigma over 20 fixed-seed samples is
-3.00 mV at tt and 3.29 mV at ff_hot, and THD stays at -63.5 dB or better in each of the same
-samples at both corners (CI run). Over 100 samples the step's sigma is 0.93 mV at tt and 1.00 mV
-at ff_hot (`make mismatch-step`, run before the layout's last change; doc/design.md). The
-largest remaining share of the step is the summing stage's bottom mirror (0.52 mV of 0.98 mV
-sigma at tt, schematic, `make step-groups`).
+0.29 D, so -60 dB of THD allows a step of 3.6 mV. The step's 3 sigma over the rows' 20 fixed-seed
+samples is 3.00 mV at tt and 3.29 mV at ff_hot, and THD stays at -63.6 dB or better in each of the same samples at
+tt and ff_hot (CI run). Over 100 samples (`make mismatch-step`, extracted core, this design) the
+step's mean is -0.003 mV at tt and +0.09 mV at ff_hot, within the sampling error of the nominal
+step, and abs(mean) + 3 sigma is 3.03 mV at tt and 3.29 mV at ff_hot. The largest share left is
+the summing stage's bottom mirror (0.44 mV at tt and 0.52 mV at ff_hot of about 1.0 mV sigma);
+source degeneration there cut the step by about 10% but cost 1.6 to 2.3 dB of THD, so it is not
+used (doc/design.md).
+
+## Step response
+
+A falling step that lands in the p range just under VCS makes the p-pair's drain DP2 rise toward
+its tail node while the output slews, and the output runs past its level until DP2 is back. A
+diode-connected clamp on each p drain limits this. Largest excursion past the new level on the
+follow bench's staircase (10 ns input edges through 1 kohm, rated load; CI run, extracted):
+
+| | tt | ss_cold | ff_hot | sf_hot | fs_hot |
+|---|---|---|---|---|---|
+| overshoot (mV) | 13.5 | 2.8 | 26.2 | 0.02 | 0.27 |
+| worst step | full-scale rise | full-scale rise | full-scale rise | full-scale fall | full-scale rise |
+| settling to 1 mV (us) | 0.340 | 0.323 | 0.350 | 0.374 | 0.372 |
+
+Without the clamps the same staircase overshot by 85 mV at tt and 91 mV at ff_hot for about
+15 to 20 ns (falling step from VDD-0.2 V to VDD/2). Every step settles to 1 mV within the
+settling figure of the table above.
 
 ## Test modes
 
@@ -116,9 +137,9 @@ With TM_NOFF high the n tail and the n side's 14 uA fold share switch off togeth
 branch keeps 21 uA and the p-pair alone has the UGF of normal mode within 0.6% at every corner.
 With TM_POFF high the n-pair alone matches normal mode within 0.3%. A switched-off tail carries
 under 0.001% of its current, and the UGF in the switched-off pair's own range is 0 (no crossing).
-A tail turns off within 36 to 72 ns of its pin edge and restarts to 90% within 52 to 66 ns (n)
-and 168 to 190 ns (p). The controller's 64-cycle pass through normal (1.28 us at 50 MHz) covers
-the slowest restart almost seven times over.
+A tail turns off within 36 to 74 ns of its pin edge and restarts to 90% within 52 to 68 ns (n)
+and 166 to 194 ns (p). The controller's 64-cycle pass through normal (1.28 us at 50 MHz) covers
+the slowest restart more than six times over.
 
 | controller figure | result | run |
 |---|---|---|
@@ -152,14 +173,16 @@ the CI run (`make plots`, scripts/model_thd.py), circles from the thd bench of t
 The model reads 5 to 17 dB below the transistors at 100 kHz because it leaves out the
 input capacitance seen through the 1 kohm source and the output stage's nonlinearity (with the
 source resistor shorted the transistors read -72.3 dB at tt), so the model's THD is a lower bound
-(doc/failures.md case 21).
+(doc/failures.md case 21). The THD lines and every model record below are on the cards of the
+CI run of commit 7feb26b (scripts/model_thd.py on that run's model-bench cards, as `make plots`,
+`make model-thd` and `make model-spectrum` run it; the cards are committed in model/cards/).
 
 ![input core layout](pr_input_layout.png)
 
 The input core pr_input as drawn by layout/pr_input.py (306.9 um by 191.8 um): common-centroid
 n-pair and current switch, p-pair rows with dummies, followers in their own wells. It is clean in
 DRC and LVS and simulated as extracted in every row above (`signoff run signoff/pr_input.toml`,
-SIGNOFF PASS, core.gm_ratio 1.107 / 1.151 / 1.155 at tt / ss_cold / ff_hot).
+SIGNOFF PASS in the CI run of commit 7feb26b, core.gm_ratio 1.107 / 1.151 / 1.156 at tt / ss_cold / ff_hot).
 
 ## Behavioural model
 
@@ -173,20 +196,20 @@ Open-loop UGF, transistors / model, MHz, at the five comparison points (model be
 
 | corner | 0.2 V | 0.5 V | VCS | VDD/2 | VDD-0.5 V |
 |---|---|---|---|---|---|
-| tt (VCS 1.95 V) | 16.37 / 16.12 (-1.5%) | 16.37 / 16.12 (-1.5%) | 18.15 / 17.19 (-5.2%) | 16.23 / 16.03 (-1.2%) | 16.62 / 15.98 (-3.9%) |
-| ss_cold (VCS 1.39 V) | 21.01 / 20.78 (-1.1%) | 21.00 / 20.78 (-1.0%) | 23.14 / 21.61 (-6.6%) | 19.14 / 19.11 (-0.1%) | 19.07 / 17.71 (-7.1%) |
-| ff_hot (VCS 2.55 V) | 13.65 / 13.64 (-0.0%) | 13.66 / 13.64 (-0.1%) | 15.14 / 14.75 (-2.6%) | 13.62 / 13.64 (+0.1%) | 14.68 / 14.57 (-0.7%) |
-| sf_hot (VCS 1.91 V) | 11.90 / 11.81 (-0.8%) | 11.90 / 11.81 (-0.8%) | 13.03 / 12.55 (-3.7%) | 11.84 / 11.77 (-0.6%) | 12.48 / 12.21 (-2.1%) |
-| fs_hot (VCS 1.81 V) | 11.73 / 11.66 (-0.7%) | 11.73 / 11.66 (-0.6%) | 13.11 / 12.60 (-3.9%) | 11.62 / 11.53 (-0.8%) | 12.87 / 12.50 (-2.8%) |
+| tt (VCS 1.95 V) | 16.37 / 16.12 (-1.6%) | 16.37 / 16.12 (-1.6%) | 18.16 / 17.20 (-5.3%) | 16.24 / 16.03 (-1.3%) | 16.62 / 15.98 (-3.9%) |
+| ss_cold (VCS 1.39 V) | 21.02 / 20.79 (-1.1%) | 21.01 / 20.79 (-1.1%) | 23.18 / 21.62 (-6.7%) | 19.12 / 19.12 (-0.0%) | 19.07 / 17.71 (-7.1%) |
+| ff_hot (VCS 2.55 V) | 13.62 / 13.62 (-0.1%) | 13.63 / 13.62 (-0.1%) | 15.14 / 14.73 (-2.7%) | 13.60 / 13.62 (+0.1%) | 14.68 / 14.57 (-0.7%) |
+| sf_hot (VCS 1.91 V) | 11.90 / 11.82 (-0.7%) | 11.90 / 11.82 (-0.7%) | 13.04 / 12.56 (-3.7%) | 11.83 / 11.79 (-0.4%) | 12.48 / 12.21 (-2.1%) |
+| fs_hot (VCS 1.81 V) | 11.72 / 11.64 (-0.7%) | 11.72 / 11.64 (-0.7%) | 13.11 / 12.59 (-4.0%) | 11.60 / 11.51 (-0.8%) | 12.87 / 12.50 (-2.8%) |
 
 The model's own figures in the same run:
 
 | figure | tt | ss_cold | ff_hot | sf_hot | fs_hot |
 |---|---|---|---|---|---|
-| gm max over min, 0 V to VDD | 1.081 | 1.120 | 1.136 | 1.092 | 1.135 |
-| lowest UGF, 0 V to VDD (MHz) | 15.75 | 17.71 | 13.25 | 11.48 | 11.26 |
-| DC gain (dB) | 100.2 | 104.6 | 86.3 | 88.9 | 92.5 |
-| slowest slew rate (V/us) | 9.2 | 8.5 | 10.1 | 8.0 | 8.0 |
+| gm max over min, 0 V to VDD | 1.081 | 1.120 | 1.137 | 1.093 | 1.136 |
+| lowest UGF, 0 V to VDD (MHz) | 15.75 | 17.72 | 13.23 | 11.49 | 11.24 |
+| DC gain (dB) | 100.1 | 104.6 | 86.0 | 88.8 | 92.2 |
+| slowest slew rate (V/us) | 9.3 | 8.5 | 10.1 | 8.0 | 8.0 |
 
 The model's gm is a sum of two logistic steps, so it has no dip and peak at the hand-over and its
 gm ratio reads 0.02 to 0.03 below the transistors'. Its slew rate is the mean of the rising and
@@ -197,26 +220,26 @@ THD at 100 kHz against the sine's distance from each rail (dB):
 
 | distance (V) | tt | ss_cold | ff_hot | sf_hot | fs_hot |
 |---|---|---|---|---|---|
-| 0.05 | -50.5 | -49.6 | -50.9 | -47.5 | -47.3 |
-| 0.1 | -67.5 | -65.2 | -67.0 | -63.3 | -62.4 |
-| 0.2 | -84.7 | -70.5 | -74.9 | -76.4 | -70.5 |
-| 0.4 | -83.4 | -70.5 | -74.6 | -75.5 | -70.1 |
-| 0.8 | -79.7 | -70.5 | -75.2 | -73.8 | -69.3 |
-| 1.2 | -77.2 | -70.7 | -88.3 | -82.5 | -78.1 |
+| 0.05 | -50.5 | -49.6 | -50.9 | -47.5 | -47.2 |
+| 0.1 | -67.5 | -65.2 | -66.9 | -63.3 | -62.4 |
+| 0.2 | -84.7 | -70.5 | -74.6 | -76.3 | -70.4 |
+| 0.4 | -83.4 | -70.5 | -74.4 | -75.4 | -70.0 |
+| 0.8 | -79.7 | -70.5 | -75.0 | -73.7 | -69.2 |
+| 1.2 | -77.2 | -70.7 | -88.3 | -82.6 | -78.1 |
 
 Harmonics of a 64-period record at 100 kHz, 0.2 V to VDD-0.2 V (dB below the fundamental):
 
 | k | tt | ss_cold | ff_hot | sf_hot | fs_hot |
 |---|---|---|---|---|---|
-| 2 | -99.1 | -71.5 | -78.5 | -81.1 | -73.0 |
-| 3 | -93.6 | -108.6 | -81.1 | -88.0 | -82.1 |
-| 4 | -93.5 | -79.6 | -98.3 | -87.3 | -81.1 |
-| 5 | -100.5 | -101.2 | -85.1 | -85.1 | -81.4 |
-| 6 | -90.8 | -83.6 | -85.6 | -102.0 | -88.7 |
-| 7 | -99.9 | -101.2 | -102.1 | -84.6 | -81.0 |
-| 8 | -92.1 | -86.3 | -85.9 | -90.1 | -105.4 |
-| 9 | -92.2 | -101.5 | -87.2 | -88.4 | -82.0 |
-| 10 | -97.8 | -88.2 | -101.1 | -85.5 | -88.5 |
+| 2 | -99.1 | -71.5 | -78.2 | -80.9 | -72.8 |
+| 3 | -93.6 | -108.7 | -80.8 | -87.8 | -82.0 |
+| 4 | -93.5 | -79.6 | -98.2 | -87.2 | -81.0 |
+| 5 | -100.5 | -101.2 | -84.9 | -85.0 | -81.3 |
+| 6 | -90.8 | -83.6 | -85.4 | -102.1 | -88.6 |
+| 7 | -99.9 | -101.2 | -102.2 | -84.6 | -80.9 |
+| 8 | -92.1 | -86.3 | -85.8 | -90.0 | -105.2 |
+| 9 | -92.2 | -101.5 | -87.1 | -88.4 | -82.0 |
+| 10 | -97.8 | -88.2 | -101.0 | -85.5 | -88.4 |
 
 THD rises to -62 to -67 dB when the sine's peaks come within 0.1 V of a rail and to -47 to
 -51 dB at 0.05 V, where the output clips. These model figures share the lower-bound caveat above.

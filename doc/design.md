@@ -40,18 +40,19 @@ carries 0.35 of its current, the point where the p-pair, in moderate inversion, 
 of its plateau gm (aligning the half-current points instead left a gm peak of 1.48 in the first
 cut). MR5's gate VA_P is the p gate level there, and VCS hangs one follower Vsg below it. The n
 side therefore hands over exactly where the shifted p side does, at every supply, process and
-temperature, with no loop and no separately matched drop in either signal path. A 1 pF cmim holds
-VCS against the switch gates' charge.
+temperature, with no loop and no separately matched drop in either signal path. The stack runs
+four units wide at 9.8 uA, and a 7.4 pF cmim holds VCS against the switch gates' charge (section
+The hand-over level's kick).
 
-Hand-over figures printed by the cm bench (CI run, extracted core):
+Hand-over figures printed by the cm bench (CI run of commit 7feb26b, extracted core):
 
 | corner | VCS | follower shift at VCM = VCS | alignment error | n tail Vds, switch on | source Vsd at VCS | follower gain | gm_ratio | ugf_min |
 |---|---|---|---|---|---|---|---|---|
 | tt, 3.3 V | 1.945 V | 0.684 V | -4.7 mV | 1.040 V | 0.671 V | 0.9994 | 1.107 | 15.7 MHz |
 | ss_cold, 3.0 V | 1.391 V | 0.808 V | -4.2 mV | 0.518 V | 0.801 V | 0.9994 | 1.151 | 18.1 MHz |
-| ff_hot, 3.6 V | 2.554 V | 0.533 V | -5.1 mV | 1.633 V | 0.513 V | 0.9992 | 1.155 | 13.1 MHz |
+| ff_hot, 3.6 V | 2.554 V | 0.533 V | -5.1 mV | 1.633 V | 0.513 V | 0.9992 | 1.156 | 13.1 MHz |
 | sf_hot, 3.0 V | 1.907 V | 0.557 V | -4.7 mV | 1.033 V | 0.536 V | 0.9992 | 1.112 | 11.4 MHz |
-| fs_hot, 3.0 V | 1.806 V | 0.608 V | -4.4 mV | 0.995 V | 0.586 V | 0.9992 | 1.151 | 11.2 MHz |
+| fs_hot, 3.0 V | 1.806 V | 0.608 V | -4.4 mV | 0.995 V | 0.586 V | 0.9992 | 1.152 | 11.2 MHz |
 
 The alignment error is the real follower's shift against its replica (drain-induced barrier
 lowering: the replica is diode-connected, the follower's drain sits at VSS). The n tail keeps
@@ -83,20 +84,131 @@ groups do not add up exactly to the whole; the ranking holds.
 | everything else | < 0.01 | < 0.01 |
 | all devices | 5.04 | 0.98 |
 
-The first cut's column is from commit 0ca0ae5, this design's from this landing (`make
-step-groups`, tt). With 20 samples a group's true sigma lies within 0.79 to 1.37 times its value
-(90%). The bottom mirror's share does not cancel between the ranges because its current
-changes by the p-pair's 14 uA. A smaller mirror gave 5 degrees of phase margin but raised the
-step (case 12), so the mirror keeps its area.
+The first cut's column is from commit 0ca0ae5, the second from the landing before this one
+(`make step-groups`, tt, with the bottom mirror undegenerated). With 20 samples a group's true
+sigma lies within 0.79 to 1.37 times its value (90%). The bottom mirror's share does not cancel
+between the ranges because its current changes by the p-pair's current (22 uA in the n range,
+38 uA in the p range at tt). A smaller mirror gave 5 degrees of phase margin but raised the step
+(doc/failures.md case 12), so the mirror keeps its area.
 
-On the extracted core the step is 3 sigma 2.63 mV at tt and 2.71 mV at ff_hot with the rows' 20
-samples before the last layout change, 3.00 and 3.29 mV in the CI run (the layout's added
-dummies and ties change which draw each device gets), and 2.80 and 3.11 mV (sigma 0.93 and
-1.00 mV) over 100 samples (`make mismatch-step`, before the last layout change).
+### The bottom mirror's share
+
+With mismatch on in pr_sum alone (schematic core, tt, 20 samples) the step's sigma is 0.52 mV,
+and with it on in XMB1 and XMB2 alone 0.33 mV; the fold sources (0.002 mV), the cascodes (0.02)
+and the class-AB devices (below 0.001) add nothing, because their currents are the same in both
+ranges. A deterministic split, one mirror device offset at a time and scaled by the kit's
+mismatch sigmas (schematic core), puts the mirror's share at 0.44 mV at tt and 0.52 mV at ff_hot,
+mostly from the threshold term. 1 mV on XMB2's gate moves the step by 0.39 mV at tt, since the
+mirror's gm rises from 0.24 to 0.34 mS between 21 and 35 uA.
+
+A resistor in each mirror source makes the current error of a threshold offset nearly the same
+at both currents, so most of it cancels in the step. Three attempts were made, each over the same
+100 samples at tt and ff_hot (`signoff sim signoff/poise_rail.toml offstep --corner tt,ff_hot
+--samples 100` on scratch copies with the changed pr_sum, extracted core; doc/failures.md cases
+23 to 25):
+
+| bottom mirror | abs(mean) + 3 sigma, tt | ff_hot | ugf_min at fs_hot | pm at ff_hot | THD at tt / ss_cold |
+|---|---|---|---|---|---|
+| undegenerated (kept) | 3.03 mV | 3.29 mV | 11.75 MHz | 65.6 deg | -67.7 / -65.1 dB |
+| 2 kohm | 2.71 | 2.91 | 8.84 | 62.4 | -65.0 at ff_hot |
+| 1 kohm | 2.78 | 3.01 | 11.63 | 64.0 | -67.3 / -63.7 |
+| 1.5 kohm, VCN lifted by 10 kohm under its diode | 2.73 | 2.94 | 11.06 | 63.3 | -65.7 / -63.8 |
+
+Each resistor lowers the pole through which half of the p path passes, so the UGF of the p range
+falls while the n range keeps its own. The loop's error then changes across the hand-over, and
+THD loses more than the smaller step saves: with 1.5 kohm the worst of 20 mismatch samples at tt
+fell from -64.7 to -61.9 dB (`signoff sim ... thd --corner tt,ff_hot --samples 20` with and
+without the resistors). The mirror therefore stays as it was.
+
+### What 100 samples can tell
+
+The review found the step's mean at +0.25 mV on the rows' 20 samples and +0.60 mV on another
+draw of 40, against a nominal step of 0.02 mV (tt) and 0.13 mV (ff_hot). Over 100 samples the
+mean is -0.003 mV at tt and +0.088 mV at ff_hot (standard error 0.10 mV), within 0.4 standard
+errors of the nominal step, and the first 20 of the same samples give +0.25 mV: the mean is
+chance. A probe deck printing more per sample (17 samples at ff_hot) showed the offset flat within
+5 uV inside each range, so the step is the difference of two plateaus, and the position of VCS
+against the p edge moves where the step happens, not its size.
+
+The sigma of 100 samples is itself uncertain by about 7% (one standard error), and a device added
+to a block ahead of pr_input in the netlist changes the draw of every device after it: the
+1.5 kohm circuit read 2.73 and 2.94 mV with its VCN lift as an ideal resistor and 2.99 and
+3.23 mV with the kit's rppd there, which draws its own random numbers ahead of pr_input. The 3.0 mV aim
+at ff_hot (abs(mean) + 3 sigma of 100 samples: 3.03 mV at tt and 3.29 mV at ff_hot on this
+design, `make mismatch-step`) is therefore not shown
+and stays on signoff/pending. What is left after the mirror is the pr_input groups' share (sigma
+near 0.93 mV at ff_hot), bounded by the phase margin in the n range (case 12). The way to remove
+the mirror's share altogether is a p-side current switch, like the n side's, which keeps the
+mirror's current constant across the hand-over; it changes the architecture and is not built.
+
 The drawn devices are several PCell instances each, so the length term averages over them, and
 the extracted figure is a little below the schematic's. THD under mismatch (thd bench, 20
-samples, CI run) is -64.5 dB worst at tt and -63.5 dB worst at ff_hot. The first cut missed
--60 dB in 8 of 20 samples at ff_hot, worst -51.0 dB.
+samples, CI run) is -64.7 dB worst at tt and -63.6 dB worst at ff_hot, and the rows' offset_step
+reads 3.00 mV at tt and 3.29 mV at ff_hot (abs(mean) + 3 sigma of 20).
+
+## The hand-over level's kick
+
+As the input crosses VCS the n current switch takes or returns the tail, and its gates' channel
+charge (two 120u/3u devices) flows into VCS. With the replica stack at 2.45 uA and 1 pF, VCS
+moved by 32 to 41 mV peak to peak on the 100 kHz sine of the thd bench and by 67 to 88 mV on a
+full-scale step of the follow bench. The stack now runs four units wide at the same current
+densities (9.8 uA, so the level is unchanged), which divides its resistance by four, and its
+cmim is 7.4 pF. On the sine the kick is the switch current times the stack's resistance, while a
+10 ns edge moves the charge faster than any stack follows and only the capacitance shares it, so
+both were needed (doc/failures.md case 26).
+
+The kick turned out to be a small part of the distortion. Scratch copies of the thd bench with
+the switch gates held at their operating point, and with the 1 kohm input resistor shorted, give
+(pr_input extracted, the stack as it was):
+
+| case | THD at tt | THD at ss_cold |
+|---|---|---|
+| as built | -67.69 dB | -65.11 dB |
+| VCS held at its operating point | -67.80 | -65.20 |
+| Rinp shorted | -72.28 | -68.74 |
+| both | -72.58 | -68.96 |
+
+The 1 kohm source is worth 3.6 to 4.6 dB and the kick 0.1 to 0.2 dB. The source's share comes
+from the input capacitance, which changes across the hand-over as the n-pair's channel appears
+and vanishes, so its charging current makes a distortion voltage across Rinp; that belongs to
+pr_input's n-pair area, which the random step sets, and is left as it is.
+
+Kick and THD at 100 kHz before and after (before: scratch copies of the thd bench with VCS
+written, on the previous landing's design; after: the thd bench's vcs_kick_mv and thd_db in the
+CI run):
+
+| corner | kick before | kick after | THD before | THD after |
+|---|---|---|---|---|
+| tt | 37.4 mV | 7.9 mV | -67.69 dB | -67.87 dB |
+| ss_cold | 32.5 | 7.0 | -65.11 | -65.22 |
+| ff_hot | 41.0 | 8.3 | -67.27 | -67.46 |
+| sf_hot | 34.5 | 6.8 | -65.41 | -65.59 |
+| fs_hot | 36.1 | 7.2 | -65.16 | -65.31 |
+
+### Step response overshoot
+
+The follow bench's falling step from VDD-0.2 V to VDD/2 overshot by 85 mV at tt and 91 mV at
+ff_hot, for about 15 to 20 ns, and settled to 1 mV within 0.33 us. Holding VCS ideal left it
+unchanged; slowing the input edges to 1 us removed it. The cause is slewing on the p side: the
+p-pair device on DP2 carries the whole p tail while the bottom mirror sinks only the branch
+current, so the cascode MC6 turns off and DP2 rises toward the p tail node. The p path then
+passes no signal until DP2 has come back down, and OUT keeps slewing past its level. The
+overshoot follows DP2's height when OUT arrives, which is greatest for a landing just under VCS,
+where the p tail node sits near VDD. A diode-connected 2u/1u nMOS from each of DP1 and DP2 to
+VSS holds them within one threshold of VSS (25 nA each at ff_hot while idle, well under a
+threshold at the 0.37 V idle level).
+
+| corner | overshoot before | after the kick's cut | with the clamps (CI run) | worst step now |
+|---|---|---|---|---|
+| tt | 85.5 mV (VDD-0.2 V to VDD/2) | 83.5 mV | 13.5 mV | full-scale rise |
+| ss_cold | 50.4 (VDD/2 to 0.45 V) | 47.8 | 2.8 | full-scale rise |
+| ff_hot | 91.4 (VDD-0.2 V to VDD/2) | 93.6 | 26.2 | full-scale rise |
+| sf_hot | 63.1 (VDD-0.2 V to VDD/2) | 62.6 | 0.02 | full-scale fall |
+| fs_hot | 66.0 (VDD-0.2 V to VDD/2) | 64.5 | 0.27 | full-scale rise |
+
+The before column is the previous landing's design, the middle one the stiffer VCS alone (both
+scratch runs of the follow bench with the overshoot figure); the last is follow.overshoot_mv of
+the CI run.
 
 ## Test modes
 
@@ -137,11 +249,12 @@ The reason for each size is beside the device in netlist/.
   tail switches are transmission gates on the tail gates with a pull-down or pull-up, so no
   switch sits in series with a tail.
 - pr_bias: 10 uA reference diode; 5 uA line diodes for VBP_T, VBP_F, VCP and VCN; class-AB stacks
-  (1/24 replicas of the output devices); the VCS stack at 2.45 uA. There is no self-biased loop,
+  (1/24 replicas of the output devices); the VCS stack at 9.8 uA with 7.4 pF. There is no self-biased loop,
   so there is no start-up circuit. The startup bench judges the buffer's output against its input
   after every ramp, and vcsinit starts VCS from each rail.
 - pr_sum: fold sources 21 + 14 uA (1.25 times the tail), pMOS and nMOS cascodes, floating current
-  source and class-AB control pair, low-voltage cascode bottom mirror 42u/2u.
+  source and class-AB control pair, low-voltage cascode bottom mirror 42u/2u, a diode-connected
+  2u/1u clamp on each p drain.
 - pr_out: MPO 36u/0.5u and MNO 12u/0.5u at about 136 uA; 1.2 pF Miller capacitors with
   26-square nulling resistors.
 - pr_steer: lv decode in the VDDD domain, two current-mirror level shifters whose no-input state
@@ -179,43 +292,112 @@ The shortest bench of each block (cm, pm, thd, testmode, follow) is run outside 
 crossings that the ranges allow: ss at 3.6 V and -40 C, ff at 3.0 V and 105 C, and the passives
 set against the transistors (ss, -40 C, 3.0 V with res and cap at bcs; ff, 105 C, 3.6 V with res
 and cap at wcs, corners of `bench/crossings.toml`). `make crossings` runs the 20 runs with
-`--samples 0`. The figures below are from those commands on this landing's design (run eight at a
-time, each with its own folder), pr_input extracted.
+`--samples 0`. The figures below are from the same command on this landing's design (commit
+e6ddb27, the four crossings side by side, each with its own folder), pr_input extracted. Every
+figure is met, and every sweep has all its points: pm at ss, 3.6 V, -40 C, which had reached the
+bench's 20-minute limit after 150 of its points, now runs all 156 in about 8 minutes since its
+operating points go straight to gmin stepping (doc/failures.md case 28).
 
 | bench | figure | limit | ss, 3.6 V, -40 C | ff, 3.0 V, 105 C | ss, 3.0 V, -40 C, bcs | ff, 3.6 V, 105 C, wcs |
 |---|---|---|---|---|---|---|
-| cm | gm_ratio | <= 1.4 | 1.155 | 1.139 | 1.151 | 1.155 |
-| cm | ugf_min_mhz | >= 8 MHz | 19.2 | 12.9 | 18.7 | 11.9 |
+| cm | gm_ratio | <= 1.4 | 1.155 | 1.140 | 1.151 | 1.156 |
+| cm | ugf_min_mhz | >= 8 MHz | 19.2 | 12.9 | 18.8 | 11.8 |
 | cm | tail_vds_v, src_vsd_v | | 0.998, 0.802 V | 1.140, 0.512 V | 0.518, 0.801 V | 1.633, 0.513 V |
-| pm | pm_min_deg | >= 55 deg | 73.2 (see below) | 65.2 | 63.8 | 79.0 |
-| thd | thd_db | <= -60 dB | -65.8 | -66.8 | -65.9 | -66.3 |
-| testmode | p_ugf_ratio, n_ugf_ratio | 0.8 to 1.2 | 1.004, 1.003 | 1.000, 1.002 | 1.004, 1.002 | 1.001, 1.002 |
+| pm | pm_min_deg | >= 55 deg | 73.3 (at 2.00 V) | 65.2 | 63.9 | 79.0 |
+| thd | thd_db | <= -60 dB | -65.9 | -66.9 | -66.0 | -66.5 |
+| testmode | p_ugf_ratio, n_ugf_ratio | 0.8 to 1.2 | 1.004, 1.003 | 1.000, 1.002 | 1.004, 1.002 | 1.000, 1.002 |
 | testmode | off tails, off UGF, 1 us edge | 1 %, 5 %, 1 % | 0.0003 %, 0 %, 0.038 % | 0.0005 %, 0 %, 0.058 % | 0.0001 %, 0 %, 0.039 % | 0.0008 %, 0 %, 0.056 % |
-| follow | err_mv, settle_us | 2 mV, 1 us | 0.051 mV, 0.38 us | 0.232 mV, 0.27 us | 0.045 mV, 0.26 us | 0.257 mV, 0.44 us |
+| follow | err_mv, settle_us | 2 mV, 1 us | 0.051 mV, 0.39 us | 0.242 mV, 0.29 us | 0.045 mV, 0.25 us | 0.268 mV, 0.45 us |
+| follow | overshoot_mv | | 8.9 | 21.1 | 15.1 | 11.5 |
 
-The first pass of these runs, on the previous compensation (1 pF, 36 squares), missed pm at ss,
-3.0 V, -40 C with res and cap at bcs: 49.4 degrees at 1.41 V with a loop UGF of 33 MHz. That is
-the cliff of doc/failures.md case 17, which the present compensation removes.
+An earlier pass, on the compensation before 1.2 pF and 26 squares (1 pF, 36 squares), missed pm
+at ss, 3.0 V, -40 C with res and cap at bcs: 49.4 degrees at 1.41 V with a loop UGF of 33 MHz.
+That is the cliff of doc/failures.md case 17, which the present compensation removes.
 
-pm at ss, 3.6 V, -40 C converges slowly at the cold corner and reached the bench's 20-minute
-limit after 150 of its 157 points: the figure is the worst over the whole 50 mV grid and the 10 mV
-grid from 1.54 V to about 2.39 V, which holds the hand-over (VCS = 1.99 V); the last 7 points, in
-the n range above it, were not reached, so the row stays open on signoff/pending. The ss, 3.0 V, -40 C bcs pm figure is from the same command on the commit that
-set the present compensation.
+## CI time
+
+`make test` (`.ci/run` from a clean clone with an empty HOME, commit 7feb26b) took 1645 s on 8
+cores, against 1914 to 2135 s before. The time went down in four places, with every row,
+corner, mismatch sample and fault kept:
+
+- THD: the thd bench starts from the operating point at VDD/2, the sine's starting value, and
+  records one period after 2.5 us (12.5 us in all) where it ran 70 us and took the last five of
+  seven periods. One period is all a coherent FFT needs, and the start settles within the first
+  microsecond. The long and the short run agree to 0.001 dB at the five corners and in five
+  mismatch samples at ff_hot (the long deck as a scratch bench, the same seeds):
+
+  | run | tt | ss_cold | ff_hot | sf_hot | fs_hot | ff_hot, samples 1 to 5 |
+  |---|---|---|---|---|---|---|
+  | 70 us, five periods | -67.692 | -65.107 | -67.269 | -65.407 | -65.159 | -67.098, -65.818, -67.245, -67.265, -66.676 |
+  | 12.5 us, one period | -67.692 | -65.107 | -67.269 | -65.408 | -65.159 | the same |
+
+  About 50 CPU-s a run became about 12 (previous landing's design, pr_input extracted).
+- The model fault: edge_fraction reran the whole model bench (about 195 CPU-s a corner) at five
+  corners one after another. It now fails the row model_gm_ratio on the bench model_gm, which
+  runs only the gm sweeps of each pair alone, fits the six pair-transition parameters (the rest
+  of the card keeps the model's defaults) and sweeps the model in normal mode: about 120 CPU-s a
+  corner, and the same gm_ratio as the model bench to 2.3e-5. With the fault, model_gm.gm_ratio
+  reads 1.57 to 1.66 at the five corners (CI run).
+- Operating points: every ac of the pm sweep starts its operating point cold, and Newton's
+  direct attempt failed there at every point (500 iterations) before gmin stepping converged.
+  `.options noopiter` goes straight to gmin stepping, with the same figures. It is not used in
+  cm or in the model benches, where gmin stepping then fails at some points (doc/failures.md
+  case 28).
+- Start-up: the two 1 ms ramps ran at a 50 ns step limit throughout. They now run at 1 us, and
+  an idle source with a breakpoint every 50 ns from the ramp's end keeps the settling's time
+  points; the printed figures are the same to every digit at tt and ss_cold (244 to 111 CPU-s
+  at tt).
+- The input core's own sign-off runs beside the main one (`make -j2 signoff signoff-core`).
+
+CPU of each bench in the CI run, from `python3 scripts/run_times.py` on the run's folders (the
+sum of each bench's run times; each run is one ngspice thread, but runs share the 8 cores, so a
+run's wall time is also its CPU time only roughly):
+
+| stage | bench | runs | sum of run times (s) | longest run (s) |
+|---|---|---|---|---|
+| spec | cm | 5 | 1736 | 376 |
+| spec | pm | 5 | 1548 | 384 |
+| spec | model | 5 | 1068 | 220 |
+| spec | thd | 45 | 654 | 21 |
+| spec | startup | 5 | 647 | 139 |
+| spec | model_gm | 5 | 599 | 134 |
+| spec | testmode | 5 | 302 | 66 |
+| spec | offstep | 40 | 254 | 9 |
+| spec | follow | 5 | 218 | 45 |
+| spec | offset | 50 | 193 | 6 |
+| spec | cmrr | 1 | 157 | 157 |
+| spec | vcsinit | 5 | 102 | 23 |
+| spec | tmctl_flow | 1 | 70 | 70 |
+| spec | ol, iq, power, tmctl_sim, tmctl_reset | 13 | 104 | 16 |
+| spec, all | | 190 | 7652 | |
+| faults | edge_fraction (model_gm) | 5 | 1088 | 248 |
+| faults | tail_switch_polarity, tail_switch_polarity_off (testmode) | 10 | 735 | 88 |
+| faults | power_leak (power), mbb_wait_dropped (tmctl_sim) | 2 | 11 | 8 |
+| pr_input | core | 3 | 972 | 336 |
+
+The main configuration's spec stage took 1013 s and its faults stage 607 s; the input core's
+configuration (365 s, DRC, LVS and extraction included) ran beside the spec stage. The faults
+stage is now set by edge_fraction's five model_gm runs; the spec stage by the cm and pm sweeps at
+the cold corners. The sums are wall times of runs that shared the cores with the input core's
+configuration, so they read above the CPU time (cm: 1736 s here, against 177 CPU-s for one run
+measured alone at tt). Before this landing the review counted about 2300 CPU-s for the THD
+transients, 1400 for pm, 1100 for startup, 750 for the model bench and 740 for cm, and the faults
+stage took 764 to 864 s.
 
 ## Margins and known weaknesses
 
 The first cut's thin margins and where they stand now (CI runs, the first cut's on the
-schematic, this landing's with the extracted core):
+schematic, this landing's, commit 7feb26b, with the extracted core):
 
 | figure | limit | first cut | this landing |
 |---|---|---|---|
 | testmode.p_ugf_ratio, worst corner | 0.8 to 1.2 | 0.810 (ff_hot) | 1.005 (ss_cold) |
 | pm.pm_min_deg, worst corner | >= 55 deg | 60.8 (ff_hot) | 65.6 (ff_hot) |
-| ol.gain_db, worst corner | >= 75 dB | 80.2 (ff_hot) | 86.3 (ff_hot) |
-| follow.settle_us, worst corner | <= 1 us | 0.66 (ss_cold) | 0.36 (sf_hot) |
+| ol.gain_db, worst corner | >= 75 dB | 80.2 (ff_hot) | 86.0 (ff_hot) |
+| follow.settle_us, worst corner | <= 1 us | 0.66 (ss_cold) | 0.37 (sf_hot) |
 | offstep.dvos_mv, 3 sigma of 20 | +-3.6 mV | 19 (ff_hot), missed | 3.29 (ff_hot) |
-| thd_mismatch, worst sample | <= -60 dB | -51.0 (ff_hot), missed | -63.5 (ff_hot) |
+| thd_mismatch, worst sample | <= -60 dB | -51.0 (ff_hot), missed | -63.6 (ff_hot) |
+| follow.overshoot_mv, worst corner | | | 26.2 (ff_hot; 91 before the clamps) |
 
 The thinnest margin is now the hand-over step (9% at ff_hot with the rows' draw); its main shares
 are listed in the step's section above.
@@ -224,9 +406,10 @@ are listed in the step's section above.
   is part of the hand-over step (0.52 mV of the 0.98 mV sigma at tt, schematic). A p-side current
   switch like the n side's would keep its current constant and cancel that share, at the cost of
   a second switch pair and a second replica level; it is not built.
-- VCS is disturbed by the switch gates' charge when the input crosses it (about 20 mV at 100 kHz,
-  more on a full-scale step) and recovers within about 0.5 us; the THD and settling rows include
-  this (design review V2).
+- VCS still moves by 7 to 8 mV on the 100 kHz sine and 14 to 19 mV on a full-scale step as the
+  switch gates' charge comes and goes; the THD it costs is 0.1 to 0.2 dB.
+- The 1 kohm source resistor on the inputs' changing capacitance costs 3.6 to 4.6 dB of THD at
+  100 kHz, the largest single mechanism at the input (section The hand-over level's kick).
 - The layout is a first floorplan: 306.9 um by 191.8 um with an empty corner, wiring at a wide
   space to keep the differential nets apart.
 
@@ -302,6 +485,9 @@ LVS (`make lvs`) fails as installed and is not run.
   table of the README).
 - The model is compared at 0.2 V, 0.5 V, VCS, VDD/2 and VDD-0.5 V, not at the architecture's
   0.2 V, 1.0 V, VDD/2, VDD-1.0 V and VDD-0.2 V (section The behavioural model).
+- The thd bench records one period after 2.5 us from the operating point at VDD/2, not five
+  periods after settling; it gives the five-period figure to 0.001 dB (section CI time).
+- The project row model_gm_ratio reads a short bench of its own (model_gm), not the model bench.
 
 ## Summing stage, output stage and steering
 
@@ -326,6 +512,9 @@ tail. The left branch runs through
 the floating current source MFP/MFN into the low-voltage cascode mirror MB1/MB2, whose gates
 sit on node B. The right branch runs through the class-AB control pair MABP/MABN between GP and
 GN. The floating source is sized as the control pair, so both branches sit at the same voltages.
+A diode-connected 2u/1u nMOS on each p drain (DP1, DP2) holds it near one threshold while the
+p side slews, which keeps the falling-step overshoot down (section Step response overshoot); at
+the 0.33 to 0.37 V idle level it carries 25 nA or less.
 
 | Port | Function |
 |---|---|

@@ -158,26 +158,28 @@ benches. All on the schematic.
 23. **Degenerated bottom mirror, 2 kohm: UGF lost at fs_hot.** Symptom: with 2 kohm rppd under
    each bottom-mirror device, the hand-over step over 100 samples fell to 2.71 mV (tt) and 2.91 mV
    (ff_hot) from 3.03 and 3.29 mV, but ugf_min at fs_hot fell from 11.2 to 8.8 MHz, all of it in
-   the p range, and the phase margin by 3 to 5 degrees at tt, ss_cold and ff_hot. Cause: the
-   resistors divide the mirror's transconductance by 1 + gm R (about 1.7) and so lower the pole
-   that half of the p path passes through; the loss of UGF was not reduced by lifting VCN (8.9 MHz
-   with the lift), so headroom is not its cause. Fix: not kept; 1.5 kohm (case 25). Runs:
-   `signoff sim ... offstep --corner tt,ff_hot --samples 100`, cm at fs_hot, pm at tt, ss_cold and
-   ff_hot on a scratch copy with the changed pr_sum.
+   the p range, the phase margin by 3 to 5 degrees at tt, ss_cold and ff_hot, and THD at ff_hot
+   from -67.3 to -65.0 dB. Cause: the resistors divide the mirror's transconductance by 1 + gm R
+   (about 1.7) and so lower the pole that half of the p path passes through; lifting VCN did not
+   restore the UGF (8.9 MHz), so headroom is not its cause. Fix: not kept (case 25). Runs:
+   `signoff sim ... offstep --corner tt,ff_hot --samples 100`, cm at fs_hot, pm and thd at tt,
+   ss_cold and ff_hot on scratch copies with the changed pr_sum.
 24. **Degenerated bottom mirror, 1 kohm: the step just over 3.0 mV.** Symptom: 2.78 mV at tt and
-   3.006 mV at ff_hot over 100 samples (ugf_min at fs_hot 11.6 MHz, pm at ff_hot 64.0 deg). Cause:
-   gm R of about 0.35 leaves more than half of the mirror's share. Fix: 1.5 kohm (case 25). Runs as
-   in case 23.
-25. **Degenerated bottom mirror, 1.5 kohm: settling slowed at tt.** Symptom: the step met 3.0 mV
-   (2.74 and 2.95 mV), but follow.settle_us at tt rose from 0.32 to 0.50 us, a tail of about 1 mV
+   3.006 mV at ff_hot over 100 samples (ugf_min at fs_hot 11.6 MHz, pm at ff_hot 64.0 deg), and
+   THD at ss_cold -63.7 dB against -65.1 dB. Cause: gm R of about 0.35 leaves more than half of
+   the mirror's share. Fix: not kept (case 25). Runs as in case 23.
+25. **Degenerated bottom mirror, 1.5 kohm: settling and THD.** Symptom: the step met 3.0 mV (2.74
+   and 2.95 mV), but follow.settle_us at tt rose from 0.32 to 0.50 us, a tail of about 1 mV
    decaying over 0.3 us after each step that lands in the p range. Cause: the 57 mV across each
-   resistor came out of the bottom mirror's Vds, since VCN was unchanged; XMB1 kept only about
-   60 mV from triode at ss_cold and left saturation during the step. 1 kohm still settled in
-   0.32 us. Fix: a 10 kohm rppd under the VCN diode XMB8 lifts VCN by about the same drop
-   (XMB1 117 mV from triode at ss_cold, 131 mV at tt); settle_us 0.34 us at tt, ugf_min at fs_hot
-   11.1 MHz, pm at ff_hot 63.3 deg. Runs: `signoff sim ... follow --corner tt,ss_cold` on scratch
-   copies with and without the lift, and an operating-point deck of the mirror at tt, ss_cold
-   and ff_hot.
+   resistor came out of the mirror's Vds, since VCN was unchanged, and XMB1 left saturation
+   during the step. A 10 kohm rppd under the VCN diode XMB8 lifted VCN by the same drop and
+   restored the settling (0.34 us), but THD stayed 2.2 dB worse at tt (-65.7 against -67.9 dB) and
+   1.6 dB worse at ss_cold, and thd_mismatch's worst sample at tt fell from -64.7 to -61.9 dB: the
+   p path's lower UGF changes the loop's error across the hand-over by more than the smaller step
+   saves. Fix: none kept. The bottom mirror stays undegenerated, and the 3.0 mV aim stays on
+   signoff/pending. Runs: `signoff sim ... follow --corner tt,ss_cold` and `... thd --corner
+   tt,ff_hot --samples 20` on scratch copies with and without the lift, and with the mirror as
+   before; an operating-point deck of the mirror at tt, ss_cold and ff_hot.
 26. **The hand-over level's kick cut by half measures.** Symptom: a VCS replica stack four times
    wider at 1 pF cut the kick on the 100 kHz sine from 37 to 11 mV but left 59 mV on a full-scale
    step; the original stack with 7.4 pF cut the step's kick to 20 mV but left 18 mV on the sine.
@@ -193,16 +195,21 @@ benches. All on the schematic.
    node (3.2 V); the p path passes no signal until DP2 is back, and OUT runs past its level. The
    overshoot follows DP2's height when OUT arrives, which is largest for a landing just under VCS.
    With the staircase's edges slowed to 1 us it vanishes. Fix: a diode-connected 2u/1u nMOS from
-   each of DP1 and DP2 to VSS (75 nA each at ff_hot in normal operation): 12 mV at tt and 22 mV at
-   ff_hot. Runs: scratch follow decks with VCS held and with slow edges at tt and ff_hot; then
+   each of DP1 and DP2 to VSS (25 nA each at ff_hot in normal operation): 13.5 mV at tt and
+   26.2 mV at ff_hot. Runs: scratch follow decks with VCS held and with slow edges at tt and ff_hot; then
    `signoff sim ... follow` at the five corners.
 28. **Operating-point options that do not hold everywhere.** Symptom: with source stepping alone
    (`noopiter gminsteps=0`) the pm sweep at ss, 3.6 V, -40 C lost 2 of 156 points ("source
-   stepping failed"), and `noopiter` in the cm sweep made dynamic gmin stepping fail at 44 of 71
-   points (632 CPU-s against 177 at tt, one UGF point lost). Cause: every ac of the sweeps starts
-   its operating point cold. In pm and in the model benches Newton's direct attempt fails at every
-   point, so skipping it saves its 500 iterations; in cm's open-loop deck with the servo the direct
-   attempt is what leads gmin stepping to convergence. Fix: `noopiter` in bench/pm.sp and in the
-   model benches' transistor runs only (pm at ss, 3.6 V, -40 C: the same figures to 1e-4 deg in about
-   a third less time). Runs: the pm deck's first points rerun by hand with each option set, and
-   `signoff sim` of pm and cm at tt and ss_cold.
+   stepping failed"); `noopiter` in the cm sweep made dynamic gmin stepping fail at 44 of 71
+   points (632 CPU-s against 177 at tt, one UGF point lost); and `noopiter` in the model benches'
+   transistor runs, clean on the previous design, made gmin and source stepping both fail at 25
+   operating points at ss_cold on this one. ngspice then took each from a transient, the gm fit
+   read garbage (rms 0.84) and model_gm.gm_ratio read 2.05 at ss_cold in the clean-clone CI run.
+   Cause: every ac of these sweeps starts its operating point cold; whether skipping Newton's
+   direct attempt leaves gmin stepping a way in depends on the deck and the circuit. Fix:
+   `noopiter` in bench/pm.sp only (pm at ss, 3.6 V, -40 C: the same figures to 1e-4 deg in about
+   a third less time; no failed operating point at any corner of the CI run); the model benches
+   without it (model_gm.gm_ratio 1.120 at ss_cold, no failed point), and their log check now
+   voids a run in which an operating point fell back to a transient. Runs: the pm deck's first
+   points rerun by hand with each option set, `signoff sim` of pm, cm, model and model_gm at tt
+   and ss_cold, and the CI run of commit 9d12725 (stopped in its faults stage).

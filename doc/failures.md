@@ -213,3 +213,11 @@ benches. All on the schematic.
    voids a run in which an operating point fell back to a transient. Runs: the pm deck's first
    points rerun by hand with each option set, `signoff sim` of pm, cm, model and model_gm at tt
    and ss_cold, and the CI run of commit 9d12725 (stopped in its faults stage).
+29. **The controller's flow failed under the parallel make test.** Symptom: in the clean-clone CI
+   run of commit 9d12725 the rows tmctl_setup, tmctl_hold and tmctl_route read no value: "No rule
+   to make target .../2_1_floorplan.sdc" in the flow's log. Cause: `make test` now runs the two
+   sign-off runs under `make -j2`, and the stock flow's make, started by flow/run.sh inside
+   signoff, inherited that make's jobserver through MAKEFLAGS and ran its steps in parallel,
+   which its Makefile does not allow. Fix: flow/run.sh drops MAKEFLAGS, MFLAGS and MAKELEVEL, and
+   the Makefile starts both sign-off runs without them. Runs: `make -j2 tmctl-flow` (setup slack
+   4.28 ns, hold 0.10 ns, no violation), then the CI run of commit 7feb26b.

@@ -99,7 +99,7 @@ and the class-AB devices (below 0.001) add nothing, because their currents are t
 ranges. A deterministic split, one mirror device offset at a time and scaled by the kit's
 mismatch sigmas (schematic core), puts the mirror's share at 0.44 mV at tt and 0.52 mV at ff_hot,
 mostly from the threshold term. 1 mV on XMB2's gate moves the step by 0.39 mV at tt, since the
-mirror's gm rises from 0.24 to 0.34 mS between 21 and 35 uA.
+mirror's gm rises from 0.24 to 0.34 mS between 22 and 38 uA.
 
 A resistor in each mirror source makes the current error of a threshold offset nearly the same
 at both currents, so most of it cancels in the step. Three attempts were made, each over the same
@@ -112,7 +112,7 @@ at both currents, so most of it cancels in the step. Three attempts were made, e
 | undegenerated (kept) | 3.03 mV | 3.29 mV | 11.75 MHz | 65.6 deg | -67.7 / -65.1 dB |
 | 2 kohm | 2.71 | 2.91 | 8.84 | 62.4 | -65.0 at ff_hot |
 | 1 kohm | 2.78 | 3.01 | 11.63 | 64.0 | -67.3 / -63.7 |
-| 1.5 kohm, VCN lifted by 10 kohm under its diode | 2.73 | 2.94 | 11.06 | 63.3 | -65.7 / -63.8 |
+| 1.5 kohm, VCN lifted by 10 kohm under its diode | 2.73 | 2.94 | 11.06 | 63.3 | -65.7 / -63.7 |
 
 Each resistor lowers the pole through which half of the p path passes, so the UGF of the p range
 falls while the n range keeps its own. The loop's error then changes across the hand-over, and
@@ -133,10 +133,9 @@ against the p edge moves where the step happens, not its size.
 The sigma of 100 samples is itself uncertain by about 7% (one standard error), and a device added
 to a block ahead of pr_input in the netlist changes the draw of every device after it: the
 1.5 kohm circuit read 2.73 and 2.94 mV with its VCN lift as an ideal resistor and 2.99 and
-3.23 mV with the kit's rppd there, which draws its own random numbers ahead of pr_input. The 3.0 mV aim
-at ff_hot (abs(mean) + 3 sigma of 100 samples: 3.03 mV at tt and 3.29 mV at ff_hot on this
-design, `make mismatch-step`) is therefore not shown
-and stays on signoff/pending. What is left after the mirror is the pr_input groups' share (sigma
+3.23 mV with the kit's rppd there, which draws its own random numbers ahead of pr_input. The
+3.0 mV aim at ff_hot (abs(mean) + 3 sigma of 100 samples: 3.03 mV at tt and 3.29 mV at ff_hot on
+this design, `make mismatch-step`) is therefore not shown and stays on signoff/pending. What is left after the mirror is the pr_input groups' share (sigma
 near 0.93 mV at ff_hot), bounded by the phase margin in the n range (case 12). The way to remove
 the mirror's share altogether is a p-side current switch, like the n side's, which keeps the
 mirror's current constant across the hand-over; it changes the architecture and is not built.
@@ -161,17 +160,18 @@ The kick turned out to be a small part of the distortion. Scratch copies of the 
 the switch gates held at their operating point, and with the 1 kohm input resistor shorted, give
 (pr_input extracted, the stack as it was):
 
-| case | THD at tt | THD at ss_cold |
-|---|---|---|
-| as built | -67.69 dB | -65.11 dB |
-| VCS held at its operating point | -67.80 | -65.20 |
-| Rinp shorted | -72.28 | -68.74 |
-| both | -72.58 | -68.96 |
+| case | kick at tt | THD at tt | kick at ss_cold | THD at ss_cold |
+|---|---|---|---|---|
+| as built | 37.4 mV | -67.69 dB | 32.5 mV | -65.11 dB |
+| switch gates held at the operating point of VCS | 0 | -67.80 | 0 | -65.20 |
+| Rinp shorted | 37.3 | -72.28 | 32.5 | -68.74 |
+| both | 0 | -72.58 | 0 | -68.96 |
 
-The 1 kohm source is worth 3.6 to 4.6 dB and the kick 0.1 to 0.2 dB. The source's share comes
-from the input capacitance, which changes across the hand-over as the n-pair's channel appears
-and vanishes, so its charging current makes a distortion voltage across Rinp; that belongs to
-pr_input's n-pair area, which the random step sets, and is left as it is.
+The 1 kohm source is worth 3.6 to 4.6 dB and the kick 0.1 to 0.2 dB. The source's share most
+likely comes from the input capacitance, which changes across the hand-over as the n-pair's
+channel appears and vanishes, so that its charging current makes a distortion voltage across
+Rinp (not shown separately). It belongs to pr_input's n-pair area, which the random step sets,
+and is left as it is.
 
 Kick and THD at 100 kHz before and after (before: scratch copies of the thd bench with VCS
 written, on the previous landing's design; after: the thd bench's vcs_kick_mv and thd_db in the

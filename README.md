@@ -34,7 +34,9 @@ shifter, tails, tail switches) as its drawn and extracted layout (Magic, capacit
 other blocks as their schematics; signoff labels these rows "on the schematic" because four of the
 five cells have no layout. "Model" is the Verilog-A model on the card fitted at that corner;
 "logic" is the controller's RTL, "routed" its layout from the stock flow. Verdict: SIGNOFF PASS for poise_rail (spec 30 of 30 rows met, 5 of 5 planted faults caught) and for pr_input (DRC, LVS, extraction, core.gm_ratio, its layout fault caught);
-`make test` took 1645 (spec 1013 s and faults 607 s for the main configuration, pr_input's 365 s beside them) s on 8 cores. Only SIGNOFF PASS is signed off. The project's own aims
+`make test` took 1645 s on 8 cores (spec 1013 s and faults 607 s for the main configuration,
+pr_input's 365 s beside them), and 1370 s in a second clean-clone run on commit 3ffc5d2 (records
+only since). Only SIGNOFF PASS is signed off. The project's own aims
 that are not met, and the parts not built yet, stand on `signoff/pending` (below).
 
 | row (locked, signoff/poise_rail.limits.toml) | limit | tt | worst corner: figure | view | status |

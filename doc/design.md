@@ -317,7 +317,8 @@ That is the cliff of doc/failures.md case 17, which the present compensation rem
 ## CI time
 
 `make test` (`.ci/run` from a clean clone with an empty HOME, commit 7feb26b) took 1645 s on 8
-cores, against 1914 to 2135 s before. The time went down in these places, with every row,
+cores, against 1914 to 2135 s before; a second clean-clone run on commit 3ffc5d2 (records only
+since) took 1370 s. The time went down in these places, with every row,
 corner, mismatch sample and fault kept:
 
 - THD: the thd bench starts from the operating point at VDD/2, the sine's starting value, and

@@ -34,7 +34,7 @@ XMB14 VABN_M VABN_M VSS VSS sg13_hv_nmos w=0.5u l=0.5u      ; 1/24 of MNO at 5 u
 * The switch gates take and return their channel charge as the input crosses VCS. The stack is
 * therefore four units wide at the units' current densities, which keeps the level and divides
 * its resistance by four, and a 7.4 pF cmim shares the charge of a full-scale step.
-XMR6 VA_T VBP_T VDD VDD sg13_hv_pmos w=56u l=2u ng=8        ; the p tail's size, 28 uA if saturated
+XMR6 VA_T VBP_T VDD VDD sg13_hv_pmos w=56u l=2u ng=8        ; the p tail's W/L, 28 uA if saturated
 XMR5 VA_P VA_P VA_T VA_T sg13_hv_pmos w=436u l=1.5u ng=48   ; two p-pair devices at 9.8 uA
 XMR7 VCS VCS VA_P VA_P sg13_hv_pmos w=147u l=1.5u ng=16     ; follower replica, 9.8 of 40 uA
 XMR4 VCS VBN_T VSS VSS sg13_hv_nmos w=9.8u l=2u ng=4        ; 9.8 uA = 0.35 x 28 uA

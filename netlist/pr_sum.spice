@@ -32,7 +32,7 @@ XMC5 B VCN DP1 VSS sg13_hv_nmos w=20u l=1u ng=2         ; W/L 20 at the branch c
 XMC6 GN VCN DP2 VSS sg13_hv_nmos w=20u l=1u ng=2        ; as XMC5
 
 * bottom mirror
-XMB1 DP1 B VSS VSS sg13_hv_nmos w=42u l=2u ng=4         ; branch plus p drain, 21 to 35 uA; large gate area for the step, L 2 um for gain
+XMB1 DP1 B VSS VSS sg13_hv_nmos w=42u l=2u ng=4         ; branch plus p drain, 22 to 38 uA at tt; large gate area for the step, L 2 um for gain
 XMB2 DP2 B VSS VSS sg13_hv_nmos w=42u l=2u ng=4         ; as XMB1
 
 * p drain clamps

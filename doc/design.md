@@ -582,7 +582,8 @@ with VDD 3.3, 3.0, 3.6, 3.0 and 3.0 V and VDDD 1.2, 1.08, 1.32, 1.08 and 1.08 V.
 
 The testmode bench reads each tail as the current that its pair delivers to pr_sum: the n tail
 as the fold sources' current minus the pMOS cascodes' (MF1 + MF2 + MF3 + MF4 - MC3 - MC4), and the p tail as
-the bottom mirror's minus the nMOS cascodes' (MB1 + MB2 - MC5 - MC6). These devices keep their
+the bottom mirror's and the p drain clamps' minus the nMOS cascodes' (MB1 + MB2 + MCL1 + MCL2 -
+MC5 - MC6). These devices keep their
 names when pr_input is extracted. After a TM_NOFF edge the n-pair keeps charging the tail node
 TN for a while, and this reading includes that current, while the tail device's own current
 does not.

@@ -1,6 +1,6 @@
 # Poise-Rail: rail-to-rail input/output unity-gain buffer, IHP SG13G2 (sg13_hv).
-# Needs ngspice 45, the IHP SG13G2 kit under $PDK_ROOT, python3 with numpy (matplotlib for
-# plots) and the sign-off tool `signoff`. Only SIGNOFF PASS is signed off.
+# Needs ngspice 45, the IHP SG13G2 kit under $PDK_ROOT, KLayout's Python module and the sign-off
+# tool `signoff`; `make deps` installs the Python packages. Only SIGNOFF PASS is signed off.
 
 SIGNOFF ?= signoff
 comma   := ,
@@ -8,22 +8,27 @@ PY      ?= python3
 CONF    := signoff/poise_rail.toml
 SIM     := build/signoff/poise_rail.sim
 
-.PHONY: run test pytest layout signoff signoff-core devices tracking crossings mismatch-step step-groups plots \
+.PHONY: run deps test pytest layout signoff signoff-core devices tracking crossings mismatch-step step-groups plots \
         model-fit model-cards model-thd model-spectrum tmctl-flow clean
 
-# Main job: the whole buffer following the telemetry staircase at typical (schematic view);
-# prints its figures and writes build/follow_tt.png.
-run:
+# Main job: the whole buffer following the telemetry staircase at typical, with the input core
+# as drawn and extracted (it draws the core first) and the other blocks as schematics; prints its
+# figures and writes build/follow_tt.png.
+run: deps layout
 	$(SIGNOFF) sim $(CONF) follow --corner tt
 	$(PY) scripts/plot.py follow $(SIM).follow/spec/follow/tt/follow.txt build/follow_tt.png \
-	  --note "Schematic view, tt 3.3 V 27 C: signoff sim $(CONF) follow --corner tt"
+	  --note "pr_input extracted, other blocks schematic, tt 3.3 V 27 C: signoff sim $(CONF) follow --corner tt"
 	@echo "wrote build/follow_tt.png"
+
+# Python packages that the measurement code, the tests and the plots import
+deps:
+	$(PY) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # The test command (CI runs it): measurement-code tests, the drawn input core, then the whole
 # sign-off run (on the extracted core) beside the core's own sign-off (DRC, LVS, core.gm_ratio,
 # fault). The two runs write to their own folders (build/signoff/poise_rail, build/signoff/pr_input)
 # and plant their faults in their own copies of the project, so they run side by side.
-test: pytest layout
+test: deps pytest layout
 	$(MAKE) -j2 --output-sync=target signoff signoff-core
 
 # The input core's layout (klayout.db and the kit's PCells): build/gds/pr_input.gds

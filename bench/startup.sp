@@ -15,12 +15,13 @@
 Vdd vdd 0 pwl(0 0 {tr} {vdd})
 Vddd vddd 0 pwl(0 0 {tr} {vddd*vdddon})
 Iref vdd ibias pwl(0 0 {tib} 0 {tib+10n} 10u)
-Xdut vdd 0 vddd inp inn out ibias tmn tmp poise_rail
+Xdut vdd 0 vddd inp inn out ibias tmn tmp pd poise_rail
 Rload out mid 20k
 Cload out 0 5p
 Emid mid 0 vdd 0 0.5
 Rtmn tmn 0 1k
 Rtmp tmp 0 1k
+Rpd pd 0 1k
 Bsig sig 0 V = {vinhi} > 0.5 ? max(V(vdd)-0.3, 0) : min(0.3, V(vdd))
 Rinp sig inp 1k
 Vfb out inn 0

@@ -7,12 +7,13 @@
 Vdd vdd 0 {vdd}
 Vddd vddd 0 {vddd}
 Iref vdd ibias 10u
-Xdut vdd 0 vddd inp inn out ibias tmn tmp poise_rail
+Xdut vdd 0 vddd inp inn out ibias tmn tmp pd poise_rail
 Rload out mid 20k
 Cload out 0 5p
 Emid mid 0 vdd 0 0.5
 Rtmn tmn 0 1k
 Rtmp tmp 0 1k
+Rpd pd 0 1k
 Vin sig 0 {vdd/2}
 Rinp sig inp 1k
 Vfb out inn 0

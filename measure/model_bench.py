@@ -77,7 +77,7 @@ def transistor_deck(vdd, vddd, bench="model", runs="model_runs.inc"):
     return (f"* {bench} bench: transistor runs ({env('SIGNOFF_CORNER')})\n"
             f".include {env('SIGNOFF_HEADER')}\n.include {env('SIGNOFF_NETLIST')}\n"
             f".include {ROOT}/netlist/poise_rail.spice\n"
-            f"Xdut vdd 0 vddd inp inn out ibias tmn tmp poise_rail\n" + common(vdd, vddd, -1, 1, runs))
+            f"Xdut vdd 0 vddd inp inn out ibias tmn tmp pd poise_rail\n" + common(vdd, vddd, -1, 1, runs))
 
 
 def card(params, corner, names=CARD_ORDER, script="model_bench.py", bench="model"):

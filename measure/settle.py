@@ -14,17 +14,22 @@ T(i+1), the last one to the end of the file, length L_i. Over the last `tail` fr
     err_mv = max_i err_i * 1e3,  settle_us = max_i settle_i * 1e6,
     overshoot_mv = max_i over_i * 1e3
 
-startup: per file (one run) with its ramp end Tr, on the samples from Tr on:
+startup: per file (one run) with its ramp end Tr, on the samples from Tr up to the window's end
+Te (the next edge, excluded; the file's end, included, unless --until gives one):
 
     settle = t_last - Tr, t_last = when |out - in| last falls to `band` (0 if never outside);
-             the run length (file end - Tr) if still outside at the end of the file
-    settle_us = max over files * 1e6
+             the window length (Te - Tr) if still outside at its last sample
+    settle_us = max over files * 1e6 (printed under --figure's name; the pd bench's wake-up
+                runs use it with PD's falling edge for the ramp end)
 
 The crossing time is interpolated linearly between the last sample outside the band and the
 next one. Per-step and per-file details go to stderr.
 
     python3 measure/settle.py follow FILE --out 'v(out)' --in 'v(in)' --steps T0,T1,... [--band 1e-3] [--tail 0.2]
-    python3 measure/settle.py startup FILE [FILE ...] --out 'v(out)' --in 'v(in)' --after TR[,TR...] [--band 1e-3]
+    python3 measure/settle.py startup FILE [FILE ...] --out 'v(out)' --in 'v(in)' --after TR[,TR...]
+        [--until TE[,TE...]] [--band 1e-3] [--figure settle_us]
+
+A file may be listed more than once with other windows (the pd_toggle bench's five wake-ups).
 """
 import argparse
 import pathlib
@@ -95,17 +100,22 @@ def overshoot(dev, move, band):
     return max(float(np.max(np.sign(move) * dev)), 0.0)
 
 
-def startup(t, out, inp, t_ramp, band=1e-3):
-    """Settle time of one start-up run after its ramp end t_ramp, in s."""
+def startup(t, out, inp, t_ramp, band=1e-3, t_until=None):
+    """Settle time of one start-up run after its ramp end t_ramp, up to t_until (the file's
+    end if None), in s."""
     _check(t, out, inp)
-    sel = t >= t_ramp
+    if t_until is None:
+        t_until = t[-1]
+    if not t_until > t_ramp:
+        raise BadInput(f"window end {t_until:g} s is not after the ramp end {t_ramp:g} s")
+    sel = (t >= t_ramp) & ((t < t_until) if t_until < t[-1] else (t <= t_until))
     if np.count_nonzero(sel) < MIN_SAMPLES:
-        raise BadInput(f"too few samples after the ramp end {t_ramp:g} s")
+        raise BadInput(f"too few samples from {t_ramp:g} to {t_until:g} s")
     t_exit, j = last_exit(t[sel], out[sel] - inp[sel], band)
     if j is None:
         return 0.0
     if t_exit is None:
-        return t[-1] - t_ramp
+        return t_until - t_ramp
     return t_exit - t_ramp
 
 
@@ -146,6 +156,8 @@ def main(argv=None):
     s = sub.add_parser("startup")
     s.add_argument("files", nargs="+")
     s.add_argument("--after", required=True)
+    s.add_argument("--until")
+    s.add_argument("--figure", default="settle_us")
     for p in (f, s):
         p.add_argument("--out", required=True)
         p.add_argument("--in", required=True)
@@ -168,13 +180,16 @@ def main(argv=None):
                 after = after * len(a.files)
             if len(after) != len(a.files):
                 raise BadInput(f"{len(after)} ramp end times for {len(a.files)} files")
+            until = _times(a.until) if a.until else [None] * len(a.files)
+            if len(until) != len(a.files):
+                raise BadInput(f"{len(until)} window ends for {len(a.files)} files")
             worst = 0.0
-            for path, t_ramp in zip(a.files, after):
-                st = startup(*_waves(path, a), t_ramp, a.band)
+            for path, t_ramp, t_until in zip(a.files, after, until):
+                st = startup(*_waves(path, a), t_ramp, a.band, t_until)
                 print(f"{path}: settle {st * 1e6:.4g} us after {t_ramp * 1e6:.4g} us",
                       file=sys.stderr)
                 worst = max(worst, st)
-            show({"settle_us": worst * 1e6})
+            show({a.figure: worst * 1e6})
     except BadInput as e:
         fail(e)
     return 0

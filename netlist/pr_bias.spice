@@ -1,10 +1,11 @@
 * pr_bias: reference, bias lines, class-AB stacks and the hand-over level VCS
 
-.subckt pr_bias VDD VSS IBIAS VBN_T VBP_T VBP_F VCP VCN VAB_P VAB_N VCS
+.subckt pr_bias VDD VSS IBIAS VBN_T VBP_T VBP_F VCP VCN VAB_P VAB_N VCS PD_H PD_L
 
 * reference
 XMB0 IBIAS IBIAS VSS VSS sg13_hv_nmos w=10u l=2u            ; 10 uA at 1 uA/um, the nMOS unit of every sink
-XRF0 IBIAS VBN_T VSS rppd w=1e-6 l=77e-6                    ; 20 kohm, filters the pin with the line's gate load
+XRF0 IBIAS VBN_R VSS rppd w=1e-6 l=77e-6                    ; 20 kohm, filters the pin with the line's gate load
+XMPS0 VBN_R PDS_G VBN_T VSS sg13_hv_nmos w=1u l=0.45u       ; opens in power-down, so the clamp on VBN_T leaves the reference diode its 10 uA
 
 * pMOS lines
 XMB1 VBP_T VBN_T VSS VSS sg13_hv_nmos w=5u l=2u             ; 5 uA
@@ -39,6 +40,22 @@ XMR5 VA_P VA_P VA_T VA_T sg13_hv_pmos w=436u l=1.5u ng=48   ; two p-pair devices
 XMR7 VCS VCS VA_P VA_P sg13_hv_pmos w=147u l=1.5u ng=16     ; follower replica, 9.8 of 40 uA
 XMR4 VCS VBN_T VSS VSS sg13_hv_nmos w=9.8u l=2u ng=4        ; 9.8 uA = 0.35 x 28 uA
 XCCS VCS VSS cap_cmim w=70e-6 l=70e-6                       ; 7.4 pF, full-scale step kick 16 mV at tt
+
+* power-down clamps
+* Every gate line goes to its off rail, so no branch conducts, and VCS is left floating on its
+* capacitor. The VBN_T switch takes its gate from PD_H through a local inverter, so it is off
+* whenever the VBN_T clamp conducts. Driven from PD_L, both conducted with PD_H half-way (VDDD
+* removed in power-down), the clamp pulled IBIAS down through the filter and starved the sink
+* that holds the power-down shifter low: a stable half-powered-down state.
+XIPSP PDS_G PD_H VDD VDD sg13_hv_pmos w=0.6u l=0.4u          ; one gate load
+XIPSN PDS_G PD_H VSS VSS sg13_hv_nmos w=0.3u l=0.45u         ; minimum W
+XMPC1 VBN_T PD_H VSS VSS sg13_hv_nmos w=0.3u l=0.45u        ; gate loads only, any size holds them
+XMPC2 VCN   PD_H VSS VSS sg13_hv_nmos w=0.3u l=0.45u        ; as XMPC1
+XMPC3 VAB_N PD_H VSS VSS sg13_hv_nmos w=0.3u l=0.45u        ; as XMPC1
+XMPC4 VBP_T PD_L VDD VDD sg13_hv_pmos w=1u l=0.4u           ; 6 pF of follower-source gates, cleared in about 0.1 us
+XMPC5 VBP_F PD_L VDD VDD sg13_hv_pmos w=0.6u l=0.4u         ; as XMPC1
+XMPC6 VCP   PD_L VDD VDD sg13_hv_pmos w=0.6u l=0.4u         ; as XMPC1
+XMPC7 VAB_P PD_L VDD VDD sg13_hv_pmos w=0.6u l=0.4u         ; as XMPC1
 
 * wire-load estimates
 CW1 VBN_T VSS 20f

@@ -1,10 +1,14 @@
 * pr_out: class-AB common-source output stage with Miller compensation
 
-.subckt pr_out VDD VSS GP GN OUT
+.subckt pr_out VDD VSS GP GN OUT PD_H PD_L
 
 * output devices
 XMPO OUT GP VDD VDD sg13_hv_pmos w=36u l=0.5u ng=4      ; 24 x the stack's replica, ~136 uA at tt; > 0.5 mA in triode 0.15 V from VDD
 XMNO OUT GN VSS VSS sg13_hv_nmos w=12u l=0.5u ng=2      ; 24 x the stack's replica, ~136 uA at tt, for the output pole
+
+* power-down clamps, both output devices off
+XMPCP GP PD_L VDD VDD sg13_hv_pmos w=0.6u l=0.4u        ; off-state leakage under 1 nA on the high-impedance GP
+XMPCN GN PD_H VSS VSS sg13_hv_nmos w=0.3u l=0.45u       ; as XMPCP
 
 * miller compensation
 XCMP GP CMPX cap_cmim w=28.5e-6 l=28.5e-6               ; 1.2 pF

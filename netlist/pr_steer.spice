@@ -1,10 +1,14 @@
 * pr_steer: test-mode steering, pin decode and VDDD-to-VDD level shifters
 
-.subckt pr_steer VDD VSS VDDD TM_NOFF TM_POFF NOFF NOFF_B POFF POFF_B
+.subckt pr_steer VDD VSS VDDD TM_NOFF TM_POFF PD IBIAS NOFF NOFF_B POFF POFF_B PD_H PD_L
 
 * pin pull-downs
 XRPDN TM_NOFF VSS VSS rhigh w=0.5u l=34u b=4  ; ~0.5 Mohm: an undriven pin reads 0, pin leakage moves it < 30 mV
 XRPDP TM_POFF VSS VSS rhigh w=0.5u l=34u b=4  ; as XRPDN
+* PD sits high for long periods, so its pull-down is a current-limited sink of a few hundred nA
+* instead of a resistor. It is off with VDDD absent, when the decode reads 0 anyway.
+XPDD1 PD VDDD PDD VSS sg13_hv_nmos w=0.3u l=10u     ; W/L 0.3/20 in 2, 0.1 to 0.5 uA from a high driver
+XPDD2 PDD VDDD VSS VSS sg13_hv_nmos w=0.3u l=10u    ; as XPDD1
 
 * pin inverters, NB and PB
 XNBP NB TM_NOFF VDDD VDDD sg13_lv_pmos w=0.6u l=0.13u  ; p twice n: mid-rail trip
@@ -12,19 +16,29 @@ XNBN NB TM_NOFF VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u  ; small: gate leakage, lo
 XPBP PB TM_POFF VDDD VDDD sg13_lv_pmos w=0.6u l=0.13u  ; as XNBP
 XPBN PB TM_POFF VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u  ; as XNBN
 
-* n-off decode, SNB and SN
+* power-down inverters, PDB and PDI
+XPDBP PDB PD VDDD VDDD sg13_lv_pmos w=0.6u l=0.13u   ; as XNBP
+XPDBN PDB PD VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u   ; as XNBN
+XPDIP PDI PDB VDDD VDDD sg13_lv_pmos w=0.6u l=0.13u  ; as XNBP
+XPDIN PDI PDB VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u  ; as XNBN
+
+* n-off decode, SNB and SN; PD high blocks it
 XSNBP1 SNB TM_NOFF VDDD VDDD sg13_lv_pmos w=0.6u l=0.13u  ; as XNBP
 XSNBP2 SNB PB      VDDD VDDD sg13_lv_pmos w=0.6u l=0.13u  ; as XNBP
-XSNBN1 SNB TM_NOFF SNBM VSS  sg13_lv_nmos w=0.3u l=0.13u  ; series pair, speed not needed
-XSNBN2 SNBM PB     VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u  ; series pair, speed not needed
+XSNBP3 SNB PDB     VDDD VDDD sg13_lv_pmos w=0.6u l=0.13u  ; as XNBP
+XSNBN1 SNB TM_NOFF SNBM VSS  sg13_lv_nmos w=0.3u l=0.13u  ; series stack, speed not needed
+XSNBN2 SNBM PB     SNBL VSS  sg13_lv_nmos w=0.3u l=0.13u  ; series stack, speed not needed
+XSNBN3 SNBL PDB    VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u  ; series stack, speed not needed
 XSNP SN SNB VDDD VDDD sg13_lv_pmos w=0.6u l=0.13u  ; drives the hv MN1 gate (about 1 fF)
 XSNN SN SNB VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u  ; as XNBN
 
-* p-off decode, SPB and SP
+* p-off decode, SPB and SP; PD high blocks it
 XSPBP1 SPB TM_POFF VDDD VDDD sg13_lv_pmos w=0.6u l=0.13u  ; as XNBP
 XSPBP2 SPB NB      VDDD VDDD sg13_lv_pmos w=0.6u l=0.13u  ; as XNBP
-XSPBN1 SPB TM_POFF SPBM VSS  sg13_lv_nmos w=0.3u l=0.13u  ; series pair, speed not needed
-XSPBN2 SPBM NB     VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u  ; series pair, speed not needed
+XSPBP3 SPB PDB     VDDD VDDD sg13_lv_pmos w=0.6u l=0.13u  ; as XNBP
+XSPBN1 SPB TM_POFF SPBM VSS  sg13_lv_nmos w=0.3u l=0.13u  ; series stack, speed not needed
+XSPBN2 SPBM NB     SPBL VSS  sg13_lv_nmos w=0.3u l=0.13u  ; series stack, speed not needed
+XSPBN3 SPBL PDB    VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u  ; series stack, speed not needed
 XSPP SP SPB VDDD VDDD sg13_lv_pmos w=0.6u l=0.13u  ; drives the hv MN1 gate
 XSPN SP SPB VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u  ; as XNBN
 
@@ -82,9 +96,29 @@ XGPN2 GPM    XNB VSS VSS sg13_hv_nmos w=0.6u l=0.45u ; series pair at 2x W
 XOPP POFF POFF_B VDD VDD sg13_hv_pmos w=0.6u l=0.4u  ; as XONP
 XOPN POFF POFF_B VSS VSS sg13_hv_nmos w=0.3u l=0.45u ; as XONN
 
+* level shifter pd, XPD high powers the buffer down
+* The input branch is limited by its own long devices, not by the reference, so PD works with
+* the reference off as well. The sink is mirrored from the reference diode at IBIAS; with VDDD
+* absent the input branch and the clamp are off and the sink holds XPD low.
+XMPD1 DPD PDI PDS VSS sg13_hv_nmos w=0.3u l=10u      ; W/L 0.3/20 in 2, 0.1 to 0.5 uA while powered down
+XMPD2 PDS PDI VSS VSS sg13_hv_nmos w=0.3u l=10u      ; as XMPD1
+XMPD3 DPD DPD VDD VDD sg13_hv_pmos w=0.5u l=1u       ; mirror diode
+XMPD4 XPD DPD VDD VDD sg13_hv_pmos w=0.5u l=1u m=3   ; x3: at least 0.3 uA against the sink
+XMPD5 XPD IBIAS VSS VSS sg13_hv_nmos w=0.3u l=10u    ; W/L 1/167 of the reference diode, 60 nA
+XMPD6 XPD PDB VSS VSS sg13_hv_nmos w=0.3u l=0.45u    ; clamps XPD while PD is low, so wake-up starts at once
+XCXPD XPD VSS cap_cmim w=5u l=5u                     ; as XCXN
+
+* power-down outputs, PD_L and PD_H
+XIPDP PD_L XPD VDD VDD sg13_hv_pmos w=0.6u l=0.4u    ; as XIXNP
+XIPDN PD_L XPD VSS VSS sg13_hv_nmos w=0.3u l=0.45u   ; as XIXNN
+XOPDP PD_H PD_L VDD VDD sg13_hv_pmos w=1.2u l=0.4u   ; five clamp and switch gates in pr_bias and pr_out
+XOPDN PD_H PD_L VSS VSS sg13_hv_nmos w=0.6u l=0.45u  ; as XOPDP
+
 * wire-load estimates, replaced by extraction
 CWNOFF  NOFF   VSS 3f
 CWNOFFB NOFF_B VSS 3f
 CWPOFF  POFF   VSS 3f
 CWPOFFB POFF_B VSS 3f
+CWPDH   PD_H   VSS 5f
+CWPDL   PD_L   VSS 5f
 .ends pr_steer

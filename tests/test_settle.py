@@ -220,3 +220,52 @@ def test_cli_fails_on_bad_input(tmp_path, case, reason):
             mode[-1] = "0.5u"
         code, figures, err = run("settle.py", *mode)
         assert code == 1 and figures == {} and reason in err, (mode[0], err)
+
+
+def toggle_run(tau_first, tau_second):
+    """Two wake-ups of one file: out dead at 1.65 V in power-down (0 to 10 us and 20 to 30 us),
+    then a lag to 0.3 V with its own time constant after each falling edge (10 and 30 us)."""
+    t = np.arange(int(round(40e-6 / DT)) + 1) * DT
+    out = np.full_like(t, 1.65)
+    for t_fall, t_next, tau in ((10e-6, 20e-6, tau_first), (30e-6, 40e-6 + DT, tau_second)):
+        w = (t >= t_fall) & (t < t_next)
+        out[w] = 0.3 + 1.35 * np.exp(-(t[w] - t_fall) / tau)
+    return t, out, np.full_like(t, 0.3)
+
+
+def test_startup_window_ends_before_the_next_power_down():
+    # Judged to the file's end, the first wake-up would take in the second power-down.
+    t, out, inp = toggle_run(1e-6, 0.5e-6)
+    assert startup(t, out, inp, 10e-6, t_until=20e-6) == pytest.approx(np.log(1350) * 1e-6, rel=0.02)
+    assert startup(t, out, inp, 10e-6) > 20e-6
+
+
+def test_startup_never_within_window_gives_window_length():
+    t, out, inp = toggle_run(20e-6, 1e-6)
+    assert startup(t, out, inp, 10e-6, t_until=20e-6) == pytest.approx(10e-6)
+
+
+def test_startup_window_end_before_ramp_end_fails():
+    t, out, inp = toggle_run(1e-6, 1e-6)
+    with pytest.raises(BadInput):
+        startup(t, out, inp, 10e-6, t_until=5e-6)
+
+
+@pytest.mark.parametrize("taus", [(0.5e-6, 1e-6), (1e-6, 0.5e-6)])
+def test_startup_cli_one_file_two_windows_worst_both_orders(tmp_path, taus):
+    t, out, inp = toggle_run(*taus)
+    f = write_wave(tmp_path / "tg.txt", t, out=out, inp=inp)
+    code, figures, err = run("settle.py", "startup", f, f, "--out", "v(out)", "--in", "v(inp)",
+                             "--after", "10e-6,30e-6", "--until", "20e-6,40e-6",
+                             "--figure", "wake_us")
+    assert code == 0, err
+    assert float(figures["wake_us"]) == pytest.approx(np.log(1350), rel=0.02)
+    assert "settle_us" not in figures
+
+
+def test_startup_cli_window_count_must_match(tmp_path):
+    t, out, inp = toggle_run(1e-6, 1e-6)
+    f = write_wave(tmp_path / "tg.txt", t, out=out, inp=inp)
+    code, figures, err = run("settle.py", "startup", f, f, "--out", "v(out)", "--in", "v(inp)",
+                             "--after", "10e-6,30e-6", "--until", "20e-6")
+    assert code == 1 and figures == {} and "window ends" in err

@@ -9,7 +9,7 @@ CONF    := signoff/poise_rail.toml
 SIM     := build/signoff/poise_rail.sim
 
 .PHONY: run test pytest layout signoff signoff-core devices tracking crossings mismatch-step step-groups plots \
-        model-fit model-cards model-thd model-spectrum tmctl-flow clean
+        model-fit model-cards model-thd model-spectrum tmctl-flow cin clean
 
 # Main job: the whole buffer following the telemetry staircase at typical (schematic view);
 # prints its figures and writes build/follow_tt.png.
@@ -96,6 +96,18 @@ model-thd:
 
 model-spectrum:
 	$(PY) scripts/model_thd.py --cards $(MODELFIT) --out build/model_spectrum --spectrum | tee build/model_spectrum.md
+
+# Outside CI, results recorded in doc/design.md: the input capacitance against the input level
+# (bench/cin.sp, measure/cin.py) at tt and ss_cold, pr_input simulated as extracted as in the
+# sign-off run. bench/records.toml is the sign-off configuration plus this bench, so it stays
+# out of CI. Writes the runs to CIN_OUT and the plot to CIN_PNG (doc/cin_level.png is drawn with
+# CIN_PNG=doc/cin_level.png); fails if any level is missing at either corner.
+CIN_OUT ?= build/cin
+CIN_PNG ?= build/cin_level.png
+cin:
+	$(SIGNOFF) sim bench/records.toml cin --corner tt,ss_cold -j 2 --out $(CIN_OUT)
+	$(PY) scripts/plot.py cin $(CIN_PNG) $(foreach c,tt ss_cold,$(c)=$(CIN_OUT)/spec/cin/$(c)/cin.txt) \
+	  --note "pr_input extracted, other blocks schematic. Data: cin bench, 'signoff sim bench/records.toml cin --corner tt,ss_cold' at commit $(shell git rev-parse --short HEAD); PNG by scripts/plot.py"
 
 # The controller through the stock OpenROAD flow alone (the tmctl_flow bench runs the same script)
 tmctl-flow:

@@ -9,6 +9,10 @@
     python3 scripts/plot.py thd OUT.png THD_CSV [CORNER=THD_DB ...] [--note TEXT]
         the model's THD against frequency (scripts/model_thd.py's thd.csv), one line a corner,
         with the transistors' thd bench figure at 100 kHz as a marker for each corner given
+    python3 scripts/plot.py cin OUT.png CORNER=CIN_TXT [CORNER=CIN_TXT ...] [--note TEXT]
+        the cin bench's tables: input capacitance at 100 kHz against the input level, one line
+        a corner, with 1 MHz thin and dotted, and each corner's hand-over level VCS (the table's
+        vcs column) marked
 
 --note names the run that made the data and its view (schematic, extracted or model); it is
 printed on the plot. A missing or garbled file stops the script with an error.
@@ -21,6 +25,7 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from measure.tables import column, read  # noqa: E402
@@ -115,9 +120,33 @@ def plot_thd(csv, points, out, note):
     fig.savefig(out, dpi=90)
 
 
+def plot_cin(pairs, out, note):
+    fig, a = plt.subplots(figsize=(7, 4))
+    for pair in pairs:
+        corner, path = pair.split("=", 1)
+        t = read(path)
+        vin, c100k, c1m = (column(t, n, path) for n in ("vin", "c100k", "c1m"))
+        vcs = float(np.median(column(t, "vcs", path)))
+        line, = a.plot(vin, c100k * 1e15, label=f"{corner}, 100 kHz", lw=1.2, marker=".", ms=3)
+        a.plot(vin, c1m * 1e15, ":", color=line.get_color(), lw=0.8, label=f"{corner}, 1 MHz")
+        a.axvline(vcs, color=line.get_color(), lw=0.8, ls="--")
+        a.annotate(f"VCS {corner}\n{vcs:.2f} V", (vcs, 0.97), xycoords=("data", "axes fraction"),
+                   fontsize=7, color=line.get_color(), ha="right", va="top",
+                   xytext=(-2, 0), textcoords="offset points")
+    a.set_xlabel("input level, source DC (V)")
+    a.set_ylabel("input capacitance Im(I/V)/(2 pi f) (fF)")
+    a.set_title("Poise-Rail: input capacitance against the input level, unity gain, rated load",
+                fontsize=10)
+    a.legend(fontsize=7, loc="center left")
+    a.grid(alpha=0.3)
+    fig.text(0.01, 0.005, note, fontsize=7)
+    fig.tight_layout(rect=(0, 0.03, 1, 1))
+    fig.savefig(out, dpi=90)
+
+
 def main(argv=None):
     p = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    p.add_argument("kind", choices=["follow", "cm", "ugfpm", "thd"])
+    p.add_argument("kind", choices=["follow", "cm", "ugfpm", "thd", "cin"])
     p.add_argument("args", nargs="+")
     p.add_argument("--note", default="")
     a = p.parse_args(argv)
@@ -133,6 +162,10 @@ def main(argv=None):
         if len(a.args) < 2:
             p.error("ugfpm takes OUT.png CORNER=CM_TXT,PM_TXT ...")
         plot_ugfpm(a.args[1:], a.args[0], a.note)
+    elif a.kind == "cin":
+        if len(a.args) < 2:
+            p.error("cin takes OUT.png CORNER=CIN_TXT ...")
+        plot_cin(a.args[1:], a.args[0], a.note)
     else:
         if len(a.args) < 2:
             p.error("thd takes OUT.png THD_CSV [CORNER=THD_DB ...]")

@@ -140,7 +140,9 @@ shortest bench of each block at the crossings of the ranges), `make mismatch-ste
 step over 100 samples), `make step-groups` (the step split by device groups), `make tracking`,
 `make devices`, `make model-fit model-cards` (the model's cards at the five corners),
 `make model-thd` and `make model-spectrum` (the model's THD against frequency and swing, and a
-long spectrum), `make tmctl-flow` (the controller through the flow alone) and `make plots`.
+long spectrum), `make tmctl-flow` (the controller through the flow alone), `make cin` (the input
+capacitance against the input level at tt and ss_cold, from `bench/records.toml`, the sign-off
+configuration plus the benches kept out of CI) and `make plots`.
 
 ## Layout of the repository
 
@@ -155,7 +157,8 @@ long spectrum), `make tmctl-flow` (the controller through the flow alone) and `m
   cmrr, follow, startup), the project's offstep, iq and vcsinit, and core (the drawn core alone);
   `harness.inc`, `servo.inc` and `cm_sweep.inc` are shared fragments; the model benches' runs
   (`model_fixture.inc`, `model_op.inc`, `model_sweep.inc`, `model_runs.inc`, `model_gm.inc`);
-  the controller's benches (`tmctl_sim`, `tmctl_reset`).
+  the controller's benches (`tmctl_sim`, `tmctl_reset`); outside CI, `cin` (with `cin_sweep.inc`,
+  run from `records.toml`).
 - `measure/`: THD by coherent FFT, settling and overshoot, recovery, sweep figures, the model's
   fit and its two benches (model, model_gm), the controller's checker and the flow's figures
   (numpy, scipy); tests in `tests/`.

@@ -20,6 +20,7 @@ printed on the plot. A missing or garbled file stops the script with an error.
 import argparse
 import pathlib
 import sys
+import textwrap
 
 import matplotlib
 
@@ -139,8 +140,9 @@ def plot_cin(pairs, out, note):
                 fontsize=10)
     a.legend(fontsize=7, loc="center left")
     a.grid(alpha=0.3)
-    fig.text(0.01, 0.005, note, fontsize=7)
-    fig.tight_layout(rect=(0, 0.03, 1, 1))
+    lines = textwrap.wrap(note, 125) or [""]
+    fig.text(0.01, 0.005, "\n".join(lines), fontsize=7)
+    fig.tight_layout(rect=(0, 0.03 * len(lines), 1, 1))
     fig.savefig(out, dpi=90)
 
 

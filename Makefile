@@ -114,6 +114,12 @@ cin:
 	$(PY) scripts/plot.py cin $(CIN_PNG) $(foreach c,tt ss_cold,$(c)=$(CIN_OUT)/spec/cin/$(c)/cin.txt) \
 	  --note "pr_input extracted, other blocks schematic. Data: cin bench, 'signoff sim bench/records.toml cin --corner tt,ss_cold' at commit $(shell git rev-parse --short HEAD); PNG by scripts/plot.py"
 
+# Outside CI, results recorded in doc/design.md: PD toggled five times at a 20 us period at
+# ss_cold and ff_hot (bench/pd_toggle.sp from bench/records.toml), every wake-up and the tails
+# and output devices after each.
+pd-toggle:
+	$(SIGNOFF) sim bench/records.toml pd_toggle --corner ss_cold,ff_hot -j 2 --out build/pd_toggle
+
 # The controller through the stock OpenROAD flow alone (the tmctl_flow bench runs the same script)
 tmctl-flow:
 	flow/run.sh build/tmctl_flow

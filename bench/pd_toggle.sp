@@ -3,7 +3,8 @@
 * edge (post: measure/settle.py with a window up to the next rising edge). At the end of every
 * normal window the deck reads both tails at pr_sum's fold nodes (as the testmode bench does) and
 * the output devices, and prints the least of each over all windows and runs as a fraction of
-* its value before the first power-down (tails_min_ratio, out_min_ratio).
+* its value before the first power-down (tails_min_ratio, out_min_ratio). The p tail has no
+* path at VDD-0.3 V, where the p-pair is off, so it is judged only where it carries over 1 uA.
 .include $ROOT/netlist/poise_rail.spice
 .options method=gear reltol=1e-4
 .csparam vddp={vdd}
@@ -65,9 +66,11 @@ repeat 2
     meas tran tpw find itp at=$&tw
     meas tran pow find ipo at=$&tw
     meas tran now find ino at=$&tw
-    let ratios = vector(4)
+    let ratios = vector(4)*0 + 1e3
     let ratios[0] = tnw/tn0
-    let ratios[1] = tpw/tp0
+    if tp0 > 1e-6
+      let ratios[1] = tpw/tp0
+    end
     let ratios[2] = pow/po0
     let ratios[3] = now/no0
     foreach j 0 1 2 3

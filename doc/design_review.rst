@@ -5,7 +5,9 @@ The table holds every case found by the reviews of the plan (R1 to R10, S1 and S
 first cut (R11 to R13), of the planned change to the shifter's tracking (R14 to R16), of the
 change as built (V1 to V3: one fresh reading of the specification and the changed plan, with
 small decks of the reviewer's own), and of the built buffer with the plan beyond the
-specification (R17 to R21, V4 to V8). High severity means a specification row fails or a check
+specification (R17 to R21, V4 to V8), and of the power-down circuit as first built (V9 to V13:
+one fresh reading of the specification and the circuit, with scratch decks of the reviewer's
+own). V14 is the main job's failure on a fresh clone. High severity means a specification row fails or a check
 passes a broken circuit. Medium means a check reads wrong or a case is not shown. "CI run" in
 the rows up to V3 is ``make test`` of the landing that closed them (commit 127cb83), in R17 to V8
 ``make test`` of this landing (commit 7feb26b); both from a clean clone, with pr_input extracted.
@@ -270,10 +272,13 @@ Other runs are named.
        control pair carries 14 to 27 uA (tt) and over 200 uA (ss_cold) through the released
        stacks.
      - high
-     - Planned: VAB_P and VCP to VDD, VAB_N and VCN to VSS in power-down; the pd bench prints the
-       pair's current.
+     - VAB_P and VCP are clamped to VDD, VAB_N and VCN to VSS in power-down, with every other
+       bias line; the pd bench prints the pair's current (abpair_ua). With the VAB_P clamp
+       released (the first planned fault) the pair still carried 0.15 pA at tt: with VBN_T
+       clamped the stacks have no current and float to their rails, so the mechanism does not
+       arise in this circuit. The clamps are kept, so the state does not rest on leakage.
      - pd at the five corners
-     - planned
+     - Closed. CI run: abpair_ua at most 5e-7 uA (tt); pd_idd 0.16 to 0.52 uA.
    * - V5
      - Faults stop reaching the simulation once a leaf is drawn, since a patched netlist is not
        what the extraction holds.
@@ -310,3 +315,54 @@ Other runs are named.
      - thd at tt and ss_cold with VCS held (scratch), thd's vcs_kick_mv at the five corners
      - Scratch runs (doc/design.md, The hand-over level's kick); CI run: vcs_kick_mv 6.8 to 8.3 mV
        (32 to 41 before), THD -65.2 dB worst. The model's part: planned.
+   * - V9
+     - Power-down circuit as first built: PD high, then VDDD removed, leaves a stable
+       half-powered-down state (38 to 99 uA, OUT at mid-supply), and the DC operating point with
+       VDDD at 0 is that state. The VBN_T switch and clamp both conduct with PD_L and PD_H
+       half-way and starve the reference-mirrored sink that holds XPD low.
+     - high
+     - The switch and the clamp are driven by two cross-coupled NOR gates and never conduct
+       together (doc/failures.md case 30). The pd bench's run 9 removes VDDD in power-down.
+     - pd (wake_us includes run 9)
+     - CI run: pd_wake met at every corner, run 9 the slowest (1.9 to 2.4 us).
+   * - V10
+     - With the reference absent PD does nothing, because the shifter's input branch is limited
+       by a device on IBIAS, and the unbiased buffer then draws up to 89 uA (ff_hot).
+     - medium
+     - Input branch limited by two 0.3u/10u devices on PDI (case 31).
+     - pd (idd_noref_ua, printed)
+     - CI run: 0.11 to 0.45 uA in power-down with the reference off.
+   * - V11
+     - The planned fault (VAB_P clamp's gate on PD_H) moves no pd figure.
+     - medium
+     - The planted fault is the GN clamp's gate on PD_L (case 32); it fails pd_wake, and pd_leak
+       as well.
+     - faults: pd_clamp_polarity
+     - CI run: caught at every corner.
+   * - V12
+     - The plan rejects a resistor pull-down on PD for its pin current, but the bench counts VDD
+       and VDDD only, and a test pin high draws 1.3 to 3.8 uA from its driver.
+     - medium
+     - Kept as defined: the supply current excludes the pin drivers. PD is high through the
+       chip's low-power states, driven from VDDD logic, so its pull-down is a 0.1 to 0.4 uA sink;
+       the test pins are high only on a tester, which supplies them. The pd bench prints the PD
+       pin's current (pd_pin_ua), and the datasheet lists both pins' input currents.
+     - pd (pd_pin_ua)
+     - CI run: pd_pin_ua 0.11 to 0.41 uA.
+   * - V13
+     - The pd runs can stop on "timestep too small" at IBIAS.
+     - low
+     - Found to be the filter node VBN_R with only a junction on it while the switch is open; a
+       10 fF wire-load estimate there, and a 20 ns step limit (case 33).
+     - pd at the five corners, core extracted and schematic
+     - CI run: no pd run stopped.
+   * - V14
+     - The main job fails on a fresh clone with an empty HOME: ``make run`` stops at once because
+       build/gds/pr_input.gds is not built, and then at the plot because matplotlib is not
+       installed.
+     - medium
+     - ``make run`` draws the core and installs the Python packages of requirements.txt
+       (``make deps``) first; ``.ci/run`` runs ``make run`` from its clean clone before
+       ``make test``.
+     - ``.ci/run`` (clean clone, empty HOME)
+     - CI run: ``make run`` passed.

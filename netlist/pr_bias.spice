@@ -5,7 +5,7 @@
 * reference
 XMB0 IBIAS IBIAS VSS VSS sg13_hv_nmos w=10u l=2u            ; 10 uA at 1 uA/um, the nMOS unit of every sink
 XRF0 IBIAS VBN_R VSS rppd w=1e-6 l=77e-6                    ; 20 kohm, filters the pin with the line's gate load
-XMPS0 VBN_R PDS_G VBN_T VSS sg13_hv_nmos w=1u l=0.45u       ; opens in power-down, so the clamp on VBN_T leaves the reference diode its 10 uA
+XMPS0 VBN_R SWG VBN_T VSS sg13_hv_nmos w=1u l=0.45u         ; opens in power-down, so the clamp on VBN_T leaves the reference diode its 10 uA
 
 * pMOS lines
 XMB1 VBP_T VBN_T VSS VSS sg13_hv_nmos w=5u l=2u             ; 5 uA
@@ -43,13 +43,20 @@ XCCS VCS VSS cap_cmim w=70e-6 l=70e-6                       ; 7.4 pF, full-scale
 
 * power-down clamps
 * Every gate line goes to its off rail, so no branch conducts, and VCS is left floating on its
-* capacitor. The VBN_T switch takes its gate from PD_H through a local inverter, so it is off
-* whenever the VBN_T clamp conducts. Driven from PD_L, both conducted with PD_H half-way (VDDD
-* removed in power-down), the clamp pulled IBIAS down through the filter and starved the sink
-* that holds the power-down shifter low: a stable half-powered-down state.
-XIPSP PDS_G PD_H VDD VDD sg13_hv_pmos w=0.6u l=0.4u          ; one gate load
-XIPSN PDS_G PD_H VSS VSS sg13_hv_nmos w=0.3u l=0.45u         ; minimum W
-XMPC1 VBN_T PD_H VSS VSS sg13_hv_nmos w=0.3u l=0.45u        ; gate loads only, any size holds them
+* capacitor. The VBN_T switch and its clamp never conduct together: two cross-coupled NOR gates
+* open the switch before the clamp closes and release the clamp before the switch closes. When
+* both conducted with PD_H half-way (VDDD removed in power-down), the clamp pulled IBIAS down
+* through the filter and starved the sink that holds the power-down shifter low, a stable
+* half-powered-down state.
+XNS1 SWM PD_H VDD VDD sg13_hv_pmos w=0.6u l=0.4u            ; switch gate SWG = PD_H nor CLG
+XNS2 SWG CLG SWM VDD sg13_hv_pmos w=0.6u l=0.4u             ; as XNS1
+XNS3 SWG PD_H VSS VSS sg13_hv_nmos w=0.3u l=0.45u           ; as XNS1
+XNS4 SWG CLG VSS VSS sg13_hv_nmos w=0.3u l=0.45u            ; as XNS1
+XNC1 CLM PD_L VDD VDD sg13_hv_pmos w=0.6u l=0.4u            ; clamp gate CLG = PD_L nor SWG
+XNC2 CLG SWG CLM VDD sg13_hv_pmos w=0.6u l=0.4u             ; as XNC1
+XNC3 CLG PD_L VSS VSS sg13_hv_nmos w=0.3u l=0.45u           ; as XNC1
+XNC4 CLG SWG VSS VSS sg13_hv_nmos w=0.3u l=0.45u            ; as XNC1
+XMPC1 VBN_T CLG VSS VSS sg13_hv_nmos w=0.3u l=0.45u         ; gate loads only, any size holds them
 XMPC2 VCN   PD_H VSS VSS sg13_hv_nmos w=0.3u l=0.45u        ; as XMPC1
 XMPC3 VAB_N PD_H VSS VSS sg13_hv_nmos w=0.3u l=0.45u        ; as XMPC1
 XMPC4 VBP_T PD_L VDD VDD sg13_hv_pmos w=1u l=0.4u           ; 6 pF of follower-source gates, cleared in about 0.1 us
@@ -66,4 +73,7 @@ CW5 VCN VSS 20f
 CW6 VAB_P VSS 20f
 CW7 VAB_N VSS 20f
 CW8 VCS VSS 20f
+* VBN_R would hold only the switch's drain junction, and ngspice's timestep collapsed there
+* while the switch was open
+CW9 VBN_R VSS 10f
 .ends pr_bias

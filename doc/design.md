@@ -220,6 +220,66 @@ transmission gate on VBP_F), so each branch carries 21 uA in every mode. Both sw
 same NOFF and NOFF_B from pr_steer, whose no-input state is "tail on", so the fold share and the
 n tail can never disagree. The UGF ratios are 1.00 at every corner.
 
+## Power-down
+
+PD high turns every bias line to its off rail, so no branch of the buffer conducts and OUT is
+left to the load. It overrides both test pins, and the buffer works normally with PD undriven
+or VDDD absent. Leaving power-down gives the mode that the test pins ask for.
+
+PD enters pr_steer like the test pins, but its pull-down is a sink of 0.1 to 0.4 uA (two
+0.3u/10u hv nMOS with their gates on VDDD) instead of a 0.5 Mohm rhigh. PD is held high from
+VDDD logic through the chip's low-power states, where a resistor's 2 to 4 uA would be more than
+the buffer itself draws; the test pins are high only on a tester, which supplies their current.
+Two lv inverters make PDB and PDI. PDB is a third input of each test-pin decode, so in
+power-down neither test-pin shifter's input device conducts, and their X nodes are held low
+with no current in their pull-down stacks.
+
+The power-down shifter has the current-mirror form of the test-pin shifters without their
+always-on pull-down stack. Its input branch is limited by two 0.3u/10u devices on PDI (0.1 to
+0.5 uA), and the mirror gives three times that into XPD. In normal mode XPD is held low by a
+60 nA sink mirrored from the reference diode and, while VDDD is up, by an nMOS on PDB, so the
+shifter draws nothing. With VDDD absent only the sink is left, which keeps the buffer in normal
+mode. The shifter does not need the reference to power the buffer down. Two VDD inverters give
+PD_L and PD_H.
+
+In pr_bias VBN_T, VCN and VAB_N are clamped to VSS and VBP_T, VBP_F, VCP and VAB_P to VDD. A
+switch between the reference filter and VBN_T opens, so the reference diode keeps its 10 uA;
+the switch and the VBN_T clamp are driven by two cross-coupled NOR gates and never conduct
+together (doc/failures.md case 30). In pr_out GP is clamped to VDD and GN to VSS, so MPO and MNO
+are off. Everything else goes off through its gate line: the tails, the follower sources, the
+fold sources and the cascodes. No PD signal enters pr_input or pr_sum. VCS floats on its 7.4 pF
+and is started from either rail in the wake-up runs. With VAB_P and VAB_N at their rails the
+class-AB control pair carries nothing (review V4); with the VAB_P clamp released it still
+carried only 0.15 pA, because the stack has no current once VBN_T is clamped, but the clamps
+keep the state from resting on leakage.
+
+The pd bench (short transients, eleven runs a corner) prints the supply current of VDD and
+VDDD 10 us after PD rises, with the reference fed from its own source and the pins from their
+drivers, the worst of both test pins low and each one high; the current into OUT forced to 0.1 V
+and VDD-0.1 V with no load; the wake-up from PD's falling edge until OUT stays within 1 mV of
+its input, at 0.3 V and VDD-0.3 V, with VCS as it was, started at 0 V and at VDD, and with VDDD
+removed together with PD; and, for the record, the class-AB pair's current, the PD pin's current
+and the supply current with the reference off. Figures (RUN_PD, pr_input extracted):
+
+PD_TABLE
+
+Five power-down periods at a 20 us period (`make pd-toggle`, bench/pd_toggle.sp, PD high for
+10 us of each 20, inputs 0.3 V and VDD-0.3 V) gave every wake-up within TOGGLE_SS at ss_cold and
+TOGGLE_FF at ff_hot. At the end of every normal window both tails, read at pr_sum's fold nodes,
+and both output devices carried the current they had before the first power-down (least ratio
+1.000), so no toggle left a tail or the output stage off. The p tail is judged at 0.3 V only,
+since it has no path at VDD-0.3 V where the p-pair is off (run TOGGLE_RUN).
+
+The slowest wake-up is the one with VDDD removed, because XPD then falls on the 60 nA sink
+alone (about 1.4 us of the 1.9 to 2.4 us). With PD falling from VDDD logic the buffer is back
+within 0.8 to 1.2 us, set by the pMOS bias lines returning from VDD (VBP_T carries the follower
+sources' gates) and by VCS from a rail.
+
+The power-down circuits draw no static current in normal mode: the power row reads 1.220 mW
+before and after (NORMAL_RUNS).
+
+NORMAL_TABLE
+
 ## Compensation and phase margin
 
 Each output gate has a 1.2 pF cmim Miller capacitor in series with a 26-square rppd nulling

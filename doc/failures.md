@@ -221,3 +221,37 @@ benches. All on the schematic.
    which its Makefile does not allow. Fix: flow/run.sh drops MAKEFLAGS, MFLAGS and MAKELEVEL, and
    the Makefile starts both sign-off runs without them. Runs: `make -j2 tmctl-flow` (setup slack
    4.28 ns, hold 0.10 ns, no violation), then the CI run of commit 7feb26b.
+30. **A half-powered-down state with VDDD removed.** Symptom: PD high, then VDDD and the PD driver
+   taken to 0: the buffer stayed at 38 to 99 uA with OUT at mid-supply and the power-down
+   shifter's node XPD at 1.4 to 1.7 V, and the DC operating point with VDDD at 0 was the same state
+   (tt, ss_cold, ff_hot). Cause: with VDDD gone, XPD's only pull-down is the sink mirrored from the
+   reference diode. With PD_L and PD_H half-way, the switch between the reference filter and
+   VBN_T (gate PD_L) and the VBN_T clamp (gate PD_H) both conducted, pulled IBIAS down through
+   the 20 kohm filter and starved the sink, which kept XPD half-way. Fix: the switch and the clamp
+   driven by two cross-coupled NOR gates, which never turn both on; the pd bench's run 9 removes
+   VDDD in power-down and judges the wake-up (1.9 to 2.4 us). Runs: the fresh review's scratch
+   decks on the first circuit (design_review.rst V9), then `signoff sim ... pd` at the five corners.
+31. **Power-down dead without the reference.** Symptom: with IBIAS open, PD high changed nothing
+   (XPD at 0.01 to 0.04 V), and the unbiased buffer drew 0.9 uA at tt, 54 uA at ss_cold and 89 uA at
+   ff_hot through its floating output stage. Cause: the shifter's input branch was limited by a
+   device on the reference gate. Fix: two 0.3u/10u devices on PDI limit it instead; with the
+   reference off PD now gives 0.11 to 0.45 uA (pd.idd_noref_ua). Runs: the fresh review's scratch
+   decks, then the pd bench's run 10 at the five corners.
+32. **A planted fault that no pd row saw.** Symptom: the first planned fault, the VAB_P clamp's
+   gate on PD_H, left every pd figure as it was (0.175 uA, the class-AB pair at 0.15 pA, wake-up
+   1.30 us at tt and 1.87 us at ss_cold). Cause: with VBN_T clamped the class-AB stack carries no
+   current, so VAB_P floats to VDD by itself; the pair conducts only with a current in the stack,
+   which this circuit never has in power-down. Fix: the planted fault is now the GN clamp's gate on
+   PD_L. GN is then held at VSS in normal mode and OUT can't come down to an input at 0.3 V
+   (wake-up reads the run's 6 us), and GN floats in power-down (6.6 mA into OUT at VDD-0.1 V).
+   Runs: `signoff sim ... pd` on patched copies at tt and ss_cold (first fault), then at the five
+   corners (second).
+33. **ngspice's timestep collapsed at IBIAS.** Symptom: "Timestep too small, trouble with node
+   ibias" at a PD edge in some pd runs: at tt with a 200 ns step limit, at tt and sf_hot with
+   20 ns, in the fault copies and in the review's scratch runs, in a different run each time.
+   Cause: with the VBN_T switch open, the node between it and the rppd filter (VBN_R) held only a
+   drain junction. The same run passed with an ideal 20 kohm resistor in place of the rppd, or with
+   20 fF on the node. Fix: VBN_R gets a 10 fF wire-load estimate, for the wire that is there, and
+   the bench keeps a 20 ns step limit. Runs: the failing run alone in ngspice with each change,
+   then `signoff sim ... pd` at the five corners with the core extracted and with it as its
+   schematic, and on the fault copy.

@@ -38,40 +38,18 @@ import sys
 import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
-from measure.tables import BadInput, column, fail, read, show  # noqa: E402
+from measure.sweep import Missing, points as sweep_points  # noqa: E402
+from measure.tables import BadInput, fail, read, show  # noqa: E402
 
-COLUMNS = ("vin", "ok", "vos", "vcs", "c10k", "c100k", "c1m", "g10k", "g100k", "g1m")
+COLUMNS = ("vin", "vos", "vcs", "c10k", "c100k", "c1m", "g10k", "g100k", "g1m")  # and ok
 POSITIVE = ("vcs", "c10k", "c100k", "c1m")
 FAILING = [("cin_min_ff", "0"), ("cin_max_ff", "1e9")]
 
 
-class Missing(BadInput):
-    """Levels that were not measured; k of the expected points."""
-
-    def __init__(self, k, reason):
-        super().__init__(reason)
-        self.k = k
-
-
 def points(table, expect, vos_max=0.02, path=""):
     """Columns {name: array}, sorted by vin, of a fully measured sweep of `expect` levels."""
-    try:
-        cols = {n: column(table, n, path) for n in COLUMNS}
-    except BadInput as e:
-        raise Missing(expect, str(e))
-    rows = len(cols["ok"])
-    if rows > expect:
-        raise Missing(expect, f"{path}: {rows} rows for {expect} points: not this sweep")
-    good = cols["ok"] == 1
-    for n in COLUMNS:
-        good &= np.isfinite(cols[n])
-    for n in POSITIVE:
-        good &= cols[n] > 0
-    good &= np.abs(cols["vos"]) <= vos_max
-    k = expect - np.count_nonzero(good)
-    if k:
-        bad = ", ".join(f"row {r + 1}" for r in np.flatnonzero(~good))
-        raise Missing(k, f"{path}: {k} of {expect} points missing ({rows} rows; bad: {bad or '-'})")
+    cols = sweep_points(table, COLUMNS, expect, path, positive=POSITIVE,
+                        within={"vos": vos_max})
     order = np.argsort(cols["vin"], kind="stable")
     p = {n: cols[n][order] for n in COLUMNS}
     if np.any(np.diff(p["vin"]) <= 0):

@@ -40,8 +40,10 @@ class Missing(BadInput):
         self.k = k
 
 
-def points(table, names, expect, path=""):
-    """Columns {name: array} of a fully measured sweep of `expect` points, else Missing."""
+def points(table, names, expect, path="", positive=POSITIVE, within=None):
+    """Columns {name: array} of a fully measured sweep of `expect` points, else Missing. A value
+    of a column in `positive` must be above 0, and of a column in `within` ({name: bound}) no
+    further than its bound from 0."""
     try:
         cols = {n: column(table, n, path) for n in ("ok",) + names}
     except BadInput as e:
@@ -52,8 +54,10 @@ def points(table, names, expect, path=""):
     good = cols["ok"] == 1
     for n in names:
         good &= np.isfinite(cols[n])
-        if n in POSITIVE:
+        if n in positive:
             good &= cols[n] > 0
+        if within and n in within:
+            good &= np.abs(cols[n]) <= within[n]
     k = expect - np.count_nonzero(good)
     if k:
         bad = ", ".join(f"row {r + 1}" for r in np.flatnonzero(~good))

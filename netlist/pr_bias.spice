@@ -59,7 +59,7 @@ XNC4 CLG SWG VSS VSS sg13_hv_nmos w=0.3u l=0.45u            ; as XNC1
 XMPC1 VBN_T CLG VSS VSS sg13_hv_nmos w=0.3u l=0.45u         ; gate loads only, any size holds them
 XMPC2 VCN   PD_H VSS VSS sg13_hv_nmos w=0.3u l=0.45u        ; as XMPC1
 XMPC3 VAB_N PD_H VSS VSS sg13_hv_nmos w=0.3u l=0.45u        ; as XMPC1
-XMPC4 VBP_T PD_L VDD VDD sg13_hv_pmos w=1u l=0.4u           ; 6 pF of follower-source gates, cleared in about 0.1 us
+XMPC4 VBP_T PD_L VDD VDD sg13_hv_pmos w=1u l=0.4u           ; wider: VBP_T carries about 4 pF of gates, mostly the follower sources'
 XMPC5 VBP_F PD_L VDD VDD sg13_hv_pmos w=0.6u l=0.4u         ; as XMPC1
 XMPC6 VCP   PD_L VDD VDD sg13_hv_pmos w=0.6u l=0.4u         ; as XMPC1
 XMPC7 VAB_P PD_L VDD VDD sg13_hv_pmos w=0.6u l=0.4u         ; as XMPC1

@@ -109,7 +109,7 @@ XMPD6 XPD PDB VSS VSS sg13_hv_nmos w=0.3u l=0.45u    ; clamps XPD while PD is lo
 XCXPD XPD VSS cap_cmim w=5u l=5u                     ; as XCXN
 
 * power-down outputs, PD_L and PD_H
-XIPDP PD_L XPD VDD VDD sg13_hv_pmos w=0.6u l=0.4u    ; as XIXNP
+XIPDP PD_L XPD VDD VDD sg13_hv_pmos w=0.6u l=0.4u    ; nine gate inputs, tens of ns are enough
 XIPDN PD_L XPD VSS VSS sg13_hv_nmos w=0.3u l=0.45u   ; as XIXNN
 XOPDP PD_H PD_L VDD VDD sg13_hv_pmos w=1.2u l=0.4u   ; five clamp and gate inputs in pr_bias and pr_out
 XOPDN PD_H PD_L VSS VSS sg13_hv_nmos w=0.6u l=0.45u  ; as XOPDP

@@ -9,16 +9,18 @@ transitions meet at every supply, process and temperature and the total gm stays
 switch on the n tail makes the n-pair's turn-off sharp. A folded-cascode summing stage with
 floating class-AB control drives a class-AB common-source output with Miller compensation. Two
 test pins switch either tail off, sequenced by a small controller (rtl/pr_tmctl.sv) that passes
-through normal mode between the single-pair modes. Every block is hand-written SPICE on the kit;
+through normal mode between the single-pair modes. A power-down pin, PD, clamps every bias line
+to its off rail and leaves OUT high-impedance, at 0.16 to 0.52 uA. Every block is hand-written SPICE on the kit;
 the input core pr_input is drawn and is simulated as extracted. A Verilog-A model
 (model/poise_rail.va), fitted at each corner from transistor runs, serves the records too long
 for transistors. The reference manual is doc/datasheet.md.
 
 ```
  IBIAS (10 uA in) -> pr_bias -- VBN_T VBP_T VBP_F VCP VCN VAB_P VAB_N VCS --> all blocks
- VDDD (1.2 V) -+         (bias lines, class-AB stacks, VCS replica stack)
+ VDDD (1.2 V) -+         (bias lines, class-AB stacks, VCS replica stack, power-down clamps)
  TM_NOFF ------+-> pr_steer -- NOFF NOFF_B POFF POFF_B (VDD levels) --> pr_input, pr_sum
- TM_POFF ------+
+ TM_POFF ------+            -- PD_H PD_L (VDD levels) --> pr_bias, pr_out
+ PD -----------+
  (TM_NOFF, TM_POFF driven by pr_tmctl from the tester's clk, rst_n, mode_req[1:0]; VDDD logic)
  INP -+---------> pr_input: n-pair + current switch (VCS) -- DN1 DN2 -> pr_sum: folded cascode -- GP -> pr_out -> OUT
  INN -+   followers MS1/MS2 -> p-pair ------------------- DP1 DP2 ->   + floating class-AB  -- GN ->  + Miller
@@ -66,6 +68,11 @@ that are not met, and the parts not built yet, stand on `signoff/pending` (below
 |---|---|---|---|---|
 | random hand-over step, 3 sigma of 20 samples (offstep.dvos_mv), tt and ff_hot | +-3.6 mV | ff_hot: 3.29 mV (tt 3.00 mV) | extracted | met |
 | THD in every one of 20 mismatch samples (thd_mismatch), tt and ff_hot | <= -60 dB | ff_hot: -63.6 dB (tt -64.7 dB) | extracted | met |
+| the same at ss_cold, sf_hot and fs_hot (thd_mismatch_3v0) | <= -60 dB | fs_hot: -62.3 dB (ss_cold -63.7, sf_hot -62.6 dB) | extracted | met |
+| power-down supply current, tt (pd_idd_tt, bench pd) | <= 1 uA | tt: 0.32 uA | extracted | met |
+| power-down supply current, every corner (pd_idd) | <= 5 uA | ff_hot: 0.52 uA | extracted | met |
+| OUT current in power-down, OUT at 0.1 V and VDD-0.1 V (pd_leak) | <= 1 uA | ff_hot: 0.018 uA | extracted | met |
+| wake-up to within 1 mV (pd_wake) | <= 5 us | ss_cold: 2.43 us (VDDD removed; 1.19 us from PD) | extracted | met |
 | follow error at every corner (follow_err_all) | <= 2 mV | ff_hot: 0.27 mV | extracted | met |
 | switched-off tail current (noff_tail, poff_tail) | <= 1 % | ff_hot: 0.0008 % | extracted | met |
 | UGF in the switched-off pair's own range (noff_ugf, poff_ugf) | <= 5 % | 0 % at every corner | extracted | met |
@@ -76,27 +83,31 @@ that are not met, and the parts not built yet, stand on `signoff/pending` (below
 | the model's gm max/min, VCM 0 to VDD (model_gm_ratio, bench model_gm) | <= 1.4 | ff_hot: 1.137 (tt 1.081) | model | met |
 
 Recorded with the rows, gating nothing: the largest overshoot of the follow staircase
-(follow.overshoot_mv) is 13.5 mV at tt and 26.2 mV at ff_hot, and the hand-over level's kick on
-the thd bench's sine (thd.vcs_kick_mv) 6.8 to 8.3 mV.
+(follow.overshoot_mv) is 13.5 mV at tt and 26.2 mV at ff_hot, the hand-over level's kick on
+the thd bench's sine (thd.vcs_kick_mv) 6.8 to 8.3 mV, and in power-down the PD pin draws 0.11 to
+0.41 uA from its driver (pd.pd_pin_ua) and the buffer 0.11 to 0.45 uA with the reference off
+(pd.idd_noref_ua).
 
 pr_input as drawn: DRC clean (the kit's KLayout deck), LVS match (Magic and netgen), 306.9 um by
 191.8 um. Planted faults, each caught in the CI run: the tail switches' polarity swapped (fails
 testmode_n and poff_ugf), a 10 kohm leak from VDD (fails power), the VCS replica's sink at 0.7
 instead of 0.35 of the tail replica's current (fails model_gm_ratio, 1.57 to 1.66 at the five corners), the controller's
-make-before-break wait dropped (fails tmctl_bench), and one n-pair finger on the wrong input in
-the layout (fails pr_input's LVS).
+make-before-break wait dropped (fails tmctl_bench), the power-down clamp on GN with its gate on
+the wrong phase of PD (fails pd_wake), and one n-pair finger on the wrong input in the layout
+(fails pr_input's LVS).
 
 Not met or not built, with the reason (also on `signoff/pending`): the hand-over step over 100
 samples (`make mismatch-step`) reads 3.03 mV at tt and 3.29 mV at ff_hot (abs(mean) + 3 sigma)
 against an aim of 3.0 mV; three attempts on the summing stage's bottom mirror cut it below
-3.0 mV but cost 1.6 to 2.3 dB of THD, so none is kept (doc/design.md). The power-down mode, the
-drawing of the other four blocks and of the top with its LEF, and the model's fit for THD are
-planned and not built. The specification's own-script measurement of LU.b and of the wide-metal
+3.0 mV but cost 1.6 to 2.3 dB of THD, so none is kept (doc/design.md). The drawing of the other
+four blocks and of the top with its LEF, the model's fit for THD and the model's PD pin are
+planned and not built; the model keeps its nine pins. The specification's own-script measurement of LU.b and of the wide-metal
 spaces is not written, because signoff's DRC applies the kit's rules (LU.b, M1.e to M5.e, TM2.bR)
 to every drawn block and the project writes no second check of what signoff checks. The
 controller's flow runs without the flow's own `make lvs`, which fails as installed. The model's
 THD is 5 to 17 dB below the transistors' at 100 kHz (no input capacitance or output-stage
-nonlinearity in the model), so its THD records are a lower bound.
+nonlinearity in the model), so its THD records are a lower bound. The input capacitance has been
+measured against the input level (`make cin`, doc/design.md) for that fit.
 
 The datasheet (`doc/datasheet.md`) has the electrical characteristics at the five corners and
 the main curves: `doc/gm_vcm.png`, `doc/ugf_pm_vcm.png` and `doc/follow_tt.png` from the CI run
@@ -108,14 +119,17 @@ with the extracted core, `doc/thd_freq.png` (the model on that run's cards with 
 | pin | what |
 |---|---|
 | VDD, VSS | 3.0 to 3.6 V analog supply, ground |
-| VDDD | 1.08 to 1.32 V supply of the test pins (may be absent) |
+| VDDD | 1.08 to 1.32 V supply of the test pins and PD (may be absent) |
 | INP, INN | non-inverting and inverting inputs, 0 V to VDD |
 | OUT | output; rated load 5 pF in parallel with 20 kohm to VDD/2 |
 | IBIAS | 10 uA reference flowing into the pin |
 | TM_NOFF, TM_POFF | VDDD logic, pulled down on chip |
+| PD | VDDD logic, pulled down on chip: high powers the buffer down |
 
-Modes: both test pins low, both high, or VDDD absent: normal (both tails on). TM_NOFF alone high:
-the p-pair works alone. TM_POFF alone high: the n-pair works alone. The test-mode controller
+Modes: PD high powers the buffer down whatever the test pins ask for (OUT high-impedance, 0.16
+to 0.52 uA from VDD and VDDD). With PD low or undriven: both test pins low, both high, or VDDD
+absent: normal (both tails on). TM_NOFF alone high: the p-pair works alone. TM_POFF alone high:
+the n-pair works alone. The test-mode controller
 `pr_tmctl` (doc/tmctl.md) drives the two pins from a tester's two-bit request and passes through
 normal for 64 clock cycles between the single-pair modes, so one pair always works.
 
@@ -127,20 +141,24 @@ module with the kit's PCells, python3 with numpy, scipy and pytest (matplotlib f
 **`signoff`, the project's sign-off tool**. Only a `signoff run` that ends **SIGNOFF PASS** is
 signed off; SIGNOFF OPEN means every failure is on `signoff/pending`.
 
-    make run     # main job: the buffer following the telemetry staircase at typical; prints the
-                 # figures and writes build/follow_tt.png
+    make run     # main job: the buffer following the telemetry staircase at typical, the input
+                 # core drawn and extracted, the other blocks as schematics; prints the figures
+                 # and writes build/follow_tt.png
     make test    # the test command: pytest, the input core's layout, then signoff run on
                  # signoff/poise_rail.toml and signoff/pr_input.toml side by side; fails on
                  # SIGNOFF FAIL or ERROR
 
-`.ci/run` installs what it uses and runs `make test`.
+Both install the Python packages of requirements.txt first (`make deps`) and draw the input core
+they simulate. `.ci/run` checks the tools, then runs `make run` and `make test` from its clean
+clone.
 
 Outside CI, with results recorded in doc/design.md and doc/datasheet.md: `make crossings` (the
 shortest bench of each block at the crossings of the ranges), `make mismatch-step` (the hand-over
 step over 100 samples), `make step-groups` (the step split by device groups), `make tracking`,
 `make devices`, `make model-fit model-cards` (the model's cards at the five corners),
 `make model-thd` and `make model-spectrum` (the model's THD against frequency and swing, and a
-long spectrum), `make tmctl-flow` (the controller through the flow alone), `make cin` (the input
+long spectrum), `make tmctl-flow` (the controller through the flow alone), `make pd-toggle` (five
+power-down periods at ss_cold and ff_hot), `make cin` (the input
 capacitance against the input level at tt and ss_cold, from `bench/records.toml`, the sign-off
 configuration plus the benches kept out of CI) and `make plots`.
 
@@ -157,8 +175,8 @@ configuration plus the benches kept out of CI) and `make plots`.
   cmrr, follow, startup), the project's offstep, iq and vcsinit, and core (the drawn core alone);
   `harness.inc`, `servo.inc` and `cm_sweep.inc` are shared fragments; the model benches' runs
   (`model_fixture.inc`, `model_op.inc`, `model_sweep.inc`, `model_runs.inc`, `model_gm.inc`);
-  the controller's benches (`tmctl_sim`, `tmctl_reset`); outside CI, `cin` (with `cin_sweep.inc`,
-  run from `records.toml`).
+  the controller's benches (`tmctl_sim`, `tmctl_reset`); `pd` (power-down); outside CI, `cin`
+  (with `cin_sweep.inc`) and `pd_toggle`, run from `records.toml`.
 - `measure/`: THD by coherent FFT, settling and overshoot, recovery, sweep figures, the model's
   fit and its two benches (model, model_gm), the controller's checker and the flow's figures
   (numpy, scipy); tests in `tests/`.

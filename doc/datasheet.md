@@ -8,13 +8,15 @@ one follower Vsg, and a replica stack in the bias block places VCS one follower 
 p-pair's edge, so the total input gm stays within 16% of flat at every corner. A folded-cascode
 summing stage with floating class-AB control drives a class-AB common-source output with Miller
 compensation. Two test pins switch either tail off so that a tester can measure each pair alone;
-a small controller in the test-pin domain sequences them.
+a small controller in the test-pin domain sequences them. A power-down pin turns every bias line
+off and leaves the output high-impedance.
 
 ```
  IBIAS (10 uA in) -> pr_bias -- bias lines, class-AB stacks, VCS replica stack --> all blocks
- VDDD (1.2 V) -+
+ VDDD (1.2 V) -+         (power-down clamps on every bias line)
  TM_NOFF ------+-> pr_steer -- NOFF NOFF_B POFF POFF_B (VDD levels) --> pr_input, pr_sum
- TM_POFF ------+
+ TM_POFF ------+            -- PD_H PD_L (VDD levels) --> pr_bias, pr_out
+ PD -----------+
  (TM_NOFF, TM_POFF driven by pr_tmctl from the tester's clk, rst_n, mode_req[1:0]; VDDD logic)
  INP -+---------> pr_input: n-pair + current switch (VCS) -- DN1 DN2 -> pr_sum: folded cascode -- GP -> pr_out -> OUT
  INN -+   followers MS1/MS2 -> p-pair ------------------- DP1 DP2 ->   + floating class-AB  -- GN ->  + Miller
@@ -30,22 +32,26 @@ blocks as their schematics; "model" is `model/poise_rail.va` on the card fitted 
 | pin | direction | description |
 |---|---|---|
 | VDD, VSS | supply | analog supply 3.0 to 3.6 V, ground |
-| VDDD | supply | test-pin supply 1.08 to 1.32 V; may be absent (normal mode) |
+| VDDD | supply | supply of the test pins and PD, 1.08 to 1.32 V; may be absent (normal mode) |
 | INP, INN | input | non-inverting and inverting inputs, 0 V to VDD; INN is tied to OUT as a buffer |
 | OUT | output | rated load 5 pF in parallel with 20 kohm to VDD/2 |
 | IBIAS | input | 10 uA reference current flowing into the pin |
 | TM_NOFF | input | VDDD logic, pulled down: high switches the n tail off (p-pair alone) |
 | TM_POFF | input | VDDD logic, pulled down: high switches the p tail off (n-pair alone) |
+| PD | input | VDDD logic, pulled down: high powers the buffer down, over both test pins |
 
 ## Modes
 
-| TM_NOFF | TM_POFF | mode |
-|---|---|---|
-| 0 | 0 | normal, both tails on |
-| 1 | 0 | p-pair alone |
-| 0 | 1 | n-pair alone |
-| 1 | 1 | normal |
-| VDDD absent | | normal |
+| PD | TM_NOFF | TM_POFF | mode |
+|---|---|---|---|
+| 0 | 0 | 0 | normal, both tails on |
+| 0 | 1 | 0 | p-pair alone |
+| 0 | 0 | 1 | n-pair alone |
+| 0 | 1 | 1 | normal |
+| 1 | any | any | power-down: every bias line off, OUT high-impedance |
+| VDDD absent | | | normal |
+
+An undriven PD reads low. Leaving power-down gives the mode that the test pins ask for.
 
 No pin state, supply order or power-up leaves both tails off. A direct change from one
 single-pair mode to the other would leave both tails off while the idle tail restarts (up to
@@ -84,7 +90,7 @@ the transistor runs that the model bench makes at each corner (its fit.txt).
 | slew rate, n-pair range | 0.8 V steps between VDD-1.0 V and VDD-0.2 V, fall / rise | 8.5 (ss_cold, fall) | 9.4 / 12.1 | 13.5 (ff_hot, rise) | V/us | extracted, model bench |
 | output to rail | open loop, 50 mV overdrive, rated load, low / high side | | 11 / 14 | 17 (fs_hot, high side) | mV | extracted, model bench |
 | THD | 100 kHz, 0.2 V to VDD-0.2 V | | -67.9 | -65.2 (ss_cold) | dB | extracted, thd |
-| THD under mismatch | as above, each of 20 samples at tt and ff_hot | | -64.7 worst | -63.6 (ff_hot) | dB | extracted, thd |
+| THD under mismatch | as above, worst of 20 samples at each corner | | -64.7 | -62.3 (fs_hot) | dB | extracted, thd |
 | input offset, 3 sigma | VCM = VDD/2, 50 samples, tt only | | 5.8 | | mV | extracted, offset |
 | hand-over step, abs(mean) + 3 sigma | offset at 0.5 V minus offset at VDD-0.5 V, 20 samples | | 3.00 | 3.29 (ff_hot) | mV | extracted, offstep |
 | CMRR | DC, VCM 0.2 V to VDD-0.2 V, tt only | | 98.5 | | dB | extracted, cmrr |
@@ -101,13 +107,42 @@ the transistor runs that the model bench makes at each corner (its fit.txt).
 | tail turn-off | pin edge to 10% of the tail current, VCM = 0.5 V | 36 (ff_hot, n) | 40 / 42 | 74 (sf_hot, p) | ns | extracted, model bench |
 | tail restart | pin edge to 90% of the tail current, VCM = 0.5 V, n / p | 52 (ff_hot, n) | 58 / 182 | 194 (ss_cold, p) | ns | extracted, model bench |
 
+## Power-down
+
+With PD high every bias line is clamped to its off rail (VBN_T, VCN and VAB_N to VSS, VBP_T,
+VBP_F, VCP and VAB_P to VDD), GP to VDD and GN to VSS, so no branch conducts and OUT is left to
+the load. The reference input stays connected to its diode. PD works with VDDD present, with or
+without the reference; with VDDD absent the buffer is in normal mode. Figures from the pd bench
+(RUN_PD, extracted), rated load, input through 1 kohm:
+
+| parameter | conditions | min | typ (tt) | max | unit |
+|---|---|---|---|---|---|
+| supply current in power-down | VDD and VDDD, 10 us after PD rises, test pins low or either high | 0.16 (ss_cold) | 0.32 | 0.52 (ff_hot) | uA |
+| supply current in power-down, no reference | as above, IBIAS open | 0.11 (ss_cold) | 0.26 | 0.45 (ff_hot) | uA |
+| OUT current in power-down | OUT at 0.1 V and at VDD-0.1 V, no load | | 0.010 | 0.018 (ff_hot) | uA |
+| wake-up | PD falling to OUT within 1 mV, inputs 0.3 V and VDD-0.3 V, VCS as it was or at either rail | 0.97 (ff_hot) | 1.07 | 1.19 (ss_cold) | us |
+| wake-up, VDDD removed | VDDD and PD falling together | 1.87 (sf_hot) | 2.16 | 2.43 (ss_cold) | us |
+| PD input current | PD at VDDD | 0.11 (ss_cold) | 0.25 | 0.41 (ff_hot) | uA |
+| normal-mode current of the power-down circuits | | | 0 | | |
+
+The supply current counts VDD and VDDD; the 10 uA reference and the pin drivers have their own
+sources. A test pin held high draws 1.3 to 3.8 uA from its driver through its 0.5 Mohm pull-down,
+in power-down as in normal mode; PD's pull-down is a current-limited sink, because PD is held
+high from VDDD logic through the chip's low-power states. Wake-up is the time from PD's falling
+edge until OUT stays within 1 mV of its input; the worst case is VDDD removed together with PD,
+where the power-down shifter's node falls on its 60 nA sink alone. Five power-down periods at
+a 20 us period (`make pd-toggle`) woke within 0.90 us (ss_cold) and 0.75 us (ff_hot) each time,
+with both tails and the output devices back at their currents.
+
 ## Hand-over step and THD under mismatch
 
 An offset that the p path has and the n path has not makes the output step as the signal crosses
 VCS. A rectangular error of height D on the full-scale sine carries harmonics of up to about
 0.29 D, so -60 dB of THD allows a step of 3.6 mV. The step's 3 sigma over the rows' 20 fixed-seed
 samples is 3.00 mV at tt and 3.29 mV at ff_hot, and THD stays at -63.6 dB or better in each of the same samples at
-tt and ff_hot (CI run). Over 100 samples (`make mismatch-step`, extracted core, this design) the
+tt and ff_hot (CI run). At the three 3.0 V corners, where the nominal THD is lowest, the worst of
+20 samples is -63.7 dB (ss_cold), -62.6 dB (sf_hot) and -62.3 dB (fs_hot), 2.3 dB inside the
+limit at fs_hot. Over 100 samples (`make mismatch-step`, extracted core, this design) the
 step's mean is -0.003 mV at tt and +0.09 mV at ff_hot, within the sampling error of the nominal
 step, and abs(mean) + 3 sigma is 3.03 mV at tt and 3.29 mV at ff_hot. The largest share left is
 the summing stage's bottom mirror (0.44 mV at tt and 0.52 mV at ff_hot of about 1.0 mV sigma);
@@ -190,7 +225,8 @@ SIGNOFF PASS in the CI run of commit 7feb26b, core.gm_ratio 1.107 / 1.151 / 1.15
 `model/cards/poise_rail_CORNER.lib`, written by the model bench from transistor runs at that
 corner (doc/design.md gives the runs and equations). The model's defaults are the tt card. Load
 it in ngspice with `osdi poise_rail.osdi` after `openvaf model/poise_rail.va`, then `.include` a
-card and instantiate `N1 VDD VSS VDDD INP INN OUT IBIAS TM_NOFF TM_POFF poise_rail_tt`.
+card and instantiate `N1 VDD VSS VDDD INP INN OUT IBIAS TM_NOFF TM_POFF poise_rail_tt`. The model
+has no PD pin yet (signoff/pending), so it stands for the buffer in normal and test modes only.
 
 Open-loop UGF, transistors / model, MHz, at the five comparison points (model bench, CI run):
 

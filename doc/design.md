@@ -141,9 +141,19 @@ the mirror's share altogether is a p-side current switch, like the n side's, whi
 mirror's current constant across the hand-over; it changes the architecture and is not built.
 
 The drawn devices are several PCell instances each, so the length term averages over them, and
-the extracted figure is a little below the schematic's. THD under mismatch (thd bench, 20
-samples, CI run) is -64.7 dB worst at tt and -63.6 dB worst at ff_hot, and the rows' offset_step
-reads 3.00 mV at tt and 3.29 mV at ff_hot (abs(mean) + 3 sigma of 20).
+the extracted figure is a little below the schematic's. The rows' offset_step reads 3.00 mV at
+tt and 3.29 mV at ff_hot (abs(mean) + 3 sigma of 20).
+
+THD under mismatch was first judged at tt and ff_hot only (thd_mismatch), where the step is
+largest, but the 3.0 V corners have the lowest nominal THD, and another draw of 40 samples had
+read -61.6 dB at fs_hot (-60.8 dB over 100 samples there). The project row thd_mismatch_3v0 holds
+the same bound over 20 samples at ss_cold, sf_hot and fs_hot. Worst sample at each corner (thd
+bench, 20 samples, THD_MM_RUN):
+
+| corner | nominal THD | worst of 20 samples | sample | margin to -60 dB |
+|---|---|---|---|---|
+THD_MM_TABLE
+
 
 ## The hand-over level's kick
 
@@ -167,11 +177,11 @@ the switch gates held at their operating point, and with the 1 kohm input resist
 | Rinp shorted | 37.3 | -72.28 | 32.5 | -68.74 |
 | both | 0 | -72.58 | 0 | -68.96 |
 
-The 1 kohm source is worth 3.6 to 4.6 dB and the kick 0.1 to 0.2 dB. The source's share most
-likely comes from the input capacitance, which changes across the hand-over as the n-pair's
-channel appears and vanishes, so that its charging current makes a distortion voltage across
-Rinp (not shown separately). It belongs to pr_input's n-pair area, which the random step sets,
-and is left as it is.
+The 1 kohm source is worth 3.6 to 4.6 dB and the kick 0.1 to 0.2 dB. The source's share comes
+from the input capacitance, which changes with the input level, so that its charging current
+makes a distortion voltage across Rinp. This section first put that change on the n-pair's
+channel at the hand-over without measuring it; the measurement (section Input capacitance
+against the input level) finds the largest change near the top of the range instead.
 
 Kick and THD at 100 kHz before and after (before: scratch copies of the thd bench with VCS
 written, on the previous landing's design; after: the thd bench's vcs_kick_mv and thd_db in the
@@ -184,6 +194,38 @@ CI run):
 | ff_hot | 41.0 | 8.3 | -67.27 | -67.46 |
 | sf_hot | 34.5 | 6.8 | -65.41 | -65.59 |
 | fs_hot | 36.1 | 7.2 | -65.16 | -65.31 |
+
+### Input capacitance against the input level
+
+`make cin` (bench/cin.sp, run from bench/records.toml; measure/cin.py) holds the buffer in unity
+gain at the rated load and drives INP through the 1 kohm source. At every input level from
+0.2 V to VDD-0.2 V in 50 mV steps an ac analysis reads C = Im(I/V(INP))/(2 pi f) from the current
+through the source. Figures at 100 kHz (`make cin` on commit d01392f, tt and ss_cold, pr_input
+extracted):
+
+| corner | VCS | C at 0.2 V | hand-over bump, peak | above the hand-over | floor, level | at VDD-0.2 V | half of the rise at |
+|---|---|---|---|---|---|---|---|
+| tt | 1.945 V | 651 fF | +197 fF (+37%), 1.90 V | 48 fF under the p side | 484 fF, 2.30 V | 1971 fF (+308%) | 2.60 V |
+| ss_cold | 1.391 V | 637 fF | +217 fF (+39%), 1.35 V | 57 fF under the p side | 492 fF, 1.90 V | 1943 fF (+295%) | 2.20 V |
+
+![input capacitance against the input level](cin_level.png)
+
+The capacitance changes in three places. Below VCS it drifts down slowly (651 to 533 fF at tt
+between 0.2 and 1.6 V): the n-pair is off, and its gate-to-bulk depletion capacitance, which
+nothing bootstraps, falls with the gate voltage. At the hand-over it rises by about 0.2 pF over
+0.35 V around VCS, because the n-pair's channel forms while its tail node TN barely follows yet
+(TN's gain 0.27 at the peak); above, TN follows with a gain near 0.82 and C settles 50 to 60 fF
+under its p-side value. The largest change is near the top: from about VDD-1.0 V, over 0.4 V,
+C rises by about 1.45 pF, four times its floor. There the follower MS1's source meets VDD, its
+current source MS3 runs out of headroom, the follower's gain falls from 0.996 to 0, and MS1's
+gate sees its 1.46 pF of gate-to-well capacitance against a well pinned near VDD. The gate
+capacitances of MS1 and MN1 account for the whole schematic figure within 9 fF at every level
+(scratch copies of the bench on the schematic core that read both devices' capacitances and the
+gains of GPP and TN); the extraction adds 8 to 63 fF of wiring.
+
+At 10 kHz C is the same within 0.13%, and at 1 MHz up to 6% higher where the follower loses its
+gain; the conductance is at most 2% of the admittance. Which share of the source's 3.6 to 4.6 dB
+each change makes is not split here: the model's fit for THD takes this measured curve.
 
 ### Step response overshoot
 
@@ -261,19 +303,28 @@ its input, at 0.3 V and VDD-0.3 V, with VCS as it was, started at 0 V and at VDD
 removed together with PD; and, for the record, the class-AB pair's current, the PD pin's current
 and the supply current with the reference off. Figures (RUN_PD, pr_input extracted):
 
-PD_TABLE
+| figure | tt | ss_cold | ff_hot | sf_hot | fs_hot |
+|---|---|---|---|---|---|
+| supply current, worst of the test pins low and each high (idd_ua) | 0.318 uA | 0.164 | 0.523 | 0.239 | 0.268 |
+| supply current with the reference off (idd_noref_ua) | 0.256 uA | 0.112 | 0.447 | 0.166 | 0.197 |
+| OUT current at 0.1 V and VDD-0.1 V, worse of the two (out_leak_ua) | 9.7 nA | 6.6 | 18.1 | 13.5 | 12.8 |
+| wake-up from PD, worst of six runs | 1.07 us | 1.19 | 0.97 | 1.02 | 1.05 |
+| wake-up with VDDD removed together with PD | 2.16 us | 2.43 | 1.97 | 1.87 | 2.00 |
+| class-AB control pair (abpair_ua) | 0.5 pA | below 0.001 pA | 313 pA | 175 pA | 109 pA |
+| PD pin current from its driver (pd_pin_ua) | 0.25 uA | 0.11 | 0.41 | 0.15 | 0.19 |
 
 Five power-down periods at a 20 us period (`make pd-toggle`, bench/pd_toggle.sp, PD high for
-10 us of each 20, inputs 0.3 V and VDD-0.3 V) gave every wake-up within TOGGLE_SS at ss_cold and
-TOGGLE_FF at ff_hot. At the end of every normal window both tails, read at pr_sum's fold nodes,
+10 us of each 20, inputs 0.3 V and VDD-0.3 V) gave every wake-up within 0.90 us at ss_cold and
+0.75 us at ff_hot. At the end of every normal window both tails, read at pr_sum's fold nodes,
 and both output devices carried the current they had before the first power-down (least ratio
 1.000), so no toggle left a tail or the output stage off. The p tail is judged at 0.3 V only,
-since it has no path at VDD-0.3 V where the p-pair is off (run TOGGLE_RUN).
+since it has no path at VDD-0.3 V where the p-pair is off (`make pd-toggle` on commit d01392f,
+pr_input extracted).
 
 The slowest wake-up is the one with VDDD removed, because XPD then falls on the 60 nA sink
-alone (about 1.4 us of the 1.9 to 2.4 us). With PD falling from VDDD logic the buffer is back
-within 0.8 to 1.2 us, set by the pMOS bias lines returning from VDD (VBP_T carries the follower
-sources' gates) and by VCS from a rail.
+alone, which adds 1.1 to 1.5 us. With PD falling from VDDD logic the buffer is back within 0.7
+to 1.2 us, set by the pMOS bias lines returning from VDD (VBP_T carries the follower sources'
+gates) and, in the slowest case, by VCS started at 0 V.
 
 The power-down circuits draw no static current in normal mode: the power row reads 1.220 mW
 before and after (NORMAL_RUNS).
@@ -470,7 +521,9 @@ are listed in the step's section above.
 - VCS still moves by 7 to 8 mV on the 100 kHz sine and 14 to 19 mV on a full-scale step as the
   switch gates' charge comes and goes; the THD it costs is 0.1 to 0.2 dB.
 - The 1 kohm source resistor on the inputs' changing capacitance costs 3.6 to 4.6 dB of THD at
-  100 kHz, the largest single mechanism at the input (section The hand-over level's kick).
+  100 kHz, the largest single mechanism at the input. The capacitance changes most near the top
+  of the range, where the followers stop following (section Input capacitance against the input
+  level).
 - The layout is a first floorplan: 306.9 um by 191.8 um with an empty corner, wiring at a wide
   space to keep the differential nets apart.
 
@@ -549,6 +602,12 @@ LVS (`make lvs`) fails as installed and is not run.
 - The thd bench records one period after 2.5 us from the operating point at VDD/2, not five
   periods after settling; it gives the five-period figure to 0.001 dB (section CI time).
 - The project row model_gm_ratio reads a short bench of its own (model_gm), not the model bench.
+- Power-down: PD_H and PD_L go to pr_bias and pr_out only, since the tails, follower sources and
+  fold sources go off through their gate lines. PD's pull-down is a current-limited sink, not a
+  resistor like the test pins'. The power-down shifter has no always-on pull-down stack; its
+  input branch limits its own current and a sink mirrored from the reference holds it in normal
+  mode. The VBN_T line has a switch from the reference filter as well as its clamp, driven
+  without overlap.
 
 ## Summing stage, output stage and steering
 

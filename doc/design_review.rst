@@ -10,8 +10,8 @@ one fresh reading of the specification and the circuit, with scratch decks of th
 own). V14 is the main job's failure on a fresh clone. High severity means a specification row fails or a check
 passes a broken circuit. Medium means a check reads wrong or a case is not shown. "CI run" in
 the rows up to V3 is ``make test`` of the landing that closed them (commit 127cb83), in R17 to V8
-``make test`` of this landing (commit 7feb26b); both from a clean clone, with pr_input extracted.
-Other runs are named.
+``make test`` of the landing of commit 7feb26b, and in V4 (closed) and V9 to V14 the clean-clone
+``.ci/run`` of commit 1f74fbb; all with pr_input extracted. Other runs are named.
 
 .. list-table::
    :header-rows: 1
@@ -278,7 +278,8 @@ Other runs are named.
        clamped the stacks have no current and float to their rails, so the mechanism does not
        arise in this circuit. The clamps are kept, so the state does not rest on leakage.
      - pd at the five corners
-     - Closed. CI run: abpair_ua at most 5e-7 uA (tt); pd_idd 0.16 to 0.52 uA.
+     - Closed. CI run: abpair_ua 5e-7 uA at tt and at most 3e-4 uA (ff_hot); pd_idd 0.16 to
+       0.52 uA.
    * - V5
      - Faults stop reaching the simulation once a leaf is drawn, since a patched netlist is not
        what the extraction holds.

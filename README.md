@@ -51,7 +51,7 @@ that are not met, and the parts not built yet, stand on `signoff/pending` (below
 | p-pair alone, UGF ratio at 0.5 V (testmode.p_ugf_ratio) | 0.8 to 1.2 | 1.001 | ss_cold: 1.005 | extracted | met |
 | n-pair alone, UGF ratio at VDD-0.5 V (testmode.n_ugf_ratio) | 0.8 to 1.2 | 1.002 | ss_cold: 1.003 | extracted | met |
 | supply power, tt 3.3 V 27 C (power.mw) | <= 1.4 mW | 1.220 mW | tt only | extracted | met |
-| offset 3 sigma at mid-rail, 50 samples (offset.vos_mv, stretch) | <= 9 mV | 5.8 mV | tt only | extracted | met |
+| offset 3 sigma at mid-rail, 50 samples (offset.vos_mv, stretch) | <= 9 mV | 6.4 mV | tt only | extracted | met |
 | CMRR 0.2 to VDD-0.2 V (cmrr.cmrr_db, stretch) | >= 66 dB | 98.5 dB | tt only | extracted | met |
 | follow accuracy (follow.err_mv) | <= 1 mV | 0.068 mV | tt only | extracted | met |
 | follow settling (follow.settle_us) | <= 1 us | 0.34 us | sf_hot: 0.37 us | extracted | met |
@@ -66,9 +66,9 @@ that are not met, and the parts not built yet, stand on `signoff/pending` (below
 
 | project row (signoff/poise_rail.toml) | limit | worst corner: figure | view | status |
 |---|---|---|---|---|
-| random hand-over step, 3 sigma of 20 samples (offstep.dvos_mv), tt and ff_hot | +-3.6 mV | ff_hot: 3.29 mV (tt 3.00 mV) | extracted | met |
-| THD in every one of 20 mismatch samples (thd_mismatch), tt and ff_hot | <= -60 dB | ff_hot: -63.6 dB (tt -64.7 dB) | extracted | met |
-| the same at ss_cold, sf_hot and fs_hot (thd_mismatch_3v0) | <= -60 dB | fs_hot: -62.3 dB (ss_cold -63.7, sf_hot -62.6 dB) | extracted | met |
+| random hand-over step, 3 sigma of 20 samples (offstep.dvos_mv), tt and ff_hot | +-3.6 mV | ff_hot: 3.63 mV (tt 3.22 mV) | extracted | missed, pending |
+| THD in every one of 20 mismatch samples (thd_mismatch), tt and ff_hot | <= -60 dB | ff_hot: -63.7 dB (tt -64.4 dB) | extracted | met |
+| the same at ss_cold, sf_hot and fs_hot (thd_mismatch_3v0) | <= -60 dB | fs_hot: -62.6 dB (ss_cold -63.0, sf_hot -62.7 dB) | extracted | met |
 | power-down supply current, tt (pd_idd_tt, bench pd) | <= 1 uA | tt: 0.32 uA | extracted | met |
 | power-down supply current, every corner (pd_idd) | <= 5 uA | ff_hot: 0.52 uA | extracted | met |
 | OUT current in power-down, OUT at 0.1 V and VDD-0.1 V (pd_leak) | <= 1 uA | ff_hot: 0.018 uA | extracted | met |
@@ -96,10 +96,13 @@ make-before-break wait dropped (fails tmctl_bench), the power-down clamp on GN w
 the wrong phase of PD (fails pd_wake), and one n-pair finger on the wrong input in the layout
 (fails pr_input's LVS).
 
-Not met or not built, with the reason (also on `signoff/pending`): the hand-over step over 100
-samples (`make mismatch-step`) reads 3.03 mV at tt and 3.29 mV at ff_hot (abs(mean) + 3 sigma)
-against an aim of 3.0 mV; three attempts on the summing stage's bottom mirror cut it below
-3.0 mV but cost 1.6 to 2.3 dB of THD, so none is kept (doc/design.md). The drawing of the other
+Not met or not built, with the reason (also on `signoff/pending`): the project row offset_step
+reads 3.63 mV at ff_hot against 3.6 mV. The power-down devices ahead of pr_input in the netlist
+gave every later device other random numbers from the same seeds (3.29 mV before); over 100
+samples (`make mismatch-step`) the step reads 3.13 mV at tt and 3.46 mV at ff_hot with the sigma
+of before, THD is met in every mismatch sample at every corner, and three attempts on the
+summing stage's bottom mirror cut the step by about 10% but cost 1.6 to 2.3 dB of THD, so none is
+kept (doc/design.md); the 100-sample aim of 3.0 mV is not met either. The drawing of the other
 four blocks and of the top with its LEF, the model's fit for THD and the model's PD pin are
 planned and not built; the model keeps its nine pins. The specification's own-script measurement of LU.b and of the wide-metal
 spaces is not written, because signoff's DRC applies the kit's rules (LU.b, M1.e to M5.e, TM2.bR)

@@ -72,9 +72,11 @@ mode only after 64 cycles of normal (1.28 us at 50 MHz).
 Rated load, unity gain unless stated, input through 1 kohm. Min and max are over the five
 corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, passives wcs), ff_hot (3.6 V, 105 C, passives
 bcs), sf_hot and fs_hot (3.0 V, 105 C); the corner of each extreme is named. Run: the CI run of
-commit 7feb26b (`.ci/run`, 2026-12-25, `signoff run signoff/poise_rail.toml`), which ended with
-every row met. Rows marked with a bench are that bench's figures; "model bench" rows come from
-the transistor runs that the model bench makes at each corner (its fit.txt).
+commit 1f74fbb (`.ci/run`, 2026-12-26, `signoff run signoff/poise_rail.toml`), in which every row
+but offset_step was met (section Hand-over step and THD under mismatch); the rows without
+mismatch read as in the CI run of commit 7feb26b. Rows marked with a bench are that bench's
+figures; "model bench" rows come from the transistor runs that the model bench makes at each
+corner (its fit.txt).
 
 | parameter | conditions | min | typ (tt) | max | unit | view |
 |---|---|---|---|---|---|---|
@@ -90,9 +92,9 @@ the transistor runs that the model bench makes at each corner (its fit.txt).
 | slew rate, n-pair range | 0.8 V steps between VDD-1.0 V and VDD-0.2 V, fall / rise | 8.5 (ss_cold, fall) | 9.4 / 12.1 | 13.5 (ff_hot, rise) | V/us | extracted, model bench |
 | output to rail | open loop, 50 mV overdrive, rated load, low / high side | | 11 / 14 | 17 (fs_hot, high side) | mV | extracted, model bench |
 | THD | 100 kHz, 0.2 V to VDD-0.2 V | | -67.9 | -65.2 (ss_cold) | dB | extracted, thd |
-| THD under mismatch | as above, worst of 20 samples at each corner | | -64.7 | -62.3 (fs_hot) | dB | extracted, thd |
-| input offset, 3 sigma | VCM = VDD/2, 50 samples, tt only | | 5.8 | | mV | extracted, offset |
-| hand-over step, abs(mean) + 3 sigma | offset at 0.5 V minus offset at VDD-0.5 V, 20 samples | | 3.00 | 3.29 (ff_hot) | mV | extracted, offstep |
+| THD under mismatch | as above, worst of 20 samples at each corner | | -64.4 | -62.6 (fs_hot) | dB | extracted, thd |
+| input offset, 3 sigma | VCM = VDD/2, 50 samples, tt only | | 6.4 | | mV | extracted, offset |
+| hand-over step, abs(mean) + 3 sigma | offset at 0.5 V minus offset at VDD-0.5 V, 20 samples | | 3.22 | 3.63 (ff_hot) | mV | extracted, offstep |
 | CMRR | DC, VCM 0.2 V to VDD-0.2 V, tt only | | 98.5 | | dB | extracted, cmrr |
 | follow error | telemetry staircase, settled abs(out - in) | 0.045 (ss_cold) | 0.068 | 0.268 (ff_hot) | mV | extracted, follow |
 | settling to 1 mV | telemetry staircase, 10 ns input edges | 0.323 (ss_cold) | 0.340 | 0.374 (sf_hot) | us | extracted, follow |
@@ -113,7 +115,7 @@ With PD high every bias line is clamped to its off rail (VBN_T, VCN and VAB_N to
 VBP_F, VCP and VAB_P to VDD), GP to VDD and GN to VSS, so no branch conducts and OUT is left to
 the load. The reference input stays connected to its diode. PD works with VDDD present, with or
 without the reference; with VDDD absent the buffer is in normal mode. Figures from the pd bench
-(RUN_PD, extracted), rated load, input through 1 kohm:
+(CI run of commit 1f74fbb, extracted), rated load, input through 1 kohm:
 
 | parameter | conditions | min | typ (tt) | max | unit |
 |---|---|---|---|---|---|
@@ -123,7 +125,7 @@ without the reference; with VDDD absent the buffer is in normal mode. Figures fr
 | wake-up | PD falling to OUT within 1 mV, inputs 0.3 V and VDD-0.3 V, VCS as it was or at either rail | 0.97 (ff_hot) | 1.07 | 1.19 (ss_cold) | us |
 | wake-up, VDDD removed | VDDD and PD falling together | 1.87 (sf_hot) | 2.16 | 2.43 (ss_cold) | us |
 | PD input current | PD at VDDD | 0.11 (ss_cold) | 0.25 | 0.41 (ff_hot) | uA |
-| normal-mode current of the power-down circuits | | | 0 | | |
+| normal-mode current of the power-down circuits | supply power unchanged at 1.21988 mW | | below 0.01 | | uA |
 
 The supply current counts VDD and VDDD; the 10 uA reference and the pin drivers have their own
 sources. A test pin held high draws 1.3 to 3.8 uA from its driver through its 0.5 Mohm pull-down,
@@ -139,15 +141,16 @@ with both tails and the output devices back at their currents.
 An offset that the p path has and the n path has not makes the output step as the signal crosses
 VCS. A rectangular error of height D on the full-scale sine carries harmonics of up to about
 0.29 D, so -60 dB of THD allows a step of 3.6 mV. The step's 3 sigma over the rows' 20 fixed-seed
-samples is 3.00 mV at tt and 3.29 mV at ff_hot, and THD stays at -63.6 dB or better in each of the same samples at
-tt and ff_hot (CI run). At the three 3.0 V corners, where the nominal THD is lowest, the worst of
-20 samples is -63.7 dB (ss_cold), -62.6 dB (sf_hot) and -62.3 dB (fs_hot), 2.3 dB inside the
-limit at fs_hot. Over 100 samples (`make mismatch-step`, extracted core, this design) the
-step's mean is -0.003 mV at tt and +0.09 mV at ff_hot, within the sampling error of the nominal
-step, and abs(mean) + 3 sigma is 3.03 mV at tt and 3.29 mV at ff_hot. The largest share left is
-the summing stage's bottom mirror (0.44 mV at tt and 0.52 mV at ff_hot of about 1.0 mV sigma);
-source degeneration there cut the step by about 10% but cost 1.6 to 2.3 dB of THD, so it is not
-used (doc/design.md).
+samples is 3.22 mV at tt and 3.63 mV at ff_hot, just over the project's 3.6 mV (CI run of commit
+1f74fbb); the same seeds gave 3.29 mV at ff_hot before the power-down devices changed every later
+device's random numbers. Over 100 samples (`make mismatch-step`, extracted core, this design)
+abs(mean) + 3 sigma is 3.13 mV at tt and 3.46 mV at ff_hot, with a sigma of 1.01 and 1.08 mV.
+THD, which the step's bound stands for, is met in every one of 20 samples at every corner: the
+worst sample reads -64.4 dB at tt, -63.7 dB at ff_hot, -63.0 dB at ss_cold, -62.7 dB at sf_hot
+and -62.6 dB at fs_hot. The largest share of the step is the summing stage's bottom mirror
+(0.44 mV at tt and 0.52 mV at ff_hot of about 1.0 mV sigma); source degeneration there cut the
+step by about 10% but cost 1.6 to 2.3 dB of THD, so it is not used, and the 20-sample row stands
+on signoff/pending (doc/design.md).
 
 ## Step response
 
@@ -211,6 +214,14 @@ source resistor shorted the transistors read -72.3 dB at tt), so the model's THD
 (doc/failures.md case 21). The THD lines and every model record below are on the cards of the
 CI run of commit 7feb26b (scripts/model_thd.py on that run's model-bench cards, as `make plots`,
 `make model-thd` and `make model-spectrum` run it; the cards are committed in model/cards/).
+
+![input capacitance against the input level](cin_level.png)
+
+Input capacitance in unity gain against the input level, seen through the 1 kohm source at
+100 kHz and 1 MHz (`make cin` on commit d01392f, tt and ss_cold, extracted). The bump at VCS is
+the n-pair's channel forming while its tail node does not yet follow; the rise of about 1.45 pF
+near the top is the level shifter's follower losing its bootstrap as its source meets VDD
+(doc/design.md).
 
 ![input core layout](pr_input_layout.png)
 

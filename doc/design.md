@@ -148,11 +148,35 @@ THD under mismatch was first judged at tt and ff_hot only (thd_mismatch), where 
 largest, but the 3.0 V corners have the lowest nominal THD, and another draw of 40 samples had
 read -61.6 dB at fs_hot (-60.8 dB over 100 samples there). The project row thd_mismatch_3v0 holds
 the same bound over 20 samples at ss_cold, sf_hot and fs_hot. Worst sample at each corner (thd
-bench, 20 samples, THD_MM_RUN):
+bench, 20 samples, CI run of commit 1f74fbb, pr_input extracted):
 
 | corner | nominal THD | worst of 20 samples | sample | margin to -60 dB |
 |---|---|---|---|---|
-THD_MM_TABLE
+| tt | -67.87 dB | -64.42 dB | 18 | 4.4 dB |
+| ff_hot | -67.46 | -63.72 | 18 | 3.7 |
+| ss_cold | -65.22 | -63.01 | 18 | 3.0 |
+| sf_hot | -65.59 | -62.68 | 18 | 2.7 |
+| fs_hot | -65.31 | -62.64 | 18 | 2.6 |
+
+The same sample, which has the largest step, is the worst at every corner. On the draw before the
+power-down devices (same seeds, `signoff sim ... thd --corner ss_cold,sf_hot,fs_hot --samples 20`
+on the previous landing's design) the three 3.0 V corners read -63.72, -62.61 and -62.26 dB.
+
+### The step on a new draw
+
+The power-down devices added to pr_bias and pr_steer come ahead of pr_input in the netlist, so
+every device of pr_input and pr_sum now takes other random numbers from the same seeds. On the
+new draw the rows' 20 samples give 3.22 mV at tt and 3.63 mV at ff_hot, against 3.29 mV at
+ff_hot before, and offset_step is missed. The design of both blocks is unchanged: over 100 samples
+of the new draw (`make mismatch-step`) the figure is 3.13 mV at tt and 3.46 mV at ff_hot, with
+the sigma of before (1.01 and 1.08 mV) and a mean of +0.11 and +0.23 mV, within one standard
+error of the nominal step. A 3 sigma taken from 20 samples is itself uncertain by about 16%, so
+with a true figure near 3.3 mV roughly one draw in four reads above 3.6 mV. THD, which the 3.6 mV
+bound stands for, is met in every sample at every corner (table above). The three recorded
+attempts on the bottom mirror (doc/failures.md cases 23 to 25) cut the step by about 10% but cost
+1.4 to 2.3 dB of THD, and a p-side current switch, which would remove the mirror's share, changes
+the architecture; offset_step therefore stands on signoff/pending with its figure. The drawing of
+pr_bias and pr_steer will change the draw again.
 
 
 ## The hand-over level's kick
@@ -301,7 +325,8 @@ drivers, the worst of both test pins low and each one high; the current into OUT
 and VDD-0.1 V with no load; the wake-up from PD's falling edge until OUT stays within 1 mV of
 its input, at 0.3 V and VDD-0.3 V, with VCS as it was, started at 0 V and at VDD, and with VDDD
 removed together with PD; and, for the record, the class-AB pair's current, the PD pin's current
-and the supply current with the reference off. Figures (RUN_PD, pr_input extracted):
+and the supply current with the reference off. Figures (CI run of commit 1f74fbb, pr_input
+extracted):
 
 | figure | tt | ss_cold | ff_hot | sf_hot | fs_hot |
 |---|---|---|---|---|---|
@@ -326,10 +351,29 @@ alone, which adds 1.1 to 1.5 us. With PD falling from VDDD logic the buffer is b
 to 1.2 us, set by the pMOS bias lines returning from VDD (VBP_T carries the follower sources'
 gates) and, in the slowest case, by VCS started at 0 V.
 
-The power-down circuits draw no static current in normal mode: the power row reads 1.220 mW
-before and after (NORMAL_RUNS).
+The power-down circuits draw no static current in normal mode: the power row reads 1.21988 mW
+before and after. Every row without mismatch reads as it did (the CI runs of commits 7feb26b,
+before, and 1f74fbb, after, both with pr_input extracted); the rows with mismatch samples read
+otherwise, because the new devices in pr_bias and pr_steer come ahead of pr_input in the netlist
+and every later device now draws other random numbers from the same seeds (section The random
+hand-over step):
 
-NORMAL_TABLE
+| row, worst corner | before | after |
+|---|---|---|
+| gm_ratio | 1.156 (ff_hot) | 1.156 (ff_hot) |
+| dc_gain | 86.0 dB (ff_hot) | 86.0 dB (ff_hot) |
+| ugf_min | 11.18 MHz (fs_hot) | 11.18 MHz (fs_hot) |
+| phase_margin | 65.6 deg (ff_hot) | 65.6 deg (ff_hot) |
+| thd | -65.2 dB (ss_cold) | -65.2 dB (ss_cold) |
+| testmode_p, testmode_n | 1.005, 1.003 (ss_cold) | 1.005, 1.003 (ss_cold) |
+| power | 1.220 mW | 1.220 mW |
+| follow_settling | 0.37 us (sf_hot) | 0.37 us (sf_hot) |
+| startup | 1.08 us (ss_cold) | 1.08 us (ss_cold) |
+| model_ugf | 7.1% (ss_cold) | 7.1% (ss_cold) |
+| iq_over_cm, vcs_start | 0.95%, 1.61 us (ss_cold) | 0.95%, 1.61 us (ss_cold) |
+| offset (stretch), 50 samples at tt | 5.8 mV | 6.4 mV |
+| offset_step, 20 samples | 3.29 mV (ff_hot) | 3.63 mV (ff_hot), missed |
+| thd_mismatch, 20 samples | -63.6 dB (ff_hot) | -63.7 dB (ff_hot) |
 
 ## Compensation and phase margin
 

@@ -255,3 +255,15 @@ benches. All on the schematic.
    the bench keeps a 20 ns step limit. Runs: the failing run alone in ngspice with each change,
    then `signoff sim ... pd` at the five corners with the core extracted and with it as its
    schematic, and on the fault copy.
+34. **offset_step missed on a new draw.** Symptom: in the clean-clone CI run of commit 1f74fbb
+   offset_step read 3.63 mV at ff_hot against 3.6 mV (3.29 mV on the previous landing), and the
+   mismatch figures of thd_mismatch and offset moved too, while every row without mismatch read
+   as before. Cause: the power-down devices in pr_bias and pr_steer come ahead of pr_input in the
+   netlist, so every device of pr_input and pr_sum takes other random numbers from the same
+   seeds; the design of both blocks is unchanged. Over 100 samples of the new draw the step reads
+   3.13 mV at tt and 3.46 mV at ff_hot with the sigma of before (1.01 and 1.08 mV), and a 3 sigma
+   from 20 samples is uncertain by about 16%. No fix in this landing: the three recorded attempts
+   on the bottom mirror (cases 23 to 25) cost more THD than the step gains, and the p-side current
+   switch that would remove the mirror's share changes the architecture; the row stands on
+   signoff/pending with its figure. Runs: the CI run of commit 1f74fbb, `signoff sim ... offstep
+   --corner tt,ff_hot --samples 100`.

@@ -17,8 +17,9 @@ save v(out) v(xdut.vcs)
 
 * The run starts from the operating point at the sine's starting value (VDD/2) and records one
 * period after 2.5 us. That settles it: the hand-over level's kicks recover in about 0.5 us, and
-* one period is all the coherent FFT (post) needs.
-tran 5n 12.5u 2.5u 10n
+* one period is all the coherent FFT (post) needs. A 20 ns step limit gives the 10 ns limit's
+* thd_db within 0.01 dB at the five corners and in 20 samples at fs_hot, in two thirds of the time.
+tran 5n 12.5u 2.5u 20n
 
 * hand-over level's kick over the recorded period
 let vcs_kick_mv = 1e3*(vecmax(v(xdut.vcs)) - vecmin(v(xdut.vcs)))

@@ -29,17 +29,19 @@ for transistors. The reference manual is doc/datasheet.md.
 
 ## Results
 
-Run: `.ci/run` from a clean clone with an empty HOME on 2026-12-25, commit 7feb26b (pytest, the
-layout, then `signoff run signoff/poise_rail.toml` at the five locked corners beside `signoff run
-signoff/pr_input.toml`). View: "extracted" is the whole buffer with pr_input (input pairs, level
-shifter, tails, tail switches) as its drawn and extracted layout (Magic, capacitance only) and the
-other blocks as their schematics; signoff labels these rows "on the schematic" because four of the
-five cells have no layout. "Model" is the Verilog-A model on the card fitted at that corner;
-"logic" is the controller's RTL, "routed" its layout from the stock flow. Verdict: SIGNOFF PASS for poise_rail (spec 30 of 30 rows met, 5 of 5 planted faults caught) and for pr_input (DRC, LVS, extraction, core.gm_ratio, its layout fault caught);
-`make test` took 1645 s on 8 cores (spec 1013 s and faults 607 s for the main configuration,
-pr_input's 365 s beside them), and 1370 s in a second clean-clone run on commit 3ffc5d2 (records
-only since). Only SIGNOFF PASS is signed off. The project's own aims
-that are not met, and the parts not built yet, stand on `signoff/pending` (below).
+Run: `.ci/run` from a clean clone with an empty HOME on 2026-12-26, commit d559f03 (`make run`,
+then pytest, the layout, and `signoff run signoff/poise_rail.toml` at the five locked corners
+beside `signoff run signoff/pr_input.toml`). View: "extracted" is the whole buffer with pr_input
+(input pairs, level shifter, tails, tail switches) as its drawn and extracted layout (Magic,
+capacitance only) and the other blocks as their schematics; signoff labels these rows "on the
+schematic" because four of the five cells have no layout. "Model" is the Verilog-A model on the
+card fitted at that corner; "logic" is the controller's RTL, "routed" its layout from the stock
+flow. Verdict: SIGNOFF OPEN for poise_rail (spec 34 of 35 rows met, the miss offset_step on
+`signoff/pending`; 6 of 6 planted faults caught) and SIGNOFF PASS for pr_input (DRC, LVS,
+extraction, core.gm_ratio, its layout fault caught). `make run` took 39 s and `make test` 1777 s
+on 8 cores (spec 1104 s and faults 654 s for the main configuration, pr_input's 336 s beside
+them). Only SIGNOFF PASS is signed off. The project's own aims that are not met, and the parts
+not built yet, stand on `signoff/pending` (below).
 
 | row (locked, signoff/poise_rail.limits.toml) | limit | tt | worst corner: figure | view | status |
 |---|---|---|---|---|---|
@@ -184,6 +186,7 @@ configuration plus the benches kept out of CI) and `make plots`.
   fit and its two benches (model, model_gm), the controller's checker and the flow's figures
   (numpy, scipy); tests in `tests/`.
 - `signoff/`: the two configurations, the locked limits (copied unchanged) and `pending`.
+- `requirements.txt`: the Python packages that `make deps` installs.
 - `scripts/`: the device sweep, the step split by groups, the model's THD, plots, the layout's
   PNG and the table of the benches' run times (`scripts/run_times.py`).
 - `doc/`: datasheet, design notes, the controller's reference, device data, design failures,

@@ -74,7 +74,8 @@ corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, passives wcs), ff_hot (3.6 V, 1
 bcs), sf_hot and fs_hot (3.0 V, 105 C); the corner of each extreme is named. Run: the CI run of
 commit 1f74fbb (`.ci/run`, 2026-12-26, `signoff run signoff/poise_rail.toml`), in which every row
 but offset_step was met (section Hand-over step and THD under mismatch); the rows without
-mismatch read as in the CI run of commit 7feb26b. Rows marked with a bench are that bench's
+mismatch read as in the CI run of commit 7feb26b, and the CI run of the final commit d559f03
+(the thd bench at a 20 ns step limit) gave every figure again, THD within 0.01 dB. Rows marked with a bench are that bench's
 figures; "model bench" rows come from the transistor runs that the model bench makes at each
 corner (its fit.txt).
 

@@ -471,10 +471,25 @@ That is the cliff of doc/failures.md case 17, which the present compensation rem
 
 ## CI time
 
-`make test` (`.ci/run` from a clean clone with an empty HOME, commit 7feb26b) took 1645 s on 8
-cores, against 1914 to 2135 s before; a second clean-clone run on commit 3ffc5d2 (records only
-since) took 1370 s. The time went down in these places, with every row,
-corner, mismatch sample and fault kept:
+`make test` (`.ci/run` from a clean clone with an empty HOME, commit d559f03) took 1777 s on 8
+cores: the main configuration's spec stage 1104 s and its faults stage 654 s, with the input
+core's configuration (336 s) beside the spec stage. This landing added the pd bench (about
+110 CPU-s a corner), its fault and the 60 THD samples of thd_mismatch_3v0 (about 8 CPU-s each);
+on commit 148c7b9, with the thd bench still at a 10 ns step limit, `make test` took 1793 s. The
+previous landing took 1370 to 1645 s. The margin to 1800 s is small, and the drawn leaves of the
+next step add nodes to every run, so each will need its run time checked as it is added.
+
+The faults run side by side, each with its corners one or two at a time, so the stage is set by
+its longest fault: edge_fraction's five model_gm runs took 654 s, pd_clamp_polarity's five pd
+runs 532 s, each tail-switch fault about 230 s.
+
+- THD step limit (this landing): the thd bench's transient runs at a 20 ns step limit instead of
+  10 ns. thd_db is the same within 0.01 dB at the five corners and in 20 samples at fs_hot
+  (scratch copies of the bench with each limit: 73 against 50 s for the five corners, 265 against
+  178 s for the 20 samples), and the CI run's thd benches took 848 s against 1190 s before.
+
+Before this landing the time went down in these places, with every row, corner, mismatch sample
+and fault kept:
 
 - THD: the thd bench starts from the operating point at VDD/2, the sine's starting value, and
   records one period after 2.5 us (12.5 us in all) where it ran 70 us and took the last five of
@@ -505,40 +520,36 @@ corner, mismatch sample and fault kept:
   at tt).
 - The input core's own sign-off runs beside the main one (`make -j2 signoff signoff-core`).
 
-CPU of each bench in the CI run, from `python3 scripts/run_times.py` on the run's folders (the
-sum of each bench's run times; each run is one ngspice thread, but runs share the 8 cores, so a
-run's wall time is also its CPU time only roughly):
+CPU of each bench in the CI run of commit d559f03, from `python3 scripts/run_times.py` on the
+run's folders (the sum of each bench's run times; each run is one ngspice thread, but runs share
+the 8 cores, so a run's wall time is also its CPU time only roughly):
 
 | stage | bench | runs | sum of run times (s) | longest run (s) |
 |---|---|---|---|---|
-| spec | cm | 5 | 1736 | 376 |
-| spec | pm | 5 | 1548 | 384 |
-| spec | model | 5 | 1068 | 220 |
-| spec | thd | 45 | 654 | 21 |
-| spec | startup | 5 | 647 | 139 |
-| spec | model_gm | 5 | 599 | 134 |
-| spec | testmode | 5 | 302 | 66 |
-| spec | offstep | 40 | 254 | 9 |
-| spec | follow | 5 | 218 | 45 |
-| spec | offset | 50 | 193 | 6 |
-| spec | cmrr | 1 | 157 | 157 |
-| spec | vcsinit | 5 | 102 | 23 |
-| spec | tmctl_flow | 1 | 70 | 70 |
-| spec | ol, iq, power, tmctl_sim, tmctl_reset | 13 | 104 | 16 |
-| spec, all | | 190 | 7652 | |
-| faults | edge_fraction (model_gm) | 5 | 1088 | 248 |
-| faults | tail_switch_polarity, tail_switch_polarity_off (testmode) | 10 | 735 | 88 |
+| spec | pm | 5 | 1693 | 480 |
+| spec | cm | 5 | 1485 | 359 |
+| spec | model | 5 | 1157 | 279 |
+| spec | thd | 105 | 848 | 12 |
+| spec | model_gm | 5 | 634 | 163 |
+| spec | pd | 5 | 548 | 118 |
+| spec | startup | 5 | 541 | 112 |
+| spec | testmode | 5 | 283 | 80 |
+| spec | offstep | 40 | 243 | 10 |
+| spec | offset | 50 | 186 | 5 |
+| spec | follow | 5 | 169 | 36 |
+| spec | cmrr | 1 | 168 | 168 |
+| spec | vcsinit | 5 | 127 | 29 |
+| spec | tmctl_flow | 1 | 71 | 71 |
+| spec | ol, iq, power, tmctl_sim, tmctl_reset | 13 | 89 | 16 |
+| spec, all | | 255 | 8241 | |
+| faults | edge_fraction (model_gm) | 5 | 1190 | 290 |
+| faults | pd_clamp_polarity (pd) | 5 | 959 | 215 |
+| faults | tail_switch_polarity, tail_switch_polarity_off (testmode) | 10 | 834 | 119 |
 | faults | power_leak (power), mbb_wait_dropped (tmctl_sim) | 2 | 11 | 8 |
-| pr_input | core | 3 | 972 | 336 |
+| pr_input | core | 3 | 950 | 334 |
 
-The main configuration's spec stage took 1013 s and its faults stage 607 s; the input core's
-configuration (365 s, DRC, LVS and extraction included) ran beside the spec stage. The faults
-stage is now set by edge_fraction's five model_gm runs; the spec stage by the cm and pm sweeps at
-the cold corners. The sums are wall times of runs that shared the cores with the input core's
-configuration, so they read above the CPU time (cm: 1736 s here, against 177 CPU-s for one run
-measured alone at tt). Before this landing the review counted about 2300 CPU-s for the THD
-transients, 1400 for pm, 1100 for startup, 750 for the model bench and 740 for cm, and the faults
-stage took 764 to 864 s.
+The sums are wall times of runs that shared the cores, so they read above the CPU time; the
+spec stage is set by the pm and cm sweeps at the cold corners and the model bench.
 
 ## Margins and known weaknesses
 

@@ -41,7 +41,8 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from measure.sweep import Missing, points as sweep_points  # noqa: E402
 from measure.tables import BadInput, fail, read, show  # noqa: E402
 
-COLUMNS = ("vin", "vos", "vcs", "c10k", "c100k", "c1m", "g10k", "g100k", "g1m")  # and ok
+# the table's columns besides ok, which measure/sweep.py's point check reads itself
+COLUMNS = ("vin", "vos", "vcs", "c10k", "c100k", "c1m", "g10k", "g100k", "g1m")
 POSITIVE = ("vcs", "c10k", "c100k", "c1m")
 FAILING = [("cin_min_ff", "0"), ("cin_max_ff", "1e9")]
 

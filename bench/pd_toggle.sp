@@ -4,7 +4,8 @@
 * normal window the deck reads both tails at pr_sum's fold nodes (as the testmode bench does) and
 * the output devices, and prints the least of each over all windows and runs as a fraction of
 * its value before the first power-down (tails_min_ratio, out_min_ratio). The p tail has no
-* path at VDD-0.3 V, where the p-pair is off, so it is judged only where it carries over 1 uA.
+* path at VDD-0.3 V, where the p-pair is off, so it is judged in run 0 alone, where under 1 uA
+* before the first power-down reads as a ratio of 0.
 .include $ROOT/netlist/poise_rail.spice
 .options method=gear reltol=1e-4
 .csparam vddp={vdd}
@@ -68,8 +69,11 @@ repeat 2
     meas tran now find ino at=$&tw
     let ratios = vector(4)*0 + 1e3
     let ratios[0] = tnw/tn0
-    if tp0 > 1e-6
-      let ratios[1] = tpw/tp0
+    if k = 0
+      let ratios[1] = 0
+      if tp0 > 1e-6
+        let ratios[1] = tpw/tp0
+      end
     end
     let ratios[2] = pow/po0
     let ratios[3] = now/no0

@@ -20,12 +20,12 @@ XMB7 VCN VBP_T VDD VDD sg13_hv_pmos w=10u l=2u              ; 5 uA
 XMB8 VCN VCN VSS VSS sg13_hv_nmos w=1u l=3u                 ; 15 uA/sq, leaves the bottom mirror ~0.3 V
 
 * class-AB stacks, wells on their sources
-XMB9 VABP_M VABP_M VDD VDD sg13_hv_pmos w=1.5u l=0.5u       ; 1/24 of MPO at 5 uA
+XMB9 VABP_M VABP_M VDD VDD sg13_hv_pmos w=1.5u l=0.5u ng=1  ; one finger of MPO at 5 uA
 XMB10 VAB_P VAB_P VABP_M VABP_M sg13_hv_pmos w=12.5u l=1u ng=2 ; control pMOS at its density near 14 uA
 XMB11 VAB_P VBN_T VSS VSS sg13_hv_nmos w=5u l=2u            ; 5 uA
 XMB12 VAB_N VBP_T VDD VDD sg13_hv_pmos w=10u l=2u           ; 5 uA
 XMB13 VAB_N VAB_N VABN_M VSS sg13_hv_nmos w=4.5u l=1u       ; control nMOS at its density near 14 uA
-XMB14 VABN_M VABN_M VSS VSS sg13_hv_nmos w=0.5u l=0.5u      ; 1/24 of MNO at 5 uA
+XMB14 VABN_M VABN_M VSS VSS sg13_hv_nmos w=0.5u l=0.5u ng=1 ; one finger of MNO at 5 uA
 
 * hand-over level VCS
 * The sink forces 0.35 of the tail replica's current, so MR6 sits in triode as the p tail does
@@ -64,15 +64,7 @@ XMPC5 VBP_F PD_L VDD VDD sg13_hv_pmos w=0.6u l=0.4u         ; as XMPC1
 XMPC6 VCP   PD_L VDD VDD sg13_hv_pmos w=0.6u l=0.4u         ; as XMPC1
 XMPC7 VAB_P PD_L VDD VDD sg13_hv_pmos w=0.6u l=0.4u         ; as XMPC1
 
-* wire-load estimates
-CW1 VBN_T VSS 20f
-CW2 VBP_T VSS 20f
-CW3 VBP_F VSS 20f
-CW4 VCP VSS 20f
-CW5 VCN VSS 20f
-CW6 VAB_P VSS 20f
-CW7 VAB_N VSS 20f
-CW8 VCS VSS 20f
+* wire-load estimate, replaced by extraction
 * VBN_R would hold only the switch's drain junction, and ngspice's timestep collapsed there
 * while the switch was open
 CW9 VBN_R VSS 10f

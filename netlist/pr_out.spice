@@ -3,8 +3,8 @@
 .subckt pr_out VDD VSS GP GN OUT PD_H PD_L
 
 * output devices
-XMPO OUT GP VDD VDD sg13_hv_pmos w=36u l=0.5u ng=4      ; 24 x the stack's replica, ~136 uA at tt; > 0.5 mA in triode 0.15 V from VDD
-XMNO OUT GN VSS VSS sg13_hv_nmos w=12u l=0.5u ng=2      ; 24 x the stack's replica, ~136 uA at tt, for the output pole
+XMPO OUT GP VDD VDD sg13_hv_pmos w=36u l=0.5u ng=24     ; 24 x the stack's replica MB9, finger for finger; ~136 uA at tt, > 0.5 mA in triode 0.15 V from VDD
+XMNO OUT GN VSS VSS sg13_hv_nmos w=12u l=0.5u ng=24     ; 24 x the stack's replica MB14, finger for finger; ~136 uA at tt
 
 * power-down clamps, both output devices off
 XMPCP GP PD_L VDD VDD sg13_hv_pmos w=0.6u l=0.4u        ; off-state leakage under 1 nA on the high-impedance GP
@@ -15,7 +15,4 @@ XCMP GP CMPX cap_cmim w=28.5e-6 l=28.5e-6               ; 1.2 pF
 XRZP CMPX OUT VSS rppd w=1e-6 l=26e-6                   ; 26 sq, ~6.9 kohm, above 1/gm of MPO and MNO: a left-half-plane zero near the UGF
 XCMN GN CMNX cap_cmim w=28.5e-6 l=28.5e-6               ; as XCMP
 XRZN CMNX OUT VSS rppd w=1e-6 l=26e-6                   ; as XRZP
-
-* wire-load estimate, replaced by extraction
-CW1 OUT VSS 30f
 .ends pr_out

@@ -113,12 +113,4 @@ XIPDP PD_L XPD VDD VDD sg13_hv_pmos w=0.6u l=0.4u    ; nine gate inputs, tens of
 XIPDN PD_L XPD VSS VSS sg13_hv_nmos w=0.3u l=0.45u   ; as XIXNN
 XOPDP PD_H PD_L VDD VDD sg13_hv_pmos w=1.2u l=0.4u   ; five clamp and gate inputs in pr_bias and pr_out
 XOPDN PD_H PD_L VSS VSS sg13_hv_nmos w=0.6u l=0.45u  ; as XOPDP
-
-* wire-load estimates, replaced by extraction
-CWNOFF  NOFF   VSS 3f
-CWNOFFB NOFF_B VSS 3f
-CWPOFF  POFF   VSS 3f
-CWPOFFB POFF_B VSS 3f
-CWPDH   PD_H   VSS 5f
-CWPDL   PD_L   VSS 5f
 .ends pr_steer

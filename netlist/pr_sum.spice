@@ -45,6 +45,4 @@ XMCL2 DP2 DP2 VSS VSS sg13_hv_nmos w=2u l=1u           ; as XMCL1
 * wire-load estimates, replaced by extraction
 CW1 A VSS 10f
 CW2 B VSS 10f
-CW3 GP VSS 20f
-CW4 GN VSS 20f
 .ends pr_sum

@@ -59,8 +59,8 @@ def um(text):
 
 
 def sizes(path):
-    """The subcircuit's ports, and {name: dict(nets, model, w, l, ng)} of each X device in it
-    (inline ';' comments cut)."""
+    """The subcircuit's ports, and {name: dict(nets, model, w, l, ng, m, b)} of each X device in
+    it (inline ';' comments cut): MOS devices, and the kit's two- and three-terminal passives."""
     found, ports = {}, []
     for line in path.read_text().splitlines():
         line = line.split(";")[0].split("$")[0].strip()
@@ -70,8 +70,10 @@ def sizes(path):
             continue
         words = line.split()
         params = dict(w.lower().split("=") for w in words if "=" in w)
-        found[words[0].upper()] = dict(nets=[n.upper() for n in words[1:5]], model=words[5].lower(),
-                                       w=um(params["w"]), l=um(params["l"]), ng=int(params.get("ng", 1)))
+        plain = [w for w in words[1:] if "=" not in w]    # nets, then the model (or subcircuit)
+        found[words[0].upper()] = dict(nets=[n.upper() for n in plain[:-1]], model=plain[-1].lower(),
+                                       w=um(params["w"]), l=um(params["l"]), ng=int(params.get("ng", 1)),
+                                       m=int(params.get("m", 1)), b=int(params.get("b", 0)))
     return ports, found
 
 

@@ -8,7 +8,7 @@ PY      ?= python3
 CONF    := signoff/poise_rail.toml
 SIM     := build/signoff/poise_rail.sim
 
-.PHONY: run deps test pytest layout signoff signoff-core devices tracking crossings mismatch-step step-groups plots \
+.PHONY: run deps test pytest layout signoff leaves devices tracking crossings mismatch-step step-groups plots \
         model-fit model-cards model-thd model-spectrum tmctl-flow cin pd-toggle clean
 
 # Main job: the whole buffer following the telemetry staircase at typical, with the input core
@@ -24,17 +24,19 @@ run: deps layout
 deps:
 	$(PY) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-# The test command (CI runs it): measurement-code tests, the drawn input core, then the whole
-# sign-off run (on the extracted core) beside the core's own sign-off (DRC, LVS, core.gm_ratio,
-# fault). The two runs write to their own folders (build/signoff/poise_rail, build/signoff/pr_input)
-# and plant their faults in their own copies of the project, so they run side by side.
+# The test command (CI runs it): measurement-code tests, the drawn leaves, then the whole
+# sign-off run (on the extracted leaves) beside each drawn leaf's own sign-off (DRC, LVS, its
+# row, its fault). Every run writes to its own folder (build/signoff/NAME) and plants its faults
+# in its own copy of the project, so they run side by side.
+LEAVES := pr_input pr_out
 test: deps pytest layout
-	$(MAKE) -j2 --output-sync=target signoff signoff-core
+	$(MAKE) -j$(words signoff $(LEAVES)) --output-sync=target signoff $(addprefix signoff-,$(LEAVES))
 
-# The input core's layout (klayout.db and the kit's PCells): build/gds/pr_input.gds
+# The drawn leaves (klayout.db and the kit's PCells): build/gds/pr_*.gds
 KLAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
 layout:
 	$(KLAYOUT_PY) layout/pr_input.py
+	$(KLAYOUT_PY) layout/pr_out.py
 
 pytest:
 	$(PY) -m pytest -q tests
@@ -44,8 +46,11 @@ NOJOBS := env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL
 signoff:
 	$(NOJOBS) $(SIGNOFF) run $(CONF)
 
-signoff-core:
-	$(NOJOBS) $(SIGNOFF) run signoff/pr_input.toml
+signoff-%:
+	$(NOJOBS) $(SIGNOFF) run signoff/$*.toml
+
+leaves: layout
+	$(MAKE) -j$(words $(LEAVES)) --output-sync=target $(addprefix signoff-,$(LEAVES))
 
 # Device data (gm/ID, thresholds at the five corners) -> doc/devices.md
 devices:

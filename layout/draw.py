@@ -48,7 +48,7 @@ FINGER_GAP = 0.38  # finger pitch of the hv PCells beyond L
 
 L_ = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Via1": (19, 0),
       "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Metal3.label": (30, 25),
-      "NWell": (31, 0), "ThickGateOx": (44, 0)}
+      "NWell": (31, 0), "ThickGateOx": (44, 0), "Metal5": (67, 0), "TopMetal1": (126, 0)}
 
 
 def um(text):
@@ -297,7 +297,10 @@ def single(x, y, kind, segs, gate_up, tie, well, hv=True):
     for net, ty in list(gt.items()) + list(st.items()):
         D.tracks.append((net, ty, x, right, D.side))
     if well:
-        D.box("NWell", x, ya - WELL_ENC, right + WELL_ENC, ya + fw + WELL_ENC)
+        # the well encloses the ties too, which stand 1 um tall beside a narrower device
+        lo = min([ya] + [ya + (w - max(w, TIE_W)) / 2 for _, w, *_ in segs] if tie else [ya])
+        hi = max([ya + fw] + [ya + (w + max(w, TIE_W)) / 2 for _, w, *_ in segs] if tie else [ya + fw])
+        D.box("NWell", x, lo - WELL_ENC, right + WELL_ENC, hi + WELL_ENC)
     return x, y, right + (WELL_ENC if well else 0), top
 
 

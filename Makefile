@@ -8,7 +8,7 @@ PY      ?= python3
 CONF    := signoff/poise_rail.toml
 SIM     := build/signoff/poise_rail.sim
 
-.PHONY: run deps test pytest layout signoff signoff-core devices tracking crossings mismatch-step step-groups plots \
+.PHONY: run deps test pytest layout signoff signoff-core bias-ref devices tracking crossings mismatch-step step-groups plots \
         model-fit model-cards model-thd model-spectrum tmctl-flow cin pd-toggle clean
 
 # Main job: the whole buffer following the telemetry staircase at typical, with the input core
@@ -31,10 +31,11 @@ deps:
 test: deps pytest layout
 	$(MAKE) -j2 --output-sync=target signoff signoff-core
 
-# The input core's layout (klayout.db and the kit's PCells): build/gds/pr_input.gds
+# The drawn leaves' layouts (klayout.db and the kit's PCells): build/gds/pr_input.gds, pr_bias.gds
 KLAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
 layout:
 	$(KLAYOUT_PY) layout/pr_input.py
+	$(KLAYOUT_PY) layout/pr_bias.py
 
 pytest:
 	$(PY) -m pytest -q tests
@@ -46,6 +47,17 @@ signoff:
 
 signoff-core:
 	$(NOJOBS) $(SIGNOFF) run signoff/pr_input.toml
+
+# The reference of the bias_lines row: the bias bench with pr_bias as schematic at the three
+# corners of its configuration, written to bench/bias_ref.toml (commit it with the netlist change
+# that moved it). The bench's post compares with the file being replaced and fails where that
+# has no values yet, so its verdict is ignored here; scripts/bias_ref.py fails on any line or
+# corner that the run did not write.
+BIASREF := build/bias_ref
+bias-ref:
+	rm -rf $(BIASREF)
+	-$(SIGNOFF) sim signoff/pr_bias.toml bias --corner tt,ss_cold,ff_hot --schematic -j 2 --out $(BIASREF)
+	$(PY) scripts/bias_ref.py $(BIASREF)/spec/bias --corners tt,ss_cold,ff_hot --out bench/bias_ref.toml
 
 # Device data (gm/ID, thresholds at the five corners) -> doc/devices.md
 devices:

@@ -352,3 +352,77 @@ def finish(out, thick=True):
     b = D.top.dbbox()
     print(f"wrote {out}: {b.width():.1f} x {b.height():.1f} um")
     return D
+
+
+# passives: their terminals reach the spine on Metal4, which no row uses
+L_.update({"Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0),
+           "TopMetal1": (126, 0)})
+M4_STRAP = TRACK   # Metal4 strap width; straps of different nets stand at least a pitch apart
+HEAD_OUT = 1.0     # a resistor head's Metal1 runs this far out to its via stack
+
+
+def strap(net, x, y):
+    """A Metal4 strap at height y from the net's spine line to x, where a via stack lands."""
+    D.straps = getattr(D, "straps", []) + [(net, x, y)]
+
+
+def straps_to_spine(spine):
+    """The Metal4 straps drawn, each from a Via3 on its net's left spine line."""
+    for net, x, y in getattr(D, "straps", []):
+        D.box("Metal4", spine[net] - M4_STRAP / 2, y - M4_STRAP / 2, x + M4_STRAP / 2, y + M4_STRAP / 2)
+        D.via("Via3", spine[net], y)
+        reach((net, "L"), y)
+
+
+def resistor(x, y, w, l, bottom, top):
+    """A straight rppd along y, its body from (x, y); each head's Metal1 runs out to a via stack
+    up to Metal4 and a strap to the spine. Returns its box."""
+    cell = D.pcell("rppd", x, y, w=w * 1e-6, l=l * 1e-6, b=0)
+    heads = sorted(D.boxes(cell, "Metal1", x, y), key=lambda b: b.bottom)
+    for head, net, sgn in ((heads[0], bottom, -1), (heads[-1], top, 1)):
+        edge = head.bottom if sgn < 0 else head.top
+        yv = edge + sgn * HEAD_OUT
+        D.box("Metal1", head.left, head.center().y, head.right, yv + sgn * 0.15)
+        D.pcell("via_stack", head.center().x, yv, b_layer="Metal1", t_layer="Metal4", vn_columns=1, vn_rows=1)
+        for layer in ("Metal2", "Metal3"):   # M2.d, M3.d: the stack's own pieces are under the minimum area
+            D.box(layer, head.center().x - TRACK / 2, yv - TRACK / 2, head.center().x + TRACK / 2, yv + TRACK / 2)
+        strap(net, head.center().x, yv)
+    b = cell.dbbox()
+    return x + b.left, y + b.bottom - HEAD_OUT - 0.3, x + b.right, y + b.top + HEAD_OUT + 0.3
+
+
+MIM_TAB = 2.0      # tabs that take the plates out to the left; TopMetal1 at least TM1.a wide
+MIM_GAP = 1.0      # top plate's Metal5 landing to the bottom plate (M5.e 0.24, M5.f 0.6)
+
+
+def mim(x, y, w, l, plus, minus):
+    """A cmim with its MIM from (x, y). The bottom plate (Metal5, minus) has a tab to the left
+    with a via stack down to Metal4; the top plate (TopMetal1, plus) runs left past the bottom
+    plate to a Metal5 landing of its own and a via stack down to Metal4. Both strap to the
+    spine. Returns the box of the whole."""
+    cell = D.pcell("cmim", x, y, w=w * 1e-6, l=l * 1e-6)
+    plate = D.boxes(cell, "Metal5", x, y)[0]
+    top = D.boxes(cell, "TopMetal1", x, y)[0]
+    # bottom plate
+    yb = plate.bottom + 1.0 + MIM_TAB / 2
+    xb = plate.left - MIM_TAB / 2
+    D.box("Metal5", xb - MIM_TAB / 2, yb - MIM_TAB / 2, plate.left + 0.1, yb + MIM_TAB / 2)
+    D.pcell("via_stack", xb, yb, b_layer="Metal4", t_layer="Metal5", vn_columns=2, vn_rows=2)
+    strap(minus, xb, yb)
+    # top plate
+    yt = plate.top - 1.0 - MIM_TAB / 2
+    xt = plate.left - MIM_GAP - 0.82
+    D.box("TopMetal1", xt - 0.82, yt - MIM_TAB / 2, top.left + 1.0, yt + MIM_TAB / 2)
+    D.pcell("via_stack", xt, yt, b_layer="Metal4", t_layer="TopMetal1", vn_columns=1, vn_rows=1)
+    strap(plus, xt, yt)
+    return xt - 0.82, plate.bottom, plate.right, plate.top
+
+
+def well_over_ties(box):
+    """One NWell over the ntap1 ties in a band's box, for rows narrower than the tie (NW.e1):
+    a rectangle, so that it merges with the row's well without a notch (NW.b)."""
+    x1, y1, x2, y2 = box
+    ties = [inst.dbbox() for inst in D.top.each_inst() if inst.cell.name.startswith("ntap1")]
+    ties = [b for b in ties if x1 <= b.left and b.right <= x2 and y1 <= b.bottom and b.top <= y2]
+    D.box("NWell", min(b.left for b in ties) - WELL_ENC, min(b.bottom for b in ties) - WELL_ENC,
+          max(b.right for b in ties) + WELL_ENC, max(b.top for b in ties) + WELL_ENC)

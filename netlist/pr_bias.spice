@@ -63,9 +63,4 @@ XMPC4 VBP_T PD_L VDD VDD sg13_hv_pmos w=1u l=0.4u           ; wider: VBP_T carri
 XMPC5 VBP_F PD_L VDD VDD sg13_hv_pmos w=0.6u l=0.4u         ; as XMPC1
 XMPC6 VCP   PD_L VDD VDD sg13_hv_pmos w=0.6u l=0.4u         ; as XMPC1
 XMPC7 VAB_P PD_L VDD VDD sg13_hv_pmos w=0.6u l=0.4u         ; as XMPC1
-
-* wire-load estimate, replaced by extraction
-* VBN_R would hold only the switch's drain junction, and ngspice's timestep collapsed there
-* while the switch was open
-CW9 VBN_R VSS 10f
 .ends pr_bias

@@ -393,6 +393,7 @@ def resistor(x, y, w, l, bottom, top):
 
 MIM_TAB = 2.0      # tabs that take the plates out to the left; TopMetal1 at least TM1.a wide
 MIM_GAP = 1.0      # top plate's Metal5 landing to the bottom plate (M5.e 0.24, M5.f 0.6)
+MIM_LEFT = 2 * 0.82 + MIM_GAP + 0.6   # the top plate's landing and the bottom plate, left of the MIM
 
 
 def mim(x, y, w, l, plus, minus):

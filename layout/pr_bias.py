@@ -112,10 +112,11 @@ def build(netlist=NETLIST, out=OUT):
     y = add(top) + PASSIVE_GAP
 
     # reference filter and the VCS capacitor above the bands
-    (model, (a, b, _), w, l), = [p for p in passive.values() if p[0] == "rppd"]
-    r = draw.resistor(x0, y + draw.HEAD_OUT + 1.0, w, l, a, b)
-    (model, (plus, minus), w, l), = [p for p in passive.values() if p[0] == "cap_cmim"]
-    draw.mim(r[2] + PASSIVE_GAP + 2 * 0.82 + draw.MIM_GAP + 0.6, y + draw.HEAD_OUT + 1.0, w, l, plus, minus)
+    y += draw.HEAD_OUT + 1.0
+    (_, (a, b, _), w, l), = [p for p in passive.values() if p[0] == "rppd"]
+    r = draw.resistor(x0, y, w, l, a, b)
+    (_, (plus, minus), w, l), = [p for p in passive.values() if p[0] == "cap_cmim"]
+    draw.mim(r[2] + PASSIVE_GAP + draw.MIM_LEFT, y, w, l, plus, minus)
 
     draw.to_spine(spine, "L")
     draw.straps_to_spine(spine)

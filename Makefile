@@ -8,7 +8,7 @@ PY      ?= python3
 CONF    := signoff/poise_rail.toml
 SIM     := build/signoff/poise_rail.sim
 
-.PHONY: run deps test pytest layout signoff leaves devices tracking crossings mismatch-step step-groups plots \
+.PHONY: run deps test pytest layout signoff leaves bias-ref devices tracking crossings mismatch-step step-groups plots \
         model-fit model-cards model-thd model-spectrum tmctl-flow cin pd-toggle clean
 
 # Main job: the whole buffer following the telemetry staircase at typical, with the input core
@@ -28,7 +28,7 @@ deps:
 # sign-off run (on the extracted leaves) beside each drawn leaf's own sign-off (DRC, LVS, its
 # row, its fault). Every run writes to its own folder (build/signoff/NAME) and plants its faults
 # in its own copy of the project, so they run side by side.
-LEAVES := pr_input pr_out
+LEAVES := pr_input pr_out pr_bias
 test: deps pytest layout
 	$(MAKE) -j$(words signoff $(LEAVES)) --output-sync=target signoff $(addprefix signoff-,$(LEAVES))
 
@@ -37,6 +37,7 @@ KLAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
 layout:
 	$(KLAYOUT_PY) layout/pr_input.py
 	$(KLAYOUT_PY) layout/pr_out.py
+	$(KLAYOUT_PY) layout/pr_bias.py
 
 pytest:
 	$(PY) -m pytest -q tests
@@ -51,6 +52,17 @@ signoff-%:
 
 leaves: layout
 	$(MAKE) -j$(words $(LEAVES)) --output-sync=target $(addprefix signoff-,$(LEAVES))
+
+# The reference of the bias_lines row: the bias bench with pr_bias as schematic at the three
+# corners of its configuration, written to bench/bias_ref.toml (commit it with the netlist change
+# that moved it). The bench's post compares with the file being replaced and fails where that
+# has no values yet, so its verdict is ignored here; scripts/bias_ref.py fails on any line or
+# corner that the run did not write.
+BIASREF := build/bias_ref
+bias-ref:
+	rm -rf $(BIASREF)
+	-$(SIGNOFF) sim signoff/pr_bias.toml bias --corner tt,ss_cold,ff_hot --schematic -j 2 --out $(BIASREF)
+	$(PY) scripts/bias_ref.py $(BIASREF)/spec/bias --corners tt,ss_cold,ff_hot --out bench/bias_ref.toml
 
 # Device data (gm/ID, thresholds at the five corners) -> doc/devices.md
 devices:

@@ -12,12 +12,12 @@ SIM     := build/signoff/poise_rail.sim
         model-fit model-cards model-thd model-spectrum tmctl-flow cin pd-toggle clean
 
 # Main job: the whole buffer following the telemetry staircase at typical, with the input core
-# as drawn and extracted (it draws the core first) and the other blocks as schematics; prints its
-# figures and writes build/follow_tt.png.
+# and the steering block as drawn and extracted (it draws them first) and the other blocks as
+# schematics; prints its figures and writes build/follow_tt.png.
 run: deps layout
 	$(SIGNOFF) sim $(CONF) follow --corner tt
 	$(PY) scripts/plot.py follow $(SIM).follow/spec/follow/tt/follow.txt build/follow_tt.png \
-	  --note "pr_input extracted, other blocks schematic, tt 3.3 V 27 C: signoff sim $(CONF) follow --corner tt"
+	  --note "pr_input and pr_steer extracted, other blocks schematic, tt 3.3 V 27 C: signoff sim $(CONF) follow --corner tt"
 	@echo "wrote build/follow_tt.png"
 
 # Python packages that the measurement code, the tests and the plots import
@@ -31,10 +31,11 @@ deps:
 test: deps pytest layout
 	$(MAKE) -j2 --output-sync=target signoff signoff-core
 
-# The input core's layout (klayout.db and the kit's PCells): build/gds/pr_input.gds
+# The drawn leaves (klayout.db and the kit's PCells): build/gds/pr_input.gds, build/gds/pr_steer.gds
 KLAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
 layout:
 	$(KLAYOUT_PY) layout/pr_input.py
+	$(KLAYOUT_PY) layout/pr_steer.py
 
 pytest:
 	$(PY) -m pytest -q tests
@@ -112,7 +113,7 @@ CIN_PNG ?= build/cin_level.png
 cin:
 	$(SIGNOFF) sim bench/records.toml cin --corner tt,ss_cold -j 2 --out $(CIN_OUT)
 	$(PY) scripts/plot.py cin $(CIN_PNG) $(foreach c,tt ss_cold,$(c)=$(CIN_OUT)/spec/cin/$(c)/cin.txt) \
-	  --note "pr_input extracted, other blocks schematic. Data: cin bench, 'signoff sim bench/records.toml cin --corner tt,ss_cold' at commit $(shell git rev-parse --short HEAD); PNG by scripts/plot.py"
+	  --note "pr_input and pr_steer extracted, other blocks schematic. Data: cin bench, 'signoff sim bench/records.toml cin --corner tt,ss_cold' at commit $(shell git rev-parse --short HEAD); PNG by scripts/plot.py"
 
 # Outside CI, results recorded in doc/design.md: PD toggled five times at a 20 us period at
 # ss_cold and ff_hot (bench/pd_toggle.sp from bench/records.toml), every wake-up and the tails
@@ -124,17 +125,17 @@ pd-toggle:
 tmctl-flow:
 	flow/run.sh build/tmctl_flow
 
-# The committed PNGs in doc/, from a whole sign-off run's data (RUN, pr_input extracted) and the
+# The committed PNGs in doc/, from a whole sign-off run's data (RUN, pr_input and pr_steer extracted) and the
 # model's THD on that run's cards. THD_POINTS: the thd bench's figure at each corner, from RUN.
 RUN    ?= build/signoff/poise_rail/spec
 NOTE   ?= signoff run $(CONF)
 plots:
 	$(PY) scripts/plot.py cm doc/gm_vcm.png $(foreach c,tt ss_cold ff_hot sf_hot fs_hot,$(c)=$(RUN)/cm/$(c)/cm.txt) \
-	  --note "pr_input extracted, other blocks schematic. Data: cm bench of '$(NOTE)'; PNG by scripts/plot.py"
+	  --note "pr_input and pr_steer extracted, other blocks schematic. Data: cm bench of '$(NOTE)'; PNG by scripts/plot.py"
 	$(PY) scripts/plot.py ugfpm doc/ugf_pm_vcm.png $(foreach c,tt ss_cold ff_hot sf_hot fs_hot,$(c)=$(RUN)/cm/$(c)/cm.txt,$(RUN)/pm/$(c)/pm.txt) \
-	  --note "pr_input extracted, other blocks schematic. Data: cm and pm benches of '$(NOTE)'; PNG by scripts/plot.py"
+	  --note "pr_input and pr_steer extracted, other blocks schematic. Data: cm and pm benches of '$(NOTE)'; PNG by scripts/plot.py"
 	$(PY) scripts/plot.py follow $(RUN)/follow/tt/follow.txt doc/follow_tt.png \
-	  --note "pr_input extracted, tt 3.3 V 27 C. Data: follow bench of '$(NOTE)'; PNG by scripts/plot.py"
+	  --note "pr_input and pr_steer extracted, tt 3.3 V 27 C. Data: follow bench of '$(NOTE)'; PNG by scripts/plot.py"
 	$(PY) scripts/model_thd.py --cards $(RUN)/model --out build/plots_thd > build/plots_thd.md
 	$(PY) scripts/plot.py thd doc/thd_freq.png build/plots_thd/thd.csv $(THD_POINTS) \
 	  --note "Lines: the model on the cards of '$(NOTE)' (scripts/model_thd.py). Circles: thd bench, same run, transistors."

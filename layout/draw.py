@@ -352,3 +352,229 @@ def finish(out, thick=True):
     b = D.top.dbbox()
     print(f"wrote {out}: {b.width():.1f} x {b.height():.1f} um")
     return D
+
+
+# thin-oxide rows, series stacks, resistors and MIM capacitors
+
+LOGIC_PITCH = TRACK + 0.60   # tracks and spine lines of logic nets: no differential pair runs among them
+ROW_GAP = 1.0                # Activ to Activ between the PCells of one row
+L_.update({"Metal4": (50, 0), "Metal5": (67, 0), "TopMetal1": (126, 0)})
+
+
+def parts(path):
+    """The subcircuit's ports and every X element in netlist order: {name: dict(nets, model, p)},
+    the nets up to the model name (four for MOS, three for a poly resistor, two for cap_cmim),
+    p its parameters with w and l in um."""
+    found, ports = {}, []
+    for line in path.read_text().splitlines():
+        line = line.split(";")[0].split("$")[0].strip()
+        if line.lower().startswith(".subckt"):
+            ports = [n.upper() for n in line.split()[2:]]
+        if not re.match(r"X", line, re.I):
+            continue
+        words = line.split()
+        k = max(i for i, w in enumerate(words) if "=" not in w)
+        p = {}
+        for w in words[k + 1:]:
+            key, value = w.lower().split("=")
+            p[key] = um(value) if key in ("w", "l") else float(value)
+        found[words[0].upper()] = dict(nets=[n.upper() for n in words[1:k]], model=words[k].lower(), p=p)
+    return ports, found
+
+
+def units(dev):
+    """One (L, fw, drain, gate, source) for each finger of each m copy of a MOS from parts()."""
+    d, g, s, _ = dev["nets"]
+    ng = int(dev["p"].get("ng", 1))
+    nf, fw = fingers(dict(w=dev["p"]["w"], ng=ng))
+    return [(dev["p"]["l"], fw, d, g, s)] * (nf * int(dev["p"].get("m", 1)))
+
+
+def diffusion(fingers_in_order):
+    """Consecutive fingers of one size share a stripe wherever the nets allow: [(L, fw, gates,
+    stripes)], one a PCell. A chain's first finger takes the way round that lets more follow."""
+    f, chains, k = fingers_in_order, [], 0
+    while k < len(f):
+        L, fw, d, g, s = f[k]
+        best = None
+        for a, b in ((d, s), (s, d)):
+            c, j = (L, fw, [g], [a, b]), k + 1
+            while j < len(f) and f[j][:2] == (L, fw) and c[3][-1] in (f[j][2], f[j][4]):
+                c[2].append(f[j][3])
+                c[3].append(f[j][4] if c[3][-1] == f[j][2] else f[j][2])
+                j += 1
+            if best is None or j > best[1]:
+                best = (c, j)
+        chains.append(best[0])
+        k = best[1]
+    return chains
+
+
+def inner(chains, keep=()):
+    """Nets that only join two fingers inside one chain (series nodes): they stay on the
+    diffusion and get no track. keep: nets that leave the rows (ports, passives)."""
+    count = {}
+    for c in chains:
+        for n in c[3]:
+            count[n] = count.get(n, 0) + 1
+        for g in c[2]:
+            count[g] = count.get(g, 0) + 2
+    ends = {n for c in chains for n in (c[3][0], c[3][-1])}
+    return {n for n, k in count.items() if k == 1 and n not in ends and n not in keep}
+
+
+def _unique(bxs):
+    """Boxes of one x-range joined (the thin-oxide PCells draw some layers twice)."""
+    out = {}
+    for b in bxs:
+        key = (round(b.left, 3), round(b.right, 3))
+        out[key] = out[key] + b if key in out else b
+    return [out[k] for k in sorted(out)]
+
+
+def chain_row(x, y, groups, gate_up, local=(), hv=True, pitch=LOGIC_PITCH):
+    """One row of diffusion chains (L, fw, gates, stripes), a PCell each, with its lower edge
+    (tracks included) at y. groups: [(kind, chains, tie net or None)], side by side WELL_GAP
+    apart, on one gate channel and one source/drain channel, a track a net. Stripes on local
+    nets stay on the diffusion. Short gates get heads wide enough for their contact (thin oxide).
+    A group with a tie net has ties (ptap1 for nmos, ntap1 for pmos) at both ends and between
+    chains, never more than CHUNK_W of Activ apart (LU.a, LU.b); pmos groups get an n-well.
+    Each track ends just past its last via. Returns the row's box."""
+    chains_all = [c for _, chains, _ in groups for c in chains]
+    gate_nets = list(dict.fromkeys(g for c in chains_all for g in c[2]))
+    sd_nets = list(dict.fromkeys([t for _, _, t in groups if t] +
+                                 [n for c in chains_all for n in c[3] if n not in local]))
+    fw = max(c[1] for c in chains_all)
+    sgn = 1 if gate_up else -1
+    below, above = (sd_nets, gate_nets) if gate_up else (gate_nets, sd_nets)
+    clear_b, clear_a = (SD_CLEAR, GATE_CLEAR) if gate_up else (GATE_CLEAR, SD_CLEAR)
+    ya = y + clear_b + TRACK + (len(below) - 1) * pitch
+    ty_b = {n: ya - clear_b - TRACK / 2 - k * pitch for k, n in enumerate(below)}
+    ty_a = {n: ya + fw + clear_a + TRACK / 2 + k * pitch for k, n in enumerate(above)}
+    top = ya + fw + clear_a + TRACK + (len(above) - 1) * pitch
+    tracks_g, tracks_sd = (ty_a, ty_b) if gate_up else (ty_b, ty_a)
+    h0, h1 = HEAD_Y, HEAD_Y + CNT
+    tl = round(max(fw, TIE_W) / 0.01) * 0.01
+    ty0 = ya + round((fw - tl) / 2 / GRID) * GRID
+    reach_x = {}
+
+    def land(net, vx, ty):
+        D.via("Via1", vx, ty)
+        reach_x[net, ty] = max(reach_x.get((net, ty), vx), vx)
+
+    xx = x
+    for g, (kind, chains, tie) in enumerate(groups):
+        active = []
+        if g:
+            xx += WELL_GAP + 2 * WELL_ENC
+
+        def tie_at(tx):
+            tcell = D.pcell("ptap1" if kind == "nmos" else "ntap1", tx, ty0, w=TIE_W * 1e-6, l=tl * 1e-6)
+            tm = D.boxes(tcell, "Metal1", tx, ty0)[0]
+            ty = tracks_sd[tie]
+            D.box("Metal1", tm.left, tm.center().y, tm.right, ty - sgn * (VIA / 2 + 0.05))
+            land(tie, tm.center().x, ty)
+            active.append(db.DBox(tx, ty0, tx + TIE_W, ty0 + tl))
+
+        if tie:
+            tie_at(xx)
+            xx += TIE_W + TIE_GAP
+        since = xx
+        for i, (L, cw, gates, stripes) in enumerate(chains):
+            nf = len(gates)
+            cell = D.ly.create_cell(kind + ("HV" if hv else ""), "SG13_dev",
+                                    dict(w=cw * nf * 1e-6, l=L * 1e-6, ng=nf))
+            width = cell.dbbox_per_layer(D.ly.layer(*L_["Activ"])).width()
+            if i:
+                if tie and xx + ROW_GAP + width - since > CHUNK_W:
+                    tie_at(xx + TIE_GAP)
+                    xx += 2 * TIE_GAP + TIE_W
+                    since = xx
+                else:
+                    xx += ROW_GAP
+            assert not tie or width <= CHUNK_W, f"{kind} chain of {nf}: longer than CHUNK_W between its ties"
+            D.top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(xx, ya)))
+            polys, metal = _unique(D.boxes(cell, "GatPoly", xx, ya)), _unique(D.boxes(cell, "Metal1", xx, ya))
+            assert len(polys) == nf and len(metal) == nf + 1, (kind, L, cw, nf, len(polys), len(metal))
+            edge_g, edge_sd = (ya + cw, ya) if gate_up else (ya, ya + cw)
+            for p, net in zip(polys, gates):
+                cx = p.center().x
+                D.box("GatPoly", p.left, edge_g, p.right, edge_g + sgn * (h1 + CNT_ENC))
+                head = CNT + 2 * CNT_ENC
+                if p.width() < head:
+                    # Cnt.d: the head widens only past Gat.d from the Activ
+                    D.box("GatPoly", cx - head / 2, edge_g + sgn * (h0 - CNT_ENC),
+                          cx + head / 2, edge_g + sgn * (h1 + CNT_ENC))
+                n = max(1, int((p.width() - 2 * CNT_ENC - CNT) / CNT_PITCH + 1e-9) + 1)
+                span = CNT + (n - 1) * CNT_PITCH
+                c0 = cx - span / 2
+                for k in range(n):
+                    D.box("Cont", c0 + k * CNT_PITCH, edge_g + sgn * h0, c0 + k * CNT_PITCH + CNT, edge_g + sgn * h1)
+                D.box("Metal1", c0 - 0.05, edge_g + sgn * (h0 - 0.04), c0 + span + 0.05, edge_g + sgn * (h1 + 0.04))
+                ty = tracks_g[net]
+                D.box("Metal1", cx - STUB / 2, edge_g + sgn * (h0 - 0.04), cx + STUB / 2, ty + sgn * (VIA / 2 + 0.05))
+                land(net, cx, ty)
+            for m, net in zip(metal, stripes):
+                sx = m.center().x
+                if net in local:
+                    # M1.d: a series node's stripe alone is below the minimum area
+                    D.box("Metal1", sx - STUB / 2, edge_g, sx + STUB / 2, edge_sd - sgn * 0.1)
+                    continue
+                ty = tracks_sd[net]
+                D.box("Metal1", sx - STUB / 2, edge_sd + sgn * 0.2, sx + STUB / 2, ty - sgn * (VIA / 2 + 0.05))
+                land(net, sx, ty)
+            active.append(db.DBox(xx, ya, xx + width, ya + cw))
+            xx += width
+        if tie:
+            tie_at(xx + TIE_GAP)
+            xx += TIE_GAP + TIE_W
+        if kind == "pmos":
+            a = active[0]
+            for b in active[1:]:
+                a = a + b
+            D.box("NWell", a.left - WELL_ENC, a.bottom - WELL_ENC, a.right + WELL_ENC, a.top + WELL_ENC)
+    right = xx + (WELL_ENC if groups[-1][0] == "pmos" else 0)
+    for (net, ty), vx in reach_x.items():
+        D.tracks.append((net, ty, x, vx + TRACK / 2, D.side))
+    return x, y, right, top
+
+
+def resistor(x, y, model, w, l, b, ends):
+    """A poly resistor PCell (rhigh, rppd) at (x, y), legs upright, l a leg as in the netlist.
+    ends: the nets and track heights of its lower and upper terminal, each taken sideways on
+    Metal1 and then to its Metal2 track, which is added to the spine's tracks. Returns the box."""
+    cell = D.pcell(model, x, y, w=w * 1e-6, l=l * 1e-6, b=int(b))
+    box = cell.dbbox().moved(db.DVector(x, y))
+    terms = sorted(D.boxes(cell, "Metal1", x, y), key=lambda t: t.center().y)
+    assert len(terms) == 2, (model, len(terms))
+    xs = [box.left - 0.6 - STUB / 2, box.right + 0.6 + STUB / 2]
+    for (net, ty), t, sx in zip(ends, terms, xs):
+        D.box("Metal1", min(t.left, sx - STUB / 2), t.bottom, max(t.right, sx + STUB / 2), t.top)
+        a, c = sorted((t.center().y, ty))
+        D.box("Metal1", sx - STUB / 2, a - VIA / 2 - 0.05, sx + STUB / 2, c + VIA / 2 + 0.05)
+        D.via("Via1", sx, ty)
+        D.tracks.append((net, ty, x, sx + STUB / 2, D.side))
+    return xs[0] - STUB / 2, box.bottom, xs[1] + STUB / 2, box.top
+
+
+def mim(x, y, w, l, plus, minus, spine):
+    """A cap_cmim at (x, y): the top plate (plus) through a via stack beside the bottom plate,
+    the bottom plate (minus) through a tab, each on a Metal4 strap to its net's spine line
+    (Via3 there), which may run under it. Returns the box."""
+    D.pcell("cmim", x, y, w=w * 1e-6, l=l * 1e-6)
+    plate = 0.6                  # Metal5 past the MIM
+    pad = 0.35                   # half a 2x2 via stack's Metal4 and Metal5
+    top = 0.82                   # half of TM1.a
+    # top plate: TopMetal1 out to a stack 1 um clear of the bottom plate
+    tx, ty = x - plate - 1.0 - pad, y + l - 1.6
+    D.pcell("via_stack", tx, ty, b_layer="Metal4", t_layer="TopMetal1", vn_columns=2, vn_rows=2)
+    D.box("TopMetal1", tx - top, ty - top, x + 1.0, ty + top)
+    # bottom plate: a Metal5 tab to a stack at its corner
+    bx, by = x - plate - pad, y - 0.1
+    D.pcell("via_stack", bx, by, b_layer="Metal4", t_layer="Metal5", vn_columns=2, vn_rows=2)
+    D.box("Metal5", bx - pad, by - 0.305, x, by + 0.305)
+    for net, sx, sy in ((plus, tx, ty), (minus, bx, by)):
+        D.box("Metal4", min(spine[net] - pad, sx), sy - TRACK / 2, max(spine[net] + pad, sx), sy + TRACK / 2)
+        D.pcell("via_stack", spine[net], sy, b_layer="Metal3", t_layer="Metal4", vn_columns=2, vn_rows=2)
+        reach((net, "L"), sy)
+    return tx - top, y - plate, x + w + plate, y + l + plate

@@ -298,6 +298,7 @@ THD rises to -62 to -67 dB when the sine's peaks come within 0.1 V of a rail and
 |---|---|
 | schematics | netlist/pr_*.spice, top netlist/poise_rail.spice |
 | input core layout | layout/pr_input.py (build/gds/pr_input.gds, not committed) |
+| steering layout | layout/pr_steer.py (build/gds/pr_steer.gds, not committed) |
 | behavioural model | model/poise_rail.va, model/cards/*.lib |
 | test-mode controller | rtl/pr_tmctl.sv, flow/ (doc/tmctl.md) |
-| sign-off | signoff/poise_rail.toml, signoff/pr_input.toml, signoff/pending |
+| sign-off | signoff/poise_rail.toml, signoff/pr_input.toml, signoff/pr_steer.toml, signoff/pending |

@@ -761,3 +761,56 @@ MC5 - MC6). These devices keep their
 names when pr_input is extracted. After a TM_NOFF edge the n-pair keeps charging the tail node
 TN for a while, and this reading includes that current, while the tail device's own current
 does not.
+
+### Layout of the steering block
+
+`layout/pr_steer.py` draws pr_steer with the kit's PCells on the steps of `layout/draw.py` and
+reads every size and net from netlist/pr_steer.spice. The devices stand in rows of diffusion
+chains: consecutive fingers of one size share a stripe wherever their nets allow, one PCell a
+chain, and the inner nodes of the series stacks (the decode's NAND stacks, the interlock pairs and
+the 10 um pull-downs) stay on the diffusion without a track. The mirror outputs with m=3 are drawn
+as three fingers each. No device is matched, so the order in each row follows the wiring.
+
+From the bottom, the thin-oxide row on VDDD holds the sg13_lv nMOS with substrate ties at both
+ends and, beside them, the sg13_lv pMOS in their own n-well on VDDD with its well ties. The two
+rhigh pull-downs (0.5 um wide, 34 um a leg, four bends, the PCell given the netlist's l) stand next
+to that row, each taken from its pin's track to the VSS track. The thick-oxide row above holds the
+shifters' input and clamp nMOS, the interlock gates and the output inverters, then the pMOS mirrors
+and gates in an n-well on VDD. Four rows of the 10 um pull-downs lie between three substrate-tie
+strips at the top. ThickGateOx covers the thick-oxide rows only and stands 2.5 um clear of the
+thin-oxide row. The three 5 um by 5 um cmim capacitors sit over the spine beside the thick-oxide
+row, so their Metal4 straps stay short. Logic tracks and spine lines are 0.6 um wide at a 1.2 um
+pitch, and each track ends just past its last via.
+
+![pr_steer layout](pr_steer_layout.png)
+
+The block measures 113.2 um by 121.1 um (13,709 um2). `signoff run signoff/pr_steer.toml` (kind
+analog) checks DRC with the kit's deck (LU.a and LU.b included), LVS by Magic and netgen, and the
+row steer_levels on the extraction at tt, ss_cold and ff_hot. The steer bench places the extracted
+block in the buffer, whose other blocks are read in as schematics, so IBIAS sees the reference
+diode of pr_bias and the outputs their loads. It steps through the eight states of TM_NOFF,
+TM_POFF and PD with VDDD present, 5 us each, then removes VDDD with every pin low for 20 us. At
+the end of each state the six outputs are compared with the rails that the decode asks for:
+
+| corner | level_err_pct |
+|---|---|
+| tt | 9.8e-6 % |
+| ss_cold | 7.8e-6 % |
+| ff_hot | 4.2e-5 % |
+
+XPD is the slow node, because with VDDD removed only its 60 nA sink pulls it down. Magic's
+extraction adds 28 fF of wiring to its 40 fF capacitor (667 fF on all nets of the block), so the
+XPD devices come first in their rows and its tracks run beside quiet nets, away from PD_L, whose
+rise couples back into XPD (7 fF in an earlier placement). The sink needs about 1.2 us more to
+discharge it, and the buffer's wake-up with VDDD removed (pd bench, run 9) grows accordingly:
+
+| corner | pr_steer as schematic | pr_steer extracted |
+|---|---|---|
+| tt | 2.16 us | 3.35 us |
+| ss_cold | 2.42 us | 3.65 us |
+
+Both columns are `signoff sim signoff/poise_rail.toml pd` runs with pr_input extracted, without
+and with pr_steer's layout key. With the block extracted the same run gives 3.16, 2.87 and
+3.04 us at ff_hot, sf_hot and fs_hot, so the slowest wake-up stays within the 5 us of the pd_wake
+row. The
+other power-down figures read as before (idd_ua 0.318 and 0.319 uA at tt, out_leak_ua 9.7 nA).

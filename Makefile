@@ -32,13 +32,21 @@ LEAVES := pr_input pr_out pr_bias pr_steer
 test: deps pytest layout
 	$(MAKE) -j$(words signoff $(LEAVES)) --output-sync=target signoff $(addprefix signoff-,$(LEAVES))
 
-# The drawn leaves (klayout.db and the kit's PCells): build/gds/pr_*.gds
+# The drawn leaves (klayout.db and the kit's PCells): build/gds/pr_*.gds. The blocks in JOINED,
+# whose matching enters no mismatch row, are simulated in the main configuration from their
+# extraction with each device's fingers joined into one instance (scripts/join_fingers.py,
+# build/joined/), which cuts the run time of every bench; the others finger by finger.
+JOINED := pr_out pr_bias
 KLAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
 layout:
 	$(KLAYOUT_PY) layout/pr_input.py
 	$(KLAYOUT_PY) layout/pr_out.py
 	$(KLAYOUT_PY) layout/pr_bias.py
 	$(KLAYOUT_PY) layout/pr_steer.py
+	for c in $(JOINED); do \
+	  $(SIGNOFF) extract signoff/$$c.toml $$c && \
+	  $(PY) scripts/join_fingers.py build/extracted/$$c.spice build/joined/$$c.spice || exit 1; \
+	done
 
 pytest:
 	$(PY) -m pytest -q tests

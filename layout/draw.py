@@ -352,3 +352,39 @@ def finish(out, thick=True):
     b = D.top.dbbox()
     print(f"wrote {out}: {b.width():.1f} x {b.height():.1f} um")
     return D
+
+
+def islands(x, y, fw, L, isl, nper, gate_of, source_of, drain):
+    """Followers: two rows of well islands; isl = pattern of row 0 (e.g. 'ABBA'), row 1 its swap.
+    Adjacent islands of one device merge. Each island: dummies, ntaps on its source."""
+    gate_nets, sd_nets = [gate_of["A"], gate_of["B"]], [source_of["A"], source_of["B"], drain]
+    y = y + SD_CLEAR + len(sd_nets) * PITCH2
+    sd0 = channel(y, -1, SD_CLEAR, sd_nets)
+    y0_bot = extent(y, -1, SD_CLEAR, sd_nets)
+    g0 = channel(y + fw, 1, GATE_CLEAR, gate_nets)
+    gap = max(extent(y + fw, 1, GATE_CLEAR, gate_nets) - (y + fw) + GATE_CLEAR + len(gate_nets) * PITCH2,
+              2 * WELL_ENC + WELL_GAP)
+    y1 = y + fw + gap
+    g1 = channel(y1, -1, GATE_CLEAR, gate_nets)
+    sd1 = channel(y1 + fw, 1, SD_CLEAR, sd_nets)
+    y1_top = extent(y1 + fw, 1, SD_CLEAR, sd_nets)
+    swap = {"A": "B", "B": "A"}
+    right = x
+    for row, (yy, up, gt, st_) in enumerate(((y, True, g0, sd0), (y1, False, g1, sd1))):
+        pat = isl if row == 0 else "".join(swap[c] for c in isl)
+        runs = re.findall(r"A+|B+", pat)
+        xx = x
+        for run in runs:
+            d = run[0]
+            n = nper * len(run)
+            src = source_of[d]
+            # left tie sits TIE_GAP + TIE_W left of the Activ
+            ax = xx + TIE_W + TIE_GAP + WELL_ENC
+            l_, r_ = segment(ax, yy, "pmos", L, fw, [gate_of[d]] * n, stripes_of(src, [drain] * (n // 2)),
+                             True, up, src, gt, st_)
+            D.box("NWell", l_ - WELL_ENC, yy - WELL_ENC, r_ + WELL_ENC, yy + fw + WELL_ENC)
+            xx = r_ + WELL_ENC + WELL_GAP
+        right = max(right, xx - WELL_GAP)
+    for net, ty in list(sd0.items()) + list(g0.items()) + list(g1.items()) + list(sd1.items()):
+        D.tracks.append((net, ty, x, right, D.side))
+    return x, y0_bot, right, y1_top

@@ -1,56 +1,16 @@
 #!/usr/bin/env python3
 """pr_input layout: the input core drawn with the kit's PCells in klayout.db (make layout)."""
-import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import draw  # noqa: E402
-from draw import (BAND_GAP, PITCH2, PITCH3, SPINE_GAP, TRACK, WELL_ENC, WELL_GAP, TIE_W, TIE_GAP,  # noqa: E402
-                  GATE_CLEAR, SD_CLEAR, array, channel, extent, fingers, segment, single, sizes,
-                  stripes_of, tie_strip)
+from draw import (BAND_GAP, PITCH2, PITCH3, SPINE_GAP, TIE_W, TRACK, WELL_GAP, array, fingers, islands,  # noqa: E402
+                  single, sizes, stripes_of, tie_strip)
 
 ROOT = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "netlist/pr_input.spice"
 OUT = ROOT / "build/gds/pr_input.gds"
-
-
-def islands(x, y, fw, L, isl, nper, gate_of, source_of, drain):
-    """Followers: two rows of well islands; isl = pattern of row 0 (e.g. 'ABBA'), row 1 its swap.
-    Adjacent islands of one device merge. Each island: dummies, ntaps on its source."""
-    gate_nets, sd_nets = [gate_of["A"], gate_of["B"]], [source_of["A"], source_of["B"], drain]
-    y = y + SD_CLEAR + len(sd_nets) * PITCH2
-    sd0 = channel(y, -1, SD_CLEAR, sd_nets)
-    y0_bot = extent(y, -1, SD_CLEAR, sd_nets)
-    g0 = channel(y + fw, 1, GATE_CLEAR, gate_nets)
-    gap = max(extent(y + fw, 1, GATE_CLEAR, gate_nets) - (y + fw) + GATE_CLEAR + len(gate_nets) * PITCH2,
-              2 * WELL_ENC + WELL_GAP)
-    y1 = y + fw + gap
-    g1 = channel(y1, -1, GATE_CLEAR, gate_nets)
-    sd1 = channel(y1 + fw, 1, SD_CLEAR, sd_nets)
-    y1_top = extent(y1 + fw, 1, SD_CLEAR, sd_nets)
-    swap = {"A": "B", "B": "A"}
-    right = x
-    for row, (yy, up, gt, st_) in enumerate(((y, True, g0, sd0), (y1, False, g1, sd1))):
-        pat = isl if row == 0 else "".join(swap[c] for c in isl)
-        runs = re.findall(r"A+|B+", pat)
-        xx = x
-        for run in runs:
-            d = run[0]
-            n = nper * len(run)
-            src = source_of[d]
-            # left tie sits TIE_GAP + TIE_W left of the Activ
-            ax = xx + TIE_W + TIE_GAP + WELL_ENC
-            l_, r_ = segment(ax, yy, "pmos", L, fw, [gate_of[d]] * n, stripes_of(src, [drain] * (n // 2)),
-                             True, up, src, gt, st_)
-            draw.D.box("NWell", l_ - WELL_ENC, yy - WELL_ENC, r_ + WELL_ENC, yy + fw + WELL_ENC)
-            xx = r_ + WELL_ENC + WELL_GAP
-        right = max(right, xx - WELL_GAP)
-    for net, ty in list(sd0.items()) + list(g0.items()) + list(g1.items()) + list(sd1.items()):
-        draw.D.tracks.append((net, ty, x, right, draw.D.side))
-    return x, y0_bot, right, y1_top
-
-
 
 
 def build(netlist=NETLIST, out=OUT):

@@ -35,6 +35,7 @@ test: deps pytest layout
 KLAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
 layout:
 	$(KLAYOUT_PY) layout/pr_input.py
+	$(KLAYOUT_PY) layout/pr_sum.py
 
 pytest:
 	$(PY) -m pytest -q tests

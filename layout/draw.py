@@ -354,10 +354,14 @@ def finish(out, thick=True):
     return D
 
 
-def islands(x, y, fw, L, isl, nper, gate_of, source_of, drain):
-    """Followers: two rows of well islands; isl = pattern of row 0 (e.g. 'ABBA'), row 1 its swap.
-    Adjacent islands of one device merge. Each island: dummies, ntaps on its source."""
-    gate_nets, sd_nets = [gate_of["A"], gate_of["B"]], [source_of["A"], source_of["B"], drain]
+def islands(x, y, fw, L, isl, nper, gate_of, source_of, drain, kind="pmos", bulk=None):
+    """Two devices A and B, each with its own source, in two rows of islands; isl = pattern of
+    row 0 (e.g. 'ABBA'), row 1 its swap. Adjacent islands of one device merge. Each island has
+    dummies and, as pmos, a well of its own with ntaps on its source; as nmos, ptaps on bulk.
+    drain: the common drain, or {device: drain}. An island of odd fingers ends on its drain."""
+    drain_of = drain if isinstance(drain, dict) else {"A": drain, "B": drain}
+    gate_nets = list(dict.fromkeys([gate_of["A"], gate_of["B"]]))
+    sd_nets = list(dict.fromkeys([source_of["A"], source_of["B"], drain_of["A"], drain_of["B"]] + [bulk] * bool(bulk)))
     y = y + SD_CLEAR + len(sd_nets) * PITCH2
     sd0 = channel(y, -1, SD_CLEAR, sd_nets)
     y0_bot = extent(y, -1, SD_CLEAR, sd_nets)
@@ -380,9 +384,10 @@ def islands(x, y, fw, L, isl, nper, gate_of, source_of, drain):
             src = source_of[d]
             # left tie sits TIE_GAP + TIE_W left of the Activ
             ax = xx + TIE_W + TIE_GAP + WELL_ENC
-            l_, r_ = segment(ax, yy, "pmos", L, fw, [gate_of[d]] * n, stripes_of(src, [drain] * (n // 2)),
-                             True, up, src, gt, st_)
-            D.box("NWell", l_ - WELL_ENC, yy - WELL_ENC, r_ + WELL_ENC, yy + fw + WELL_ENC)
+            stripes = stripes_of(src, [drain_of[d]] * (n // 2)) + [drain_of[d]] * (n % 2)
+            l_, r_ = segment(ax, yy, kind, L, fw, [gate_of[d]] * n, stripes, True, up, bulk or src, gt, st_)
+            if kind == "pmos":
+                D.box("NWell", l_ - WELL_ENC, yy - WELL_ENC, r_ + WELL_ENC, yy + fw + WELL_ENC)
             xx = r_ + WELL_ENC + WELL_GAP
         right = max(right, xx - WELL_GAP)
     for net, ty in list(sd0.items()) + list(g0.items()) + list(g1.items()) + list(sd1.items()):

@@ -41,8 +41,4 @@ XMB2 DP2 B VSS VSS sg13_hv_nmos w=42u l=2u ng=4         ; as XMB1
 * threshold of VSS, so the p path gets its signal back before OUT overshoots.
 XMCL1 DP1 DP1 VSS VSS sg13_hv_nmos w=2u l=1u           ; ~10 uA at 0.3 V of overdrive; 25 nA at the 0.37 V idle level at ff_hot
 XMCL2 DP2 DP2 VSS VSS sg13_hv_nmos w=2u l=1u           ; as XMCL1
-
-* wire-load estimates, replaced by extraction
-CW1 A VSS 10f
-CW2 B VSS 10f
 .ends pr_sum

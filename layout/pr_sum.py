@@ -33,7 +33,7 @@ def build(netlist=NETLIST, out=OUT):
 
     def apart(a, b, kind):
         """Two equal devices on sources of their own, for draw.islands (A = a, B = b)."""
-        (nf, fw, L) = sz(a)
+        nf, fw, L = sz(a)
         assert sz(b) == (nf, fw, L) and nf % 2 == 0, f"{a}, {b}: equal devices, half the fingers in each row"
         (da, ga, sa, ba), (db, gb, sb, bb) = dev[a]["nets"], dev[b]["nets"]
         if kind == "pmos":

@@ -354,10 +354,11 @@ def finish(out, thick=True):
     return D
 
 
-def islands(x, y, fw, L, isl, nper, gate_of, source_of, drain, kind="pmos", bulk=None):
+def islands(x, y, fw, L, isl, nper, gate_of, source_of, drain, kind="pmos", bulk=None, dummies=True):
     """Two devices A and B, each with its own source, in two rows of islands; isl = pattern of
     row 0 (e.g. 'ABBA'), row 1 its swap. Adjacent islands of one device merge. Each island has
-    dummies and, as pmos, a well of its own with ntaps on its source; as nmos, ptaps on bulk.
+    dummies (unless dummies is False) and, as pmos, a well of its own with ntaps on its source; as
+    nmos, ptaps on bulk.
     drain: the common drain, or {device: drain}. An island of odd fingers ends on its drain."""
     drain_of = drain if isinstance(drain, dict) else {"A": drain, "B": drain}
     gate_nets = list(dict.fromkeys([gate_of["A"], gate_of["B"]]))
@@ -385,7 +386,7 @@ def islands(x, y, fw, L, isl, nper, gate_of, source_of, drain, kind="pmos", bulk
             # left tie sits TIE_GAP + TIE_W left of the Activ
             ax = xx + TIE_W + TIE_GAP + WELL_ENC
             stripes = stripes_of(src, [drain_of[d]] * (n // 2)) + [drain_of[d]] * (n % 2)
-            l_, r_ = segment(ax, yy, kind, L, fw, [gate_of[d]] * n, stripes, True, up, bulk or src, gt, st_)
+            l_, r_ = segment(ax, yy, kind, L, fw, [gate_of[d]] * n, stripes, dummies, up, bulk or src, gt, st_)
             if kind == "pmos":
                 D.box("NWell", l_ - WELL_ENC, yy - WELL_ENC, r_ + WELL_ENC, yy + fw + WELL_ENC)
             xx = r_ + WELL_ENC + WELL_GAP
@@ -393,3 +394,16 @@ def islands(x, y, fw, L, isl, nper, gate_of, source_of, drain, kind="pmos", bulk
     for net, ty in list(sd0.items()) + list(g0.items()) + list(g1.items()) + list(sd1.items()):
         D.tracks.append((net, ty, x, right, D.side))
     return x, y0_bot, right, y1_top
+
+
+def trim_tracks(side="L"):
+    """Each track of one side cut back to its last Via1 away from the spine, so it runs no
+    further than its stubs; to_spine then draws the shorter track."""
+    layer = D.ly.layer(*L_["Via1"])
+    for i, (net, ty, xl, xr, s) in enumerate(D.tracks):
+        if s != side:
+            continue
+        probe = db.DBox(xl, ty - VIA / 4, xr, ty + VIA / 4)
+        xs = [sh.dbox.center().x for sh in D.top.shapes(layer).each_overlapping(probe)]
+        if xs:
+            D.tracks[i] = (net, ty, max(xl, min(xs) - TRACK / 2), min(xr, max(xs) + TRACK / 2), s)

@@ -10,6 +10,7 @@ from draw import BAND_GAP, PITCH3, SPINE_GAP, TRACK, array, fingers, islands, si
 ROOT = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "netlist/pr_sum.spice"
 OUT = ROOT / "build/gds/pr_sum.gds"
+NEAR = ["DP2", "VAB_N", "DP1", "VAB_P", "DN2", "VCP", "DN1", "GP", "GN", "A", "B"]   # spine, nearest the bands last
 
 
 def build(netlist=NETLIST, out=OUT):
@@ -31,7 +32,7 @@ def build(netlist=NETLIST, out=OUT):
         assert (sa, ba) == (sb, bb) and da != db, f"{a}, {b}: one source and bulk, two drains"
         return sz(a), [(da, [ga]), (db, [gb])], sa, ba
 
-    def apart(a, b, kind):
+    def apart(a, b, kind, dummies=True):
         """Two equal devices on sources of their own, for draw.islands (A = a, B = b)."""
         nf, fw, L = sz(a)
         assert sz(b) == (nf, fw, L) and nf % 2 == 0, f"{a}, {b}: equal devices, half the fingers in each row"
@@ -44,10 +45,13 @@ def build(netlist=NETLIST, out=OUT):
             bulk = ba
         pattern = "ABBA" if nf % 8 == 0 else "AB"   # row 0; row 1 swapped
         return (fw, L, pattern, nf // (2 * pattern.count("A")), {"A": ga, "B": gb}, {"A": sa, "B": sb},
-                {"A": da, "B": db}, kind, bulk)
+                {"A": da, "B": db}, kind, bulk, dummies)
 
-    # every net, in the spine's order: ports first, then the inner nets (labelled too: benches probe them)
-    nets = ports + sorted({n for d in dev.values() for n in d["nets"]} - set(ports))
+    # every net on the spine, the inner ones labelled too (benches probe them). The signal nets
+    # take the lines next to the bands, so their tracks cross few other lines, and a bias line
+    # stands between the two nets of each differential pair, so the pair does not couple.
+    inner = [n for n in NEAR if n in {m for d in dev.values() for m in d["nets"]}]
+    nets = [n for n in ports if n not in inner] + sorted({n for d in dev.values() for n in d["nets"]} - set(ports) - set(inner)) + inner
     spine_x = {n: i * PITCH3 + TRACK / 2 for i, n in enumerate(nets)}
     x0 = len(nets) * PITCH3 + SPINE_GAP
     y = 0.0
@@ -65,9 +69,12 @@ def build(netlist=NETLIST, out=OUT):
     assert nf % 4 == 0, "bottom mirror: 2-finger units, half in each row"
     y = array(x0, y, "nmos", L, fw, devs, nf // 2, source, bulk, None)[3] + BAND_GAP
 
-    # nmos cascodes, then the floating source's nmos beside the class-AB control nmos
+    # nmos cascodes, then the floating source's nmos beside the class-AB control nmos. The latter
+    # get no dummies: theirs would hang on A, B, GP and GN and cost 1.3 degrees of phase margin,
+    # and both devices see the same island edges. The pmos dummies below sit wholly on their own
+    # well's net and load nothing.
     y = islands(x0, y, *apart("XMC5", "XMC6", "nmos"))[3] + BAND_GAP
-    y = islands(x0, y, *apart("XMFN", "XMABN", "nmos"))[3] + BAND_GAP
+    y = islands(x0, y, *apart("XMFN", "XMABN", "nmos", dummies=False))[3] + BAND_GAP
 
     # the floating source's pmos beside the class-AB control pmos, then the pmos cascodes
     y = islands(x0, y, *apart("XMFP", "XMABP", "pmos"))[3] + BAND_GAP
@@ -85,6 +92,7 @@ def build(netlist=NETLIST, out=OUT):
     assert s8 == d9 and (L8, w8) == (L9, w9) and b8 == b9
     single(x0, y, "pmos", [(L8, w8, [g8, g9], [d8, s8, s9], False)], False, b9, True)
 
+    draw.trim_tracks("L")
     draw.to_spine(spine_x, "L")
     draw.spine_lines({"L": spine_x})
     return draw.finish(Path(out))

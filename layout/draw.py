@@ -362,7 +362,8 @@ def islands(x, y, fw, L, isl, nper, gate_of, source_of, drain, kind="pmos", bulk
     drain: the common drain, or {device: drain}. An island of odd fingers ends on its drain."""
     drain_of = drain if isinstance(drain, dict) else {"A": drain, "B": drain}
     gate_nets = list(dict.fromkeys([gate_of["A"], gate_of["B"]]))
-    sd_nets = list(dict.fromkeys([source_of["A"], source_of["B"], drain_of["A"], drain_of["B"]] + [bulk] * bool(bulk)))
+    sd_nets = list(dict.fromkeys([source_of["A"], source_of["B"], drain_of["A"], drain_of["B"]]
+                                 + [bulk] * bool(bulk)))
     y = y + SD_CLEAR + len(sd_nets) * PITCH2
     sd0 = channel(y, -1, SD_CLEAR, sd_nets)
     y0_bot = extent(y, -1, SD_CLEAR, sd_nets)

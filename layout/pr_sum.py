@@ -50,8 +50,9 @@ def build(netlist=NETLIST, out=OUT):
     # every net on the spine, the inner ones labelled too (benches probe them). The signal nets
     # take the lines next to the bands, so their tracks cross few other lines, and a bias line
     # stands between the two nets of each differential pair, so the pair does not couple.
-    inner = [n for n in NEAR if n in {m for d in dev.values() for m in d["nets"]}]
-    nets = [n for n in ports if n not in inner] + sorted({n for d in dev.values() for n in d["nets"]} - set(ports) - set(inner)) + inner
+    used = {n for d in dev.values() for n in d["nets"]}
+    near = [n for n in NEAR if n in used]
+    nets = [n for n in ports if n not in near] + sorted(used - set(ports) - set(near)) + near
     spine_x = {n: i * PITCH3 + TRACK / 2 for i, n in enumerate(nets)}
     x0 = len(nets) * PITCH3 + SPINE_GAP
     y = 0.0

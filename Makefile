@@ -11,13 +11,13 @@ SIM     := build/signoff/poise_rail.sim
 .PHONY: run deps test pytest layout signoff signoff-core devices tracking crossings mismatch-step step-groups plots \
         model-fit model-cards model-thd model-spectrum tmctl-flow cin pd-toggle clean
 
-# Main job: the whole buffer following the telemetry staircase at typical, with the drawn leaves
-# as extracted (it draws them first) and the other blocks as schematics; prints its figures and
-# writes build/follow_tt.png.
+# Main job: the whole buffer following the telemetry staircase at typical, with the input core
+# as drawn and extracted (it draws the core first) and the other blocks as schematics; prints its
+# figures and writes build/follow_tt.png.
 run: deps layout
 	$(SIGNOFF) sim $(CONF) follow --corner tt
 	$(PY) scripts/plot.py follow $(SIM).follow/spec/follow/tt/follow.txt build/follow_tt.png \
-	  --note "drawn leaves extracted, other blocks schematic, tt 3.3 V 27 C: signoff sim $(CONF) follow --corner tt"
+	  --note "pr_input extracted, other blocks schematic, tt 3.3 V 27 C: signoff sim $(CONF) follow --corner tt"
 	@echo "wrote build/follow_tt.png"
 
 # Python packages that the measurement code, the tests and the plots import

@@ -28,7 +28,7 @@ deps:
 # sign-off run (on the extracted leaves) beside each drawn leaf's own sign-off (DRC, LVS, its
 # row, its fault). Every run writes to its own folder (build/signoff/NAME) and plants its faults
 # in its own copy of the project, so they run side by side.
-LEAVES := pr_input pr_out pr_bias pr_steer
+LEAVES := pr_input pr_out pr_bias pr_steer pr_sum
 test: deps pytest layout
 	$(MAKE) -j$(words signoff $(LEAVES)) --output-sync=target signoff $(addprefix signoff-,$(LEAVES))
 
@@ -43,6 +43,7 @@ layout:
 	$(KLAYOUT_PY) layout/pr_out.py
 	$(KLAYOUT_PY) layout/pr_bias.py
 	$(KLAYOUT_PY) layout/pr_steer.py
+	$(KLAYOUT_PY) layout/pr_sum.py
 	for c in $(JOINED); do \
 	  $(SIGNOFF) extract signoff/$$c.toml $$c && \
 	  $(PY) scripts/join_fingers.py build/extracted/$$c.spice build/joined/$$c.spice || exit 1; \

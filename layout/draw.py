@@ -614,3 +614,59 @@ def resistor_on_tracks(x, y, model, w, l, b, ends):
         D.via("Via1", sx, ty)
         D.tracks.append((net, ty, x, sx + STUB / 2, D.side))
     return xs[0] - STUB / 2, box.bottom, xs[1] + STUB / 2, box.top
+
+
+def islands(x, y, fw, L, isl, nper, gate_of, source_of, drain, kind="pmos", bulk=None, dummies=True):
+    """Two devices A and B, each with its own source, in two rows of islands; isl = pattern of
+    row 0 (e.g. 'ABBA'), row 1 its swap. Adjacent islands of one device merge. Each island has
+    dummies (unless dummies is False) and, as pmos, a well of its own with ntaps on its source; as
+    nmos, ptaps on bulk.
+    drain: the common drain, or {device: drain}. An island of odd fingers ends on its drain."""
+    drain_of = drain if isinstance(drain, dict) else {"A": drain, "B": drain}
+    gate_nets = list(dict.fromkeys([gate_of["A"], gate_of["B"]]))
+    sd_nets = list(dict.fromkeys([source_of["A"], source_of["B"], drain_of["A"], drain_of["B"]]
+                                 + [bulk] * bool(bulk)))
+    y = y + SD_CLEAR + len(sd_nets) * PITCH2
+    sd0 = channel(y, -1, SD_CLEAR, sd_nets)
+    y0_bot = extent(y, -1, SD_CLEAR, sd_nets)
+    g0 = channel(y + fw, 1, GATE_CLEAR, gate_nets)
+    gap = max(extent(y + fw, 1, GATE_CLEAR, gate_nets) - (y + fw) + GATE_CLEAR + len(gate_nets) * PITCH2,
+              2 * WELL_ENC + WELL_GAP)
+    y1 = y + fw + gap
+    g1 = channel(y1, -1, GATE_CLEAR, gate_nets)
+    sd1 = channel(y1 + fw, 1, SD_CLEAR, sd_nets)
+    y1_top = extent(y1 + fw, 1, SD_CLEAR, sd_nets)
+    swap = {"A": "B", "B": "A"}
+    right = x
+    for row, (yy, up, gt, st_) in enumerate(((y, True, g0, sd0), (y1, False, g1, sd1))):
+        pat = isl if row == 0 else "".join(swap[c] for c in isl)
+        runs = re.findall(r"A+|B+", pat)
+        xx = x
+        for run in runs:
+            d = run[0]
+            n = nper * len(run)
+            src = source_of[d]
+            # left tie sits TIE_GAP + TIE_W left of the Activ
+            ax = xx + TIE_W + TIE_GAP + WELL_ENC
+            stripes = stripes_of(src, [drain_of[d]] * (n // 2)) + [drain_of[d]] * (n % 2)
+            l_, r_ = segment(ax, yy, kind, L, fw, [gate_of[d]] * n, stripes, dummies, up, bulk or src, gt, st_)
+            if kind == "pmos":
+                D.box("NWell", l_ - WELL_ENC, yy - WELL_ENC, r_ + WELL_ENC, yy + fw + WELL_ENC)
+            xx = r_ + WELL_ENC + WELL_GAP
+        right = max(right, xx - WELL_GAP)
+    for net, ty in list(sd0.items()) + list(g0.items()) + list(g1.items()) + list(sd1.items()):
+        D.tracks.append((net, ty, x, right, D.side))
+    return x, y0_bot, right, y1_top
+
+
+def trim_tracks(side="L"):
+    """Each track of one side cut back to its last Via1 away from the spine, so it runs no
+    further than its stubs; to_spine then draws the shorter track."""
+    layer = D.ly.layer(*L_["Via1"])
+    for i, (net, ty, xl, xr, s) in enumerate(D.tracks):
+        if s != side:
+            continue
+        probe = db.DBox(xl, ty - VIA / 4, xr, ty + VIA / 4)
+        xs = [sh.dbox.center().x for sh in D.top.shapes(layer).each_overlapping(probe)]
+        if xs:
+            D.tracks[i] = (net, ty, max(xl, min(xs) - TRACK / 2), min(xr, max(xs) + TRACK / 2), s)

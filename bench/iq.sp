@@ -1,6 +1,7 @@
 * iq: the output stage's quiescent current against the input common mode (design review R4)
 * Open loop, OUT held at VDD/2 by the servo, DC sweep of VCM from 0 V to VDD in 50 mV steps.
-* iq_dev_pct = 100 (max - min) / (max + min) of I(MPO): the +- deviation about the middle.
+* iq_dev_pct = 100 (max - min) / (max + min) of I(MPO), read at the top netlist's probe on the
+* output stage's supply: the +- deviation about the middle.
 * Also prints iq_min_ua and iq_max_ua. A point the sweep could not reach leaves the vector
 * short, which fails the count check below.
 .include $ROOT/netlist/poise_rail.spice
@@ -17,9 +18,9 @@ Vcm cm 0 0
 Rinp cm inp 1k
 .control
 set num_threads=1
-save all @n.xdut.xout.xmpo.nsg13_hv_pmos[ids]
+save all
 dc Vcm 0 $&vmax 0.05
-let ip = abs(@n.xdut.xout.xmpo.nsg13_hv_pmos[ids])
+let ip = abs(i(v.xdut.vpoutp))
 let n = length(ip)
 if n < npts
   echo "iq: only $&n of $&npts sweep points were computed"

@@ -11,7 +11,7 @@
 *   slew.txt    unity-gain transient: 0.8 V steps in the p-pair's range, then in the n-pair's
 *   tails.txt   unity-gain transient at 0.5 V (the p tail in full, the n tail through its
 *               current switch): TM_NOFF pulse, then TM_POFF pulse; the tail currents read at
-*               pr_sum's fold nodes (transistors only)
+*               the top netlist's probes on the input core's drains (transistors only)
 * The operating point (bench/model_op.inc) and the gm sweeps (bench/model_sweep.inc) are
 * shared with the model_gm bench (bench/model_gm.inc).
 * Each ac analysis finds its own operating point (no op before it).
@@ -23,12 +23,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 if xtor = 1
-  save all @n.xdut.xsum.xmf1.nsg13_hv_pmos[ids] @n.xdut.xsum.xmf2.nsg13_hv_pmos[ids]
-  + @n.xdut.xsum.xmf3.nsg13_hv_pmos[ids] @n.xdut.xsum.xmf4.nsg13_hv_pmos[ids]
-  + @n.xdut.xsum.xmc3.nsg13_hv_pmos[ids] @n.xdut.xsum.xmc4.nsg13_hv_pmos[ids]
-  + @n.xdut.xsum.xmb1.nsg13_hv_nmos[ids] @n.xdut.xsum.xmb2.nsg13_hv_nmos[ids]
-  + @n.xdut.xsum.xmc5.nsg13_hv_nmos[ids] @n.xdut.xsum.xmc6.nsg13_hv_nmos[ids]
-  + @n.xdut.xsum.xmcl1.nsg13_hv_nmos[ids] @n.xdut.xsum.xmcl2.nsg13_hv_nmos[ids]
+  save all
 end
 .include model_op.inc
 let vpts = vector(5)
@@ -143,8 +138,8 @@ alter @Vtmn_edge[pwl] = [ 0 0 1u 0 1.01u $&vdddp 3u $&vdddp 3.01u 0 ]
 alter @Vtmp_edge[pwl] = [ 0 0 5u 0 5.01u $&vdddp 7u $&vdddp 7.01u 0 ]
 if xtor = 1
   tran 2n 9u 0 5n
-  let itn = @n.xdut.xsum.xmf1.nsg13_hv_pmos[ids] + @n.xdut.xsum.xmf2.nsg13_hv_pmos[ids] + @n.xdut.xsum.xmf3.nsg13_hv_pmos[ids] + @n.xdut.xsum.xmf4.nsg13_hv_pmos[ids] - @n.xdut.xsum.xmc3.nsg13_hv_pmos[ids] - @n.xdut.xsum.xmc4.nsg13_hv_pmos[ids]
-  let itp = @n.xdut.xsum.xmb1.nsg13_hv_nmos[ids] + @n.xdut.xsum.xmb2.nsg13_hv_nmos[ids] - @n.xdut.xsum.xmc5.nsg13_hv_nmos[ids] - @n.xdut.xsum.xmc6.nsg13_hv_nmos[ids] + @n.xdut.xsum.xmcl1.nsg13_hv_nmos[ids] + @n.xdut.xsum.xmcl2.nsg13_hv_nmos[ids]
+  let itn = i(v.xdut.vpdn1) + i(v.xdut.vpdn2)
+  let itp = i(v.xdut.vpdp1) + i(v.xdut.vpdp2)
   linearize itn itp
   wrdata tails.txt itn itp
 end

@@ -1,7 +1,8 @@
 * pd: power-down supply current, output leakage and wake-up
 * Runs k (PD is driven through 1 kohm with 10 ns edges):
 *   0, 1: input 0.3 V, VDD-0.3 V; PD high from 0.5 us to 10.5 us; supply current and the
-*         class-AB control pair's current at 10.5 us; wake-up after 10.5 us
+*         class-AB control pair's current at 10.5 us (at the top netlist's probe on GP, which
+*         also carries the off cascode's leakage); wake-up after 10.5 us
 *   2, 3: as 0 with TM_NOFF, then TM_POFF, high throughout; supply current at 10.5 us
 *   4..7: powered down from the start with VCS at 0 V (4, 5) or VDD (6, 7), inputs 0.3 V and
 *         VDD-0.3 V; PD falls at 0.5 us; wake-up after it
@@ -116,7 +117,7 @@ repeat 11
   end
   let tend = tends[k]*1e-6
   reset
-  save all @n.xdut.xsum.xmabp.nsg13_hv_pmos[ids] @n.xdut.xsum.xmabn.nsg13_hv_nmos[ids]
+  save all
   * With a step limit of 50 ns or more ngspice's timestep collapsed at IBIAS as the VBN_T
   * switch closed on wake-up (tt, and a fault copy), so the runs keep 20 ns.
   tran 10n $&tend 0 20n
@@ -131,7 +132,7 @@ repeat 11
     let isups[k] = iddk*1e6
     let ipin = -i(Vpd)
     meas tran ipink find ipin at=10.5u
-    let iab = abs(@n.xdut.xsum.xmabp.nsg13_hv_pmos[ids]) + abs(@n.xdut.xsum.xmabn.nsg13_hv_nmos[ids])
+    let iab = abs(i(v.xdut.vpgp))
     meas tran iabk find iab at=10.5u
     let pins[k] = ipink*1e6
     let pairs[k] = iabk*1e6

@@ -1,8 +1,8 @@
 * pd_toggle: five power-down periods at a 20 us period, PD high from 5 us for 10 us of every 20
 * Runs k: input 0.3 V (0) and VDD-0.3 V (1). Each writes tgK for the wake-up after every falling
 * edge (post: measure/settle.py with a window up to the next rising edge). At the end of every
-* normal window the deck reads both tails at pr_sum's fold nodes (as the testmode bench does) and
-* the output devices, and prints the least of each over all windows and runs as a fraction of
+* normal window the deck reads both tails and the output devices at the top netlist's current
+* probes (as the testmode bench does), and prints the least of each over all windows and runs as a fraction of
 * its value before the first power-down (tails_min_ratio, out_min_ratio). The p tail has no
 * path at VDD-0.3 V, where the p-pair is off, so it is judged in run 0 alone, where under 1 uA
 * before the first power-down reads as a ratio of 0.
@@ -40,18 +40,12 @@ repeat 2
   let vk = vins[k]
   alterparam vinlev = $&vk
   reset
-  save all @n.xdut.xsum.xmf1.nsg13_hv_pmos[ids] @n.xdut.xsum.xmf2.nsg13_hv_pmos[ids]
-  + @n.xdut.xsum.xmf3.nsg13_hv_pmos[ids] @n.xdut.xsum.xmf4.nsg13_hv_pmos[ids]
-  + @n.xdut.xsum.xmc3.nsg13_hv_pmos[ids] @n.xdut.xsum.xmc4.nsg13_hv_pmos[ids]
-  + @n.xdut.xsum.xmb1.nsg13_hv_nmos[ids] @n.xdut.xsum.xmb2.nsg13_hv_nmos[ids]
-  + @n.xdut.xsum.xmc5.nsg13_hv_nmos[ids] @n.xdut.xsum.xmc6.nsg13_hv_nmos[ids]
-  + @n.xdut.xsum.xmcl1.nsg13_hv_nmos[ids] @n.xdut.xsum.xmcl2.nsg13_hv_nmos[ids]
-  + @n.xdut.xout.xmpo.nsg13_hv_pmos[ids] @n.xdut.xout.xmno.nsg13_hv_nmos[ids]
+  save all
   tran 10n 105u 0 20n
-  let itn = @n.xdut.xsum.xmf1.nsg13_hv_pmos[ids] + @n.xdut.xsum.xmf2.nsg13_hv_pmos[ids] + @n.xdut.xsum.xmf3.nsg13_hv_pmos[ids] + @n.xdut.xsum.xmf4.nsg13_hv_pmos[ids] - @n.xdut.xsum.xmc3.nsg13_hv_pmos[ids] - @n.xdut.xsum.xmc4.nsg13_hv_pmos[ids]
-  let itp = @n.xdut.xsum.xmb1.nsg13_hv_nmos[ids] + @n.xdut.xsum.xmb2.nsg13_hv_nmos[ids] - @n.xdut.xsum.xmc5.nsg13_hv_nmos[ids] - @n.xdut.xsum.xmc6.nsg13_hv_nmos[ids] + @n.xdut.xsum.xmcl1.nsg13_hv_nmos[ids] + @n.xdut.xsum.xmcl2.nsg13_hv_nmos[ids]
-  let ipo = abs(@n.xdut.xout.xmpo.nsg13_hv_pmos[ids])
-  let ino = abs(@n.xdut.xout.xmno.nsg13_hv_nmos[ids])
+  let itn = i(v.xdut.vpdn1) + i(v.xdut.vpdn2)
+  let itp = i(v.xdut.vpdp1) + i(v.xdut.vpdp2)
+  let ipo = abs(i(v.xdut.vpoutp))
+  let ino = abs(i(v.xdut.vpoutn))
 
   * values before the first power-down
   meas tran tn0 find itn at=4.9u

@@ -1,7 +1,7 @@
 * testmode: each pair alone through the buffer, and the switched-off tail
-* Tail currents are read at pr_sum's fold nodes (n: fold sources minus pMOS cascodes; p: bottom
-* mirror and p drain clamps minus nMOS cascodes), because pr_sum keeps its schematic device names when pr_input is
-* extracted. A UGF where the gain never reaches 1 is 0.
+* Tail currents are read at the top netlist's current probes on the input core's drains (DN1 and
+* DN2 for the n tail, DP1 and DP2 for the p tail), since the drawn leaves' device names are the
+* extraction's. A UGF where the gain never reaches 1 is 0.
 .include $ROOT/netlist/poise_rail.spice
 .include $ROOT/bench/harness.inc
 .include $ROOT/bench/servo.inc
@@ -20,12 +20,7 @@ Vac cm inp_drv dc 0 ac 1
 Rinp inp_drv inp 1k
 .control
 set num_threads=1
-save all @n.xdut.xsum.xmf1.nsg13_hv_pmos[ids] @n.xdut.xsum.xmf2.nsg13_hv_pmos[ids]
-+ @n.xdut.xsum.xmf3.nsg13_hv_pmos[ids] @n.xdut.xsum.xmf4.nsg13_hv_pmos[ids]
-+ @n.xdut.xsum.xmc3.nsg13_hv_pmos[ids] @n.xdut.xsum.xmc4.nsg13_hv_pmos[ids]
-+ @n.xdut.xsum.xmb1.nsg13_hv_nmos[ids] @n.xdut.xsum.xmb2.nsg13_hv_nmos[ids]
-+ @n.xdut.xsum.xmc5.nsg13_hv_nmos[ids] @n.xdut.xsum.xmc6.nsg13_hv_nmos[ids]
-+ @n.xdut.xsum.xmcl1.nsg13_hv_nmos[ids] @n.xdut.xsum.xmcl2.nsg13_hv_nmos[ids]
+save all
 * cases k: vcm, TM_NOFF level, TM_POFF level
 *   0 normal 0.5 V      1 TM_NOFF 0.5 V        (p alone, locked row)
 *   2 normal 0.2 V      3 TM_POFF 0.2 V        (p off in its own range: off checks)
@@ -59,8 +54,8 @@ repeat 8
   alter Vtmn dc = $&vn
   alter Vtmp dc = $&vp
   op
-  let itn[k] = @n.xdut.xsum.xmf1.nsg13_hv_pmos[ids] + @n.xdut.xsum.xmf2.nsg13_hv_pmos[ids] + @n.xdut.xsum.xmf3.nsg13_hv_pmos[ids] + @n.xdut.xsum.xmf4.nsg13_hv_pmos[ids] - @n.xdut.xsum.xmc3.nsg13_hv_pmos[ids] - @n.xdut.xsum.xmc4.nsg13_hv_pmos[ids]
-  let itp[k] = @n.xdut.xsum.xmb1.nsg13_hv_nmos[ids] + @n.xdut.xsum.xmb2.nsg13_hv_nmos[ids] - @n.xdut.xsum.xmc5.nsg13_hv_nmos[ids] - @n.xdut.xsum.xmc6.nsg13_hv_nmos[ids] + @n.xdut.xsum.xmcl1.nsg13_hv_nmos[ids] + @n.xdut.xsum.xmcl2.nsg13_hv_nmos[ids]
+  let itn[k] = i(v.xdut.vpdn1) + i(v.xdut.vpdn2)
+  let itp[k] = i(v.xdut.vpdp1) + i(v.xdut.vpdp2)
   ac dec 20 1k 1g
   let adb = db(v(out)/(v(inp)-v(inn)))
   let amax = vecmax(adb)
@@ -114,7 +109,7 @@ alter Vcm dc = $&vhi2
 alter Vtmp dc = 0
 alter Vtmn dc = 0
 tran 1n 2.2u 0 5n
-let itnt = @n.xdut.xsum.xmf1.nsg13_hv_pmos[ids] + @n.xdut.xsum.xmf2.nsg13_hv_pmos[ids] + @n.xdut.xsum.xmf3.nsg13_hv_pmos[ids] + @n.xdut.xsum.xmf4.nsg13_hv_pmos[ids] - @n.xdut.xsum.xmc3.nsg13_hv_pmos[ids] - @n.xdut.xsum.xmc4.nsg13_hv_pmos[ids]
+let itnt = i(v.xdut.vpdn1) + i(v.xdut.vpdn2)
 meas tran itn1 find itnt at=2u
 let noff_tail_1us_pct = 100*abs(itn1)/ion[0]
 echo "noff_tail_1us_pct = $&noff_tail_1us_pct"

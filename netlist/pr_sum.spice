@@ -5,8 +5,8 @@
 * fold sources
 * Each is split into the branch's own 21 uA and the n side's 14 uA; the latter is switched off
 * with the n tail, so the branches, the class-AB control and Iq keep their current in test mode.
-XMF1 DN1 VBP_F VDD VDD sg13_hv_pmos w=42u l=2u ng=4     ; 21 uA, the branch current
-XMF2 DN2 VBP_F VDD VDD sg13_hv_pmos w=42u l=2u ng=4     ; as XMF1
+XMF1 DN1 VBP_F VDD VDD sg13_hv_pmos w=42u l=2u ng=8     ; 21 uA, the branch current; 5.25 um fingers, inside the model's 10 um
+XMF2 DN2 VBP_F VDD VDD sg13_hv_pmos w=42u l=2u ng=8     ; as XMF1
 XMF3 DN1 FGS VDD VDD sg13_hv_pmos w=28u l=2u ng=4       ; 14 uA, the n-pair's share; 35 uA in all, 1.25 x the tail
 XMF4 DN2 FGS VDD VDD sg13_hv_pmos w=28u l=2u ng=4       ; as XMF3
 
@@ -32,8 +32,8 @@ XMC5 B VCN DP1 VSS sg13_hv_nmos w=20u l=1u ng=2         ; W/L 20 at the branch c
 XMC6 GN VCN DP2 VSS sg13_hv_nmos w=20u l=1u ng=2        ; as XMC5
 
 * bottom mirror
-XMB1 DP1 B VSS VSS sg13_hv_nmos w=42u l=2u ng=4         ; branch plus p drain, 22 to 38 uA at tt; large gate area for the step, L 2 um for gain
-XMB2 DP2 B VSS VSS sg13_hv_nmos w=42u l=2u ng=4         ; as XMB1
+XMB1 DP1 B VSS VSS sg13_hv_nmos w=42u l=2u ng=8         ; branch plus p drain, 22 to 38 uA at tt; large gate area for the step, L 2 um for gain
+XMB2 DP2 B VSS VSS sg13_hv_nmos w=42u l=2u ng=8         ; as XMB1
 
 * p drain clamps
 * A falling step puts the whole p tail into DP2 while the mirror sinks only the branch current,

@@ -11,13 +11,12 @@ SIM     := build/signoff/poise_rail.sim
 .PHONY: run deps test pytest layout signoff leaves bias-ref devices tracking crossings mismatch-step step-groups plots \
         model-fit model-cards model-thd model-spectrum tmctl-flow cin pd-toggle clean
 
-# Main job: the whole buffer following the telemetry staircase at typical, with the input core
-# and the steering block as drawn and extracted (it draws them first) and the other blocks as
-# schematics; prints its figures and writes build/follow_tt.png.
+# Main job: the whole buffer following the telemetry staircase at typical, with every leaf as
+# drawn and extracted (it draws them first); prints its figures and writes build/follow_tt.png.
 run: deps layout
 	$(SIGNOFF) sim $(CONF) follow --corner tt
 	$(PY) scripts/plot.py follow $(SIM).follow/spec/follow/tt/follow.txt build/follow_tt.png \
-	  --note "pr_input and pr_steer extracted, other blocks schematic, tt 3.3 V 27 C: signoff sim $(CONF) follow --corner tt"
+	  --note "every leaf extracted (pr_out and pr_bias with joined fingers), tt 3.3 V 27 C: signoff sim $(CONF) follow --corner tt"
 	@echo "wrote build/follow_tt.png"
 
 # Python packages that the measurement code, the tests and the plots import
@@ -130,7 +129,7 @@ model-spectrum:
 	$(PY) scripts/model_thd.py --cards $(MODELFIT) --out build/model_spectrum --spectrum | tee build/model_spectrum.md
 
 # Outside CI, results recorded in doc/design.md: the input capacitance against the input level
-# (bench/cin.sp, measure/cin.py) at tt and ss_cold, pr_input simulated as extracted as in the
+# (bench/cin.sp, measure/cin.py) at tt and ss_cold, the leaves simulated as extracted as in the
 # sign-off run. bench/records.toml is the sign-off configuration plus this bench, so it stays
 # out of CI. Writes the runs to CIN_OUT and the plot to CIN_PNG (doc/cin_level.png is drawn with
 # CIN_PNG=doc/cin_level.png); fails if any level is missing at either corner.
@@ -139,7 +138,7 @@ CIN_PNG ?= build/cin_level.png
 cin:
 	$(SIGNOFF) sim bench/records.toml cin --corner tt,ss_cold -j 2 --out $(CIN_OUT)
 	$(PY) scripts/plot.py cin $(CIN_PNG) $(foreach c,tt ss_cold,$(c)=$(CIN_OUT)/spec/cin/$(c)/cin.txt) \
-	  --note "pr_input and pr_steer extracted, other blocks schematic. Data: cin bench, 'signoff sim bench/records.toml cin --corner tt,ss_cold' at commit $(shell git rev-parse --short HEAD); PNG by scripts/plot.py"
+	  --note "every leaf extracted (pr_out and pr_bias with joined fingers). Data: cin bench, 'signoff sim bench/records.toml cin --corner tt,ss_cold' at commit $(shell git rev-parse --short HEAD); PNG by scripts/plot.py"
 
 # Outside CI, results recorded in doc/design.md: PD toggled five times at a 20 us period at
 # ss_cold and ff_hot (bench/pd_toggle.sp from bench/records.toml), every wake-up and the tails
@@ -151,17 +150,17 @@ pd-toggle:
 tmctl-flow:
 	flow/run.sh build/tmctl_flow
 
-# The committed PNGs in doc/, from a whole sign-off run's data (RUN, pr_input and pr_steer extracted) and the
+# The committed PNGs in doc/, from a whole sign-off run's data (RUN, every leaf extracted) and the
 # model's THD on that run's cards. THD_POINTS: the thd bench's figure at each corner, from RUN.
 RUN    ?= build/signoff/poise_rail/spec
 NOTE   ?= signoff run $(CONF)
 plots:
 	$(PY) scripts/plot.py cm doc/gm_vcm.png $(foreach c,tt ss_cold ff_hot sf_hot fs_hot,$(c)=$(RUN)/cm/$(c)/cm.txt) \
-	  --note "pr_input and pr_steer extracted, other blocks schematic. Data: cm bench of '$(NOTE)'; PNG by scripts/plot.py"
+	  --note "every leaf extracted (pr_out and pr_bias with joined fingers). Data: cm bench of '$(NOTE)'; PNG by scripts/plot.py"
 	$(PY) scripts/plot.py ugfpm doc/ugf_pm_vcm.png $(foreach c,tt ss_cold ff_hot sf_hot fs_hot,$(c)=$(RUN)/cm/$(c)/cm.txt,$(RUN)/pm/$(c)/pm.txt) \
-	  --note "pr_input and pr_steer extracted, other blocks schematic. Data: cm and pm benches of '$(NOTE)'; PNG by scripts/plot.py"
+	  --note "every leaf extracted (pr_out and pr_bias with joined fingers). Data: cm and pm benches of '$(NOTE)'; PNG by scripts/plot.py"
 	$(PY) scripts/plot.py follow $(RUN)/follow/tt/follow.txt doc/follow_tt.png \
-	  --note "pr_input and pr_steer extracted, tt 3.3 V 27 C. Data: follow bench of '$(NOTE)'; PNG by scripts/plot.py"
+	  --note "every leaf extracted (pr_out and pr_bias with joined fingers), tt 3.3 V 27 C. Data: follow bench of '$(NOTE)'; PNG by scripts/plot.py"
 	$(PY) scripts/model_thd.py --cards $(RUN)/model --out build/plots_thd > build/plots_thd.md
 	$(PY) scripts/plot.py thd doc/thd_freq.png build/plots_thd/thd.csv $(THD_POINTS) \
 	  --note "Lines: the model on the cards of '$(NOTE)' (scripts/model_thd.py). Circles: thd bench, same run, transistors."

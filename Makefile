@@ -31,11 +31,12 @@ LEAVES := pr_input pr_out pr_bias pr_steer pr_sum
 test: deps pytest layout
 	$(MAKE) -j$(words signoff $(LEAVES)) --output-sync=target signoff $(addprefix signoff-,$(LEAVES))
 
-# The drawn leaves (klayout.db and the kit's PCells): build/gds/pr_*.gds. The blocks in JOINED,
-# whose matching enters no mismatch row, are simulated in the main configuration from their
-# extraction with each device's fingers joined into one instance (scripts/join_fingers.py,
-# build/joined/), which cuts the run time of every bench; the others finger by finger.
-JOINED := pr_out pr_bias
+# The drawn leaves (klayout.db and the kit's PCells): build/gds/pr_*.gds. Every bench simulates
+# each leaf's extraction less its dummies with all four terminals on one net (build/joined/,
+# scripts/join_fingers.py); the blocks in JOINED, whose matching enters no mismatch row, also
+# have each device's fingers joined into one instance. Both cut the run time of every bench.
+JOINED   := pr_out pr_bias
+SEPARATE := pr_input pr_sum
 KLAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
 layout:
 	$(KLAYOUT_PY) layout/pr_input.py
@@ -46,6 +47,10 @@ layout:
 	for c in $(JOINED); do \
 	  $(SIGNOFF) extract signoff/$$c.toml $$c && \
 	  $(PY) scripts/join_fingers.py build/extracted/$$c.spice build/joined/$$c.spice || exit 1; \
+	done
+	for c in $(SEPARATE); do \
+	  $(SIGNOFF) extract signoff/$$c.toml $$c && \
+	  $(PY) scripts/join_fingers.py --separate build/extracted/$$c.spice build/joined/$$c.spice || exit 1; \
 	done
 
 pytest:

@@ -7,9 +7,14 @@ whose source and drain are the same two nets in either order, become one instanc
 summed w and the summed junction areas and perimeters (each finger's source and drain taken in
 the joined instance's order). Every other line (capacitors, resistors, MIMs) is kept as it is.
 The kit draws one mismatch sample an instance, so a joined device loses the averaging over its
-fingers: join only blocks whose matching enters no mismatch row.
+fingers: join only blocks whose matching enters no mismatch row. With --separate every finger
+stays an instance of its own.
+
+Either way a dummy whose four terminals are one net is left out: it carries no current and no
+charge, and LVS drops it too.
 
     python3 scripts/join_fingers.py build/extracted/pr_bias.spice build/joined/pr_bias.spice
+    python3 scripts/join_fingers.py --separate build/extracted/pr_sum.spice build/joined/pr_sum.spice
 """
 import argparse
 import re
@@ -45,7 +50,7 @@ def parse_mos(line):
     return (words[0], *words[1:5], words[5].lower(), params)
 
 
-def join(lines):
+def join(lines, separate=False):
     """The joined netlist's lines from the extraction's."""
     out, groups, order = [], {}, []
     for line in lines:
@@ -59,6 +64,11 @@ def join(lines):
                 groups, order = {}, []
             continue
         name, d, g, s, b, model, p = mos
+        if d == g == s == b:
+            continue
+        if separate:
+            out.append(line)
+            continue
         first, second = sorted((d, s))
         fw = p["w"] / p.get("ng", 1)
         key = (model, g, b, first, second, round(p["l"] * 1e12), round(fw * 1e12))
@@ -95,16 +105,17 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("extracted", type=Path)
     ap.add_argument("out", type=Path)
+    ap.add_argument("--separate", action="store_true", help="keep every finger an instance of its own")
     a = ap.parse_args(argv)
     text = a.extracted.read_text().splitlines()
     if not any(line.lower().startswith(".subckt") for line in text):
         raise SystemExit(f"{a.extracted}: no .subckt")
-    joined = join(text)
+    joined = join(text, a.separate)
     a.out.parent.mkdir(parents=True, exist_ok=True)
     a.out.write_text("\n".join(joined) + "\n")
     before = sum(parse_mos(x) is not None for x in text)
     after = sum(parse_mos(x) is not None for x in joined)
-    print(f"wrote {a.out}: {before} MOS instances joined into {after}")
+    print(f"wrote {a.out}: {before} MOS instances, {after} after {'dropping shorted dummies' if a.separate else 'joining'}")
 
 
 if __name__ == "__main__":

@@ -1,4 +1,5 @@
-"""Joining extracted fingers: a known three-finger device, devices kept apart, garbled input."""
+"""Joining extracted fingers: a known three-finger device, devices kept apart, shorted dummies
+dropped, garbled input."""
 import sys
 from pathlib import Path
 
@@ -34,10 +35,10 @@ def test_three_fingers_become_one_with_summed_width_and_junctions(tmp_path):
     assert p["pre_layout"] == 0
 
 
-def test_other_gate_and_dummy_stay_apart_and_passives_are_kept(tmp_path):
+def test_other_gate_stays_apart_and_passives_are_kept(tmp_path):
     lines = joined("join_three_fingers.spice", tmp_path)
     devices = mos(lines)
-    assert sorted(devices) == ["X0", "X3", "X4"]
+    assert sorted(devices) == ["X0", "X3"]
     assert devices["X3"][2] == "H" and devices["X3"][6]["ng"] == 1
     assert "X5 G OUT cap_cmim l=5u w=5u" in lines and "C0 OUT VDD 1.5f" in lines
     assert lines.index(".ends blk") == len(lines) - 1
@@ -63,3 +64,13 @@ def test_garbled_lines_fail(case, tmp_path):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         join_fingers.main([str(CASES / "no_such_extraction.spice"), str(tmp_path / "out.spice")])
+
+
+def test_dummy_on_one_net_is_dropped_and_separate_keeps_fingers(tmp_path):
+    lines = joined("join_three_fingers.spice", tmp_path)
+    assert "X4" not in mos(lines)
+    out = tmp_path / "sep.spice"
+    join_fingers.main(["--separate", str(CASES / "join_three_fingers.spice"), str(out)])
+    devices = mos(out.read_text().splitlines())
+    assert sorted(devices) == ["X0", "X1", "X2", "X3"]
+    assert devices["X1"][6]["ad"] == pytest.approx(0.2e-12) and devices["X1"][1] == "OUT"

@@ -13,25 +13,11 @@ OUT = ROOT / "build/gds/pr_bias.gds"
 PASSIVE_GAP = 4.0   # bands to the resistor, resistor to the capacitor
 
 
-def passives(path):
-    """{name: (model, nets, w, l)} of the kit resistors and capacitors in the netlist."""
-    found = {}
-    for line in Path(path).read_text().splitlines():
-        words = line.split(";")[0].split()
-        models = [w for w in words if w.lower() in ("rppd", "cap_cmim")]
-        if words and words[0].upper().startswith("X") and models:
-            k = words.index(models[0])
-            params = dict(w.lower().split("=") for w in words[k + 1:] if "=" in w)
-            found[words[0].upper()] = (models[0].lower(), [n.upper() for n in words[1:k]],
-                                       draw.um(params["w"]), draw.um(params["l"]))
-    return found
-
-
 def build(netlist=NETLIST, out=OUT):
     D = draw.begin("pr_bias")
     ports, found = sizes(Path(netlist))
     dev = {n: d for n, d in found.items() if d["model"].startswith("sg13_hv")}
-    passive = passives(netlist)
+    passive = {n: (d["model"], d["nets"], d["w"], d["l"]) for n, d in found.items() if d["model"] in ("rppd", "cap_cmim")}
 
     def terminals(name):
         drain, gate, source, bulk = dev[name]["nets"]

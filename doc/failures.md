@@ -267,3 +267,83 @@ benches. All on the schematic.
    switch that would remove the mirror's share changes the architecture; the row stands on
    signoff/pending with its figure. Runs: the CI run of commit 1f74fbb, `signoff sim ... offstep
    --corner tt,ff_hot --samples 100`.
+35. **VDD shorted to VABP_M and VAB_P in pr_bias's first drawing.** Symptom: LVS reported the
+   ports VDD and VAB_P shorted. Cause: MB9 (well on VDD) and MB10 (well on VABP_M) stood as two
+   rows side by side; each row stacks its tracks from its own edge, so both had tracks at the same
+   heights, and each track runs on Metal2 to the spine across the other row. Fix: each in a band
+   of its own. Run: `signoff run signoff/pr_bias.toml --only drc,lvs`.
+36. **NWell short of the ties beside narrow pMOS.** Symptom: NW.e1 errors on pr_out's clamp and
+   on pr_bias's power-down row. Cause: the ntap1 tie is 1 um tall and a 0.6 um device is not, so
+   a well drawn round the row's Activ left the tie 0.2 um short of the 0.62 um enclosure. Fix: the
+   row's well (draw.single) encloses its ties, and pr_bias's row of separate pMOS gets one
+   rectangle over all its ties (a box a tie left notches, NW.b). Runs: `signoff run
+   signoff/pr_out.toml --only drc,lvs`, likewise pr_bias.
+37. **Via stacks under the minimum metal area.** Symptom: M2.d, M3.d and M4.d errors at the
+   resistor heads and MIM leads of pr_out and pr_bias. Cause: a single-via stack's intermediate
+   metals are about 0.29 by 0.2 um, under 0.144 um2. Fix: two-by-two stacks or 0.6 um pads on
+   Metal2 and Metal3. Runs: as case 36.
+38. **A port that no device uses lost its label.** Symptom: the planted fault pd_clamp_polarity
+   (the GN clamp's gate moved from PD_H to PD_L) failed pr_out's LVS in its copy: "the port PD_H
+   has no label". Cause: pr_out labels its ports on their spine lines, and with the fault no track
+   reaches PD_H's line, so none was drawn. Fix: every port gets its line and label; the faulty
+   copy then matches its patched netlist and reaches the pd bench. Run: `signoff run
+   signoff/pr_out.toml --only lvs` on a patched copy after `make layout`.
+39. **pr_steer's VDD shorted to IBIAS.** Symptom: LVS reported the ports shorted. Cause: the
+   stacked rows of 10 um pull-downs had no space between them, so one row's IBIAS gate track met
+   the next row's VDD track on Metal2. Fix: one track space between stacked rows. Run: `signoff
+   run signoff/pr_steer.toml --only drc,lvs`. The same run showed 18 M1.d errors on the stripes
+   of series nodes, which have no stub (0.048 um2 of Metal1); each now carries a 0.29 um patch.
+40. **Wake-up slower with pr_steer drawn.** Symptom: on pr_steer's first placement the pd bench
+   read wake_us 4.07 us at ss_cold with VDDD removed (run 9), against 2.42 us with the schematic.
+   Cause: with VDDD gone, XPD is pulled down by its 60 nA sink alone, and the extraction added
+   56 fF of wiring to its 40 fF capacitor, with 7 fF of coupling to PD_L, whose rise opposes
+   XPD's fall. Fix: tracks end at their last via, XPD's devices come first in their rows, its
+   tracks run beside quiet nets and the capacitors sit over the spine; XPD carries 28 fF and the
+   slowest wake-up is 3.65 us at ss_cold against the 5 us bound. The 40 fF capacitor was not made
+   smaller to give back the wiring: it holds XN, XP and XPD low while VDD ramps. Runs: `signoff
+   sim signoff/poise_rail.toml pd` at the five corners with pr_steer's layout key, and a copy of
+   the steer bench timing PD_H after VDDD's removal.
+41. **The steer bench's operating point.** Symptom: with one planted slip in pr_steer (XMN3N's gate
+   on SN) the steer bench stopped with "timestep too small" and the row read "not measured"
+   instead of failing on a level. Cause: the bench started from an operating point that only
+   source stepping reached. Fix: the supplies and the reference ramp up from 0 V, as in the
+   startup bench; the slip then reads 100 %. Run: `signoff sim signoff/pr_steer.toml steer` on the
+   patched copy.
+42. **Phase margin lost with pr_sum drawn.** Symptom: pm_min_deg fell from 74.49 to 67.22 deg at
+   tt on pr_sum's first drawing. Cause: 558 fF of wiring on its signal nets (81 fF on B and 49 fF
+   on A against the 10 fF estimates) and dummies whose outer diffusion sits on A, B, GP and GN. A
+   two-point pm deck, adding the extraction's capacitors to the schematic a group at a time, split
+   the loss: A and B 2.4 deg, GP and GN 2.3, DN1 and DN2 2.1, DP1 and DP2 0.7, the dummies about
+   3. Fix: the signal nets take the spine lines next to the bands with bias lines between the
+   differential pairs, tracks end at their last via, and the class-AB nMOS pair MFN/MABN has no
+   dummies (both devices see the same island edges). 467 fF of wiring remain; pm_min_deg reads
+   70.06 deg at tt and 63.67 at ff_hot. Runs: `signoff sim signoff/poise_rail.toml pm --corner tt`
+   and `--corner ff_hot`, and the two-point scratch deck.
+43. **Schematic fingers over the model's 10 um.** Symptom: pr_sum's drawn gain read 0.1 to
+   0.4 dB under the schematic's at the three corners. Cause: MF1, MF2, MB1 and MB2 (42 um at ng=4)
+   had 10.5 um fingers in the schematic, beyond the sg13_hv model's 10 um; the drawing splits each
+   into eight 5.25 um fingers. Fix: ng=8 in the netlist (the GDS is unchanged); a schematic copy
+   with ng=8 gives the extraction's gain. Run: `signoff sim signoff/pr_sum.toml ol --corner
+   tt,ss_cold,ff_hot` with and without `--schematic`.
+44. **Benches that read devices by name.** Symptom: with pr_sum drawn, pd stopped with "no such
+   vector as iab" and testmode gave no tail currents, so seven testmode rows were not measured.
+   Cause: testmode, pd, pd_toggle, iq and the model bench read `@n.xdut.xsum.xmf1...[ids]` and the
+   output devices, and an extraction renames every device. Fix: 0 V current probes in the top
+   netlist at the input core's drains (the tails), the output stage's supply and ground, and GP;
+   the benches read them. Runs: `signoff sim signoff/poise_rail.toml testmode`, `iq`, `pd` at tt.
+45. **Run time of the drawn leaves.** Symptom: pm at tt took 411 s with pr_bias extracted against
+   284 s with its schematic, and 381 s against 318 s with pr_steer (runs side by side at `-j 1`),
+   with make test at 1777 s of 1800 before any leaf was drawn. Cause: Magic lists every finger as
+   an instance (pr_bias 156 against 38 devices), and ngspice's operating point, which every point
+   of the cm, pm and model sweeps finds from scratch in about 1,000 iterations, is nearly all PSP
+   evaluation. Fixes: pr_out and pr_bias, whose matching enters no mismatch row, are simulated
+   with each device's fingers joined (scripts/join_fingers.py: pm at tt 323 s against 385 s side
+   by side); every leaf's dummies with all four terminals on one net are left out (pr_input 322
+   to 270 instances, pr_sum 101 to 77), which changes nothing but the order of the random draws;
+   and each gmin step of the pm sweep gives up after 20 iterations instead of 50 (a quarter fewer
+   iterations, the same figures to every printed digit over 20 points). Tried and not kept:
+   gminfactor 3 to 10,000 (no fewer iterations over 20 points), source stepping first (three times
+   slower), nodesets on 19 nodes (Newton's direct attempt still failed), a transient operating point
+   (slower), and Newton's direct attempt cut to 100 iterations in the cm sweep, which is a fifth
+   faster at tt but at ss_cold sent 12 of 71 points to ngspice's transient fallback. Runs: scratch
+   copies of the pm and cm decks with `rusage totiter`, `signoff sim ... pm` and `cm`.

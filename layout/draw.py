@@ -312,6 +312,16 @@ def tie_strip(x, y, width, net):
 
 
 
+def main(build, netlist, out, doc):
+    """The command line of every leaf script: the schematic to read and the GDS to write."""
+    import argparse
+    ap = argparse.ArgumentParser(description=doc.split("\n")[0])
+    ap.add_argument("--netlist", default=netlist, help="schematic to read the sizes from")
+    ap.add_argument("--out", default=out, help="GDS to write")
+    a = ap.parse_args()
+    build(a.netlist, a.out)
+
+
 def reach(key, y):
     D.lo[key], D.hi[key] = min(D.lo.get(key, y), y), max(D.hi.get(key, y), y)
 

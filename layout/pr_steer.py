@@ -122,9 +122,4 @@ def build(netlist=NETLIST, out=OUT):
 
 
 if __name__ == "__main__":
-    import argparse
-    ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    ap.add_argument("--netlist", default=NETLIST, help="schematic to read the sizes from")
-    ap.add_argument("--out", default=OUT, help="GDS to write")
-    a = ap.parse_args()
-    build(a.netlist, a.out)
+    draw.main(build, NETLIST, OUT, __doc__)

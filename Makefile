@@ -8,7 +8,7 @@ PY      ?= python3
 CONF    := signoff/poise_rail.toml
 SIM     := build/signoff/poise_rail.sim
 
-.PHONY: run deps test pytest layout signoff leaves bias-ref devices tracking crossings mismatch-step step-groups plots \
+.PHONY: run deps test pytest layout draw signoff leaves bias-ref devices tracking crossings mismatch-step step-groups plots \
         model-fit model-cards model-thd model-spectrum tmctl-flow cin pd-toggle clean
 
 # Main job: the whole buffer following the telemetry staircase at typical, with every leaf as
@@ -38,12 +38,7 @@ test: deps pytest layout
 JOINED   := pr_out pr_bias
 SEPARATE := pr_input pr_sum
 KLAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
-layout:
-	$(KLAYOUT_PY) layout/pr_input.py
-	$(KLAYOUT_PY) layout/pr_out.py
-	$(KLAYOUT_PY) layout/pr_bias.py
-	$(KLAYOUT_PY) layout/pr_steer.py
-	$(KLAYOUT_PY) layout/pr_sum.py
+layout: draw
 	for c in $(JOINED); do \
 	  $(SIGNOFF) extract signoff/$$c.toml $$c && \
 	  $(PY) scripts/join_fingers.py build/extracted/$$c.spice build/joined/$$c.spice || exit 1; \
@@ -52,6 +47,14 @@ layout:
 	  $(SIGNOFF) extract signoff/$$c.toml $$c && \
 	  $(PY) scripts/join_fingers.py --separate build/extracted/$$c.spice build/joined/$$c.spice || exit 1; \
 	done
+
+# the GDS alone (a layout fault that LVS must catch rebuilds only this)
+draw:
+	$(KLAYOUT_PY) layout/pr_input.py
+	$(KLAYOUT_PY) layout/pr_out.py
+	$(KLAYOUT_PY) layout/pr_bias.py
+	$(KLAYOUT_PY) layout/pr_steer.py
+	$(KLAYOUT_PY) layout/pr_sum.py
 
 pytest:
 	$(PY) -m pytest -q tests

@@ -415,7 +415,37 @@ The reason for each size is beside the device in netlist/.
 - pr_steer: lv decode in the VDDD domain, two current-mirror level shifters whose no-input state
   is "tail on", VDD-domain gates that can never switch both tails off.
 
-## Layout of the input core
+## Layout of the whole buffer
+
+Every leaf is drawn by a short klayout.db script under `layout/` with the kit's PCells, and each
+script reads every device's size and nets from its block's netlist, so a change of size or wiring
+(a planted fault too) needs only `make layout`. The steps they share live in `layout/draw.py`:
+rows of PCells with dummies and with substrate or well ties cut for LU.a and LU.b, common-centroid
+arrays (two rows, the second the first reversed), well islands for devices whose wells sit on
+their own sources, diffusion chains for series stacks, Metal1 stubs to Metal2 tracks beside each
+row, tracks to Metal3 spine lines at the side where every port is labelled, and the kit's rppd,
+rhigh and cmim with their terminals taken to tracks or to Metal4 straps. The scripts place their
+blocks' bands and choose the matching; none routes.
+
+| leaf | size (um) | area (um2) | wiring (fF) | matching as drawn | own row (configuration) |
+|---|---|---|---|---|---|
+| pr_input | 306.9 x 191.8 | 58,846 | | n-pair with the current switch as one group of four, p-pair, follower sources: two-row common centroid with dummies; followers as well islands ABBA over BAAB | core.gm_ratio <= 1.4 (pr_input, locked) |
+| pr_sum | 71.5 x 320.2 | 22,888 | 467 | fold sources MF1/MF2 and the bottom mirror MB1/MB2 ABBA over ABBA, MF3/MF4 AB over BA, cascodes and the class-AB pairs as islands AB over BA, dummies on all but MFN/MABN | sum_gain, ol.gain_db >= 75 dB (pr_sum) |
+| pr_out | 89.5 x 69.0 | 6,176 | | MPO and MNO 24 fingers each, of the finger width of their replicas MB9 and MB14; the two compensation paths mirror images; OUT, VDD and VSS on 1.6 um lines | out_swing, swing.headroom_mv <= 25 mV (pr_out) |
+| pr_bias | 144.9 x 342.5 | 49,619 | 864 | nMOS sinks about the reference diode, MR4 split either side; pMOS mirror units in one row; MR5 drawn as the p-pair, MR7 as the followers, MR6 as the p tail; MB9 and MB14 one output finger each | bias_lines, bias.line_dev_mv <= 5 mV (pr_bias) |
+| pr_steer | 113.2 x 121.1 | 13,709 | 667 | none; thin-oxide logic in its own VDDD row and well, thick-oxide shifters and gates, pull-down rows between tie strips | steer_levels, steer.level_err_pct <= 5 % (pr_steer) |
+
+Each configuration `signoff/pr_NAME.toml` (kind analog, tt, ss_cold and ff_hot) checks DRC with
+the kit's deck, LVS by Magic and netgen, and its row on the leaf's extraction, with the other
+blocks read in as schematics by the bench deck. The rows are chosen so that a broken layout
+shows: the summing stage's gain at mid-rail, the output's distance from each rail with 100 mV of
+differential drive and the rated load, each bias line against its value with pr_bias as its
+schematic (bench/bias_ref.toml, written by `make bias-ref`), and the steering outputs against the
+rails in the eight pin states and with VDDD removed. The bias and steering rows read tens of
+microvolts and 1e-5 % on the drawn blocks, because a capacitance-only extraction changes no
+operating point; a swapped net or a missing finger moves them by tens of millivolts or 100 %.
+
+### Input core
 
 `layout/pr_input.py` draws pr_input with the kit's PCells in klayout.db and reads every device's
 size and wiring from netlist/pr_input.spice, so a change of size needs only `make layout`. From
@@ -440,6 +470,137 @@ tt, ss_cold and ff_hot; the planted fault finger_wrong_side (one n-pair finger's
 fail LVS. The specification also asks for an own script measuring LU.b and the wide-metal spaces;
 it is not written, because signoff's DRC applies the kit's rules LU.b, M1.e to M5.e and TM2.bR to
 every drawn block, and the project writes no second check of what signoff checks.
+
+### Summing stage
+
+`layout/pr_sum.py` stacks its bands from the bottom: the share switch's nMOS and the p drain
+clamps at the edge, the bottom mirror MB1/MB2, the nMOS cascodes, the floating source's nMOS
+beside the class-AB control nMOS, the floating source's pMOS beside the control pMOS, the pMOS
+cascodes, the fold sources' n-side share MF3/MF4 and the branch sources MF1/MF2, and the share
+switch's pMOS at the top. The pMOS cascodes and the floating and control pMOS have their wells on
+their own sources, so they are islands. The first drawing cost 7.3 degrees of phase margin at tt
+(doc/failures.md case 42): 558 fF of wiring on the signal nets, and dummies on A, B, GP and GN.
+The signal nets now take the spine lines next to the bands with a bias line between the two nets
+of each differential pair, every track ends at its last via, and the class-AB nMOS pair has no
+dummies, since both of its devices see the same island edges; the wiring is 467 fF.
+
+MF1, MF2, MB1 and MB2 had 10.5 um fingers in the schematic (42 um at ng=4), beyond the model's
+10 um. The drawing splits each into eight fingers of 5.25 um, and the netlist now gives ng=8; it
+moved the gain by 0.1 to 0.4 dB toward the drawn block (case 43).
+
+![pr_sum layout](pr_sum_layout.png)
+
+### Output stage
+
+`layout/pr_out.py` draws MNO with its power-down clamp in one row (substrate ties at both ends)
+and MPO with its clamp in the row above (well on VDD), each output device as 24 fingers with
+dummies. MPO's fingers are 1.5 um and MNO's 0.5 um wide at 0.5 um length, as MB9 and MB14 in the
+bias block, which are one finger of each, so the quiescent current is a ratio of equal fingers
+drawn alike. Above the rows the GP path (rppd, then its cmim) sits on the left and the GN path as
+its mirror image on the right; the top plates come down on TopMetal1 leads to their tracks and
+the bottom plates meet their resistors through a Metal1-to-Metal5 stack. OUT, VDD and VSS carry
+the output's 1 mA peak, so their tracks and spine lines are 1.6 um wide and land on via arrays.
+A port that no device uses keeps its line and label, so a planted fault that leaves PD_H unused
+still matches its patched netlist (case 38).
+
+Before the drawing, MPO and MNO had 9 and 6 um fingers (ng 4 and 2) against their replicas' 1.5
+and 0.5 um. With the fingers equal the output devices sit at the ratio the replicas set, 155 to
+157 uA at tt over the common mode (iq bench) against 135 to 137 uA before, and the power at tt
+rose from 1.22 to 1.29 mW (limit 1.4 mW).
+
+![pr_out layout](pr_out_layout.png)
+
+### Bias block
+
+`layout/pr_bias.py` puts the power-down NOR gates, clamps and the VBN_T switch (nMOS) at the
+bottom edge, then the nMOS mirror row with the reference diode MB0 in the middle of its sinks and
+the VCS sink MR4 split in two halves either side of it, the class-AB nMOS stack (MB14 with dummies,
+MB13) with the VCN diode, the pMOS mirror row in one VDD well (MR6 drawn as the p tail is, eight
+7 um fingers with dummies), MB9 and MB10 in bands of their own, the replica stack, and the pMOS
+power-down devices at the top edge. MR5 is drawn as the p-pair (9.085 um fingers, two mirrored
+rows of 24 cut into pieces of 12, well on VA_T) and MR7 as the followers (two mirrored rows of 8,
+well on VA_P). MR7's fingers are 9.19 um where the followers' are 10 um: its 147 um in 16 fingers
+is the netlist's, and copying the followers' width exactly would move VCS. The mirror units have
+no common finger width (MB0 10 um, the sinks 5 um, MR4 2.45 um), so each device is a segment of
+its own with dummies in one row on shared tracks. The 77-square rppd filter and the 7.4 pF cmim
+stand above the bands, their terminals on Metal4 straps to the spine.
+
+The filter node VBN_R lost its 10 fF estimate (case 33); the extraction puts 24 fF on it, and no
+pd run stopped on a timestep at any corner.
+
+![pr_bias layout](pr_bias_layout.png)
+
+### Steering block
+
+`layout/pr_steer.py` draws pr_steer with the kit's PCells on the steps of `layout/draw.py` and
+reads every size and net from netlist/pr_steer.spice. The devices stand in rows of diffusion
+chains: consecutive fingers of one size share a stripe wherever their nets allow, one PCell a
+chain, and the inner nodes of the series stacks (the decode's NAND stacks, the interlock pairs and
+the 10 um pull-downs) stay on the diffusion without a track. The mirror outputs with m=3 are drawn
+as three fingers each. No device is matched, so the order in each row follows the wiring.
+
+From the bottom, the thin-oxide row on VDDD holds the sg13_lv nMOS with substrate ties at both
+ends and, beside them, the sg13_lv pMOS in their own n-well on VDDD with its well ties. The two
+rhigh pull-downs (0.5 um wide, 34 um a leg, four bends, the PCell given the netlist's l) stand next
+to that row, each taken from its pin's track to the VSS track. The thick-oxide row above holds the
+shifters' input and clamp nMOS, the interlock gates and the output inverters, then the pMOS mirrors
+and gates in an n-well on VDD. Four rows of the 10 um pull-downs lie between three substrate-tie
+strips at the top. ThickGateOx covers the thick-oxide rows only and stands 2.5 um clear of the
+thin-oxide row. The three 5 um by 5 um cmim capacitors sit over the spine beside the thick-oxide
+row, so their Metal4 straps stay short. Logic tracks and spine lines are 0.6 um wide at a 1.2 um
+pitch, and each track ends just past its last via.
+
+![pr_steer layout](pr_steer_layout.png)
+
+The block measures 113.2 um by 121.1 um (13,709 um2). `signoff run signoff/pr_steer.toml` (kind
+analog) checks DRC with the kit's deck (LU.a and LU.b included), LVS by Magic and netgen, and the
+row steer_levels on the extraction at tt, ss_cold and ff_hot. The steer bench places the extracted
+block in the buffer, whose other blocks are read in as schematics, so IBIAS sees the reference
+diode of pr_bias and the outputs their loads. It steps through the eight states of TM_NOFF,
+TM_POFF and PD with VDDD present, 5 us each, then removes VDDD with every pin low for 20 us. At
+the end of each state the six outputs are compared with the rails that the decode asks for:
+
+| corner | level_err_pct |
+|---|---|
+| tt | 9.8e-6 % |
+| ss_cold | 7.8e-6 % |
+| ff_hot | 4.2e-5 % |
+
+XPD is the slow node, because with VDDD removed only its 60 nA sink pulls it down. The
+extraction adds wiring to its 40 fF capacitor (56 fF on the first placement, with 7 fF of
+coupling to PD_L, whose rise opposes XPD's fall), so the XPD devices come first in their rows and
+its tracks run beside quiet nets. The wake-up with VDDD removed (pd bench, run 9) still grows by
+about a microsecond (case 40 and the table below).
+
+### Simulating the drawn buffer
+
+Every bench of the main configuration simulates the five extractions (capacitance only). The
+wire-load estimates that stood inside the leaves for wiring within them are gone; those on nets
+between leaves (GP, GN, OUT, the eight bias lines, the steering outputs) stay in the top netlist,
+marked, until the top is drawn, because no leaf's extraction holds them. The benches used to read
+tail and output currents from device names (`@n.xdut.xsum.xmf1...`), which an extraction
+renames, so the top netlist carries 0 V current probes at the input core's drains (the tails),
+at the output stage's supply and ground, and on GP between the summing and the output stage; the
+top's LVS netlist will leave them out.
+
+Magic lists every finger as an instance, and the operating point that every point of the cm, pm
+and model sweeps finds from scratch (about 1,000 iterations, nearly all PSP evaluation) sets the
+run time. With pr_bias extracted finger by finger, pm at tt took 411 s against 284 s with its
+schematic. Three steps bring the drawn buffer back to about the time of the schematic
+(doc/failures.md case 45):
+
+- pr_out and pr_bias, whose matching enters no mismatch row, are simulated with each device's
+  fingers joined into one instance with ng and the summed junctions (scripts/join_fingers.py,
+  156 instances of pr_bias become 50). The kit draws one mismatch sample an instance, so a joined
+  device loses the averaging over its fingers (the kit's dL and dW do not scale with the number
+  of fingers). In pr_bias that changes the spread of the replica stack's level VCS, which the
+  mismatch rows see only through the hand-over's position; they are met on this view.
+- pr_input and pr_sum keep every finger, because their matching sets the offset and the
+  hand-over step; like the others they lose the dummies whose four terminals are on one net
+  (pr_input 322 to 270 instances, pr_sum 101 to 77), which carry no current and no charge.
+- Each gmin step of the pm sweep gives up after 20 iterations instead of 50.
+
+`signoff` checks each such netlist against the schematic and against Magic's capacitance.
 
 ## Crossings
 
@@ -710,9 +871,10 @@ wider devices cost 5 degrees of phase margin at ff_hot.
 
 ### Output stage (pr_out)
 
-MPO (36u/0.5u) and MNO (12u/0.5u) run at 135 to 137 uA at tt (iq bench, CI run) with an overdrive near 0.3 V, 24 times the
-class-AB stacks' replicas at 5 uA; the control pair runs a little above the stacks' density, so
-Iq sits above the ratio's 120 uA. In triode MPO sources more than 0.5 mA 0.15 V below VDD. The
+MPO (36u/0.5u in 24 fingers) and MNO (12u/0.5u in 24 fingers) are 24 times the class-AB stacks'
+replicas MB9 and MB14 finger for finger, at 5 uA each; the control pair runs a little above the
+stacks' density, so Iq sits above the ratio's 120 uA, at 155 to 157 uA at tt over the common
+mode (iq bench). With the output devices' earlier 9 and 6 um fingers Iq read 135 to 137 uA. In triode MPO sources more than 0.5 mA 0.15 V below VDD. The
 rated load is 5 pF in parallel with 20 kohm to VDD/2.
 
 Each gate has a 1.2 pF cmim Miller capacitor in series with a 26-square rppd nulling resistor of
@@ -754,63 +916,7 @@ shifter's input branch plus its pull-down, 2 to 4 uA (6 uA at ff, -40 C, 3.6 V).
 more than VDD (hv) or VDDD and the pin level (lv). The sizes were checked at the five corners
 with VDD 3.3, 3.0, 3.6, 3.0 and 3.0 V and VDDD 1.2, 1.08, 1.32, 1.08 and 1.08 V.
 
-The testmode bench reads each tail as the current that its pair delivers to pr_sum: the n tail
-as the fold sources' current minus the pMOS cascodes' (MF1 + MF2 + MF3 + MF4 - MC3 - MC4), and the p tail as
-the bottom mirror's and the p drain clamps' minus the nMOS cascodes' (MB1 + MB2 + MCL1 + MCL2 -
-MC5 - MC6). These devices keep their
-names when pr_input is extracted. After a TM_NOFF edge the n-pair keeps charging the tail node
-TN for a while, and this reading includes that current, while the tail device's own current
-does not.
-
-### Layout of the steering block
-
-`layout/pr_steer.py` draws pr_steer with the kit's PCells on the steps of `layout/draw.py` and
-reads every size and net from netlist/pr_steer.spice. The devices stand in rows of diffusion
-chains: consecutive fingers of one size share a stripe wherever their nets allow, one PCell a
-chain, and the inner nodes of the series stacks (the decode's NAND stacks, the interlock pairs and
-the 10 um pull-downs) stay on the diffusion without a track. The mirror outputs with m=3 are drawn
-as three fingers each. No device is matched, so the order in each row follows the wiring.
-
-From the bottom, the thin-oxide row on VDDD holds the sg13_lv nMOS with substrate ties at both
-ends and, beside them, the sg13_lv pMOS in their own n-well on VDDD with its well ties. The two
-rhigh pull-downs (0.5 um wide, 34 um a leg, four bends, the PCell given the netlist's l) stand next
-to that row, each taken from its pin's track to the VSS track. The thick-oxide row above holds the
-shifters' input and clamp nMOS, the interlock gates and the output inverters, then the pMOS mirrors
-and gates in an n-well on VDD. Four rows of the 10 um pull-downs lie between three substrate-tie
-strips at the top. ThickGateOx covers the thick-oxide rows only and stands 2.5 um clear of the
-thin-oxide row. The three 5 um by 5 um cmim capacitors sit over the spine beside the thick-oxide
-row, so their Metal4 straps stay short. Logic tracks and spine lines are 0.6 um wide at a 1.2 um
-pitch, and each track ends just past its last via.
-
-![pr_steer layout](pr_steer_layout.png)
-
-The block measures 113.2 um by 121.1 um (13,709 um2). `signoff run signoff/pr_steer.toml` (kind
-analog) checks DRC with the kit's deck (LU.a and LU.b included), LVS by Magic and netgen, and the
-row steer_levels on the extraction at tt, ss_cold and ff_hot. The steer bench places the extracted
-block in the buffer, whose other blocks are read in as schematics, so IBIAS sees the reference
-diode of pr_bias and the outputs their loads. It steps through the eight states of TM_NOFF,
-TM_POFF and PD with VDDD present, 5 us each, then removes VDDD with every pin low for 20 us. At
-the end of each state the six outputs are compared with the rails that the decode asks for:
-
-| corner | level_err_pct |
-|---|---|
-| tt | 9.8e-6 % |
-| ss_cold | 7.8e-6 % |
-| ff_hot | 4.2e-5 % |
-
-XPD is the slow node, because with VDDD removed only its 60 nA sink pulls it down. Magic's
-extraction adds 28 fF of wiring to its 40 fF capacitor (667 fF on all nets of the block), so the
-XPD devices come first in their rows and its tracks run beside quiet nets, away from PD_L, whose
-rise couples back into XPD (7 fF in an earlier placement). The sink needs about 1.2 us more to
-discharge it, and the buffer's wake-up with VDDD removed (pd bench, run 9) grows accordingly:
-
-| corner | pr_steer as schematic | pr_steer extracted |
-|---|---|---|
-| tt | 2.16 us | 3.35 us |
-| ss_cold | 2.42 us | 3.65 us |
-
-Both columns are `signoff sim signoff/poise_rail.toml pd` runs with pr_input extracted, without
-and with pr_steer's layout key. With the block extracted the same run gives 3.16, 2.87 and
-3.04 us at ff_hot, sf_hot and fs_hot, so the slowest wake-up stays within the 5 us of the pd_wake
-row. The
-other power-down figures read as before (idd_ua 0.318 and 0.319 uA at tt, out_leak_ua 9.7 nA).
+The testmode bench reads each tail as the current that its pair delivers to pr_sum, at the top
+netlist's 0 V probes on DN1 and DN2 (the n tail) and on DP1 and DP2 (the p tail). After a TM_NOFF
+edge the n-pair keeps charging the tail node TN for a while, and this reading includes that
+current, while the tail device's own current does not.

@@ -1,5 +1,6 @@
 * gm/Cm against VCM: each pair alone on a grid about the hand-over (plus both plateaus); the
-* model also in normal mode over 0 V to VDD, with its UGF, where it is cheap
+* model also in normal mode over 0 V to VDD, with its UGF, where it is cheap. mode_only >= 0
+* sweeps that mode alone (a run split across processes)
 let grid = vector(19)
 let grid[0] = 0.2
 let grid[1] = 0.5
@@ -29,10 +30,15 @@ end
 echo "mode vcm k ugf" > sweep.txt
 let nfull = floor(vmax/0.05 + 0.5) + 1
 let m = 0
+let mend = 3
 if xtor = 1
   let m = 1
 end
-while m < 3
+if mode_only >= 0
+  let m = mode_only
+  let mend = mode_only + 1
+end
+while m < mend
   let vn = 0
   let vp = 0
   if m = 1

@@ -15,6 +15,7 @@ import pathlib
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -67,17 +68,44 @@ def ngspice(folder, deck_text, outputs):
         raise BadInput(f"ngspice in {folder} failed (exit {p.returncode}; {bad[:3]}; missing {missing})")
 
 
-def common(vdd, vddd, vho, xtor, runs):
+def common(vdd, vddd, vho, xtor, runs, mode_only=-1):
     return (f".options method=gear reltol=1e-4\n"
             f".csparam vmax={vdd}\n.csparam vdddp={vddd}\n.csparam vho={vho}\n.csparam xtor={xtor}\n"
+            f".csparam mode_only={mode_only}\n"
             f".include {ROOT}/bench/model_fixture.inc\n.include {ROOT}/bench/{runs}\n.end\n")
 
 
-def transistor_deck(vdd, vddd, bench="model", runs="model_runs.inc"):
+def transistor_deck(vdd, vddd, bench="model", runs="model_runs.inc", mode_only=-1):
     return (f"* {bench} bench: transistor runs ({env('SIGNOFF_CORNER')})\n"
             f".include {env('SIGNOFF_HEADER')}\n.include {env('SIGNOFF_NETLIST')}\n"
             f".include {ROOT}/netlist/poise_rail.spice\n"
-            f"Xdut vdd 0 vddd inp inn out ibias tmn tmp pd poise_rail\n" + common(vdd, vddd, -1, 1, runs))
+            f"Xdut vdd 0 vddd inp inn out ibias tmn tmp pd poise_rail\n"
+            + common(vdd, vddd, -1, 1, runs, mode_only))
+
+
+def split_sweeps(xtor, deck, modes):
+    """The transistor runs as one ngspice process a single-pair mode, side by side, each in a
+    folder of its own (xtor/mM, each with the operating point too); dc.txt from the first and
+    sweep.txt joined in xtor. Each process is one thread, as every run."""
+    folders = []
+    for m in modes:
+        folder = xtor / f"m{m}"
+        folder.mkdir(parents=True, exist_ok=True)
+        spiceinit(folder)
+        folders.append(folder)
+    with ThreadPoolExecutor(len(modes)) as pool:
+        for job in [pool.submit(ngspice, f, deck(m), ("dc.txt", "sweep.txt")) for f, m in zip(folders, modes)]:
+            job.result()
+    shutil.copy(folders[0] / "dc.txt", xtor / "dc.txt")
+    join_sweeps(folders, xtor / "sweep.txt")
+
+
+def join_sweeps(folders, out):
+    """The sweep.txt of each folder under one header, which must be the same in all."""
+    texts = [(f / "sweep.txt").read_text().splitlines() for f in folders]
+    if any(not t or t[0].split() != texts[0][0].split() for t in texts):
+        raise BadInput(f"sweep.txt headers differ or are missing in {[str(f) for f in folders]}")
+    out.write_text("\n".join([texts[0][0]] + [ln for t in texts for ln in t[1:]]) + "\n")
 
 
 def card(params, corner, names=CARD_ORDER, script="model_bench.py", bench="model"):
@@ -120,10 +148,12 @@ def normal_sweep(folder):
 
 
 def transistors_then_model(fit, outputs, extra=(), bench="model", runs="model_runs.inc",
-                           names=CARD_ORDER, script="model_bench.py"):
+                           names=CARD_ORDER, script="model_bench.py", split=()):
     """bench/RUNS on the transistors in $SIGNOFF_DIR/xtor (outputs and extra), the card fitted
     to them there (fit(xtor, vdd, vddd) gives its parameters and a record, in fit.txt), then the
-    same runs on the compiled model in $SIGNOFF_DIR/model (outputs). Returns the three folders."""
+    same runs on the compiled model in $SIGNOFF_DIR/model (outputs). With split, RUNS holds only
+    the operating point and the sweeps, and the transistors' sweep of each mode in split runs in
+    a process of its own. Returns the three folders."""
     corner = env("SIGNOFF_CORNER")
     vdd = float(env("SIGNOFF_VDD"))
     vddd = float(env("SIGNOFF_VDDD"))
@@ -133,7 +163,10 @@ def transistors_then_model(fit, outputs, extra=(), bench="model", runs="model_ru
     xtor = work / "xtor"
     xtor.mkdir(parents=True, exist_ok=True)
     spiceinit(xtor)
-    ngspice(xtor, transistor_deck(vdd, vddd, bench, runs), outputs + extra)
+    if split:
+        split_sweeps(xtor, lambda m: transistor_deck(vdd, vddd, bench, runs, m), split)
+    else:
+        ngspice(xtor, transistor_deck(vdd, vddd, bench, runs), outputs + extra)
 
     params, record = fit(xtor, vdd, vddd)
     card_text = card(params, corner, names, script, bench)

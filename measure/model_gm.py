@@ -2,7 +2,8 @@
 
 1. bench/model_gm.inc on the transistors ($SIGNOFF_HEADER, $SIGNOFF_NETLIST), in
    $SIGNOFF_DIR/xtor: the model bench's operating point and its single-pair gm sweeps
-   (TM_POFF, n-pair alone; TM_NOFF, p-pair alone).
+   (TM_POFF, n-pair alone; TM_NOFF, p-pair alone), the two sweeps in two ngspice processes side
+   by side (xtor/m1, xtor/m2), which halves the bench's time where cores are free (the faults).
 2. gmn, vcn, wn, gmp, vcp, wp fitted to those sweeps (measure/model_fit.py), as the model bench
    fits them. Every other card parameter is the model's default (the tt card, in
    model/poise_rail.va). At 100 kHz the gain is gm / (2 pi f Cm) but for a few parts in 1e5
@@ -30,7 +31,8 @@ def fit(run, vdd, vddd):
 
 def main():
     _, _, model = transistors_then_model(fit, ("dc.txt", "sweep.txt"), bench="model_gm",
-                                         runs="model_gm.inc", names=GM_CARD, script="model_gm.py")
+                                         runs="model_gm.inc", names=GM_CARD, script="model_gm.py",
+                                         split=(1, 2))
     ratio, _ = normal_sweep(model)
     show({"gm_ratio": ratio})
 

@@ -112,3 +112,23 @@ def test_log_faults_reads_a_missed_operating_point():
                                               "Note: Transient op started"]
     assert model_bench.log_faults("Error: no such vector adb\n") == ["Error: no such vector adb"]
     assert model_bench.log_faults("doAnalyses: TRAN:  Timestep too small\n") != []
+
+
+def test_split_sweeps_join_under_one_header(tmp_path):
+    a, b = tmp_path / "m1", tmp_path / "m2"
+    a.mkdir(), b.mkdir()
+    head = "mode vcm k ugf\n"
+    (a / "sweep.txt").write_text(head + "".join(f"1 {0.1 * i:.1f} {10 - i} 0\n" for i in range(7)))
+    (b / "sweep.txt").write_text(head + "".join(f"2 {0.1 * i:.1f} {20 + i} 0\n" for i in range(7)))
+    model_bench.join_sweeps([a, b], tmp_path / "sweep.txt")
+    modes = model_fit.sweep_modes(tmp_path / "sweep.txt")
+    assert list(modes[1][1]) == [10, 9, 8, 7, 6, 5, 4] and list(modes[2][1]) == [20, 21, 22, 23, 24, 25, 26]
+
+
+def test_split_sweeps_with_a_missing_header_fail(tmp_path):
+    a, b = tmp_path / "m1", tmp_path / "m2"
+    a.mkdir(), b.mkdir()
+    (a / "sweep.txt").write_text("mode vcm k ugf\n1 0.2 5 0\n")
+    (b / "sweep.txt").write_text("")
+    with pytest.raises(BadInput):
+        model_bench.join_sweeps([a, b], tmp_path / "sweep.txt")

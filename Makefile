@@ -35,7 +35,7 @@ test: deps pytest layout
 # each leaf's extraction less its dummies with all four terminals on one net (build/joined/,
 # scripts/join_fingers.py); the blocks in JOINED, whose matching enters no mismatch row, also
 # have each device's fingers joined into one instance. Both cut the run time of every bench.
-JOINED   := pr_out pr_bias
+JOINED   := pr_out pr_bias pr_steer
 SEPARATE := pr_input pr_sum
 KLAYOUT_PY ?= $(or $(PYTHON_EXE),python3)
 layout: draw

@@ -347,3 +347,37 @@ benches. All on the schematic.
    (slower), and Newton's direct attempt cut to 100 iterations in the cm sweep, which is a fifth
    faster at tt but at ss_cold sent 12 of 71 points to ngspice's transient fallback. Runs: scratch
    copies of the pm and cm decks with `rusage totiter`, `signoff sim ... pm` and `cm`.
+46. **Open-loop operating points lost at ss_cold with pr_steer drawn.** Symptom: in the
+   clean-clone CI run of commit 1e81f10, cm at ss_cold gave gm 9e-8 and 1.8e-5 at some points
+   (the measure of the UGF found nothing) and the model and model_gm benches stopped at ss_cold
+   on "Transient op started"; every other corner and bench passed. Cause: at those points
+   Newton's direct attempt, both gmin steppings and source stepping failed, and ngspice's
+   transient fallback cannot settle the open-loop benches' 1 F servo, so the point it returns
+   has OUT at a rail. The same deck converged at every point with pr_steer or pr_input as its
+   schematic. The extracted pr_steer holds exactly the schematic's devices (compared device by
+   device), and its wiring capacitors, floating nets and junction areas each made no difference
+   when taken out; the order of the instances, which sets the matrix's pivots, does. rshunt at
+   1e10 ohm avoided the fallback but doubled the run time and left ten gmin failures to source
+   stepping; nodesets on OUT and the servo, a lower servo gain, and more gmin or source steps did
+   not help. Fix: pr_steer is simulated from its extraction with its m=3 devices joined
+   (scripts/join_fingers.py), which converged at every point of cm, model and model_gm at the
+   five corners with the figures of before (gm_ratio 1.107 to 1.156). The convergence of these
+   benches at ss_cold stays sensitive to the netlist's order. Runs: the CI run's ss_cold cm deck
+   by hand with each leaf swapped for its schematic and with each change above, then `signoff
+   sim ... cm`, `model` and `model_gm` at the five corners.
+47. **The faults stage waited on two faults.** Symptom: in the same CI run the faults stage took
+   700 s. Cause: signoff runs a fault's corners two at a time, and edge_fraction's model_gm runs
+   (up to 330 s at ss_cold) and pd_clamp_polarity's pd runs (eleven transients, up to 218 s) left
+   the other cores idle for most of it. Fixes: model_gm runs its two single-pair sweeps in two
+   ngspice processes side by side (the same gm_ratio, 1.08148 at tt); the pd bench is split into
+   pd (supply currents and output leakage, six runs stopped at 10.6 us) and pd_wake (the seven
+   wake-up runs) on one circuit and run table, and pd_clamp_polarity is aimed at pd_leak (5.2 mA
+   into OUT with the fault at tt), so it reruns the short bench. Runs: the CI run's fault
+   folders, `signoff sim ... model_gm`, `pd` and `pd_wake`, the fault's copy at tt.
+48. **A layout fault that stopped its own build.** Symptom: in the same CI run pr_input's planted
+   fault finger_wrong_side read "the fault's build failed, which is no catch". Cause: `make
+   layout` had come to extract and join the leaves' netlists after drawing them, and the
+   extraction's match refuses the faulty layout, which is what the fault is for. Fix: `make draw`
+   writes the GDS alone and `make layout` adds the netlists; the LVS fault rebuilds with `make
+   draw`. Run: the fault's copy by hand (`make draw`, then `signoff run signoff/pr_input.toml
+   --only lvs`: LVS fails).

@@ -16,7 +16,7 @@ SIM     := build/signoff/poise_rail.sim
 run: deps layout
 	$(SIGNOFF) sim $(CONF) follow --corner tt
 	$(PY) scripts/plot.py follow $(SIM).follow/spec/follow/tt/follow.txt build/follow_tt.png \
-	  --note "every leaf extracted (pr_out and pr_bias with joined fingers), tt 3.3 V 27 C: signoff sim $(CONF) follow --corner tt"
+	  --note "every leaf extracted (pr_out, pr_bias and pr_steer with joined fingers), tt 3.3 V 27 C: signoff sim $(CONF) follow --corner tt"
 	@echo "wrote build/follow_tt.png"
 
 # Python packages that the measurement code, the tests and the plots import
@@ -146,7 +146,7 @@ CIN_PNG ?= build/cin_level.png
 cin:
 	$(SIGNOFF) sim bench/records.toml cin --corner tt,ss_cold -j 2 --out $(CIN_OUT)
 	$(PY) scripts/plot.py cin $(CIN_PNG) $(foreach c,tt ss_cold,$(c)=$(CIN_OUT)/spec/cin/$(c)/cin.txt) \
-	  --note "every leaf extracted (pr_out and pr_bias with joined fingers). Data: cin bench, 'signoff sim bench/records.toml cin --corner tt,ss_cold' at commit $(shell git rev-parse --short HEAD); PNG by scripts/plot.py"
+	  --note "every leaf extracted (pr_out, pr_bias and pr_steer with joined fingers). Data: cin bench, 'signoff sim bench/records.toml cin --corner tt,ss_cold' at commit $(shell git rev-parse --short HEAD); PNG by scripts/plot.py"
 
 # Outside CI, results recorded in doc/design.md: PD toggled five times at a 20 us period at
 # ss_cold and ff_hot (bench/pd_toggle.sp from bench/records.toml), every wake-up and the tails
@@ -164,11 +164,11 @@ RUN    ?= build/signoff/poise_rail/spec
 NOTE   ?= signoff run $(CONF)
 plots:
 	$(PY) scripts/plot.py cm doc/gm_vcm.png $(foreach c,tt ss_cold ff_hot sf_hot fs_hot,$(c)=$(RUN)/cm/$(c)/cm.txt) \
-	  --note "every leaf extracted (pr_out and pr_bias with joined fingers). Data: cm bench of '$(NOTE)'; PNG by scripts/plot.py"
+	  --note "every leaf extracted (pr_out, pr_bias and pr_steer with joined fingers). Data: cm bench of '$(NOTE)'; PNG by scripts/plot.py"
 	$(PY) scripts/plot.py ugfpm doc/ugf_pm_vcm.png $(foreach c,tt ss_cold ff_hot sf_hot fs_hot,$(c)=$(RUN)/cm/$(c)/cm.txt,$(RUN)/pm/$(c)/pm.txt) \
-	  --note "every leaf extracted (pr_out and pr_bias with joined fingers). Data: cm and pm benches of '$(NOTE)'; PNG by scripts/plot.py"
+	  --note "every leaf extracted (pr_out, pr_bias and pr_steer with joined fingers). Data: cm and pm benches of '$(NOTE)'; PNG by scripts/plot.py"
 	$(PY) scripts/plot.py follow $(RUN)/follow/tt/follow.txt doc/follow_tt.png \
-	  --note "every leaf extracted (pr_out and pr_bias with joined fingers), tt 3.3 V 27 C. Data: follow bench of '$(NOTE)'; PNG by scripts/plot.py"
+	  --note "every leaf extracted (pr_out, pr_bias and pr_steer with joined fingers), tt 3.3 V 27 C. Data: follow bench of '$(NOTE)'; PNG by scripts/plot.py"
 	$(PY) scripts/model_thd.py --cards $(RUN)/model --out build/plots_thd > build/plots_thd.md
 	$(PY) scripts/plot.py thd doc/thd_freq.png build/plots_thd/thd.csv $(THD_POINTS) \
 	  --note "Lines: the model on the cards of '$(NOTE)' (scripts/model_thd.py). Circles: thd bench, same run, transistors."

@@ -23,9 +23,13 @@ off and leaves the output high-impedance.
                                                                                                          caps
 ```
 
-Every figure below names the run that made it and its view: "extracted" is the whole buffer with
-the input core pr_input as its drawn and extracted layout (Magic, capacitance only) and the other
-blocks as their schematics; "model" is `model/poise_rail.va` on the card fitted at that corner.
+Every figure below names the run that made it and its view: "drawn" is the whole buffer with all
+five blocks as their drawn and extracted layouts (Magic, capacitance only; the output stage, the
+bias block and the steering block with each device's fingers joined into one instance, the input
+core and the summing stage finger by finger), the top's wiring between blocks still as marked
+estimates; "extracted" in a record made before this (named by its run) is the buffer with the
+input core drawn and extracted and the other blocks as their schematics; "model" is
+`model/poise_rail.va` on the card fitted at that corner.
 
 ## Pins
 

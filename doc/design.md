@@ -1,8 +1,10 @@
 # Poise-Rail design notes
 
-The figures here come from ngspice 45 runs with the IHP SG13G2 models. pr_input is simulated as
-its extracted layout (Magic, capacitance only) wherever a figure says "extracted"; the other blocks
-are always their hand-written schematics. Each figure names its run: `signoff sim` of one bench
+The figures here come from ngspice 45 runs with the IHP SG13G2 models. Since the drawing of the
+whole buffer every block is simulated as its extracted layout (Magic, capacitance only), and a
+figure says "drawn" or names a run of that state; before it only pr_input was drawn, and a figure
+that says "extracted" or "pr_input extracted" is the buffer with pr_input extracted and the other
+blocks as their hand-written schematics. Each figure names its run: `signoff sim` of one bench
 at one corner (this landing's design, 2026-12-25), a scratch copy of a bench, or the CI run
 (`make test` from a clean clone).
 
@@ -319,14 +321,17 @@ class-AB control pair carries nothing (review V4); with the VAB_P clamp released
 carried only 0.15 pA, because the stack has no current once VBN_T is clamped, but the clamps
 keep the state from resting on leakage.
 
-The pd bench (short transients, eleven runs a corner) prints the supply current of VDD and
+The pd and pd_wake benches (one circuit and one table of eleven short transients,
+bench/pd.inc and bench/pd_runs.inc; pd runs the current and leakage runs, pd_wake the wake-ups)
+print the supply current of VDD and
 VDDD 10 us after PD rises, with the reference fed from its own source and the pins from their
 drivers, the worst of both test pins low and each one high; the current into OUT forced to 0.1 V
 and VDD-0.1 V with no load; the wake-up from PD's falling edge until OUT stays within 1 mV of
 its input, at 0.3 V and VDD-0.3 V, with VCS as it was, started at 0 V and at VDD, and with VDDD
 removed together with PD; and, for the record, the class-AB pair's current, the PD pin's current
 and the supply current with the reference off. Figures (CI run of commit 1f74fbb, pr_input
-extracted):
+extracted, the other blocks as schematics; the drawn buffer's are in the section Layout of the
+whole buffer):
 
 | figure | tt | ss_cold | ff_hot | sf_hot | fs_hot |
 |---|---|---|---|---|---|
@@ -427,11 +432,15 @@ row, tracks to Metal3 spine lines at the side where every port is labelled, and 
 rhigh and cmim with their terminals taken to tracks or to Metal4 straps. The scripts place their
 blocks' bands and choose the matching; none routes.
 
+Sizes and wiring (Magic's capacitance on the leaf's nets) are the figures of the CI run of
+commit e1b2717; each own row is met at tt, ss_cold and ff_hot there (drawn against schematic,
+below).
+
 | leaf | size (um) | area (um2) | wiring (fF) | matching as drawn | own row (configuration) |
 |---|---|---|---|---|---|
-| pr_input | 306.9 x 191.8 | 58,846 | | n-pair with the current switch as one group of four, p-pair, follower sources: two-row common centroid with dummies; followers as well islands ABBA over BAAB | core.gm_ratio <= 1.4 (pr_input, locked) |
+| pr_input | 306.9 x 191.8 | 58,846 | 1,627 | n-pair with the current switch as one group of four, p-pair, follower sources: two-row common centroid with dummies; followers as well islands ABBA over BAAB | core.gm_ratio <= 1.4 (pr_input, locked) |
 | pr_sum | 71.5 x 320.2 | 22,888 | 467 | fold sources MF1/MF2 and the bottom mirror MB1/MB2 ABBA over ABBA, MF3/MF4 AB over BA, cascodes and the class-AB pairs as islands AB over BA, dummies on all but MFN/MABN | sum_gain, ol.gain_db >= 75 dB (pr_sum) |
-| pr_out | 89.5 x 69.0 | 6,176 | | MPO and MNO 24 fingers each, of the finger width of their replicas MB9 and MB14; the two compensation paths mirror images; OUT, VDD and VSS on 1.6 um lines | out_swing, swing.headroom_mv <= 25 mV (pr_out) |
+| pr_out | 89.5 x 69.0 | 6,176 | 128 | MPO and MNO 24 fingers each, of the finger width of their replicas MB9 and MB14; the two compensation paths mirror images; OUT, VDD and VSS on 1.6 um lines | out_swing, swing.headroom_mv <= 25 mV (pr_out) |
 | pr_bias | 144.9 x 342.5 | 49,619 | 864 | nMOS sinks about the reference diode, MR4 split either side; pMOS mirror units in one row; MR5 drawn as the p-pair, MR7 as the followers, MR6 as the p tail; MB9 and MB14 one output finger each | bias_lines, bias.line_dev_mv <= 5 mV (pr_bias) |
 | pr_steer | 113.2 x 121.1 | 13,709 | 667 | none; thin-oxide logic in its own VDDD row and well, thick-oxide shifters and gates, pull-down rows between tie strips | steer_levels, steer.level_err_pct <= 5 % (pr_steer) |
 
@@ -560,7 +569,7 @@ diode of pr_bias and the outputs their loads. It steps through the eight states 
 TM_POFF and PD with VDDD present, 5 us each, then removes VDDD with every pin low for 20 us. At
 the end of each state the six outputs are compared with the rails that the decode asks for:
 
-| corner | level_err_pct |
+| corner | level_err_pct (CI run of commit e1b2717) |
 |---|---|
 | tt | 9.8e-6 % |
 | ss_cold | 7.8e-6 % |
@@ -569,7 +578,7 @@ the end of each state the six outputs are compared with the rails that the decod
 XPD is the slow node, because with VDDD removed only its 60 nA sink pulls it down. The
 extraction adds wiring to its 40 fF capacitor (56 fF on the first placement, with 7 fF of
 coupling to PD_L, whose rise opposes XPD's fall), so the XPD devices come first in their rows and
-its tracks run beside quiet nets. The wake-up with VDDD removed (pd bench, run 9) still grows by
+its tracks run beside quiet nets. The wake-up with VDDD removed (pd_wake bench, run 9) still grows by
 about a microsecond (case 40 and the table below).
 
 ### Simulating the drawn buffer
@@ -587,11 +596,13 @@ Magic lists every finger as an instance, and the operating point that every poin
 and model sweeps finds from scratch (about 1,000 iterations, nearly all PSP evaluation) sets the
 run time. With pr_bias extracted finger by finger, pm at tt took 411 s against 284 s with its
 schematic. Three steps bring the drawn buffer back to about the time of the schematic
-(doc/failures.md case 45):
+(doc/failures.md case 45; the CI time below):
 
-- pr_out and pr_bias, whose matching enters no mismatch row, are simulated with each device's
-  fingers joined into one instance with ng and the summed junctions (scripts/join_fingers.py,
-  156 instances of pr_bias become 50). The kit draws one mismatch sample an instance, so a joined
+- pr_out, pr_bias and pr_steer, whose matching enters no mismatch row, are simulated with each
+  device's fingers joined into one instance with ng and the summed junctions
+  (scripts/join_fingers.py, 156 instances of pr_bias become 50). For pr_steer, whose devices have
+  one finger, this joins only the m=3 mirrors, but the order it writes is the one in which the
+  open-loop benches converge at ss_cold (case 46). The kit draws one mismatch sample an instance, so a joined
   device loses the averaging over its fingers (the kit's dL and dW do not scale with the number
   of fingers). In pr_bias that changes the spread of the replica stack's level VCS, which the
   mismatch rows see only through the hand-over's position; they are met on this view.
@@ -601,6 +612,68 @@ schematic. Three steps bring the drawn buffer back to about the time of the sche
 - Each gmin step of the pm sweep gives up after 20 iterations instead of 50.
 
 `signoff` checks each such netlist against the schematic and against Magic's capacitance.
+
+### Drawn against schematic
+
+Each row's worst figure with every leaf drawn (clean-clone `.ci/run` of commit e1b2717, the
+configurations' own rows included) beside the previous landing's, where only pr_input was drawn
+and the other four blocks were their schematics (clean-clone `.ci/run` of commit d559f03). The
+MPO and MNO finger change (above) and the top netlist's current probes came in between.
+
+| row | limit | four blocks schematic (d559f03) | every block drawn (e1b2717) | move |
+|---|---|---|---|---|
+| gm_ratio | <= 1.4 | 1.156 (ff_hot) | 1.156 (ff_hot) | |
+| dc_gain | >= 75 dB | 86.0 dB (ff_hot) | 86.3 dB (ff_hot) | |
+| ugf_min | >= 8 MHz | 11.18 MHz (fs_hot) | 11.15 MHz (fs_hot) | |
+| phase_margin | >= 55 deg | 65.6 deg (ff_hot), tt 72.5 | 63.3 deg (ff_hot), tt 69.6 | -2.3 deg, (a) |
+| thd | <= -60 dB | -65.2 dB (ss_cold), tt -67.9 | -64.2 dB (fs_hot), tt -67.2 | -1.0 dB at fs_hot, (b) |
+| testmode_p, testmode_n | 0.8 to 1.2 | 1.005, 1.003 (ss_cold) | 1.003, 1.004 (ss_cold) | |
+| power | <= 1.4 mW | 1.220 mW | 1.289 mW | +5.6 %, (c) |
+| offset (3 sigma, 50 samples) | <= 9 mV | 6.4 mV | 5.4 mV | -15 %, (d) |
+| cmrr | >= 66 dB | 98.5 dB | 97.8 dB | |
+| follow_accuracy | <= 1 mV | 0.068 mV | 0.071 mV | |
+| follow_settling | <= 1 us | 0.374 us (sf_hot) | 0.371 us (sf_hot) | |
+| startup | <= 20 us | 1.08 us (ss_cold) | 3.59 us (ss_cold) | +230 %, (e) |
+| model_ugf | <= 10 % | 7.1 % (ss_cold) | 8.0 % (ss_cold) | +12 %, (f) |
+| offset_step (3 sigma, 20 samples) | +-3.6 mV | 3.63 mV (ff_hot), missed | 3.26 mV (ff_hot) | -10 %, (d) |
+| thd_mismatch | <= -60 dB | -63.7 dB (ff_hot) | -64.3 dB (ff_hot) | |
+| thd_mismatch_3v0 | <= -60 dB | -62.6 dB (fs_hot) | -62.5 dB (fs_hot) | |
+| pd_idd_tt, pd_idd | <= 1, 5 uA | 0.32, 0.52 uA (ff_hot) | 0.32, 0.52 uA (ff_hot) | |
+| pd_leak | <= 1 uA | 18 nA (ff_hot) | 18 nA (ff_hot) | |
+| pd_wake | <= 5 us | 2.43 us (ss_cold) | 3.72 us (ss_cold) | +53 %, (e) |
+| follow_err_all | <= 2 mV | 0.268 mV (ff_hot) | 0.280 mV (ff_hot) | |
+| noff_tail, poff_tail | <= 1 % | 0.0008 % (ff_hot) | 0.0007 % (ff_hot) | |
+| noff_ugf, poff_ugf | <= 5 % | 0 % | 0 % | |
+| noff_edge | <= 1 % | 0.062 % (sf_hot) | 0.067 % (sf_hot) | +8 %, (g) |
+| iq_over_cm | +-15 % | 0.95 % (ss_cold) | 0.91 % (ss_cold) | |
+| startup_bias, startup_idd | <= 5 % | 0.00003 % | 0.0002 % | (g) |
+| vcs_start | <= 20 us | 1.61 us (ss_cold) | 1.62 us (ss_cold) | |
+| model_gm_ratio | <= 1.4 | 1.137 (ff_hot) | 1.138 (ff_hot) | |
+| core.gm_ratio (pr_input) | <= 1.4 | 1.156 (ff_hot) | 1.156 (ff_hot) | |
+| sum_gain, out_swing, bias_lines, steer_levels | own rows | | 86.3 dB (ff_hot), 14.4 mV (ff_hot), 0.03 mV (ff_hot), 4e-5 % (ff_hot) | new |
+
+(a) The summing stage's wiring and the dummies on its signal nets (case 42): with pr_sum alone
+drawn, pm at ff_hot went from 67.8 to 63.7 deg. The equal fingers of MPO and MNO had first
+raised it from 65.6 to 67.5 deg, with the output stage's current 15% higher (c), so the net move
+is -2.3 deg at ff_hot and -2.9 deg at tt.
+(b) 0.95 dB at fs_hot, 0.8 dB at sf_hot, under 0.7 dB elsewhere, in the runs that lost phase
+margin too; not taken apart further.
+(c) The output stage's quiescent current follows its replicas now that their fingers are equal:
+155 to 157 uA at tt against 135 to 137 uA.
+(d) Another draw of the same statistics: every instance of a drawn block takes its own random
+numbers, and pr_input's and pr_sum's fingers now average their dL and dW. Over 100 samples the
+step reads 2.94 mV at tt and 3.20 mV at ff_hot (sigma 0.91 and 0.96 mV, 1.01 and 1.08 mV before).
+(e) The drawn steering block. Start-up: the worst run is the one whose reference arrives 60 us
+after the supply, and the same bench at ss_cold with pr_steer as its schematic reads 1.07 us
+against 3.59 us drawn (scratch configuration, `signoff sim ... startup --corner ss_cold`). Wake-up
+with VDDD removed: the power-down shifter's node XPD, which its 60 nA sink alone pulls down,
+carries the extraction's wiring beside its 40 fF (case 40); the likely cause of the start-up
+move is the same node while the reference is absent, not confirmed by a probe. Both rows keep
+their margin (3.6 of 20 us, 3.7 of 5 us); pd_wake's is the thinner.
+(f) The model's card is fitted to the drawn buffer at each corner; at ss_cold its response fits
+leave 0.27 and 0.29 dB rms. Not taken apart further.
+(g) Absolute moves of 0.005 and 0.0002 percentage points; the tails are now read at the top
+netlist's probes rather than at pr_sum's devices.
 
 ## Crossings
 
@@ -632,25 +705,25 @@ That is the cliff of doc/failures.md case 17, which the present compensation rem
 
 ## CI time
 
-`make test` (`.ci/run` from a clean clone with an empty HOME, commit d559f03) took 1777 s on 8
-cores: the main configuration's spec stage 1104 s and its faults stage 654 s, with the input
-core's configuration (336 s) beside the spec stage. This landing added the pd bench (about
-110 CPU-s a corner), its fault and the 60 THD samples of thd_mismatch_3v0 (about 8 CPU-s each);
-on commit 148c7b9, with the thd bench still at a 10 ns step limit, `make test` took 1793 s. The
-previous landing took 1370 to 1645 s. The margin to 1800 s is small, and the drawn leaves of the
-next step add nodes to every run, so each will need its run time checked as it is added.
+`make test` (`.ci/run` from a clean clone with an empty HOME, commit e1b2717) took 1395 s on 8
+cores with every block drawn: pytest and the layouts about 40 s, the main configuration's spec
+stage 1019 s and its faults stage 347 s, with the five blocks' own configurations beside the spec
+stage (pr_input 394 s for its core bench at three corners, the other four 30 to 60 s each).
+`make run` took 56 s before it. The previous landing, with only pr_input drawn, took 1777 s, and
+the first CI run of this one, before the last two steps below, 2058 s with 700 s of faults.
 
-The faults run side by side, each with its corners one or two at a time, so the stage is set by
-its longest fault: edge_fraction's five model_gm runs took 654 s, pd_clamp_polarity's five pd
-runs 532 s, each tail-switch fault about 230 s.
+- The drawn leaves' run time (doc/failures.md case 45, the section Simulating the drawn buffer):
+  joined fingers in pr_out, pr_bias and pr_steer, no dummies on one net in any leaf, and 20
+  iterations a gmin step in the pm sweep.
+- The benches are listed longest first in signoff/poise_rail.toml, since signoff starts them in
+  that order: in the first CI run model_gm and pd started last and the stage ended on three runs.
+- The faults stage (case 47): signoff runs a fault's corners two at a time, so edge_fraction
+  (model_gm) and pd_clamp_polarity (pd) set it. model_gm now runs its two single-pair sweeps in
+  two ngspice processes side by side, and the pd bench is split into pd and pd_wake, so that
+  pd_clamp_polarity, aimed at pd_leak, reruns six short runs instead of eleven.
 
-- THD step limit (this landing): the thd bench's transient runs at a 20 ns step limit instead of
-  10 ns. thd_db is the same within 0.01 dB at the five corners and in 20 samples at fs_hot
-  (scratch copies of the bench with each limit: 73 against 50 s for the five corners, 265 against
-  178 s for the 20 samples), and the CI run's thd benches took 848 s against 1190 s before.
-
-Before this landing the time went down in these places, with every row, corner, mismatch sample
-and fault kept:
+Earlier landings took time out in these places, with every row, corner, mismatch sample and
+fault kept:
 
 - THD: the thd bench starts from the operating point at VDD/2, the sine's starting value, and
   records one period after 2.5 us (12.5 us in all) where it ran 70 us and took the last five of
@@ -679,38 +752,36 @@ and fault kept:
   an idle source with a breakpoint every 50 ns from the ramp's end keeps the settling's time
   points; the printed figures are the same to every digit at tt and ss_cold (244 to 111 CPU-s
   at tt).
-- The input core's own sign-off runs beside the main one (`make -j2 signoff signoff-core`).
 
-CPU of each bench in the CI run of commit d559f03, from `python3 scripts/run_times.py` on the
-run's folders (the sum of each bench's run times; each run is one ngspice thread, but runs share
-the 8 cores, so a run's wall time is also its CPU time only roughly):
+CPU of each bench in the CI run of commit e1b2717, from `python3 scripts/run_times.py` on the
+run's folders (the sum of each bench's run times; each run is one ngspice thread, except that a
+model_gm run holds two, and runs share the 8 cores, so a run's wall time is its CPU time only
+roughly):
 
 | stage | bench | runs | sum of run times (s) | longest run (s) |
 |---|---|---|---|---|
-| spec | pm | 5 | 1693 | 480 |
-| spec | cm | 5 | 1485 | 359 |
-| spec | model | 5 | 1157 | 279 |
-| spec | thd | 105 | 848 | 12 |
-| spec | model_gm | 5 | 634 | 163 |
-| spec | pd | 5 | 548 | 118 |
-| spec | startup | 5 | 541 | 112 |
-| spec | testmode | 5 | 283 | 80 |
-| spec | offstep | 40 | 243 | 10 |
-| spec | offset | 50 | 186 | 5 |
-| spec | follow | 5 | 169 | 36 |
-| spec | cmrr | 1 | 168 | 168 |
-| spec | vcsinit | 5 | 127 | 29 |
-| spec | tmctl_flow | 1 | 71 | 71 |
-| spec | ol, iq, power, tmctl_sim, tmctl_reset | 13 | 89 | 16 |
-| spec, all | | 255 | 8241 | |
-| faults | edge_fraction (model_gm) | 5 | 1190 | 290 |
-| faults | pd_clamp_polarity (pd) | 5 | 959 | 215 |
-| faults | tail_switch_polarity, tail_switch_polarity_off (testmode) | 10 | 834 | 119 |
-| faults | power_leak (power), mbb_wait_dropped (tmctl_sim) | 2 | 11 | 8 |
-| pr_input | core | 3 | 950 | 334 |
-
-The sums are wall times of runs that shared the cores, so they read above the CPU time; the
-spec stage is set by the pm and cm sweeps at the cold corners and the model bench.
+| spec | cm | 5 | 1522 | 351 |
+| spec | pm | 5 | 1409 | 414 |
+| spec | model | 5 | 935 | 229 |
+| spec | thd | 105 | 902 | 13 |
+| spec | startup | 5 | 606 | 125 |
+| spec | model_gm (two processes a run) | 5 | 479 | 117 |
+| spec | pd_wake | 5 | 474 | 111 |
+| spec | pd | 5 | 307 | 69 |
+| spec | testmode | 5 | 265 | 64 |
+| spec | offstep | 40 | 200 | 6 |
+| spec | follow | 5 | 189 | 41 |
+| spec | offset | 50 | 169 | 4 |
+| spec | cmrr | 1 | 144 | 144 |
+| spec | vcsinit | 5 | 86 | 22 |
+| spec | ol, tmctl_flow, iq, power, tmctl_sim, tmctl_reset | 14 | 155 | 47 |
+| spec, all | | 260 | 7843 | |
+| faults | edge_fraction (model_gm) | 5 | 610 | 151 |
+| faults | pd_clamp_polarity (pd) | 5 | 536 | 120 |
+| faults | tail_switch_polarity, tail_switch_polarity_off (testmode) | 10 | 798 | 100 |
+| faults | replica_width (power), mbb_wait_dropped (tmctl_sim) | 2 | 9 | 7 |
+| pr_input | core | 3 | 1058 | |
+| pr_sum, pr_steer, pr_bias, pr_out | ol, steer, bias, swing | 12 | 245 | |
 
 ## Margins and known weaknesses
 
@@ -727,8 +798,18 @@ schematic, this landing's, commit 7feb26b, with the extracted core):
 | thd_mismatch, worst sample | <= -60 dB | -51.0 (ff_hot), missed | -63.6 (ff_hot) |
 | follow.overshoot_mv, worst corner | | | 26.2 (ff_hot; 91 before the clamps) |
 
-The thinnest margin is now the hand-over step (9% at ff_hot with the rows' draw); its main shares
-are listed in the step's section above.
+With every block drawn (CI run of commit e1b2717) the thinnest margins are the hand-over step
+(3.26 of 3.6 mV at ff_hot, and 3.20 mV over 100 samples against the 3.0 mV aim), the wake-up with
+VDDD removed (3.72 of 5 us at ss_cold) and the phase margin (63.3 of 55 deg at ff_hot); the
+follow overshoot reads 30.3 mV at ff_hot.
+
+- The drawn steering block's XPD node is slow to fall on its 60 nA sink: it costs about a
+  microsecond of wake-up with VDDD removed and, with the reference late, about 2.5 us of
+  start-up (section Drawn against schematic). A stronger sink would cost power-down current;
+  a smaller capacitor on XPD would weaken its hold during the supply ramp. Not changed.
+- The open-loop benches' operating points at ss_cold depend on the order of the netlist
+  (doc/failures.md case 46): any change to a drawn block can move a point to ngspice's transient
+  fallback, which the model benches refuse and which cm shows as a gm far off its neighbours.
 
 - The bottom mirror of pr_sum carries the p-pair's current in the p range only, so its mismatch
   is part of the hand-over step (0.52 mV of the 0.98 mV sigma at tt, schematic). A p-side current
@@ -740,8 +821,10 @@ are listed in the step's section above.
   100 kHz, the largest single mechanism at the input. The capacitance changes most near the top
   of the range, where the followers stop following (section Input capacitance against the input
   level).
-- The layout is a first floorplan: 306.9 um by 191.8 um with an empty corner, wiring at a wide
-  space to keep the differential nets apart.
+- The input core's layout is a first floorplan: 306.9 um by 191.8 um with an empty corner,
+  wiring at a wide space to keep the differential nets apart. The other blocks are drawn as
+  stacks of bands with a spine at the side; none has been compacted, and the top that places
+  them is not drawn yet.
 
 ## The behavioural model
 
@@ -824,6 +907,11 @@ LVS (`make lvs`) fails as installed and is not run.
   input branch limits its own current and a sink mirrored from the reference holds it in normal
   mode. The VBN_T line has a switch from the reference filter as well as its clamp, driven
   without overlap.
+- The drawn buffer: the benches simulate pr_out, pr_bias and pr_steer with their fingers joined
+  and every leaf without its dummies on one net, not Magic's netlists as they come (section
+  Simulating the drawn buffer). The planted power-down fault fails pd_leak on the short pd bench,
+  and the wake-up row reads a bench of its own (pd_wake). The top netlist carries 0 V current
+  probes for the benches.
 
 ## Summing stage, output stage and steering
 

@@ -30,95 +30,100 @@ for transistors. The reference manual is doc/datasheet.md.
 
 ## Results
 
-Run: `.ci/run` from a clean clone with an empty HOME on 2026-12-26, commit d559f03 (`make run`,
-then pytest, the layout, and `signoff run signoff/poise_rail.toml` at the five locked corners
-beside `signoff run signoff/pr_input.toml`). View: "extracted" is the whole buffer with pr_input
-(input pairs, level shifter, tails, tail switches) as its drawn and extracted layout (Magic,
-capacitance only) and the other blocks as their schematics; signoff labels these rows "on the
-schematic" because four of the five cells have no layout. "Model" is the Verilog-A model on the
+Run: `.ci/run` from a clean clone with an empty HOME on 2026-12-26, commit e1b2717 (`make run`,
+then pytest, the layouts, and `signoff run signoff/poise_rail.toml` at the five locked corners
+beside the five drawn blocks' own configurations). View: "drawn" is the whole buffer with all
+five blocks as their drawn layouts, extracted by Magic (capacitance only; pr_out, pr_bias and
+pr_steer with each device's fingers joined, pr_input and pr_sum finger by finger), the wiring
+between blocks still as the top netlist's marked estimates. "Model" is the Verilog-A model on the
 card fitted at that corner; "logic" is the controller's RTL, "routed" its layout from the stock
-flow. Verdict: SIGNOFF OPEN for poise_rail (spec 34 of 35 rows met, the miss offset_step on
-`signoff/pending`; 6 of 6 planted faults caught) and SIGNOFF PASS for pr_input (DRC, LVS,
-extraction, core.gm_ratio, its layout fault caught). `make run` took 39 s and `make test` 1777 s
-on 8 cores (spec 1104 s and faults 654 s for the main configuration, pr_input's 336 s beside
-them). Only SIGNOFF PASS is signed off. The project's own aims that are not met, and the parts
-not built yet, stand on `signoff/pending` (below).
+flow. Verdict: SIGNOFF PASS for poise_rail (spec 35 of 35 rows met, 6 of 6 planted faults
+caught) and for each of pr_input, pr_sum, pr_out, pr_bias and pr_steer (DRC, LVS, extraction and
+the block's own row; pr_input's layout fault caught). `make run` took 56 s and `make test` 1395 s
+on 8 cores (spec 1019 s and faults 347 s for the main configuration, the blocks' configurations
+beside them). Only SIGNOFF PASS is signed off. The project's own aims that are not met, and the
+parts not built yet, stand on `signoff/pending` (below).
 
 | row (locked, signoff/poise_rail.limits.toml) | limit | tt | worst corner: figure | view | status |
 |---|---|---|---|---|---|
-| total gm max/min, VCM 0 to VDD (cm.gm_ratio) | <= 1.4 | 1.107 | ff_hot: 1.156 | extracted | met |
-| open-loop DC gain at mid-rail (ol.gain_db) | >= 75 dB | 100.2 dB | ff_hot: 86.0 dB | extracted | met |
-| UGF at the worst VCM (cm.ugf_min_mhz) | >= 8 MHz | 15.7 MHz | fs_hot: 11.2 MHz | extracted | met |
-| phase margin, VCM 0.2 to VDD-0.2 V (pm.pm_min_deg) | >= 55 deg | 72.5 deg | ff_hot: 65.6 deg | extracted | met |
-| THD, 100 kHz, 0.2 to VDD-0.2 V (thd.thd_db) | <= -60 dB | -67.9 dB | ss_cold: -65.2 dB | extracted | met |
-| p-pair alone, UGF ratio at 0.5 V (testmode.p_ugf_ratio) | 0.8 to 1.2 | 1.001 | ss_cold: 1.005 | extracted | met |
-| n-pair alone, UGF ratio at VDD-0.5 V (testmode.n_ugf_ratio) | 0.8 to 1.2 | 1.002 | ss_cold: 1.003 | extracted | met |
-| supply power, tt 3.3 V 27 C (power.mw) | <= 1.4 mW | 1.220 mW | tt only | extracted | met |
-| offset 3 sigma at mid-rail, 50 samples (offset.vos_mv, stretch) | <= 9 mV | 6.4 mV | tt only | extracted | met |
-| CMRR 0.2 to VDD-0.2 V (cmrr.cmrr_db, stretch) | >= 66 dB | 98.5 dB | tt only | extracted | met |
-| follow accuracy (follow.err_mv) | <= 1 mV | 0.068 mV | tt only | extracted | met |
-| follow settling (follow.settle_us) | <= 1 us | 0.34 us | sf_hot: 0.37 us | extracted | met |
-| start-up (startup.settle_us) | <= 20 us | 0.95 us | ss_cold: 1.08 us | extracted | met |
-| model UGF error at five VCM points (model.ugf_err_pct) | <= 10 % | 5.3 % | ss_cold: 7.1 % | model against extracted | met |
+| total gm max/min, VCM 0 to VDD (cm.gm_ratio) | <= 1.4 | 1.107 | ff_hot: 1.156 | drawn | met |
+| open-loop DC gain at mid-rail (ol.gain_db) | >= 75 dB | 100.2 dB | ff_hot: 86.3 dB | drawn | met |
+| UGF at the worst VCM (cm.ugf_min_mhz) | >= 8 MHz | 15.8 MHz | fs_hot: 11.1 MHz | drawn | met |
+| phase margin, VCM 0.2 to VDD-0.2 V (pm.pm_min_deg) | >= 55 deg | 69.6 deg | ff_hot: 63.3 deg | drawn | met |
+| THD, 100 kHz, 0.2 to VDD-0.2 V (thd.thd_db) | <= -60 dB | -67.2 dB | fs_hot: -64.2 dB | drawn | met |
+| p-pair alone, UGF ratio at 0.5 V (testmode.p_ugf_ratio) | 0.8 to 1.2 | 1.000 | ss_cold: 1.003 | drawn | met |
+| n-pair alone, UGF ratio at VDD-0.5 V (testmode.n_ugf_ratio) | 0.8 to 1.2 | 1.003 | ss_cold: 1.004 | drawn | met |
+| supply power, tt 3.3 V 27 C (power.mw) | <= 1.4 mW | 1.289 mW | tt only | drawn | met |
+| offset 3 sigma at mid-rail, 50 samples (offset.vos_mv, stretch) | <= 9 mV | 5.4 mV | tt only | drawn | met |
+| CMRR 0.2 to VDD-0.2 V (cmrr.cmrr_db, stretch) | >= 66 dB | 97.8 dB | tt only | drawn | met |
+| follow accuracy (follow.err_mv) | <= 1 mV | 0.071 mV | tt only | drawn | met |
+| follow settling (follow.settle_us) | <= 1 us | 0.33 us | sf_hot: 0.37 us | drawn | met |
+| start-up (startup.settle_us) | <= 20 us | 3.21 us | ss_cold: 3.59 us | drawn | met |
+| model UGF error at five VCM points (model.ugf_err_pct) | <= 10 % | 6.1 % | ss_cold: 8.0 % | model against drawn | met |
 | controller bench failures (tmctl_sim.failures) | 0 | 0 | one run | logic and model | met |
 | unknown outputs after reset (tmctl_reset.unknown_outputs) | 0 | 0 | one run | logic | met |
 | setup slack, slow and fast, 5% derate (tmctl_flow.setup_slack_ns) | >= 0 | 4.28 ns | one run (slow) | routed | met |
 | hold slack, slow and fast, 5% derate (tmctl_flow.hold_slack_ns) | >= 0 | 0.10 ns | one run (fast) | routed | met |
 | detailed-route violations (tmctl_flow.route_violations) | 0 | 0 | one run | routed | met |
-| input core alone (core.gm_ratio, signoff/pr_input.toml) | <= 1.4 | 1.107 | ff_hot: 1.156 (ss_cold 1.151) | extracted core alone | met |
+| input core alone (core.gm_ratio, signoff/pr_input.toml) | <= 1.4 | 1.107 | ff_hot: 1.156 (ss_cold 1.151) | pr_input drawn, others schematic | met |
 
-| project row (signoff/poise_rail.toml) | limit | worst corner: figure | view | status |
+| project row | limit | worst corner: figure | view | status |
 |---|---|---|---|---|
-| random hand-over step, 3 sigma of 20 samples (offstep.dvos_mv), tt and ff_hot | +-3.6 mV | ff_hot: 3.63 mV (tt 3.22 mV) | extracted | missed, pending |
-| THD in every one of 20 mismatch samples (thd_mismatch), tt and ff_hot | <= -60 dB | ff_hot: -63.7 dB (tt -64.4 dB) | extracted | met |
-| the same at ss_cold, sf_hot and fs_hot (thd_mismatch_3v0) | <= -60 dB | fs_hot: -62.6 dB (ss_cold -63.0, sf_hot -62.7 dB) | extracted | met |
-| power-down supply current, tt (pd_idd_tt, bench pd) | <= 1 uA | tt: 0.32 uA | extracted | met |
-| power-down supply current, every corner (pd_idd) | <= 5 uA | ff_hot: 0.52 uA | extracted | met |
-| OUT current in power-down, OUT at 0.1 V and VDD-0.1 V (pd_leak) | <= 1 uA | ff_hot: 0.018 uA | extracted | met |
-| wake-up to within 1 mV (pd_wake) | <= 5 us | ss_cold: 2.43 us (VDDD removed; 1.19 us from PD) | extracted | met |
-| follow error at every corner (follow_err_all) | <= 2 mV | ff_hot: 0.27 mV | extracted | met |
-| switched-off tail current (noff_tail, poff_tail) | <= 1 % | ff_hot: 0.0008 % | extracted | met |
-| UGF in the switched-off pair's own range (noff_ugf, poff_ugf) | <= 5 % | 0 % at every corner | extracted | met |
-| n tail 1 us after a TM_NOFF edge (noff_edge) | <= 1 % | sf_hot: 0.062 % | extracted | met |
-| output quiescent current over VCM (iq_over_cm) | +-15 % | ss_cold: +-0.95 % | extracted | met |
-| biases and supply current 20 us after power-up (startup_bias, startup_idd) | <= 5 % | fs_hot: 0.00003 % | extracted | met |
-| VCS started from each rail (vcs_start) | <= 20 us | ss_cold: 1.61 us | extracted | met |
-| the model's gm max/min, VCM 0 to VDD (model_gm_ratio, bench model_gm) | <= 1.4 | ff_hot: 1.137 (tt 1.081) | model | met |
+| random hand-over step, 3 sigma of 20 samples (offstep.dvos_mv), tt and ff_hot | +-3.6 mV | ff_hot: 3.26 mV (tt 3.05 mV) | drawn | met |
+| THD in every one of 20 mismatch samples (thd_mismatch), tt and ff_hot | <= -60 dB | ff_hot: -64.3 dB (tt -65.2 dB) | drawn | met |
+| the same at ss_cold, sf_hot and fs_hot (thd_mismatch_3v0) | <= -60 dB | fs_hot: -62.5 dB (ss_cold -63.1, sf_hot -63.1 dB) | drawn | met |
+| power-down supply current, tt (pd_idd_tt, bench pd) | <= 1 uA | tt: 0.32 uA | drawn | met |
+| power-down supply current, every corner (pd_idd) | <= 5 uA | ff_hot: 0.52 uA | drawn | met |
+| OUT current in power-down, OUT at 0.1 V and VDD-0.1 V (pd_leak) | <= 1 uA | ff_hot: 0.018 uA | drawn | met |
+| wake-up to within 1 mV (pd_wake, bench pd_wake) | <= 5 us | ss_cold: 3.72 us (VDDD removed with PD) | drawn | met |
+| follow error at every corner (follow_err_all) | <= 2 mV | ff_hot: 0.28 mV | drawn | met |
+| switched-off tail current (noff_tail, poff_tail) | <= 1 % | ff_hot: 0.0007 % | drawn | met |
+| UGF in the switched-off pair's own range (noff_ugf, poff_ugf) | <= 5 % | 0 % at every corner | drawn | met |
+| n tail 1 us after a TM_NOFF edge (noff_edge) | <= 1 % | sf_hot: 0.067 % | drawn | met |
+| output quiescent current over VCM (iq_over_cm) | +-15 % | ss_cold: +-0.91 % | drawn | met |
+| biases and supply current 20 us after power-up (startup_bias, startup_idd) | <= 5 % | fs_hot: 0.0002 % | drawn | met |
+| VCS started from each rail (vcs_start) | <= 20 us | ss_cold: 1.62 us | drawn | met |
+| the model's gm max/min, VCM 0 to VDD (model_gm_ratio, bench model_gm) | <= 1.4 | ff_hot: 1.138 (tt 1.082) | model | met |
+| summing stage's gain at mid-rail (sum_gain, signoff/pr_sum.toml) | >= 75 dB | ff_hot: 86.3 dB (tt 100.2 dB) | pr_sum drawn, others schematic | met |
+| output's distance from each rail, rated load (out_swing, signoff/pr_out.toml) | <= 25 mV | ff_hot: 14.4 mV (tt 12.8 mV) | pr_out drawn, others schematic | met |
+| bias lines against the schematic's (bias_lines, signoff/pr_bias.toml) | <= 5 mV | ff_hot: 0.03 mV | pr_bias drawn, others schematic | met |
+| steering outputs against their rails (steer_levels, signoff/pr_steer.toml) | <= 5 % | ff_hot: 4e-5 % | pr_steer drawn, others schematic | met |
 
 Recorded with the rows, gating nothing: the largest overshoot of the follow staircase
-(follow.overshoot_mv) is 13.5 mV at tt and 26.2 mV at ff_hot, the hand-over level's kick on
-the thd bench's sine (thd.vcs_kick_mv) 6.8 to 8.3 mV, and in power-down the PD pin draws 0.11 to
+(follow.overshoot_mv) is 17.9 mV at tt and 30.3 mV at ff_hot, the hand-over level's kick on the
+thd bench's sine (thd.vcs_kick_mv) 6.7 to 8.2 mV, and in power-down the PD pin draws 0.11 to
 0.41 uA from its driver (pd.pd_pin_ua) and the buffer 0.11 to 0.45 uA with the reference off
-(pd.idd_noref_ua).
+(pd.idd_noref_ua). doc/design.md (Drawn against schematic) sets each row beside the previous
+landing's, with only pr_input drawn, and explains every move of more than 2 degrees, 1 dB or 5%.
 
-pr_input as drawn: DRC clean (the kit's KLayout deck), LVS match (Magic and netgen), 306.9 um by
-191.8 um. Planted faults, each caught in the CI run: the tail switches' polarity swapped (fails
-testmode_n and poff_ugf), a 10 kohm leak from VDD (fails power), the VCS replica's sink at 0.7
-instead of 0.35 of the tail replica's current (fails model_gm_ratio, 1.57 to 1.66 at the five corners), the controller's
-make-before-break wait dropped (fails tmctl_bench), the power-down clamp on GN with its gate on
-the wrong phase of PD (fails pd_wake), and one n-pair finger on the wrong input in the layout
-(fails pr_input's LVS).
+The drawn blocks, each DRC clean (the kit's KLayout deck) and LVS matched (Magic and netgen):
+pr_input 306.9 by 191.8 um, pr_sum 71.5 by 320.2 um, pr_out 89.5 by 69.0 um, pr_bias 144.9 by
+342.5 um, pr_steer 113.2 by 121.1 um. Planted faults, each caught in the CI run and each on a
+drawn block rebuilt with `make layout`: the tail switches' polarity swapped (fails testmode_n and
+poff_ugf), MB9 half a finger of MPO wide (fails power), the VCS replica's sink at 0.7 instead of
+0.35 of the tail replica's current (fails model_gm_ratio), the controller's make-before-break
+wait dropped (fails tmctl_bench), the power-down clamp on GN with its gate on the wrong phase of
+PD (fails pd_leak), and one n-pair finger on the wrong input in the layout (fails pr_input's LVS,
+rebuilt with `make draw`).
 
-Not met or not built, with the reason (also on `signoff/pending`): the project row offset_step
-reads 3.63 mV at ff_hot against 3.6 mV. The power-down devices ahead of pr_input in the netlist
-gave every later device other random numbers from the same seeds (3.29 mV before); over 100
-samples (`make mismatch-step`) the step reads 3.13 mV at tt and 3.46 mV at ff_hot with the sigma
-of before, THD is met in every mismatch sample at every corner, and three attempts on the
-summing stage's bottom mirror cut the step by about 10% but cost 1.6 to 2.3 dB of THD, so none is
-kept (doc/design.md); the 100-sample aim of 3.0 mV is not met either. The drawing of the other
-four blocks and of the top with its LEF, the model's fit for THD and the model's PD pin are
-planned and not built; the model keeps its nine pins. The specification's own-script measurement of LU.b and of the wide-metal
-spaces is not written, because signoff's DRC applies the kit's rules (LU.b, M1.e to M5.e, TM2.bR)
-to every drawn block and the project writes no second check of what signoff checks. The
-controller's flow runs without the flow's own `make lvs`, which fails as installed. The model's
-THD is 5 to 17 dB below the transistors' at 100 kHz (no input capacitance or output-stage
-nonlinearity in the model), so its THD records are a lower bound. The input capacitance has been
-measured against the input level (`make cin`, doc/design.md) for that fit.
+Not met or not built, with the reason (also on `signoff/pending`): the 100-sample aim for the
+hand-over step (abs(mean) + 3 sigma at most 3.0 mV, `make mismatch-step`) reads 2.94 mV at tt and
+3.20 mV at ff_hot; three attempts on the summing stage's bottom mirror cut the step by about 10%
+but cost 1.6 to 2.3 dB of THD, so none is kept (doc/design.md). The top with its LEF, the model's
+fit for THD and the model's PD pin are planned and not built; the model keeps its nine pins. The
+specification's own-script measurement of LU.b and of the wide-metal spaces is not written,
+because signoff's DRC applies the kit's rules (LU.b, M1.e to M5.e, TM2.bR) to every drawn block
+and the project writes no second check of what signoff checks. The controller's flow runs without
+the flow's own `make lvs`, which fails as installed. The model's THD is 5 to 17 dB below the
+transistors' at 100 kHz (no input capacitance or output-stage nonlinearity in the model), so its
+THD records are a lower bound. The input capacitance has been measured against the input level
+(`make cin`, doc/design.md) for that fit.
 
 The datasheet (`doc/datasheet.md`) has the electrical characteristics at the five corners and
 the main curves: `doc/gm_vcm.png`, `doc/ugf_pm_vcm.png` and `doc/follow_tt.png` from the CI run
-with the extracted core, `doc/thd_freq.png` (the model on that run's cards with the transistors'
-100 kHz points) and `doc/pr_input_layout.png` (the drawn core, from `make layout`).
+of commit e1b2717 (drawn), `doc/thd_freq.png` (the model on the cards of the earlier CI run of
+commit 7feb26b, with pr_input alone drawn, and the transistors' 100 kHz points of that run), and
+one layout PNG a block (`doc/pr_NAME_layout.png`, from `make layout`).
 
 ## Pins and modes
 

@@ -76,61 +76,70 @@ mode only after 64 cycles of normal (1.28 us at 50 MHz).
 Rated load, unity gain unless stated, input through 1 kohm. Min and max are over the five
 corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, passives wcs), ff_hot (3.6 V, 105 C, passives
 bcs), sf_hot and fs_hot (3.0 V, 105 C); the corner of each extreme is named. Run: the CI run of
-commit 1f74fbb (`.ci/run`, 2026-12-26, `signoff run signoff/poise_rail.toml`), in which every row
-but offset_step was met (section Hand-over step and THD under mismatch); the rows without
-mismatch read as in the CI run of commit 7feb26b, and the CI run of the final commit d559f03
-(the thd bench at a 20 ns step limit) gave every figure again, THD within 0.01 dB. Rows marked with a bench are that bench's
-figures; "model bench" rows come from the transistor runs that the model bench makes at each
-corner (its fit.txt).
+commit e1b2717 (`.ci/run` from a clean clone, 2026-12-26, `signoff run signoff/poise_rail.toml`,
+SIGNOFF PASS), every block drawn. Rows marked with a bench are that bench's figures; "model
+bench" rows come from the transistor runs that the model bench makes at each corner (its
+fit.txt).
 
 | parameter | conditions | min | typ (tt) | max | unit | view |
 |---|---|---|---|---|---|---|
-| supply power | idle at VDD/2, 10 uA reference included, tt only | | 1.220 | | mW | extracted, power |
-| supply current | idle at VDD/2, reference not included | 316 (ss_cold) | 360 | 371 (ff_hot) | uA | extracted, model bench |
-| total input gm, max over min | VCM 0 V to VDD, OUT held at VDD/2 | | 1.107 | 1.156 (ff_hot) | | extracted, cm |
-| hand-over level VCS | | 1.39 (ss_cold) | 1.94 | 2.55 (ff_hot) | V | extracted, model bench |
-| hand-over level's kick | VCS peak to peak on the 100 kHz sine of the thd bench | 6.8 (sf_hot) | 7.9 | 8.3 (ff_hot) | mV | extracted, thd |
-| open-loop DC gain | VCM = VDD/2 | 86.0 (ff_hot) | 100.2 | 104.6 (ss_cold) | dB | extracted, ol |
-| open-loop UGF, worst VCM | VCM 0 V to VDD | 11.18 (fs_hot) | 15.72 | 18.15 (ss_cold) | MHz | extracted, cm |
-| phase margin | VCM 0.2 V to VDD-0.2 V, worst | 65.6 (ff_hot) | 72.5 | 79.1 (sf_hot) | deg | extracted, pm |
-| slew rate, p-pair range | 0.8 V steps between 0.2 V and 1.0 V, 20 to 80%, fall / rise | 7.7 (sf_hot, fall) | 8.9 / 9.9 | 10.9 (ff_hot, rise) | V/us | extracted, model bench |
-| slew rate, n-pair range | 0.8 V steps between VDD-1.0 V and VDD-0.2 V, fall / rise | 8.5 (ss_cold, fall) | 9.4 / 12.1 | 13.5 (ff_hot, rise) | V/us | extracted, model bench |
-| output to rail | open loop, 50 mV overdrive, rated load, low / high side | | 11 / 14 | 17 (fs_hot, high side) | mV | extracted, model bench |
-| THD | 100 kHz, 0.2 V to VDD-0.2 V | | -67.9 | -65.2 (ss_cold) | dB | extracted, thd |
-| THD under mismatch | as above, worst of 20 samples at each corner | | -64.4 | -62.6 (fs_hot) | dB | extracted, thd |
-| input offset, 3 sigma | VCM = VDD/2, 50 samples, tt only | | 6.4 | | mV | extracted, offset |
-| hand-over step, abs(mean) + 3 sigma | offset at 0.5 V minus offset at VDD-0.5 V, 20 samples | | 3.22 | 3.63 (ff_hot) | mV | extracted, offstep |
-| CMRR | DC, VCM 0.2 V to VDD-0.2 V, tt only | | 98.5 | | dB | extracted, cmrr |
-| follow error | telemetry staircase, settled abs(out - in) | 0.045 (ss_cold) | 0.068 | 0.268 (ff_hot) | mV | extracted, follow |
-| settling to 1 mV | telemetry staircase, 10 ns input edges | 0.323 (ss_cold) | 0.340 | 0.374 (sf_hot) | us | extracted, follow |
-| step overshoot | telemetry staircase, largest excursion past the new level | 0.02 (sf_hot) | 13.5 | 26.2 (ff_hot) | mV | extracted, follow |
-| start-up | after the supply ramp, to within 1 mV of the input | 0.86 (ff_hot) | 0.95 | 1.08 (ss_cold) | us | extracted, startup |
-| VCS start from a rail | to within 1% of its value | 1.15 (ff_hot) | 1.29 | 1.61 (ss_cold) | us | extracted, vcsinit |
-| output quiescent current over VCM | deviation about the middle of its range, VCM 0 V to VDD | | 0.57 | 0.95 (ss_cold) | +-% | extracted, iq |
-| UGF, p-pair alone over normal | VCM = 0.5 V | 1.0003 (ff_hot) | 1.0013 | 1.0051 (ss_cold) | | extracted, testmode |
-| UGF, n-pair alone over normal | VCM = VDD-0.5 V | 1.0018 (sf_hot) | 1.0024 | 1.0027 (ss_cold) | | extracted, testmode |
-| switched-off tail current | in % of its on current | | 0.0002 | 0.0008 (ff_hot) | % | extracted, testmode |
-| n tail 1 us after TM_NOFF rises | in % of its on current | | 0.047 | 0.062 (sf_hot) | % | extracted, testmode |
-| tail turn-off | pin edge to 10% of the tail current, VCM = 0.5 V | 36 (ff_hot, n) | 40 / 42 | 74 (sf_hot, p) | ns | extracted, model bench |
-| tail restart | pin edge to 90% of the tail current, VCM = 0.5 V, n / p | 52 (ff_hot, n) | 58 / 182 | 194 (ss_cold, p) | ns | extracted, model bench |
+| supply power | idle at VDD/2, 10 uA reference included, tt only | | 1.289 | | mW | drawn, power |
+| supply current | idle at VDD/2, reference not included | 341 (ss_cold) | 381 | 390 (ff_hot) | uA | drawn, model bench |
+| total input gm, max over min | VCM 0 V to VDD, OUT held at VDD/2 | | 1.107 | 1.156 (ff_hot) | | drawn, cm |
+| hand-over level VCS | | 1.39 (ss_cold) | 1.95 | 2.55 (ff_hot) | V | drawn, model bench |
+| hand-over level's kick | VCS peak to peak on the 100 kHz sine of the thd bench | 6.7 (sf_hot) | 7.9 | 8.2 (ff_hot) | mV | drawn, thd |
+| open-loop DC gain | VCM = VDD/2 | 86.3 (ff_hot) | 100.2 | 105.3 (ss_cold) | dB | drawn, ol |
+| open-loop UGF, worst VCM | VCM 0 V to VDD | 11.15 (fs_hot) | 15.85 | 18.58 (ss_cold) | MHz | drawn, cm |
+| phase margin | VCM 0.2 V to VDD-0.2 V, worst | 63.3 (ff_hot) | 69.6 | 76.4 (sf_hot) | deg | drawn, pm |
+| slew rate, p-pair range | 0.8 V steps between 0.2 V and 1.0 V, 20 to 80%, fall / rise | 7.6 (sf_hot, fall) | 8.7 / 9.7 | 10.6 (ff_hot, rise) | V/us | drawn, model bench |
+| slew rate, n-pair range | 0.8 V steps between VDD-1.0 V and VDD-0.2 V, fall / rise | 8.4 (ss_cold, fall) | 9.3 / 11.7 | 13.7 (ff_hot, rise) | V/us | drawn, model bench |
+| output to rail | open loop, 50 mV overdrive, rated load, low / high side | | 12 / 13 | 16 (fs_hot, high side) | mV | drawn, model bench |
+| THD | 100 kHz, 0.2 V to VDD-0.2 V | | -67.2 | -64.2 (fs_hot) | dB | drawn, thd |
+| THD under mismatch | as above, worst of 20 samples at each corner | | -65.2 | -62.5 (fs_hot) | dB | drawn, thd |
+| input offset, 3 sigma | VCM = VDD/2, 50 samples, tt only | | 5.4 | | mV | drawn, offset |
+| hand-over step, abs(mean) + 3 sigma | offset at 0.5 V minus offset at VDD-0.5 V, 20 samples | | 3.05 | 3.26 (ff_hot) | mV | drawn, offstep |
+| CMRR | DC, VCM 0.2 V to VDD-0.2 V, tt only | | 97.8 | | dB | drawn, cmrr |
+| follow error | telemetry staircase, settled abs(out - in) | 0.043 (ss_cold) | 0.071 | 0.280 (ff_hot) | mV | drawn, follow |
+| settling to 1 mV | telemetry staircase, 10 ns input edges | 0.323 (ss_cold) | 0.334 | 0.371 (sf_hot) | us | drawn, follow |
+| step overshoot | telemetry staircase, largest excursion past the new level | 0.04 (sf_hot) | 17.9 | 30.3 (ff_hot) | mV | drawn, follow |
+| start-up | after the supply ramp, to within 1 mV of the input; worst of fast and slow ramps and a reference 60 us late | 2.78 (sf_hot) | 3.21 | 3.59 (ss_cold) | us | drawn, startup |
+| VCS start from a rail | to within 1% of its value | 1.16 (ff_hot) | 1.30 | 1.62 (ss_cold) | us | drawn, vcsinit |
+| output quiescent current | MPO's current over VCM 0 V to VDD, OUT at VDD/2 | 146 (ss_cold) | 155 to 157 | 164 (ff_hot) | uA | drawn, iq |
+| output quiescent current over VCM | deviation about the middle of its range, VCM 0 V to VDD | | 0.54 | 0.91 (ss_cold) | +-% | drawn, iq |
+| UGF, p-pair alone over normal | VCM = 0.5 V | 0.9995 (ff_hot) | 1.0001 | 1.0032 (ss_cold) | | drawn, testmode |
+| UGF, n-pair alone over normal | VCM = VDD-0.5 V | 1.0020 (sf_hot) | 1.0030 | 1.0038 (ss_cold) | | drawn, testmode |
+| switched-off tail current | in % of its on current | | 0.00007 | 0.0007 (ff_hot) | % | drawn, testmode |
+| n tail 1 us after TM_NOFF rises | in % of its on current | | 0.048 | 0.067 (sf_hot) | % | drawn, testmode |
+| tail turn-off | pin edge to 10% of the tail current, VCM = 0.5 V, n / p | 70 (ff_hot) | 82 / 78 | 136 (sf_hot, n) | ns | drawn, model bench |
+| tail restart | pin edge to 90% of the tail current, VCM = 0.5 V, n / p | 78 (ff_hot, n) | 86 / 192 | 208 (ss_cold, p) | ns | drawn, model bench |
+
+The tail currents are read at the input core's drains (the top netlist's current probes) since
+the blocks are drawn; the turn-off and restart times read 36 to 74 ns and 52 to 194 ns in the
+previous landing's CI runs, where the fold devices' currents stood for them and the steering
+block was its schematic. The difference is not taken apart further.
 
 ## Power-down
 
 With PD high every bias line is clamped to its off rail (VBN_T, VCN and VAB_N to VSS, VBP_T,
 VBP_F, VCP and VAB_P to VDD), GP to VDD and GN to VSS, so no branch conducts and OUT is left to
 the load. The reference input stays connected to its diode. PD works with VDDD present, with or
-without the reference; with VDDD absent the buffer is in normal mode. Figures from the pd bench
-(CI run of commit 1f74fbb, extracted), rated load, input through 1 kohm:
+without the reference; with VDDD absent the buffer is in normal mode. Figures from the pd and
+pd_wake benches (CI run of commit e1b2717, drawn), rated load, input through 1 kohm:
 
 | parameter | conditions | min | typ (tt) | max | unit |
 |---|---|---|---|---|---|
 | supply current in power-down | VDD and VDDD, 10 us after PD rises, test pins low or either high | 0.16 (ss_cold) | 0.32 | 0.52 (ff_hot) | uA |
 | supply current in power-down, no reference | as above, IBIAS open | 0.11 (ss_cold) | 0.26 | 0.45 (ff_hot) | uA |
 | OUT current in power-down | OUT at 0.1 V and at VDD-0.1 V, no load | | 0.010 | 0.018 (ff_hot) | uA |
-| wake-up | PD falling to OUT within 1 mV, inputs 0.3 V and VDD-0.3 V, VCS as it was or at either rail | 0.97 (ff_hot) | 1.07 | 1.19 (ss_cold) | us |
-| wake-up, VDDD removed | VDDD and PD falling together | 1.87 (sf_hot) | 2.16 | 2.43 (ss_cold) | us |
+| wake-up, worst case | PD falling to OUT within 1 mV, inputs 0.3 V and VDD-0.3 V, VCS as it was or at either rail, and VDDD removed with PD | 2.93 (sf_hot) | 3.40 | 3.72 (ss_cold) | us |
 | PD input current | PD at VDDD | 0.11 (ss_cold) | 0.25 | 0.41 (ff_hot) | uA |
-| normal-mode current of the power-down circuits | supply power unchanged at 1.21988 mW | | below 0.01 | | uA |
+| normal-mode current of the power-down circuits | supply power the same with and without them (1.21988 mW, four blocks as schematics) | | below 0.01 | | uA |
+
+The wake-up's worst case is VDDD removed together with PD; with PD falling from VDDD logic the
+buffer woke within 0.97 to 1.19 us in the previous landing's CI run (commit 1f74fbb, the four
+blocks other than the input core as schematics), where the case with VDDD removed read 1.87 to
+2.43 us. The drawn steering block adds about a microsecond to that case (doc/design.md, Drawn
+against schematic); pd_wake prints only the worst of its seven runs.
 
 The supply current counts VDD and VDDD; the 10 uA reference and the pin drivers have their own
 sources. A test pin held high draws 1.3 to 3.8 uA from its driver through its 0.5 Mohm pull-down,
@@ -145,30 +154,30 @@ with both tails and the output devices back at their currents.
 
 An offset that the p path has and the n path has not makes the output step as the signal crosses
 VCS. A rectangular error of height D on the full-scale sine carries harmonics of up to about
-0.29 D, so -60 dB of THD allows a step of 3.6 mV. The step's 3 sigma over the rows' 20 fixed-seed
-samples is 3.22 mV at tt and 3.63 mV at ff_hot, just over the project's 3.6 mV (CI run of commit
-1f74fbb); the same seeds gave 3.29 mV at ff_hot before the power-down devices changed every later
-device's random numbers. Over 100 samples (`make mismatch-step`, extracted core, this design)
-abs(mean) + 3 sigma is 3.13 mV at tt and 3.46 mV at ff_hot, with a sigma of 1.01 and 1.08 mV.
-THD, which the step's bound stands for, is met in every one of 20 samples at every corner: the
-worst sample reads -64.4 dB at tt, -63.7 dB at ff_hot, -63.0 dB at ss_cold, -62.7 dB at sf_hot
-and -62.6 dB at fs_hot. The largest share of the step is the summing stage's bottom mirror
-(0.44 mV at tt and 0.52 mV at ff_hot of about 1.0 mV sigma); source degeneration there cut the
-step by about 10% but cost 1.6 to 2.3 dB of THD, so it is not used, and the 20-sample row stands
-on signoff/pending (doc/design.md).
+0.29 D, so -60 dB of THD allows a step of 3.6 mV. With every block drawn the step's 3 sigma over
+the rows' 20 fixed-seed samples is 3.05 mV at tt and 3.26 mV at ff_hot (CI run of commit
+e1b2717). Over 100 samples (`make mismatch-step`, the same design and netlists) abs(mean) + 3
+sigma is 2.94 mV at tt and 3.20 mV at ff_hot, with a sigma of 0.91 and 0.96 mV, against the
+project's aim of 3.0 mV (signoff/pending). THD, which the step's bound stands for, is met in every
+one of 20 samples at every corner: the worst sample reads -65.2 dB at tt, -64.3 dB at ff_hot,
+-63.1 dB at ss_cold and sf_hot and -62.5 dB at fs_hot. The largest share of the step is the
+summing stage's bottom mirror (0.44 mV at tt and 0.52 mV at ff_hot of about 1.0 mV sigma, with
+the blocks as schematics); source degeneration there cut the step by about 10% but cost 1.6 to
+2.3 dB of THD, so it is not used (doc/design.md).
 
 ## Step response
 
 A falling step that lands in the p range just under VCS makes the p-pair's drain DP2 rise toward
 its tail node while the output slews, and the output runs past its level until DP2 is back. A
 diode-connected clamp on each p drain limits this. Largest excursion past the new level on the
-follow bench's staircase (10 ns input edges through 1 kohm, rated load; CI run, extracted):
+follow bench's staircase (10 ns input edges through 1 kohm, rated load; CI run of commit
+e1b2717, drawn):
 
 | | tt | ss_cold | ff_hot | sf_hot | fs_hot |
 |---|---|---|---|---|---|
-| overshoot (mV) | 13.5 | 2.8 | 26.2 | 0.02 | 0.27 |
-| worst step | full-scale rise | full-scale rise | full-scale rise | full-scale fall | full-scale rise |
-| settling to 1 mV (us) | 0.340 | 0.323 | 0.350 | 0.374 | 0.372 |
+| overshoot (mV) | 17.9 | 11.0 | 30.3 | 0.04 | 2.3 |
+| worst step | full-scale rise | 1.5 V to 0.45 V | full-scale rise | the last step | full-scale rise |
+| settling to 1 mV (us) | 0.334 | 0.323 | 0.344 | 0.371 | 0.370 |
 
 Without the clamps the same staircase overshot by 85 mV at tt and 91 mV at ff_hot for about
 15 to 20 ns (falling step from VDD-0.2 V to VDD/2). Every step settles to 1 mV within the
@@ -177,12 +186,12 @@ settling figure of the table above.
 ## Test modes
 
 With TM_NOFF high the n tail and the n side's 14 uA fold share switch off together, so each fold
-branch keeps 21 uA and the p-pair alone has the UGF of normal mode within 0.6% at every corner.
-With TM_POFF high the n-pair alone matches normal mode within 0.3%. A switched-off tail carries
+branch keeps 21 uA and the p-pair alone has the UGF of normal mode within 0.4% at every corner.
+With TM_POFF high the n-pair alone matches normal mode within 0.4%. A switched-off tail carries
 under 0.001% of its current, and the UGF in the switched-off pair's own range is 0 (no crossing).
-A tail turns off within 36 to 74 ns of its pin edge and restarts to 90% within 52 to 68 ns (n)
-and 166 to 194 ns (p). The controller's 64-cycle pass through normal (1.28 us at 50 MHz) covers
-the slowest restart more than six times over.
+A tail turns off within 70 to 136 ns of its pin edge and restarts to 90% within 78 to 102 ns (n)
+and 174 to 208 ns (p) (CI run of commit e1b2717, drawn). The controller's 64-cycle pass through
+normal (1.28 us at 50 MHz) covers the slowest restart more than six times over.
 
 | controller figure | result | run |
 |---|---|---|
@@ -199,20 +208,22 @@ The controller is placed and routed by the kit's stock OpenROAD flow on a 150 um
 
 ![gm against common mode](gm_vcm.png)
 
-Total input gm against the input common mode at the five corners (cm bench, CI run, extracted).
+Total input gm against the input common mode at the five corners (cm bench, CI run of commit
+e1b2717, drawn).
 The small dip and peak at VCS is the hand-over; the level of each corner follows the pairs' gm.
 
 ![UGF and phase margin against common mode](ugf_pm_vcm.png)
 
 Open-loop UGF (cm bench) and unity-gain phase margin (pm bench) against the input common mode
-(CI run, extracted). The margin is lowest at ff_hot just above VCS, where the n range adds the
+(CI run of commit e1b2717, drawn). The margin is lowest at ff_hot just above VCS, where the n range adds the
 bottom mirror's lag.
 
 ![THD against frequency](thd_freq.png)
 
 THD against frequency, 0.2 V to VDD-0.2 V: lines from the model on each corner's card fitted in
-the CI run (`make plots`, scripts/model_thd.py), circles from the thd bench of the same run
-(transistors, 100 kHz). Above 300 kHz the output slews (a full-scale sine at 1 MHz needs 9 V/us).
+the CI run of commit 7feb26b (`make plots`, scripts/model_thd.py), circles from the thd bench of
+the same run (transistors with the input core extracted and the other blocks as schematics,
+100 kHz; the drawn buffer reads -67.2 to -64.2 dB, table above). Above 300 kHz the output slews (a full-scale sine at 1 MHz needs 9 V/us).
 The model reads 5 to 17 dB below the transistors at 100 kHz because it leaves out the
 input capacitance seen through the 1 kohm source and the output stage's nonlinearity (with the
 source resistor shorted the transistors read -72.3 dB at tt), so the model's THD is a lower bound
@@ -228,12 +239,26 @@ the n-pair's channel forming while its tail node does not yet follow; the rise o
 near the top is the level shifter's follower losing its bootstrap as its source meets VDD
 (doc/design.md).
 
+## Layout
+
+Each block is drawn by its own klayout.db script with the kit's PCells (`make layout`), is clean
+in DRC and matched in LVS, and is simulated as extracted in every row above; its own
+configuration checks one row on the block alone (CI run of commit e1b2717, SIGNOFF PASS for each).
+The top that places them, with its LEF, is not drawn yet.
+
+| block | size (um) | area (um2) | own row, tt / ss_cold / ff_hot |
+|---|---|---|---|
+| pr_input, input core | 306.9 x 191.8 | 58,846 | core.gm_ratio 1.107 / 1.151 / 1.156 |
+| pr_sum, summing stage | 71.5 x 320.2 | 22,888 | ol.gain_db 100.2 / 105.3 / 86.3 dB |
+| pr_out, output stage | 89.5 x 69.0 | 6,176 | swing.headroom_mv 12.8 / 13.5 / 14.4 mV |
+| pr_bias, bias block | 144.9 x 342.5 | 49,619 | bias.line_dev_mv 0.02 / 0.02 / 0.03 mV |
+| pr_steer, steering | 113.2 x 121.1 | 13,709 | steer.level_err_pct 1e-5 / 8e-6 / 4e-5 % |
+
 ![input core layout](pr_input_layout.png)
 
-The input core pr_input as drawn by layout/pr_input.py (306.9 um by 191.8 um): common-centroid
-n-pair and current switch, p-pair rows with dummies, followers in their own wells. It is clean in
-DRC and LVS and simulated as extracted in every row above (`signoff run signoff/pr_input.toml`,
-SIGNOFF PASS in the CI run of commit 7feb26b, core.gm_ratio 1.107 / 1.151 / 1.156 at tt / ss_cold / ff_hot).
+The input core: common-centroid n-pair and current switch, p-pair rows with dummies, followers in
+their own wells. The other blocks' drawings are doc/pr_sum_layout.png, doc/pr_out_layout.png,
+doc/pr_bias_layout.png and doc/pr_steer_layout.png (doc/design.md, Layout of the whole buffer).
 
 ## Behavioural model
 
@@ -244,29 +269,31 @@ it in ngspice with `osdi poise_rail.osdi` after `openvaf model/poise_rail.va`, t
 card and instantiate `N1 VDD VSS VDDD INP INN OUT IBIAS TM_NOFF TM_POFF poise_rail_tt`. The model
 has no PD pin yet (signoff/pending), so it stands for the buffer in normal and test modes only.
 
-Open-loop UGF, transistors / model, MHz, at the five comparison points (model bench, CI run):
+Open-loop UGF, transistors / model, MHz, at the five comparison points (model bench, CI run of
+commit e1b2717, every block drawn; the committed cards in model/cards/ are still those of the CI
+run of commit 7feb26b, on which the model records below were made):
 
 | corner | 0.2 V | 0.5 V | VCS | VDD/2 | VDD-0.5 V |
 |---|---|---|---|---|---|
-| tt (VCS 1.95 V) | 16.37 / 16.12 (-1.6%) | 16.37 / 16.12 (-1.6%) | 18.16 / 17.20 (-5.3%) | 16.24 / 16.03 (-1.3%) | 16.62 / 15.98 (-3.9%) |
-| ss_cold (VCS 1.39 V) | 21.02 / 20.79 (-1.1%) | 21.01 / 20.79 (-1.1%) | 23.18 / 21.62 (-6.7%) | 19.12 / 19.12 (-0.0%) | 19.07 / 17.71 (-7.1%) |
-| ff_hot (VCS 2.55 V) | 13.62 / 13.62 (-0.1%) | 13.63 / 13.62 (-0.1%) | 15.14 / 14.73 (-2.7%) | 13.60 / 13.62 (+0.1%) | 14.68 / 14.57 (-0.7%) |
-| sf_hot (VCS 1.91 V) | 11.90 / 11.82 (-0.7%) | 11.90 / 11.82 (-0.7%) | 13.04 / 12.56 (-3.7%) | 11.83 / 11.79 (-0.4%) | 12.48 / 12.21 (-2.1%) |
-| fs_hot (VCS 1.81 V) | 11.72 / 11.64 (-0.7%) | 11.72 / 11.64 (-0.7%) | 13.11 / 12.59 (-4.0%) | 11.60 / 11.51 (-0.8%) | 12.87 / 12.50 (-2.8%) |
+| tt (VCS 1.95 V) | 16.52 / 16.09 (-2.6%) | 16.52 / 16.09 (-2.6%) | 18.33 / 17.21 (-6.1%) | 16.38 / 16.01 (-2.3%) | 16.64 / 15.98 (-4.0%) |
+| ss_cold (VCS 1.39 V) | 22.13 / 21.62 (-2.3%) | 22.12 / 21.62 (-2.2%) | 24.48 / 22.53 (-8.0%) | 19.61 / 19.63 (+0.1%) | 19.59 / 18.08 (-7.7%) |
+| ff_hot (VCS 2.55 V) | 13.59 / 13.57 (-0.2%) | 13.59 / 13.57 (-0.2%) | 15.08 / 14.63 (-3.0%) | 13.56 / 13.57 (+0.0%) | 14.53 / 14.43 (-0.7%) |
+| sf_hot (VCS 1.91 V) | 11.86 / 11.72 (-1.2%) | 11.87 / 11.72 (-1.2%) | 13.00 / 12.47 (-4.1%) | 11.80 / 11.69 (-0.9%) | 12.37 / 12.12 (-2.0%) |
+| fs_hot (VCS 1.81 V) | 11.69 / 11.54 (-1.2%) | 11.69 / 11.54 (-1.2%) | 13.07 / 12.50 (-4.4%) | 11.57 / 11.41 (-1.4%) | 12.77 / 12.41 (-2.8%) |
 
 The model's own figures in the same run:
 
 | figure | tt | ss_cold | ff_hot | sf_hot | fs_hot |
 |---|---|---|---|---|---|
-| gm max over min, 0 V to VDD | 1.081 | 1.120 | 1.137 | 1.093 | 1.136 |
-| lowest UGF, 0 V to VDD (MHz) | 15.75 | 17.72 | 13.23 | 11.49 | 11.24 |
-| DC gain (dB) | 100.1 | 104.6 | 86.0 | 88.8 | 92.2 |
-| slowest slew rate (V/us) | 9.3 | 8.5 | 10.1 | 8.0 | 8.0 |
+| gm max over min, 0 V to VDD | 1.082 | 1.120 | 1.138 | 1.093 | 1.137 |
+| lowest UGF, 0 V to VDD (MHz) | 15.72 | 18.10 | 13.17 | 11.39 | 11.15 |
+| DC gain (dB) | 100.2 | 105.2 | 86.3 | 88.6 | 92.2 |
+| slowest slew rate (V/us) | 9.1 | 8.3 | 9.9 | 7.8 | 7.9 |
 
 The model's gm is a sum of two logistic steps, so it has no dip and peak at the hand-over and its
 gm ratio reads 0.02 to 0.03 below the transistors'. Its slew rate is the mean of the rising and
 falling rates, so it lies between them. Records made with the model (`make model-thd`,
-`make model-spectrum`, on the cards of the CI run):
+`make model-spectrum`, on the committed cards of the CI run of commit 7feb26b):
 
 THD at 100 kHz against the sine's distance from each rail (dB):
 
@@ -301,8 +328,8 @@ THD rises to -62 to -67 dB when the sine's peaks come within 0.1 V of a rail and
 | view | file |
 |---|---|
 | schematics | netlist/pr_*.spice, top netlist/poise_rail.spice |
-| input core layout | layout/pr_input.py (build/gds/pr_input.gds, not committed) |
-| steering layout | layout/pr_steer.py (build/gds/pr_steer.gds, not committed) |
+| layouts | layout/pr_input.py, pr_sum.py, pr_out.py, pr_bias.py, pr_steer.py on layout/draw.py (build/gds/*.gds, not committed) |
+| simulated extractions | build/joined/*.spice from `make layout` (scripts/join_fingers.py), not committed |
 | behavioural model | model/poise_rail.va, model/cards/*.lib |
 | test-mode controller | rtl/pr_tmctl.sv, flow/ (doc/tmctl.md) |
-| sign-off | signoff/poise_rail.toml, signoff/pr_input.toml, signoff/pr_steer.toml, signoff/pending |
+| sign-off | signoff/poise_rail.toml, signoff/pr_input.toml, pr_sum.toml, pr_out.toml, pr_bias.toml, pr_steer.toml, signoff/pending |

@@ -11,7 +11,8 @@ own). V14 is the main job's failure on a fresh clone. High severity means a spec
 passes a broken circuit. Medium means a check reads wrong or a case is not shown. "CI run" in
 the rows up to V3 is ``make test`` of the landing that closed them (commit 127cb83), in R17 to V8
 ``make test`` of the landing of commit 7feb26b, and in V4 (closed) and V9 to V14 the clean-clone
-``.ci/run`` of commit 1f74fbb; all with pr_input extracted. Other runs are named.
+``.ci/run`` of commit 1f74fbb; all with pr_input extracted. V5 and V6 name the clean-clone run
+of commit e1b2717, with every block drawn. Other runs are named.
 
 .. list-table::
    :header-rows: 1
@@ -284,18 +285,23 @@ the rows up to V3 is ``make test`` of the landing that closed them (commit 127cb
      - Faults stop reaching the simulation once a leaf is drawn, since a patched netlist is not
        what the extraction holds.
      - high
-     - Planned: faults on drawn leaves change what the leaf's script reads and rebuild with
-       ``make layout``.
+     - Every fault on a drawn block changes a size or a net of an existing device and rebuilds
+       with ``make layout`` (the layout and the simulated netlists); power_leak, which added a
+       device, is replaced by replica_width (MB9 half a finger of MPO wide). The LVS fault of
+       pr_input rebuilds with ``make draw`` (doc/failures.md case 48).
      - the faults check on the drawn buffer
-     - planned
+     - Closed. CI run of commit e1b2717 (every block drawn): 6 of 6 faults caught, and pr_input's
+       LVS fault.
    * - V6
      - The top's LVS has no leaf subcircuits, and the port-net wire estimates vanish with the
        leaves' extraction.
      - medium
-     - Planned: an LVS netlist with the five leaves; port-net estimates in the top netlist, later
-       from the top's extraction; pm at ff_hot on the flat extraction.
+     - The port-net estimates stand in the top netlist, marked, since the leaves were drawn; the
+       top's LVS netlist with the five leaves, the estimates from the top's extraction and pm at
+       ff_hot on the flat extraction are planned with the top.
      - the top's configuration
-     - planned
+     - Part done: estimates in the top netlist (CI run of commit e1b2717: pm 63.3 deg at
+       ff_hot with every block drawn); the top is planned.
    * - V7
      - The model fault reruns the whole model bench at five corners one after another (about
        750 s of the faults stage).

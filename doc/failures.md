@@ -298,8 +298,9 @@ benches. All on the schematic.
    Cause: with VDDD gone, XPD is pulled down by its 60 nA sink alone, and the extraction added
    56 fF of wiring to its 40 fF capacitor, with 7 fF of coupling to PD_L, whose rise opposes
    XPD's fall. Fix: tracks end at their last via, XPD's devices come first in their rows, its
-   tracks run beside quiet nets and the capacitors sit over the spine; XPD carries 28 fF and the
-   slowest wake-up is 3.65 us at ss_cold against the 5 us bound. The 40 fF capacitor was not made
+   tracks run beside quiet nets and the capacitors sit over the spine; XPD carries 28 fF (4 fF of
+   it to VDD) and the slowest wake-up is 3.72 us at ss_cold against the 5 us bound (CI run of
+   commit e1b2717). The 40 fF capacitor was not made
    smaller to give back the wiring: it holds XN, XP and XPD low while VDD ramps. Runs: `signoff
    sim signoff/poise_rail.toml pd` at the five corners with pr_steer's layout key, and a copy of
    the steer bench timing PD_H after VDDD's removal.

@@ -322,6 +322,11 @@ def main(build, netlist, out, doc):
     build(a.netlist, a.out)
 
 
+def spine_of(nets, x=0.0, pitch=PITCH3):
+    """x of each net's Metal3 spine line, side by side from x, and the x where the bands begin."""
+    return {n: x + i * pitch + TRACK / 2 for i, n in enumerate(nets)}, x + len(nets) * pitch + SPINE_GAP
+
+
 def reach(key, y):
     D.lo[key], D.hi[key] = min(D.lo.get(key, y), y), max(D.hi.get(key, y), y)
 

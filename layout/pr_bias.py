@@ -5,7 +5,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import draw  # noqa: E402
-from draw import BAND_GAP, PITCH3, SPINE_GAP, TRACK, array, fingers, single, sizes  # noqa: E402
+from draw import BAND_GAP, array, fingers, single, sizes  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "netlist/pr_bias.spice"
@@ -49,8 +49,7 @@ def build(netlist=NETLIST, out=OUT):
 
     inner = {n for d in dev.values() for n in d["nets"]} | {n for p in passive.values() for n in p[1]}
     nets = ports + sorted(inner - set(ports))
-    spine = {n: i * PITCH3 + TRACK / 2 for i, n in enumerate(nets)}
-    x0 = len(nets) * PITCH3 + SPINE_GAP
+    spine, x0 = draw.spine_of(nets)
     boxes = []
 
     def add(box):

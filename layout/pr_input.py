@@ -5,7 +5,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import draw  # noqa: E402
-from draw import (BAND_GAP, PITCH2, PITCH3, SPINE_GAP, TIE_W, TRACK, WELL_GAP, array, fingers, islands,  # noqa: E402
+from draw import (BAND_GAP, PITCH2, SPINE_GAP, TIE_W, TRACK, WELL_GAP, array, fingers, islands,  # noqa: E402
                   single, sizes, stripes_of, tie_strip)
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -43,8 +43,7 @@ def build(netlist=NETLIST, out=OUT):
 
     # every net, in the spine's order: ports first, then the inner nets (labelled too: benches probe them)
     nets = ports + sorted({n for d in dev.values() for n in d["nets"]} - set(ports))
-    spine_x = {n: i * PITCH3 + TRACK / 2 for i, n in enumerate(nets)}
-    x0 = len(nets) * PITCH3 + SPINE_GAP
+    spine_x, x0 = draw.spine_of(nets)
     boxes = []
 
     def add(box):
@@ -110,7 +109,7 @@ def build(netlist=NETLIST, out=OUT):
     # spines: each track runs to its net's Metal3 line and lands there on a Via2
     right_nets = [n for n in nets if any(t[0] == n and t[4] == "R" for t in D.tracks)]
     x2 = max(t[3] for t in D.tracks if t[4] == "R") + SPINE_GAP
-    spine_r = {n: x2 + i * PITCH3 + TRACK / 2 for i, n in enumerate(right_nets)}
+    spine_r, _ = draw.spine_of(right_nets, x2)
     draw.to_spine(spine_x, "L")
     draw.to_spine(spine_r, "R")
     # bridges join each right spine line to its left one: under the bottom for nets that the

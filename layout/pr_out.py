@@ -5,7 +5,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import draw  # noqa: E402
-from draw import BAND_GAP, PITCH2, PITCH3, SPINE_GAP, TRACK, VIA, fingers, single, sizes, stripes_of  # noqa: E402
+from draw import BAND_GAP, PITCH2, TRACK, VIA, fingers, single, sizes, stripes_of  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "netlist/pr_out.spice"
@@ -46,8 +46,7 @@ def build(netlist=NETLIST, out=OUT):
             segs.append((d["l"], fw, [gate] * nf, stripes, nf > 1))
         return segs
 
-    spine = {n: i * PITCH3 + TRACK / 2 for i, n in enumerate(ports)}
-    x0 = len(ports) * PITCH3 + SPINE_GAP
+    spine, x0 = draw.spine_of(ports)
 
     # output devices, MNO under MPO, each beside its power-down clamp
     nrow = single(x0, 0.0, "nmos", row(["XMNO", "XMPCN"]), True, dev["XMNO"]["nets"][3], False)

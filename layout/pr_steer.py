@@ -56,8 +56,7 @@ def build(netlist=NETLIST, out=OUT):
 
     # spine lines: ports first, then every inner net with a track (labelled too)
     nets = ports + sorted({net for d in dev.values() for net in d["nets"]} - set(ports) - local)
-    spine = {n: i * LOGIC_PITCH + TRACK / 2 for i, n in enumerate(nets)}
-    x0 = len(nets) * LOGIC_PITCH + SPINE_GAP
+    spine, x0 = draw.spine_of(nets, pitch=LOGIC_PITCH)
 
     def place(y, row, tie=True):
         up, gs = row

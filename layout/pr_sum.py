@@ -5,7 +5,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import draw  # noqa: E402
-from draw import BAND_GAP, PITCH3, SPINE_GAP, TRACK, array, fingers, islands, single, sizes  # noqa: E402
+from draw import BAND_GAP, array, fingers, islands, single, sizes  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 NETLIST = ROOT / "netlist/pr_sum.spice"
@@ -53,8 +53,7 @@ def build(netlist=NETLIST, out=OUT):
     used = {n for d in dev.values() for n in d["nets"]}
     near = [n for n in NEAR if n in used]
     nets = [n for n in ports if n not in near] + sorted(used - set(ports) - set(near)) + near
-    spine_x = {n: i * PITCH3 + TRACK / 2 for i, n in enumerate(nets)}
-    x0 = len(nets) * PITCH3 + SPINE_GAP
+    spine_x, x0 = draw.spine_of(nets)
     y = 0.0
 
     # share switch and drain clamps (at the edge)

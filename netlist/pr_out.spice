@@ -3,8 +3,8 @@
 .subckt pr_out VDD VSS GP GN OUT PD_H PD_L
 
 * output devices
-XMPO OUT GP VDD VDD sg13_hv_pmos w=36u l=0.5u ng=24     ; 24 x the stack's replica MB9, finger for finger; ~136 uA at tt, > 0.5 mA in triode 0.15 V from VDD
-XMNO OUT GN VSS VSS sg13_hv_nmos w=12u l=0.5u ng=24     ; 24 x the stack's replica MB14, finger for finger; ~136 uA at tt
+XMPO OUT GP VDD VDD sg13_hv_pmos w=36u l=0.5u ng=24     ; 24 x the stack's replica MB9, finger for finger; ~156 uA at tt, > 0.5 mA in triode 0.15 V from VDD
+XMNO OUT GN VSS VSS sg13_hv_nmos w=12u l=0.5u ng=24     ; 24 x the stack's replica MB14, finger for finger; ~156 uA at tt
 
 * power-down clamps, both output devices off
 XMPCP GP PD_L VDD VDD sg13_hv_pmos w=0.6u l=0.4u        ; off-state leakage under 1 nA on the high-impedance GP

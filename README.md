@@ -32,8 +32,8 @@ for transistors. The reference manual is doc/datasheet.md.
 
 Run: `.ci/run` from a clean clone with an empty HOME on 2026-12-26, commit e1b2717 (`make run`,
 then pytest, the layouts, and `signoff run signoff/poise_rail.toml` at the five locked corners
-beside the five drawn blocks' own configurations). View: "drawn" is the whole buffer with all
-five blocks as their drawn layouts, extracted by Magic (capacitance only; pr_out, pr_bias and
+beside the five drawn blocks' own configurations). View: "extracted, all blocks" is the whole
+buffer with all five blocks as their drawn layouts, extracted by Magic (capacitance only; pr_out, pr_bias and
 pr_steer with each device's fingers joined, pr_input and pr_sum finger by finger), the wiring
 between blocks still as the top netlist's marked estimates. "Model" is the Verilog-A model on the
 card fitted at that corner; "logic" is the controller's RTL, "routed" its layout from the stock
@@ -46,48 +46,48 @@ parts not built yet, stand on `signoff/pending` (below).
 
 | row (locked, signoff/poise_rail.limits.toml) | limit | tt | worst corner: figure | view | status |
 |---|---|---|---|---|---|
-| total gm max/min, VCM 0 to VDD (cm.gm_ratio) | <= 1.4 | 1.107 | ff_hot: 1.156 | drawn | met |
-| open-loop DC gain at mid-rail (ol.gain_db) | >= 75 dB | 100.2 dB | ff_hot: 86.3 dB | drawn | met |
-| UGF at the worst VCM (cm.ugf_min_mhz) | >= 8 MHz | 15.8 MHz | fs_hot: 11.1 MHz | drawn | met |
-| phase margin, VCM 0.2 to VDD-0.2 V (pm.pm_min_deg) | >= 55 deg | 69.6 deg | ff_hot: 63.3 deg | drawn | met |
-| THD, 100 kHz, 0.2 to VDD-0.2 V (thd.thd_db) | <= -60 dB | -67.2 dB | fs_hot: -64.2 dB | drawn | met |
-| p-pair alone, UGF ratio at 0.5 V (testmode.p_ugf_ratio) | 0.8 to 1.2 | 1.000 | ss_cold: 1.003 | drawn | met |
-| n-pair alone, UGF ratio at VDD-0.5 V (testmode.n_ugf_ratio) | 0.8 to 1.2 | 1.003 | ss_cold: 1.004 | drawn | met |
-| supply power, tt 3.3 V 27 C (power.mw) | <= 1.4 mW | 1.289 mW | tt only | drawn | met |
-| offset 3 sigma at mid-rail, 50 samples (offset.vos_mv, stretch) | <= 9 mV | 5.4 mV | tt only | drawn | met |
-| CMRR 0.2 to VDD-0.2 V (cmrr.cmrr_db, stretch) | >= 66 dB | 97.8 dB | tt only | drawn | met |
-| follow accuracy (follow.err_mv) | <= 1 mV | 0.071 mV | tt only | drawn | met |
-| follow settling (follow.settle_us) | <= 1 us | 0.33 us | sf_hot: 0.37 us | drawn | met |
-| start-up (startup.settle_us) | <= 20 us | 3.21 us | ss_cold: 3.59 us | drawn | met |
-| model UGF error at five VCM points (model.ugf_err_pct) | <= 10 % | 6.1 % | ss_cold: 8.0 % | model against drawn | met |
+| total gm max/min, VCM 0 to VDD (cm.gm_ratio) | <= 1.4 | 1.107 | ff_hot: 1.156 | extracted, all blocks | met |
+| open-loop DC gain at mid-rail (ol.gain_db) | >= 75 dB | 100.2 dB | ff_hot: 86.3 dB | extracted, all blocks | met |
+| UGF at the worst VCM (cm.ugf_min_mhz) | >= 8 MHz | 15.8 MHz | fs_hot: 11.1 MHz | extracted, all blocks | met |
+| phase margin, VCM 0.2 to VDD-0.2 V (pm.pm_min_deg) | >= 55 deg | 69.6 deg | ff_hot: 63.3 deg | extracted, all blocks | met |
+| THD, 100 kHz, 0.2 to VDD-0.2 V (thd.thd_db) | <= -60 dB | -67.2 dB | fs_hot: -64.2 dB | extracted, all blocks | met |
+| p-pair alone, UGF ratio at 0.5 V (testmode.p_ugf_ratio) | 0.8 to 1.2 | 1.000 | ss_cold: 1.003 | extracted, all blocks | met |
+| n-pair alone, UGF ratio at VDD-0.5 V (testmode.n_ugf_ratio) | 0.8 to 1.2 | 1.003 | ss_cold: 1.004 | extracted, all blocks | met |
+| supply power, tt 3.3 V 27 C (power.mw) | <= 1.4 mW | 1.289 mW | tt only | extracted, all blocks | met |
+| offset 3 sigma at mid-rail, 50 samples (offset.vos_mv, stretch) | <= 9 mV | 5.4 mV | tt only | extracted, all blocks | met |
+| CMRR 0.2 to VDD-0.2 V (cmrr.cmrr_db, stretch) | >= 66 dB | 97.8 dB | tt only | extracted, all blocks | met |
+| follow accuracy (follow.err_mv) | <= 1 mV | 0.071 mV | tt only | extracted, all blocks | met |
+| follow settling (follow.settle_us) | <= 1 us | 0.33 us | sf_hot: 0.37 us | extracted, all blocks | met |
+| start-up (startup.settle_us) | <= 20 us | 3.21 us | ss_cold: 3.59 us | extracted, all blocks | met |
+| model UGF error at five VCM points (model.ugf_err_pct) | <= 10 % | 6.1 % | ss_cold: 8.0 % | model against extracted | met |
 | controller bench failures (tmctl_sim.failures) | 0 | 0 | one run | logic and model | met |
 | unknown outputs after reset (tmctl_reset.unknown_outputs) | 0 | 0 | one run | logic | met |
 | setup slack, slow and fast, 5% derate (tmctl_flow.setup_slack_ns) | >= 0 | 4.28 ns | one run (slow) | routed | met |
 | hold slack, slow and fast, 5% derate (tmctl_flow.hold_slack_ns) | >= 0 | 0.10 ns | one run (fast) | routed | met |
 | detailed-route violations (tmctl_flow.route_violations) | 0 | 0 | one run | routed | met |
-| input core alone (core.gm_ratio, signoff/pr_input.toml) | <= 1.4 | 1.107 | ff_hot: 1.156 (ss_cold 1.151) | pr_input drawn, others schematic | met |
+| input core alone (core.gm_ratio, signoff/pr_input.toml) | <= 1.4 | 1.107 | ff_hot: 1.156 (ss_cold 1.151) | pr_input extracted, others schematic | met |
 
 | project row | limit | worst corner: figure | view | status |
 |---|---|---|---|---|
-| random hand-over step, 3 sigma of 20 samples (offstep.dvos_mv), tt and ff_hot | +-3.6 mV | ff_hot: 3.26 mV (tt 3.05 mV) | drawn | met |
-| THD in every one of 20 mismatch samples (thd_mismatch), tt and ff_hot | <= -60 dB | ff_hot: -64.3 dB (tt -65.2 dB) | drawn | met |
-| the same at ss_cold, sf_hot and fs_hot (thd_mismatch_3v0) | <= -60 dB | fs_hot: -62.5 dB (ss_cold -63.1, sf_hot -63.1 dB) | drawn | met |
-| power-down supply current, tt (pd_idd_tt, bench pd) | <= 1 uA | tt: 0.32 uA | drawn | met |
-| power-down supply current, every corner (pd_idd) | <= 5 uA | ff_hot: 0.52 uA | drawn | met |
-| OUT current in power-down, OUT at 0.1 V and VDD-0.1 V (pd_leak) | <= 1 uA | ff_hot: 0.018 uA | drawn | met |
-| wake-up to within 1 mV (pd_wake, bench pd_wake) | <= 5 us | ss_cold: 3.72 us (VDDD removed with PD) | drawn | met |
-| follow error at every corner (follow_err_all) | <= 2 mV | ff_hot: 0.28 mV | drawn | met |
-| switched-off tail current (noff_tail, poff_tail) | <= 1 % | ff_hot: 0.0007 % | drawn | met |
-| UGF in the switched-off pair's own range (noff_ugf, poff_ugf) | <= 5 % | 0 % at every corner | drawn | met |
-| n tail 1 us after a TM_NOFF edge (noff_edge) | <= 1 % | sf_hot: 0.067 % | drawn | met |
-| output quiescent current over VCM (iq_over_cm) | +-15 % | ss_cold: +-0.91 % | drawn | met |
-| biases and supply current 20 us after power-up (startup_bias, startup_idd) | <= 5 % | fs_hot: 0.0002 % | drawn | met |
-| VCS started from each rail (vcs_start) | <= 20 us | ss_cold: 1.62 us | drawn | met |
+| random hand-over step, 3 sigma of 20 samples (offstep.dvos_mv), tt and ff_hot | +-3.6 mV | ff_hot: 3.26 mV (tt 3.05 mV) | extracted, all blocks | met |
+| THD in every one of 20 mismatch samples (thd_mismatch), tt and ff_hot | <= -60 dB | ff_hot: -64.3 dB (tt -65.2 dB) | extracted, all blocks | met |
+| the same at ss_cold, sf_hot and fs_hot (thd_mismatch_3v0) | <= -60 dB | fs_hot: -62.5 dB (ss_cold -63.1, sf_hot -63.1 dB) | extracted, all blocks | met |
+| power-down supply current, tt (pd_idd_tt, bench pd) | <= 1 uA | tt: 0.32 uA | extracted, all blocks | met |
+| power-down supply current, every corner (pd_idd) | <= 5 uA | ff_hot: 0.52 uA | extracted, all blocks | met |
+| OUT current in power-down, OUT at 0.1 V and VDD-0.1 V (pd_leak) | <= 1 uA | ff_hot: 0.018 uA | extracted, all blocks | met |
+| wake-up to within 1 mV (pd_wake, bench pd_wake) | <= 5 us | ss_cold: 3.72 us (VDDD removed with PD) | extracted, all blocks | met |
+| follow error at every corner (follow_err_all) | <= 2 mV | ff_hot: 0.28 mV | extracted, all blocks | met |
+| switched-off tail current (noff_tail, poff_tail) | <= 1 % | ff_hot: 0.0007 % | extracted, all blocks | met |
+| UGF in the switched-off pair's own range (noff_ugf, poff_ugf) | <= 5 % | 0 % at every corner | extracted, all blocks | met |
+| n tail 1 us after a TM_NOFF edge (noff_edge) | <= 1 % | sf_hot: 0.067 % | extracted, all blocks | met |
+| output quiescent current over VCM (iq_over_cm) | +-15 % | ss_cold: +-0.91 % | extracted, all blocks | met |
+| biases and supply current 20 us after power-up (startup_bias, startup_idd) | <= 5 % | fs_hot: 0.0002 % | extracted, all blocks | met |
+| VCS started from each rail (vcs_start) | <= 20 us | ss_cold: 1.62 us | extracted, all blocks | met |
 | the model's gm max/min, VCM 0 to VDD (model_gm_ratio, bench model_gm) | <= 1.4 | ff_hot: 1.138 (tt 1.082) | model | met |
-| summing stage's gain at mid-rail (sum_gain, signoff/pr_sum.toml) | >= 75 dB | ff_hot: 86.3 dB (tt 100.2 dB) | pr_sum drawn, others schematic | met |
-| output's distance from each rail, rated load (out_swing, signoff/pr_out.toml) | <= 25 mV | ff_hot: 14.4 mV (tt 12.8 mV) | pr_out drawn, others schematic | met |
-| bias lines against the schematic's (bias_lines, signoff/pr_bias.toml) | <= 5 mV | ff_hot: 0.03 mV | pr_bias drawn, others schematic | met |
-| steering outputs against their rails (steer_levels, signoff/pr_steer.toml) | <= 5 % | ff_hot: 4e-5 % | pr_steer drawn, others schematic | met |
+| summing stage's gain at mid-rail (sum_gain, signoff/pr_sum.toml) | >= 75 dB | ff_hot: 86.3 dB (tt 100.2 dB) | pr_sum extracted, others schematic | met |
+| output's distance from each rail, rated load (out_swing, signoff/pr_out.toml) | <= 25 mV | ff_hot: 14.4 mV (tt 12.8 mV) | pr_out extracted, others schematic | met |
+| bias lines against the schematic's (bias_lines, signoff/pr_bias.toml) | <= 5 mV | ff_hot: 0.03 mV | pr_bias extracted, others schematic | met |
+| steering outputs against their rails (steer_levels, signoff/pr_steer.toml) | <= 5 % | ff_hot: 4e-5 % | pr_steer extracted, others schematic | met |
 
 Recorded with the rows, gating nothing: the largest overshoot of the follow staircase
 (follow.overshoot_mv) is 17.9 mV at tt and 30.3 mV at ff_hot, the hand-over level's kick on the
@@ -121,7 +121,7 @@ THD records are a lower bound. The input capacitance has been measured against t
 
 The datasheet (`doc/datasheet.md`) has the electrical characteristics at the five corners and
 the main curves: `doc/gm_vcm.png`, `doc/ugf_pm_vcm.png` and `doc/follow_tt.png` from the CI run
-of commit e1b2717 (drawn), `doc/thd_freq.png` (the model on the cards of the earlier CI run of
+of commit e1b2717 (extracted, all blocks), `doc/thd_freq.png` (the model on the cards of the earlier CI run of
 commit 7feb26b, with pr_input alone drawn, and the transistors' 100 kHz points of that run), and
 one layout PNG a block (`doc/pr_NAME_layout.png`, from `make layout`).
 

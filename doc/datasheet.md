@@ -23,12 +23,12 @@ off and leaves the output high-impedance.
                                                                                                          caps
 ```
 
-Every figure below names the run that made it and its view: "drawn" is the whole buffer with all
-five blocks as their drawn and extracted layouts (Magic, capacitance only; the output stage, the
+Every figure below names the run that made it and its view: "extracted (all)" or "drawn" is the
+whole buffer with all five blocks as their drawn and extracted layouts (Magic, capacitance only; the output stage, the
 bias block and the steering block with each device's fingers joined into one instance, the input
 core and the summing stage finger by finger), the top's wiring between blocks still as marked
-estimates; "extracted" in a record made before this (named by its run) is the buffer with the
-input core drawn and extracted and the other blocks as their schematics; "model" is
+estimates; "extracted" alone, in a record made before this (named by its run), is the buffer with
+the input core extracted and the other blocks as their schematics; "model" is
 `model/poise_rail.va` on the card fitted at that corner.
 
 ## Pins
@@ -83,35 +83,35 @@ fit.txt).
 
 | parameter | conditions | min | typ (tt) | max | unit | view |
 |---|---|---|---|---|---|---|
-| supply power | idle at VDD/2, 10 uA reference included, tt only | | 1.289 | | mW | drawn, power |
-| supply current | idle at VDD/2, reference not included | 341 (ss_cold) | 381 | 390 (ff_hot) | uA | drawn, model bench |
-| total input gm, max over min | VCM 0 V to VDD, OUT held at VDD/2 | | 1.107 | 1.156 (ff_hot) | | drawn, cm |
-| hand-over level VCS | | 1.39 (ss_cold) | 1.95 | 2.55 (ff_hot) | V | drawn, model bench |
-| hand-over level's kick | VCS peak to peak on the 100 kHz sine of the thd bench | 6.7 (sf_hot) | 7.9 | 8.2 (ff_hot) | mV | drawn, thd |
-| open-loop DC gain | VCM = VDD/2 | 86.3 (ff_hot) | 100.2 | 105.3 (ss_cold) | dB | drawn, ol |
-| open-loop UGF, worst VCM | VCM 0 V to VDD | 11.15 (fs_hot) | 15.85 | 18.58 (ss_cold) | MHz | drawn, cm |
-| phase margin | VCM 0.2 V to VDD-0.2 V, worst | 63.3 (ff_hot) | 69.6 | 76.4 (sf_hot) | deg | drawn, pm |
-| slew rate, p-pair range | 0.8 V steps between 0.2 V and 1.0 V, 20 to 80%, fall / rise | 7.6 (sf_hot, fall) | 8.7 / 9.7 | 10.6 (ff_hot, rise) | V/us | drawn, model bench |
-| slew rate, n-pair range | 0.8 V steps between VDD-1.0 V and VDD-0.2 V, fall / rise | 8.4 (ss_cold, fall) | 9.3 / 11.7 | 13.7 (ff_hot, rise) | V/us | drawn, model bench |
-| output to rail | open loop, 50 mV overdrive, rated load, low / high side | | 12 / 13 | 16 (fs_hot, high side) | mV | drawn, model bench |
-| THD | 100 kHz, 0.2 V to VDD-0.2 V | | -67.2 | -64.2 (fs_hot) | dB | drawn, thd |
-| THD under mismatch | as above, worst of 20 samples at each corner | | -65.2 | -62.5 (fs_hot) | dB | drawn, thd |
-| input offset, 3 sigma | VCM = VDD/2, 50 samples, tt only | | 5.4 | | mV | drawn, offset |
-| hand-over step, abs(mean) + 3 sigma | offset at 0.5 V minus offset at VDD-0.5 V, 20 samples | | 3.05 | 3.26 (ff_hot) | mV | drawn, offstep |
-| CMRR | DC, VCM 0.2 V to VDD-0.2 V, tt only | | 97.8 | | dB | drawn, cmrr |
-| follow error | telemetry staircase, settled abs(out - in) | 0.043 (ss_cold) | 0.071 | 0.280 (ff_hot) | mV | drawn, follow |
-| settling to 1 mV | telemetry staircase, 10 ns input edges | 0.323 (ss_cold) | 0.334 | 0.371 (sf_hot) | us | drawn, follow |
-| step overshoot | telemetry staircase, largest excursion past the new level | 0.04 (sf_hot) | 17.9 | 30.3 (ff_hot) | mV | drawn, follow |
-| start-up | after the supply ramp, to within 1 mV of the input; worst of fast and slow ramps and a reference 60 us late | 2.78 (sf_hot) | 3.21 | 3.59 (ss_cold) | us | drawn, startup |
-| VCS start from a rail | to within 1% of its value | 1.16 (ff_hot) | 1.30 | 1.62 (ss_cold) | us | drawn, vcsinit |
-| output quiescent current | MPO's current over VCM 0 V to VDD, OUT at VDD/2 | 146 (ss_cold) | 155 to 157 | 164 (ff_hot) | uA | drawn, iq |
-| output quiescent current over VCM | deviation about the middle of its range, VCM 0 V to VDD | | 0.54 | 0.91 (ss_cold) | +-% | drawn, iq |
-| UGF, p-pair alone over normal | VCM = 0.5 V | 0.9995 (ff_hot) | 1.0001 | 1.0032 (ss_cold) | | drawn, testmode |
-| UGF, n-pair alone over normal | VCM = VDD-0.5 V | 1.0020 (sf_hot) | 1.0030 | 1.0038 (ss_cold) | | drawn, testmode |
-| switched-off tail current | in % of its on current | | 0.00007 | 0.0007 (ff_hot) | % | drawn, testmode |
-| n tail 1 us after TM_NOFF rises | in % of its on current | | 0.048 | 0.067 (sf_hot) | % | drawn, testmode |
-| tail turn-off | pin edge to 10% of the tail current, VCM = 0.5 V, n / p | 70 (ff_hot) | 82 / 78 | 136 (sf_hot, n) | ns | drawn, model bench |
-| tail restart | pin edge to 90% of the tail current, VCM = 0.5 V, n / p | 78 (ff_hot, n) | 86 / 192 | 208 (ss_cold, p) | ns | drawn, model bench |
+| supply power | idle at VDD/2, 10 uA reference included, tt only | | 1.289 | | mW | extracted (all), power |
+| supply current | idle at VDD/2, reference not included | 341 (ss_cold) | 381 | 390 (ff_hot) | uA | extracted (all), model bench |
+| total input gm, max over min | VCM 0 V to VDD, OUT held at VDD/2 | | 1.107 | 1.156 (ff_hot) | | extracted (all), cm |
+| hand-over level VCS | | 1.39 (ss_cold) | 1.95 | 2.55 (ff_hot) | V | extracted (all), model bench |
+| hand-over level's kick | VCS peak to peak on the 100 kHz sine of the thd bench | 6.7 (sf_hot) | 7.9 | 8.2 (ff_hot) | mV | extracted (all), thd |
+| open-loop DC gain | VCM = VDD/2 | 86.3 (ff_hot) | 100.2 | 105.3 (ss_cold) | dB | extracted (all), ol |
+| open-loop UGF, worst VCM | VCM 0 V to VDD | 11.15 (fs_hot) | 15.85 | 18.58 (ss_cold) | MHz | extracted (all), cm |
+| phase margin | VCM 0.2 V to VDD-0.2 V, worst | 63.3 (ff_hot) | 69.6 | 76.4 (sf_hot) | deg | extracted (all), pm |
+| slew rate, p-pair range | 0.8 V steps between 0.2 V and 1.0 V, 20 to 80%, fall / rise | 7.6 (sf_hot, fall) | 8.7 / 9.7 | 10.6 (ff_hot, rise) | V/us | extracted (all), model bench |
+| slew rate, n-pair range | 0.8 V steps between VDD-1.0 V and VDD-0.2 V, fall / rise | 8.4 (ss_cold, fall) | 9.3 / 11.7 | 13.7 (ff_hot, rise) | V/us | extracted (all), model bench |
+| output to rail | open loop, 50 mV overdrive, rated load, low / high side | | 12 / 13 | 16 (fs_hot, high side) | mV | extracted (all), model bench |
+| THD | 100 kHz, 0.2 V to VDD-0.2 V | | -67.2 | -64.2 (fs_hot) | dB | extracted (all), thd |
+| THD under mismatch | as above, worst of 20 samples at each corner | | -65.2 | -62.5 (fs_hot) | dB | extracted (all), thd |
+| input offset, 3 sigma | VCM = VDD/2, 50 samples, tt only | | 5.4 | | mV | extracted (all), offset |
+| hand-over step, abs(mean) + 3 sigma | offset at 0.5 V minus offset at VDD-0.5 V, 20 samples | | 3.05 | 3.26 (ff_hot) | mV | extracted (all), offstep |
+| CMRR | DC, VCM 0.2 V to VDD-0.2 V, tt only | | 97.8 | | dB | extracted (all), cmrr |
+| follow error | telemetry staircase, settled abs(out - in) | 0.043 (ss_cold) | 0.071 | 0.280 (ff_hot) | mV | extracted (all), follow |
+| settling to 1 mV | telemetry staircase, 10 ns input edges | 0.323 (ss_cold) | 0.334 | 0.371 (sf_hot) | us | extracted (all), follow |
+| step overshoot | telemetry staircase, largest excursion past the new level | 0.04 (sf_hot) | 17.9 | 30.3 (ff_hot) | mV | extracted (all), follow |
+| start-up | after the supply ramp, to within 1 mV of the input; worst of fast and slow ramps and a reference 60 us late | 2.78 (sf_hot) | 3.21 | 3.59 (ss_cold) | us | extracted (all), startup |
+| VCS start from a rail | to within 1% of its value | 1.16 (ff_hot) | 1.30 | 1.62 (ss_cold) | us | extracted (all), vcsinit |
+| output quiescent current | MPO's current over VCM 0 V to VDD, OUT at VDD/2 | 146 (ss_cold) | 155 to 157 | 164 (ff_hot) | uA | extracted (all), iq |
+| output quiescent current over VCM | deviation about the middle of its range, VCM 0 V to VDD | | 0.54 | 0.91 (ss_cold) | +-% | extracted (all), iq |
+| UGF, p-pair alone over normal | VCM = 0.5 V | 0.9995 (ff_hot) | 1.0001 | 1.0032 (ss_cold) | | extracted (all), testmode |
+| UGF, n-pair alone over normal | VCM = VDD-0.5 V | 1.0020 (sf_hot) | 1.0030 | 1.0038 (ss_cold) | | extracted (all), testmode |
+| switched-off tail current | in % of its on current | | 0.00007 | 0.0007 (ff_hot) | % | extracted (all), testmode |
+| n tail 1 us after TM_NOFF rises | in % of its on current | | 0.048 | 0.067 (sf_hot) | % | extracted (all), testmode |
+| tail turn-off | pin edge to 10% of the tail current, VCM = 0.5 V, n / p | 70 (ff_hot) | 82 / 78 | 136 (sf_hot, n) | ns | extracted (all), model bench |
+| tail restart | pin edge to 90% of the tail current, VCM = 0.5 V, n / p | 78 (ff_hot, n) | 86 / 192 | 208 (ss_cold, p) | ns | extracted (all), model bench |
 
 The tail currents are read at the input core's drains (the top netlist's current probes) since
 the blocks are drawn; the turn-off and restart times read 36 to 74 ns and 52 to 194 ns in the
@@ -234,7 +234,8 @@ CI run of commit 7feb26b (scripts/model_thd.py on that run's model-bench cards, 
 ![input capacitance against the input level](cin_level.png)
 
 Input capacitance in unity gain against the input level, seen through the 1 kohm source at
-100 kHz and 1 MHz (`make cin` on commit d01392f, tt and ss_cold, extracted). The bump at VCS is
+100 kHz and 1 MHz (`make cin` on commit d01392f, tt and ss_cold, pr_input extracted and the other blocks as
+schematics). The bump at VCS is
 the n-pair's channel forming while its tail node does not yet follow; the rise of about 1.45 pF
 near the top is the level shifter's follower losing its bootstrap as its source meets VDD
 (doc/design.md).

@@ -382,3 +382,11 @@ benches. All on the schematic.
    writes the GDS alone and `make layout` adds the netlists; the LVS fault rebuilds with `make
    draw`. Run: the fault's copy by hand (`make draw`, then `signoff run signoff/pr_input.toml
    --only lvs`: LVS fails).
+49. **pr_steer's capacitors open after the leaves were merged.** Symptom: with pr_steer's own MIM
+   step replaced by draw.mim (the one pr_bias uses, so that the step is written once), LVS found
+   the three capacitors' top plates on nets of their own, and DRC reported M4.b, M4.c1 and M4.d at
+   their straps. Cause: draw.straps_to_spine drew each Metal4 strap from the spine rightwards to
+   its via stack, and pr_steer's capacitors sit over the spine, left of their lines, so the box
+   fell short of both ends. Fix: the strap spans from the lesser to the greater of the two x;
+   pr_bias's GDS is unchanged. Run: `signoff run signoff/pr_steer.toml --only drc,lvs` after
+   `make layout`.

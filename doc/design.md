@@ -514,8 +514,9 @@ still matches its patched netlist (case 38).
 
 Before the drawing, MPO and MNO had 9 and 6 um fingers (ng 4 and 2) against their replicas' 1.5
 and 0.5 um. With the fingers equal the output devices sit at the ratio the replicas set, 155 to
-157 uA at tt over the common mode (iq bench) against 135 to 137 uA before, and the power at tt
-rose from 1.22 to 1.29 mW (limit 1.4 mW).
+157 uA at tt over the common mode (iq bench, CI run of commit e1b2717, every block extracted)
+against 135 to 137 uA before (CI run of commit d559f03, pr_input extracted), and the power at tt
+rose from 1.22 to 1.29 mW in the same two runs (limit 1.4 mW).
 
 ![pr_out layout](pr_out_layout.png)
 
@@ -535,7 +536,7 @@ its own with dummies in one row on shared tracks. The 77-square rppd filter and 
 stand above the bands, their terminals on Metal4 straps to the spine.
 
 The filter node VBN_R lost its 10 fF estimate (case 33); the extraction puts 24 fF on it, and no
-pd run stopped on a timestep at any corner.
+pd or pd_wake run stopped on a timestep at any corner (CI run of commit e1b2717).
 
 ![pr_bias layout](pr_bias_layout.png)
 
@@ -962,8 +963,9 @@ wider devices cost 5 degrees of phase margin at ff_hot.
 MPO (36u/0.5u in 24 fingers) and MNO (12u/0.5u in 24 fingers) are 24 times the class-AB stacks'
 replicas MB9 and MB14 finger for finger, at 5 uA each; the control pair runs a little above the
 stacks' density, so Iq sits above the ratio's 120 uA, at 155 to 157 uA at tt over the common
-mode (iq bench). With the output devices' earlier 9 and 6 um fingers Iq read 135 to 137 uA. In triode MPO sources more than 0.5 mA 0.15 V below VDD. The
-rated load is 5 pF in parallel with 20 kohm to VDD/2.
+mode (iq bench, CI run of commit e1b2717, every block extracted). With the output devices'
+earlier 9 and 6 um fingers Iq read 135 to 137 uA. In triode MPO sources more than 0.5 mA 0.15 V
+below VDD. The rated load is 5 pF in parallel with 20 kohm to VDD/2.
 
 Each gate has a 1.2 pF cmim Miller capacitor in series with a 26-square rppd nulling resistor of
 about 6.9 kohm, well above 1/gm of the output devices, so the zero lies in the left half-plane

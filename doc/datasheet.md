@@ -147,8 +147,9 @@ in power-down as in normal mode; PD's pull-down is a current-limited sink, becau
 high from VDDD logic through the chip's low-power states. Wake-up is the time from PD's falling
 edge until OUT stays within 1 mV of its input; the worst case is VDDD removed together with PD,
 where the power-down shifter's node falls on its 60 nA sink alone. Five power-down periods at
-a 20 us period (`make pd-toggle`) woke within 0.90 us (ss_cold) and 0.75 us (ff_hot) each time,
-with both tails and the output devices back at their currents.
+a 20 us period (`make pd-toggle` on commit e92c7c8, every block extracted) woke within 0.97 us
+(ss_cold) and 0.78 us (ff_hot) each time, with both tails and the output devices back at their
+currents.
 
 ## Hand-over step and THD under mismatch
 

@@ -349,7 +349,9 @@ Five power-down periods at a 20 us period (`make pd-toggle`, bench/pd_toggle.sp,
 and both output devices carried the current they had before the first power-down (least ratio
 1.000), so no toggle left a tail or the output stage off. The p tail is judged at 0.3 V only,
 since it has no path at VDD-0.3 V where the p-pair is off (`make pd-toggle` on commit d01392f,
-and on commit 9bbb751 with that check made strict, the same figures; pr_input extracted).
+and on commit 9bbb751 with that check made strict, the same figures; pr_input extracted). With every block drawn (`make pd-toggle` on commit e92c7c8, the
+tails and output devices read at the top netlist's probes) the same record gives every wake-up
+within 0.97 us at ss_cold and 0.78 us at ff_hot, least ratios 1.000.
 
 The slowest wake-up is the one with VDDD removed, because XPD then falls on the 60 nA sink
 alone, which adds 1.1 to 1.5 us. With PD falling from VDDD logic the buffer is back within 0.7

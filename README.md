@@ -41,7 +41,10 @@ flow. Verdict: SIGNOFF PASS for poise_rail (spec 35 of 35 rows met, 6 of 6 plant
 caught) and for each of pr_input, pr_sum, pr_out, pr_bias and pr_steer (DRC, LVS, extraction and
 the block's own row; pr_input's layout fault caught). `make run` took 56 s and `make test` 1395 s
 on 8 cores (spec 1019 s and faults 347 s for the main configuration, the blocks' configurations
-beside them). Only SIGNOFF PASS is signed off. The project's own aims that are not met, and the
+beside them). The review's mends after it (commit 7287963: netlist comments, one shared
+open-loop gain include, one spine helper, records) ran again from a clean clone with every
+printed figure the same, every configuration SIGNOFF PASS, `make run` 49 s and `make test` 1340 s.
+Only SIGNOFF PASS is signed off. The project's own aims that are not met, and the
 parts not built yet, stand on `signoff/pending` (below).
 
 | row (locked, signoff/poise_rail.limits.toml) | limit | tt | worst corner: figure | view | status |

@@ -712,7 +712,9 @@ That is the cliff of doc/failures.md case 17, which the present compensation rem
 cores with every block drawn: pytest and the layouts about 40 s, the main configuration's spec
 stage 1019 s and its faults stage 347 s, with the five blocks' own configurations beside the spec
 stage (pr_input 394 s for its core bench at three corners, the other four 30 to 60 s each).
-`make run` took 56 s before it. The previous landing, with only pr_input drawn, took 1777 s, and
+`make run` took 56 s before it. The clean-clone run of commit 7287963 (the review's mends,
+every printed figure the same) took 1340 s (spec 986 s, faults 328 s). The previous landing,
+with only pr_input drawn, took 1777 s, and
 the first CI run of this one, before the last two steps below, 2058 s with 700 s of faults.
 
 - The drawn leaves' run time (doc/failures.md case 45, the section Simulating the drawn buffer):

@@ -13,10 +13,12 @@ Vtmp tmp_drv tmp_x 0
 Vtmp_edge tmp_x 0 pwl(0 0 1 0)
 Rtmn tmn_drv tmn 1k
 Rtmp tmp_drv tmp 1k
-Rpd pd 0 1k
+Vpd pd_drv 0 pwl(0 0 1 0)
+Rpd pd_drv pd 1k
 Vcm cm 0 {vdd/2}
 Vac cm sig dc 0 ac 1
-Vstep inp_drv sig pwl(0 0 1 0)
+Vstep inp_drv sx pwl(0 0 1 0)
+Vsin sx sig sin(0 0 100k)
 Rinp inp_drv inp 1k
 Gsv 0 svs out mid 1u
 Csv svs 0 1

@@ -2,6 +2,8 @@
 *   sweep.txt   mode vcm k ugf: open-loop |A| at 100 kHz times 2 pi 100 kHz (gm/Cm) against
 *               VCM, in normal mode (0), TM_NOFF (1, p-pair alone) and TM_POFF (2, n-pair
 *               alone); the UGF only in the model's normal-mode sweep (else 0)
+*   outlev.txt  vcm k: normal-mode |A| at 100 kHz times 2 pi 100 kHz in unity gain, OUT at the
+*               input level, near each rail, where the output stage's gain falls
 *   ugf.txt     vcm ugf phase: open-loop UGF and phase there, normal mode, at the five points
 *   resp_p.txt, resp_n.txt   frequency hdb hph: open-loop response, 100 kHz to 1 GHz, at 1.0 V
 *               (p-pair alone) and VDD-0.2 V (n-pair alone)
@@ -12,6 +14,12 @@
 *   tails.txt   unity-gain transient at 0.5 V (the p tail in full, the n tail through its
 *               current switch): TM_NOFF pulse, then TM_POFF pulse; the tail currents read at
 *               the top netlist's probes on the input core's drains (transistors only)
+*   thd.txt     unity gain, 100 kHz sine from 0.2 V to VDD-0.2 V through the 1 kohm source as
+*               in the thd bench: one settled period of OUT, INP and the source (inp_drv), and
+*               VCS for the transistors
+*   pd0.txt, pd1.txt   unity gain at 0.3 V and VDD-0.3 V, PD high from 0.5 us to 10.5 us as in
+*               the pd bench: OUT and INP; pd.txt the supply current at 10.5 us less the
+*               reference, for each
 * The operating point (bench/model_op.inc) and the gm sweeps (bench/model_sweep.inc) are
 * shared with the model_gm bench (bench/model_gm.inc).
 * Each ac analysis finds its own operating point (no op before it).
@@ -56,6 +64,7 @@ echo "vout_hi $&vhi" >> dc.txt
 echo "vout_lo $&vlo" >> dc.txt
 
 .include model_sweep.inc
+
 
 * UGF and phase at the five points, normal mode
 let vpts[0] = 0.2
@@ -104,6 +113,26 @@ destroy all
 * unity gain from here on
 alter Rinn resistance = 1e12
 alter Rfb resistance = 1m
+
+* gm/Cm near each rail in unity gain, where OUT is at the input level: |A| = |out/(inp-inn)|
+* holds in the loop as well
+compose dlev values 0.2 0.25 0.3 0.35 0.4 0.5 0.6 0.8 1.0
+echo "vcm k" > outlev.txt
+let k = 0
+repeat 18
+  if k > 8
+    let vv = vmax - dlev[k-9]
+  else
+    let vv = dlev[k]
+  end
+  alter Vcm dc = $&vv
+  ac lin 1 100k 100k
+  let kk = 2*pi*1e5*mag(v(out)/(v(inp)-v(inn)))
+  echo "$&vv $&kk" >> outlev.txt
+  setplot const
+  destroy all
+  let k = k + 1
+end
 let vlo1 = 0.5
 let vhi1 = vmax - 0.5
 alter Vcm dc = $&vlo1
@@ -142,5 +171,28 @@ if xtor = 1
   let itp = i(v.xdut.vpdp1) + i(v.xdut.vpdp2)
   linearize itn itp
   wrdata tails.txt itn itp
+  setplot const
+  destroy all
 end
+
+* THD at 100 kHz
+alter @Vtmn_edge[pwl] = [ 0 0 1 0 ]
+alter @Vtmp_edge[pwl] = [ 0 0 1 0 ]
+let vmid = vmax/2
+let amp = vmax/2 - 0.2
+alter Vcm dc = $&vmid
+alter @Vsin[sin] = [ 0 $&amp 100k ]
+tran 5n 12.5u 2.5u 20n
+if xtor = 1
+  linearize v(out) v(inp) v(inp_drv) v(xdut.vcs)
+  wrdata thd.txt v(out) v(inp) v(inp_drv) v(xdut.vcs)
+else
+  linearize v(out) v(inp) v(inp_drv)
+  wrdata thd.txt v(out) v(inp) v(inp_drv)
+end
+setplot const
+destroy all
+alter @Vsin[sin] = [ 0 0 100k ]
+
+.include model_pd.inc
 .endc

@@ -21,12 +21,14 @@ import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from measure import model_fit  # noqa: E402
+from measure import model_fit, settle, thd  # noqa: E402
 from measure.tables import BadInput, column, fail, read, show  # noqa: E402
 
 KIT_OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 CARD_ORDER = ("gmn", "vcn", "wn", "gmp", "vcp", "wp", "ilimn", "ilimp", "cm", "r1", "tau2n", "q2n",
-              "tauzn", "tau2p", "q2p", "tauzp", "vol", "voh", "vosn", "vosp", "iq", "vibias", "taunon", "taunoff", "taupon", "taupoff")
+              "tauzn", "tau2p", "q2p", "tauzp", "vfl", "wfl", "vfh", "wfh", "vol", "voh", "vosn", "vosp", "iq", "vibias", "taunon", "taunoff", "taupon", "taupoff",
+              "cin0", "cin1", "cinb", "vinb", "winb", "cinr", "vinr", "winr", "ipd", "tauwake")
+WAKE_AT = 10.5e-6   # PD falls (bench/model_pd.inc)
 
 
 def env(name):
@@ -117,8 +119,23 @@ def card(params, corner, names=CARD_ORDER, script="model_bench.py", bench="model
 
 def model_deck(card_text, corner, vdd, vddd, vho, temp, bench="model", runs="model_runs.inc"):
     return (f"* {bench} bench: model runs ({corner})\n.temp {temp}\n.param vdd={vdd}\n.param vddd={vddd}\n"
-            f"{card_text}Ndut vdd 0 vddd inp inn out ibias tmn tmp poise_rail_{corner}\n"
+            f"{card_text}Ndut vdd 0 vddd inp inn out ibias tmn tmp pd poise_rail_{corner}\n"
             + common(vdd, vddd, vho, 0, runs))
+
+
+def pd_currents(folder):
+    """Supply current in power-down at the two input levels (pd.txt), in A; each must be positive."""
+    pd = model_fit.scalars(folder / "pd.txt")
+    values = np.array([pd.get("ipd_lo", math.nan), pd.get("ipd_hi", math.nan)])
+    if not np.all(values > 0):
+        raise BadInput(f"{folder}/pd.txt: power-down current missing or not positive ({values})")
+    return values
+
+
+def thd_file(path, f0=100e3):
+    """THD of OUT over the last period of a model bench THD run, in dB."""
+    wave = read(path)
+    return thd.thd_db(column(wave, "time"), column(wave, "v(out)"), f0, 1)
 
 
 def ugf_points(folder):
@@ -190,10 +207,65 @@ def transistors_then_model(fit, outputs, extra=(), bench="model", runs="model_ru
     return work, xtor, model
 
 
+def wake_times(folder):
+    """Wake-up of the two power-down runs (pd0.txt, pd1.txt): the time after PD falls until OUT
+    stays within 1 mV of INP, in s."""
+    out = []
+    for name in ("pd0.txt", "pd1.txt"):
+        wave = read(folder / name)
+        out.append(settle.startup(column(wave, "time"), column(wave, "v(out)"), column(wave, "v(inp)"), WAKE_AT))
+    return np.array(out)
+
+
+def fit_wake(model, card_text, corner, vdd, vddd, vho, temp, target, runs=8):
+    """tauwake that gives the model the transistors' mean wake-up time (target, s), by bisection
+    in log tauwake between 1 ns and the target, each trial a run of bench/model_wake.inc on the
+    compiled model in model/wake. Returns tauwake, the card with it, and the model's two times."""
+    folder = model / "wake"
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copy(model / ".spiceinit", folder / ".spiceinit")
+    if "tauwake=" not in card_text:
+        raise BadInput("card has no tauwake line")
+
+    def trial(tau):
+        text = "\n".join(f"+ tauwake={tau:.6g}" if ln.startswith("+ tauwake=") else ln
+                         for ln in card_text.splitlines()) + "\n"
+        ngspice(folder, model_deck(text, corner, vdd, vddd, vho, temp, runs="model_wake.inc"),
+                ("pd0.txt", "pd1.txt"))
+        return text, wake_times(folder)
+
+    lo, hi = math.log(1e-9), math.log(max(target, 2e-9))
+    for _ in range(runs):
+        mid = 0.5 * (lo + hi)
+        _, times = trial(math.exp(mid))
+        if np.mean(times) > target:
+            hi = mid
+        else:
+            lo = mid
+    tau = math.exp(0.5 * (lo + hi))
+    text, times = trial(tau)
+    return tau, text, times
+
+
 def main():
     work, xtor, model = transistors_then_model(
-        model_fit.fit_all, ("dc.txt", "sweep.txt", "ugf.txt", "resp_n.txt", "resp_p.txt", "slew.txt"),
+        model_fit.fit_all, ("dc.txt", "sweep.txt", "ugf.txt", "resp_n.txt", "resp_p.txt", "slew.txt",
+                            "thd.txt", "pd.txt", "pd0.txt", "pd1.txt", "outlev.txt"),
         ("tails.txt",))
+    corner = env("SIGNOFF_CORNER")
+    vdd, vddd, temp = (float(env(n)) for n in ("SIGNOFF_VDD", "SIGNOFF_VDDD", "SIGNOFF_TEMP"))
+    card_path = work / f"poise_rail_{corner}.lib"
+    wake_x = wake_times(xtor)
+    if not np.all(wake_x > 0):
+        raise BadInput(f"{xtor}: a transistor wake-up time is not positive ({wake_x})")
+    tau, card_text, wake_m = fit_wake(model, card_path.read_text(), corner, vdd, vddd,
+                                      model_fit.scalars(xtor / "dc.txt")["vho"], temp, float(np.mean(wake_x)))
+    card_path.write_text(card_text)
+    with open(work / "fit.txt", "a") as f:
+        f.write(f"tauwake {tau:.6g}\nwake_xtor_lo {wake_x[0]:.6g}\nwake_xtor_hi {wake_x[1]:.6g}\n"
+                f"wake_model_lo {wake_m[0]:.6g}\nwake_model_hi {wake_m[1]:.6g}\n")
+    thd_x, thd_m = (thd_file(folder / "thd.txt") for folder in (xtor, model))
+    ipd_x, ipd_m = (pd_currents(folder) for folder in (xtor, model))
 
     _, u_x = ugf_points(xtor)
     _, u_m = ugf_points(model)
@@ -208,6 +280,13 @@ def main():
             f.write(f"{a:.4f} {b:.6g} {c:.6g}\n")
     show({
         "ugf_err_pct": ugf_error_pct(u_m, u_x),
+        "thd_err_db": abs(thd_m - thd_x),
+        "thd_xtor_db": thd_x,
+        "thd_model_db": thd_m,
+        "wake_err_pct": float(np.max(np.abs(wake_m / wake_x - 1)) * 100),
+        "wake_xtor_us": float(np.max(wake_x)) * 1e6,
+        "pd_idd_err_pct": float(np.max(np.abs(ipd_m / ipd_x - 1)) * 100),
+        "pd_idd_xtor_ua": float(np.max(ipd_x)) * 1e6,
         "gm_ratio": ratio_m,
         "ugf_min_mhz": ugf_min / 1e6,
         "gain_db": dc_m["gain_db"],
@@ -219,4 +298,4 @@ if __name__ == "__main__":
     try:
         main()
     except BadInput as e:
-        fail(str(e), [("ugf_err_pct", "1e9"), ("gm_ratio", "1e9")])
+        fail(str(e), [("ugf_err_pct", "1e9"), ("gm_ratio", "1e9"), ("thd_err_db", "1e9"), ("wake_err_pct", "1e9")])

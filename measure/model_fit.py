@@ -183,10 +183,108 @@ def fit_all(run, vdd, vddd):
     ln10 = math.log(10)
     params.update(taunoff=n_off / ln10, taunon=n_on / ln10, taupoff=p_off / ln10, taupon=p_on / ln10)
 
-    record = {**gm_record, "fit_rms_resp_n_db": resp_rms[0], "fit_rms_resp_p_db": resp_rms[1], "vho": dc["vho"],
+    # loop gain against the output level near each rail, over the pairs' fitted gm
+    lev = read(f"{run}/outlev.txt")
+    v_lev = column(lev, "vcm")
+    k_gm = (logistic(v_lev, params["gmn"], params["vcn"], params["wn"])
+            + logistic(-v_lev, params["gmp"], -params["vcp"], params["wp"])) / CM
+    out_level, out_rms = fit_output_level(v_lev, column(lev, "k"), k_gm, vdd)
+    params.update(out_level)
+
+    # input charge from the transistors' THD run
+    th = read(f"{run}/thd.txt")
+    cin, cin_rms = fit_input_charge(column(th, "time"), column(th, "v(inp_drv)"), column(th, "v(inp)"),
+                                    vdd, dc["vho"])
+    params.update(cin)
+
+    # power-down supply current (pd.txt: less the reference)
+    pd = scalars(f"{run}/pd.txt")
+    if not all(k in pd and math.isfinite(pd[k]) for k in ("ipd_lo", "ipd_hi")):
+        raise BadInput(f"{run}/pd.txt: no power-down current")
+    params["ipd"] = max(0.5 * (pd["ipd_lo"] + pd["ipd_hi"]), 0.0)
+    params["tauwake"] = 1e-6   # a start: the model bench fits it by runs of the model
+
+    record = {**gm_record, "fit_rms_cin": cin_rms, "fit_rms_outlev": out_rms, "fit_rms_resp_n_db": resp_rms[0], "fit_rms_resp_p_db": resp_rms[1], "vho": dc["vho"],
               "slew_p_rise": sp[0], "slew_p_fall": sp[1], "slew_n_rise": sn[0], "slew_n_fall": sn[1],
               "tail_n_off": n_off, "tail_n_on": n_on, "tail_p_off": p_off, "tail_p_on": p_on}
     return params, record
+
+
+def sig(u):
+    return 0.5 * (1.0 + np.tanh(0.5 * u))
+
+
+def softplus(u, s):
+    return s * np.logaddexp(0.0, u / s)
+
+
+def input_capacitance(v, c):
+    """C(v) of the model's input charge (model/poise_rail.va): c = cin0, cin1, cinb, vinb, winb,
+    cinr, vinr, winr."""
+    c0, c1, cb, vb, wb, cr, vr, wr = c
+    sb = sig((v - vb) / wb)
+    return c0 + c1 * v + 4 * cb * sb * (1 - sb) + cr * sig((v - vr) / wr)
+
+
+def fit_input_charge(t, v_source, v_in, vdd, vho, r=1e3):
+    """The model's input charge fitted to one settled sine through the source resistor r: the
+    input current (v_source - v_in) / r against C(v_in) dv_in/dt, point by point. The bump is
+    looked for within 0.3 V of the hand-over level vho, the rise in the upper half of the range.
+    Returns {cin0 ...} and the fit's rms error relative to the current's rms."""
+    t, v_source, v_in = (np.asarray(a, float) for a in (t, v_source, v_in))
+    if len(t) < 100 or not all(np.all(np.isfinite(a)) for a in (t, v_source, v_in)):
+        raise BadInput("input charge: too few or non-finite samples")
+    current = (v_source - v_in) / r
+    slope = np.gradient(v_in, t)
+    if np.ptp(v_in) < 0.5 * (vdd - 0.4) or not np.sqrt(np.mean(current ** 2)) > 0:
+        raise BadInput("input charge: the record is not a full-range sine with input current")
+    scale = 1e-12
+
+    def error(x):
+        c = (x[0] * scale, x[1] * scale, x[2] * scale, x[3], x[4], x[5] * scale, x[6], x[7])
+        return (input_capacitance(v_in, c) * slope - current) / scale / 1e6
+
+    lo = [0, -5, 0, vho - 0.3, 0.02, 0, vdd / 2, 0.02]
+    hi = [10, 5, 5, vho + 0.3, 0.3, 10, vdd, 0.5]
+    fit = least_squares(error, [0.5, 0.0, 0.1, vho, 0.1, 1.0, vdd - 0.7, 0.1], bounds=(lo, hi))
+    if not fit.success:
+        raise BadInput("input charge fit did not converge")
+    x = fit.x
+    rms = float(np.sqrt(np.mean(fit.fun ** 2)) * scale * 1e6 / np.sqrt(np.mean(current ** 2)))
+    names = ("cin0", "cin1", "cinb", "vinb", "winb", "cinr", "vinr", "winr")
+    values = (x[0] * scale, x[1] * scale, x[2] * scale, x[3], x[4], x[5] * scale, x[6], x[7])
+    return dict(zip(names, map(float, values))), rms
+
+
+def output_factor(v, centre, width, low):
+    """One side of the model's output-level factor: a logistic edge that falls toward the rail."""
+    return sig((v - centre) / width) if low else sig((centre - v) / width)
+
+
+def fit_output_level(vcm, k, k_gm, vdd):
+    """The output-level factor's edge at each rail (vfl, wfl, vfh, wfh) from the loop gain in
+    unity gain, OUT at the input level (k), over the pairs' own (k_gm, OUT at VDD/2), at levels
+    below VDD/2 for the low side and above for the high one. Returns the parameters and the
+    fit's rms error."""
+    vcm, k, k_gm = (np.asarray(a, float) for a in (vcm, k, k_gm))
+    if len(vcm) < 8 or not (np.all(np.isfinite(k)) and np.all(np.isfinite(k_gm))) \
+            or not np.all(k > 0) or not np.all(k_gm > 0):
+        raise BadInput("output level fit: too few, non-finite or non-positive points")
+    ratio = k / k_gm
+    params, errors = {}, []
+    for low, sel, tag in ((True, vcm < vdd / 2, "l"), (False, vcm > vdd / 2, "h")):
+        if sel.sum() < 4:
+            raise BadInput(f"output level fit: {sel.sum()} points on one side")
+        v, r = vcm[sel], ratio[sel]
+        edge = 0.0 if low else vdd
+        guess = (edge + (0.1 if low else -0.1), 0.05)
+        lo, hi = ([-1.0, 0.005], [1.0, 0.5]) if low else ([vdd - 1.0, 0.005], [vdd + 1.0, 0.5])
+        fit = least_squares(lambda x: output_factor(v, *x, low) - r, guess, bounds=(lo, hi))
+        if not fit.success:
+            raise BadInput("output level fit did not converge")
+        params.update({f"vf{tag}": float(fit.x[0]), f"wf{tag}": float(fit.x[1])})
+        errors.append(float(np.sqrt(np.mean(fit.fun ** 2))))
+    return params, max(errors)
 
 
 def fit_pole_zero(freq, hdb, hph, k):

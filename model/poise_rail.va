@@ -6,18 +6,21 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module poise_rail(VDD, VSS, VDDD, INP, INN, OUT, IBIAS, TM_NOFF, TM_POFF);
-    inout VDD, VSS, VDDD, INP, INN, OUT, IBIAS, TM_NOFF, TM_POFF;
-    electrical VDD, VSS, VDDD, INP, INN, OUT, IBIAS, TM_NOFF, TM_POFF;
-    electrical xn, xp, yn, yp, dyn, dyp, sn, sp;
+module poise_rail(VDD, VSS, VDDD, INP, INN, OUT, IBIAS, TM_NOFF, TM_POFF, PD);
+    inout VDD, VSS, VDDD, INP, INN, OUT, IBIAS, TM_NOFF, TM_POFF, PD;
+    electrical VDD, VSS, VDDD, INP, INN, OUT, IBIAS, TM_NOFF, TM_POFF, PD;
+    electrical xn, xp, yn, yp, dyn, dyp, sn, sp, son;
 
-    // input pairs: plateau gm, hand-over centre and width (V above VSS), tail-limited current
+    // input pairs: plateau gm, hand-over centre, width and tail sharpness (V above VSS),
+    // tail-limited current
     parameter real gmn = 0.0002172 from (0:inf);
     parameter real gmp = 0.0002196 from (0:inf);
     parameter real vcn = 1.924;
     parameter real wn = 0.04981 from (0:inf);
     parameter real vcp = 1.934;
     parameter real wp = 0.05943 from (0:inf);
+    parameter real nun = 1 from (0:inf);
+    parameter real nup = 1 from (0:inf);
     parameter real ilimn = 2.581e-05 from (0:inf);
     parameter real ilimp = 2.243e-05 from (0:inf);
     parameter real vosn = 3.571e-05;
@@ -35,11 +38,29 @@ module poise_rail(VDD, VSS, VDDD, INP, INN, OUT, IBIAS, TM_NOFF, TM_POFF);
     parameter real q2p = 0.8447 from (0:inf);
     parameter real tauzp = 3.764e-09;
 
+    // loop gain's fall with the output level near each rail (the output stage leaving its
+    // high-gain region): a logistic edge at each side, its level and width
+    parameter real vfl = -1;
+    parameter real wfl = 0.05 from (0:inf);
+    parameter real vfh = 4.6;
+    parameter real wfh = 0.05 from (0:inf);
+
     // output swing and drive
     parameter real vol = 0.01093 from [0:inf);
     parameter real voh = 0.01379 from [0:inf);
     parameter real vsoft = 0.02 from (0:inf);
     parameter real rout = 20 from (0:inf);
+
+    // input capacitance at INP as seen in unity gain: floor, slope, hand-over bump, rise near
+    // the top of the range (the followers' bootstrap lost)
+    parameter real cin0 = 0.6e-12 from [0:inf);
+    parameter real cin1 = 0;
+    parameter real cinb = 0 from [0:inf);
+    parameter real vinb = 1.9;
+    parameter real winb = 0.1 from (0:inf);
+    parameter real cinr = 0 from [0:inf);
+    parameter real vinr = 2.7;
+    parameter real winr = 0.1 from (0:inf);
 
     // supply and reference
     parameter real iq = 0.0003519 from [0:inf);
@@ -53,8 +74,14 @@ module poise_rail(VDD, VSS, VDDD, INP, INN, OUT, IBIAS, TM_NOFF, TM_POFF);
     parameter real taupon = 7.904e-08 from (0:inf);
     parameter real taupoff = 1.824e-08 from (0:inf);
 
+    // power-down: supply current, bias going off and waking up
+    parameter real ipd = 0.5e-6 from [0:inf);
+    parameter real taupd = 0.1e-6 from (0:inf);
+    parameter real tauwake = 0.5e-6 from (0:inf);
+
     real vcm_in, vd, vdd, biasok, noff, poff, tn, tp, kn, kp, taun, taup;
     real in1, ip1, vmid, vlo, vhi, vsum, vc, vo, iout, ibias;
+    real vin, qin, vdddok, pd, on, tauon, fo;
 
     analog function real sig;
         input u;
@@ -77,9 +104,19 @@ module poise_rail(VDD, VSS, VDDD, INP, INN, OUT, IBIAS, TM_NOFF, TM_POFF);
         ibias = iref * V(IBIAS, VSS) / vibias;
         biasok = sig((ibias - 0.5 * iref) / (0.05 * iref));
 
+        // logic pins: with VDDD absent every pin reads low
+        vdddok = sig((V(VDDD, VSS) - 0.5) / vtw);
+        pd = vdddok * sig((V(PD, VSS) - 0.5 * V(VDDD, VSS)) / vtw);
+
+        // power-down: the bias goes off through taupd and comes back through tauwake
+        tauon = taupd + (tauwake - taupd) * sig((1.0 - pd - V(son)) / 0.01);
+        I(son) <+ (V(son) - (1.0 - pd)) / tauon;
+        I(son) <+ ddt(V(son));
+        on = biasok * V(son);
+
         // test-pin decode (xor), then each tail's on/off lag
-        noff = sig((V(TM_NOFF, VSS) - 0.5 * V(VDDD, VSS)) / vtw);
-        poff = sig((V(TM_POFF, VSS) - 0.5 * V(VDDD, VSS)) / vtw);
+        noff = vdddok * sig((V(TM_NOFF, VSS) - 0.5 * V(VDDD, VSS)) / vtw);
+        poff = vdddok * sig((V(TM_POFF, VSS) - 0.5 * V(VDDD, VSS)) / vtw);
         tn = 1.0 - noff * (1.0 - poff);
         tp = 1.0 - poff * (1.0 - noff);
         taun = taunoff + (taunon - taunoff) * sig((tn - V(sn)) / 0.01);
@@ -89,29 +126,41 @@ module poise_rail(VDD, VSS, VDDD, INP, INN, OUT, IBIAS, TM_NOFF, TM_POFF);
         I(sp) <+ (V(sp) - tp) / taup;
         I(sp) <+ ddt(V(sp));
 
-        // pair weights against the input common mode: logistic transitions
-        kn = biasok * V(sn) * sig((vcm_in - vcn) / wn);
-        kp = biasok * V(sp) * sig((vcp - vcm_in) / wp);
+        // pair weights against the input common mode: logistic transitions, raised to a power
+        // that sharpens the tail where each pair turns off
+        kn = on * V(sn) * pow(sig((vcm_in - vcn) / wn), nun);
+        kp = on * V(sp) * pow(sig((vcp - vcm_in) / wp), nup);
+
+        // input charge at INP
+        vin = V(INP, VSS);
+        qin = cin0 * vin + 0.5 * cin1 * vin * vin + 4.0 * cinb * winb * sig((vin - vinb) / winb)
+              + cinr * softplus(vin - vinr, winr);
+        I(INP, VSS) <+ ddt(qin);
 
         // offset: each pair's own, weighted by its share of the gm
         vd = V(INP, INN) + vos + (kn * gmn * vosn + kp * gmp * vosp) / (kn * gmn + kp * gmp + 1e-12);
 
-        // differential current, each pair limited by its tail (slew)
-        in1 = kn * ilimn * tanh(gmn * vd / ilimn);
-        ip1 = kp * ilimp * tanh(gmp * vd / ilimp);
+        // differential current, each pair limited by its tail (slew), its small-signal part
+        // scaled by the output level's factor
+        fo = sig((V(OUT, VSS) - vfl) / wfl) * sig((vfh - V(OUT, VSS)) / wfh);
+        in1 = kn * ilimn * tanh(fo * gmn * vd / ilimn);
+        ip1 = kp * ilimp * tanh(fo * gmp * vd / ilimp);
 
         // first stage: Miller integrator with its output resistance (gain, dominant pole), one
         // state for each pair's current, referred to the output about VDD/2; their sum is held
-        // inside the swing by a smooth clamp
+        // inside the swing by a smooth clamp, and follows OUT in power-down, where the output
+        // stage is off and the Miller capacitor holds the output's level
         vmid = 0.5 * vdd;
         vlo = vol;
         vhi = vdd - voh;
         vsum = vmid + V(xn, VSS) + V(xp, VSS);
         vc = vlo + softplus(vsum - vlo, vsoft) - softplus(vsum - vhi, vsoft);
         I(VSS, xn) <+ in1;
-        I(xn, VSS) <+ ddt(cm * V(xn, VSS)) + V(xn, VSS) / r1 + (vsum - vc) / 1e3;
+        I(xn, VSS) <+ ddt(cm * V(xn, VSS)) + V(xn, VSS) / r1 + (vsum - vc) / 1e3
+                      + (1.0 - V(son)) * (vsum - V(OUT, VSS)) / 1e3;
         I(VSS, xp) <+ ip1;
-        I(xp, VSS) <+ ddt(cm * V(xp, VSS)) + V(xp, VSS) / r1 + (vsum - vc) / 1e3;
+        I(xp, VSS) <+ ddt(cm * V(xp, VSS)) + V(xp, VSS) / r1 + (vsum - vc) / 1e3
+                      + (1.0 - V(son)) * (vsum - V(OUT, VSS)) / 1e3;
 
         // non-dominant pole pair and zero of each path:
         // tau2^2 y'' + tau2/q2 y' + y = x + tauz x', with dy = tau2 y'
@@ -124,12 +173,13 @@ module poise_rail(VDD, VSS, VDDD, INP, INN, OUT, IBIAS, TM_NOFF, TM_POFF);
         vo = vmid + V(yn, VSS) + V(yp, VSS);
         vo = vlo + softplus(vo - vlo, vsoft) - softplus(vo - vhi, vsoft);
 
-        // output stage: sources from VDD, sinks to VSS
-        iout = (vo - V(OUT, VSS)) / rout;
-        I(VDD, OUT) <+ softplus(iout, 1e-6);
-        I(OUT, VSS) <+ softplus(-iout, 1e-6);
+        // output stage: sources from VDD, sinks to VSS, each side smoothed over 1 uA and drawing
+        // nothing at zero output current; off in power-down (OUT left to the load)
+        iout = V(son) * (vo - V(OUT, VSS)) / rout;
+        I(VDD, OUT) <+ softplus(iout, 1e-6) - 1e-6 * ln(2.0);
+        I(OUT, VSS) <+ softplus(-iout, 1e-6) - 1e-6 * ln(2.0);
 
-        // quiescent supply current
-        I(VDD, VSS) <+ iq * biasok;
+        // supply current: quiescent, and in power-down the leakage
+        I(VDD, VSS) <+ iq * on + ipd * (1.0 - V(son));
     end
 endmodule

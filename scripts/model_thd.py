@@ -30,7 +30,7 @@ SAMPLES = 400
 DECK = """* model THD run
 .temp {temp}
 {card}
-Ndut vdd 0 vddd inp out out ibias 0 0 poise_rail_{corner}
+Ndut vdd 0 vddd inp out out ibias 0 0 0 poise_rail_{corner}
 Vdd vdd 0 {vdd}
 Vddd vddd 0 {vddd}
 Iref vdd ibias 10u

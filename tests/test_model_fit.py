@@ -131,3 +131,65 @@ def test_pole_zero_no_crossing_fails():
     f, hdb, ph = response(2 * np.pi * 14e6, 4e-9, 3.8e-9, 0.83)
     with pytest.raises(BadInput):
         model_fit.fit_pole_zero(f, hdb + 200, ph, 2 * np.pi * 14e6)
+
+
+CIN = (0.62e-12, -0.04e-12, 0.2e-12, 1.93, 0.08, 1.45e-12, 2.75, 0.12)
+
+
+def sine_through_source(c, vdd=3.3, r=1e3):
+    """A settled 100 kHz sine at INP and the source voltage that drives it through r into the
+    charge of C(v)."""
+    t = np.arange(0, 10e-6, 5e-9)
+    v = vdd / 2 + (vdd / 2 - 0.2) * np.sin(2 * np.pi * 1e5 * t)
+    i = model_fit.input_capacitance(v, c) * np.gradient(v, t)
+    return t, v + r * i, v
+
+
+def test_input_charge_known_answer():
+    params, rms = model_fit.fit_input_charge(*sine_through_source(CIN), 3.3, 1.95)
+    assert params["cin0"] == pytest.approx(CIN[0], rel=0.05)
+    assert params["cinb"] == pytest.approx(CIN[2], rel=0.1)
+    assert params["vinb"] == pytest.approx(CIN[3], abs=0.01)
+    assert params["cinr"] == pytest.approx(CIN[5], rel=0.05)
+    assert params["vinr"] == pytest.approx(CIN[6], abs=0.01)
+    assert rms < 0.01
+
+
+def test_input_charge_finds_no_rise_where_there_is_none():
+    t, src, v = sine_through_source((0.62e-12, 0, 0, 1.93, 0.08, 0, 2.75, 0.12))
+    t, src2, _ = sine_through_source((0.62e-12, 0, 0, 1.93, 0.08, 1.45e-12, 2.75, 0.12))
+    flat, _ = model_fit.fit_input_charge(t, src, v, 3.3, 1.95)
+    top, _ = model_fit.fit_input_charge(t, src2, v, 3.3, 1.95)
+    assert flat["cinr"] < 0.05e-12 and top["cinr"] > 1.3e-12
+
+
+@pytest.mark.parametrize("garble", ["nan", "flat"])
+def test_input_charge_garbled_fails(garble):
+    t, src, v = sine_through_source(CIN)
+    if garble == "nan":
+        v[10] = np.nan
+    else:
+        v = np.full(len(t), 1.65)
+    with pytest.raises(BadInput):
+        model_fit.fit_input_charge(t, src, v, 3.3, 1.95)
+
+
+def test_output_level_known_answer():
+    v = np.array([0.2, 0.25, 0.3, 0.35, 0.4, 0.5, 0.6, 0.8, 1.0])
+    v = np.concatenate([v, 3.3 - v])
+    ratio = np.where(v < 1.65, model_fit.output_factor(v, 0.12, 0.06, True),
+                     model_fit.output_factor(v, 3.2, 0.04, False))
+    params, rms = model_fit.fit_output_level(v, 9e7 * ratio, np.full(len(v), 9e7), 3.3)
+    assert params["vfl"] == pytest.approx(0.12, abs=0.005)
+    assert params["wfl"] == pytest.approx(0.06, rel=0.05)
+    assert params["vfh"] == pytest.approx(3.2, abs=0.005)
+    assert params["wfh"] == pytest.approx(0.04, rel=0.05)
+    assert rms < 1e-3
+
+
+def test_output_level_garbled_fails():
+    v = np.linspace(0.2, 3.1, 18)
+    with pytest.raises(BadInput):
+        model_fit.fit_output_level(v, np.full(18, np.nan), np.full(18, 9e7), 3.3)
+    with pytest.raises(BadInput):
+        model_fit.fit_output_level(v[:3], np.full(3, 9e7), np.full(3, 9e7), 3.3)

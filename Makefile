@@ -9,7 +9,7 @@ CONF    := signoff/poise_rail.toml
 SIM     := build/signoff/poise_rail.sim
 
 .PHONY: run deps test pytest layout draw signoff leaves bias-ref devices tracking crossings mismatch-step step-groups plots \
-        model-fit model-cards model-thd model-spectrum tmctl-flow cin pd-toggle clean
+        model-fit model-cards model-thd model-spectrum tmctl-flow cin noise pd-toggle clean
 
 # Main job: the whole buffer following the telemetry staircase at typical, with every leaf as
 # drawn and extracted (it draws them first); prints its figures and writes build/follow_tt.png.
@@ -147,6 +147,17 @@ cin:
 	$(SIGNOFF) sim bench/records.toml cin --corner tt,ss_cold -j 2 --out $(CIN_OUT)
 	$(PY) scripts/plot.py cin $(CIN_PNG) $(foreach c,tt ss_cold,$(c)=$(CIN_OUT)/spec/cin/$(c)/cin.txt) \
 	  --note "every leaf extracted (pr_out, pr_bias and pr_steer with joined fingers). Data: cin bench, 'signoff sim bench/records.toml cin --corner tt,ss_cold' at commit $(shell git rev-parse --short HEAD); PNG by scripts/plot.py"
+
+# Outside CI: input-referred noise from .noise at tt (bench/noise.sp from bench/records.toml) with
+# the source at VDD/2, 0.5 V and VDD-0.5 V, and its density plot
+NOISE_OUT ?= build/noise/run
+NOISE_PNG ?= build/noise_density.png
+noise:
+	$(SIGNOFF) sim bench/records.toml noise --corner tt --out $(NOISE_OUT)
+	$(PY) scripts/plot.py noise $(NOISE_PNG) "VDD/2 (1.65 V)=$(NOISE_OUT)/spec/noise/tt/noise.txt" \
+	  "0.5 V, p-pair alone=$(NOISE_OUT)/spec/noise/tt/noise_p.txt" \
+	  "VDD-0.5 V, n-pair alone=$(NOISE_OUT)/spec/noise/tt/noise_n.txt" \
+	  --note "tt, 3.3 V, 27 C, every leaf extracted (pr_out, pr_bias and pr_steer with joined fingers). Data: noise bench, 'signoff sim bench/records.toml noise --corner tt' at commit $(shell git rev-parse --short HEAD); PNG by scripts/plot.py"
 
 # Outside CI, results recorded in doc/design.md: PD toggled five times at a 20 us period at
 # ss_cold and ff_hot (bench/pd_toggle.sp from bench/records.toml), every wake-up and the tails

@@ -13,6 +13,9 @@
         the cin bench's tables: input capacitance at 100 kHz against the input level, one line
         a corner, with 1 MHz thin and dotted, and each corner's hand-over level VCS (the table's
         vcs column) marked
+    python3 scripts/plot.py noise OUT.png LABEL=NOISE_TXT [LABEL=NOISE_TXT ...] [--note TEXT]
+        the noise bench's tables: input-referred noise density (onoise/gain) against frequency,
+        one line a table
 
 --note names the run that made the data and its view (schematic, extracted or model); it is
 printed on the plot. A missing or garbled file stops the script with an error.
@@ -146,9 +149,28 @@ def plot_cin(pairs, out, note):
     fig.savefig(out, dpi=90)
 
 
+def plot_noise(pairs, out, note):
+    fig, a = plt.subplots(figsize=(7, 4))
+    for pair in pairs:
+        label, path = pair.split("=", 1)
+        t = read(path)
+        f, onoise, gain = (column(t, n, path) for n in ("frequency", "onoise", "gain"))
+        a.loglog(f, onoise / gain * 1e9, lw=1.2, label=label)
+    a.set_xlabel("frequency (Hz)")
+    a.set_ylabel("input-referred noise (nV/rtHz)")
+    a.set_title("Poise-Rail: input-referred noise density, unity gain, rated load, 0 ohm source",
+                fontsize=10)
+    a.legend(fontsize=7)
+    a.grid(alpha=0.3, which="both")
+    lines = textwrap.wrap(note, 125) or [""]
+    fig.text(0.01, 0.005, "\n".join(lines), fontsize=7)
+    fig.tight_layout(rect=(0, 0.03 * len(lines), 1, 1))
+    fig.savefig(out, dpi=90)
+
+
 def main(argv=None):
     p = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    p.add_argument("kind", choices=["follow", "cm", "ugfpm", "thd", "cin"])
+    p.add_argument("kind", choices=["follow", "cm", "ugfpm", "thd", "cin", "noise"])
     p.add_argument("args", nargs="+")
     p.add_argument("--note", default="")
     a = p.parse_args(argv)
@@ -168,6 +190,10 @@ def main(argv=None):
         if len(a.args) < 2:
             p.error("cin takes OUT.png CORNER=CIN_TXT ...")
         plot_cin(a.args[1:], a.args[0], a.note)
+    elif a.kind == "noise":
+        if len(a.args) < 2:
+            p.error("noise takes OUT.png LABEL=NOISE_TXT ...")
+        plot_noise(a.args[1:], a.args[0], a.note)
     else:
         if len(a.args) < 2:
             p.error("thd takes OUT.png THD_CSV [CORNER=THD_DB ...]")

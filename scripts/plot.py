@@ -151,11 +151,11 @@ def plot_cin(pairs, out, note):
 
 def plot_noise(pairs, out, note):
     fig, a = plt.subplots(figsize=(7, 4))
-    for pair in pairs:
+    for pair, style in zip(pairs, ["-", "--", "-.", ":"] * len(pairs)):
         label, path = pair.split("=", 1)
         t = read(path)
         f, onoise, gain = (column(t, n, path) for n in ("frequency", "onoise", "gain"))
-        a.loglog(f, onoise / gain * 1e9, lw=1.2, label=label)
+        a.loglog(f, onoise / gain * 1e9, style, lw=1.2, label=label)
     a.set_xlabel("frequency (Hz)")
     a.set_ylabel("input-referred noise (nV/rtHz)")
     a.set_title("Poise-Rail: input-referred noise density, unity gain, rated load, 0 ohm source",

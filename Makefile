@@ -154,7 +154,7 @@ NOISE_OUT ?= build/noise/run
 NOISE_PNG ?= build/noise_density.png
 noise:
 	$(SIGNOFF) sim bench/records.toml noise --corner tt --out $(NOISE_OUT)
-	$(PY) scripts/plot.py noise $(NOISE_PNG) "VDD/2 = 1.65 V, p-pair (under VCS)=$(NOISE_OUT)/spec/noise/tt/noise.txt" \
+	$(PY) scripts/plot.py noise $(NOISE_PNG) "VDD/2 (1.65 V), p-pair, under VCS=$(NOISE_OUT)/spec/noise/tt/noise.txt" \
 	  "0.5 V, p-pair alone=$(NOISE_OUT)/spec/noise/tt/noise_p.txt" \
 	  "VDD-0.5 V, n-pair alone=$(NOISE_OUT)/spec/noise/tt/noise_n.txt" \
 	  --note "tt, 3.3 V, 27 C, every leaf extracted (pr_out, pr_bias and pr_steer with joined fingers). Data: noise bench, 'signoff sim bench/records.toml noise --corner tt' at commit $(shell git rev-parse --short HEAD); PNG by scripts/plot.py"

@@ -173,7 +173,8 @@ step over 100 samples), `make step-groups` (the step split by device groups), `m
 long spectrum), `make tmctl-flow` (the controller through the flow alone), `make pd-toggle` (five
 power-down periods at ss_cold and ff_hot), `make cin` (the input
 capacitance against the input level at tt and ss_cold, from `bench/records.toml`, the sign-off
-configuration plus the benches kept out of CI) and `make plots`.
+configuration plus the benches kept out of CI), `make noise` (the input-referred noise at tt,
+from the same file) and `make plots`.
 
 ## Layout of the repository
 
@@ -193,7 +194,8 @@ configuration plus the benches kept out of CI) and `make plots`.
   the controller's benches (`tmctl_sim`, `tmctl_reset`); `pd` and `pd_wake` (power-down, on
   `pd.inc` and `pd_runs.inc`); each drawn block's own bench (`core`, `sum_ol`, `out_swing`, `bias`,
   `steer`); outside CI, `cin`
-  (with `cin_sweep.inc`) and `pd_toggle`, run from `records.toml`.
+  (with `cin_sweep.inc`), `noise` (with `noise_runs.inc`) and `pd_toggle`, run from
+  `records.toml`.
 - `measure/`: THD by coherent FFT, settling and overshoot, recovery, sweep figures, the model's
   fit and its two benches (model, model_gm), the controller's checker and the flow's figures
   (numpy, scipy); tests in `tests/`.

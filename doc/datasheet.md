@@ -97,6 +97,8 @@ fit.txt).
 | THD | 100 kHz, 0.2 V to VDD-0.2 V | | -67.2 | -64.2 (fs_hot) | dB | extracted (all), thd |
 | THD under mismatch | as above, worst of 20 samples at each corner | | -65.2 | -62.5 (fs_hot) | dB | extracted (all), thd |
 | input offset, 3 sigma | VCM = VDD/2, 50 samples, tt only | | 5.4 | | mV | extracted (all), offset |
+| input noise density | 1 kHz / 100 kHz, VCM = VDD/2, 0 ohm source, tt only | | 181.6 / 29.7 | | nV/rtHz | extracted (all), noise |
+| input noise | 10 Hz to 10 MHz, VCM = VDD/2, 0 ohm source, tt only | | 81.5 | | uV rms | extracted (all), noise |
 | hand-over step, abs(mean) + 3 sigma | offset at 0.5 V minus offset at VDD-0.5 V, 20 samples | | 3.05 | 3.26 (ff_hot) | mV | extracted (all), offstep |
 | CMRR | DC, VCM 0.2 V to VDD-0.2 V, tt only | | 97.8 | | dB | extracted (all), cmrr |
 | follow error | telemetry staircase, settled abs(out - in) | 0.043 (ss_cold) | 0.071 | 0.280 (ff_hot) | mV | extracted (all), follow |
@@ -112,6 +114,9 @@ fit.txt).
 | n tail 1 us after TM_NOFF rises | in % of its on current | | 0.048 | 0.067 (sf_hot) | % | extracted (all), testmode |
 | tail turn-off | pin edge to 10% of the tail current, VCM = 0.5 V, n / p | 70 (ff_hot) | 82 / 78 | 136 (sf_hot, n) | ns | extracted (all), model bench |
 | tail restart | pin edge to 90% of the tail current, VCM = 0.5 V, n / p | 78 (ff_hot, n) | 86 / 192 | 208 (ss_cold, p) | ns | extracted (all), model bench |
+
+The noise rows come from `make noise` on commit d194e61 (bench/records.toml, outside CI), not
+from the CI run.
 
 The tail currents are read at the input core's drains (the top netlist's current probes) since
 the blocks are drawn; the turn-off and restart times read 36 to 74 ns and 52 to 194 ns in the
@@ -240,6 +245,14 @@ schematics). The bump at VCS is
 the n-pair's channel forming while its tail node does not yet follow; the rise of about 1.45 pF
 near the top is the level shifter's follower losing its bootstrap as its source meets VDD
 (doc/design.md).
+
+![input-referred noise density](noise_density.png)
+
+Input-referred noise density in unity gain at tt with a 0 ohm source, at VDD/2 (in the p-pair's
+range, since VCS is 1.95 V), 0.5 V and VDD-0.5 V (`make noise` on commit d194e61, every block
+extracted). The summing stage's bottom mirror sets the flicker noise, and the folded branches
+give more of the integrated noise than the input pairs (doc/design.md). The n-pair's range reads
+about 20% lower.
 
 ## Layout
 

@@ -278,6 +278,61 @@ The before column is the previous landing's design, the middle one the stiffer V
 scratch runs of the follow bench with the overshoot figure); the last is follow.overshoot_mv of
 the CI run.
 
+## Noise
+
+`make noise` (bench/noise.sp with bench/noise_runs.inc, run from bench/records.toml;
+measure/noise.py) holds the buffer in unity gain at the rated load and runs .noise from 10 Hz to
+10 MHz, ten points a decade, at three input levels. The source drives INP directly, because the
+1 kohm source of the thd and cin benches would add its own 4.07 nV/rtHz. The input-referred
+density is the output density divided by the closed-loop gain of an ac analysis at the same
+frequencies, and each segment between points is integrated as a power law. Figures at tt
+(`make noise` on commit d194e61, every leaf extracted; ngspice takes 22 s of CPU for the three
+levels):
+
+| input level | at 1 kHz | at 100 kHz | 10 Hz to 10 MHz, input-referred | 10 Hz to 10 MHz at OUT |
+|---|---|---|---|---|
+| VDD/2 (1.65 V) | 181.6 nV/rtHz | 29.7 nV/rtHz | 81.5 uV rms | 78.1 uV rms |
+| 0.5 V, p-pair alone | 180.6 | 29.5 | 81.1 | 77.3 |
+| VDD-0.5 V, n-pair alone | 142.9 | 23.1 | 64.2 | 61.5 |
+
+![input-referred noise density](noise_density.png)
+
+VDD/2 lies 0.3 V under VCS (1.945 V at tt), so the p-pair carries the signal there and the first
+two rows agree. Flicker noise sets the density up to a corner near 50 kHz, and the white floor
+(24.8 nV/rtHz at VDD/2, 19.4 nV/rtHz at VDD-0.5 V, both near 2 MHz) sets the integral. The gain
+is 0.89 at 10 MHz, so the input-referred integral reads 4% above the one at OUT.
+
+The shares of the output noise power below come from scratch copies of the bench's deck (same
+netlists, tt) with ngspice's per-device contributions, each schematic device's extracted fingers
+summed. They are summed over each device's noise sources, because ngspice's own total for a PSP
+device does not equal the sum of its sources; the sources add up to the output noise exactly.
+The 0.5 V run splits as VDD/2 does within 0.2 of a point.
+
+| devices | VDD/2: 1 kHz | 100 kHz | 10 Hz to 10 MHz | VDD-0.5 V: 1 kHz | 100 kHz | 10 Hz to 10 MHz |
+|---|---|---|---|---|---|---|
+| pr_sum MB1, MB2 (bottom mirror) | 68% | 43% | 30% | 57% | 44% | 33% |
+| pr_sum MF1, MF2 (fold sources) | 11 | 12 | 14 | 18 | 20 | 22 |
+| pr_sum MF3, MF4 (fold shares) | 7 | 8 | 9 | 12 | 13 | 15 |
+| pr_input MP1, MP2 (p-pair) | 4 | 15 | 19 | | | |
+| pr_input MN1, MN2 (n-pair) | | | | 13 | 24 | 25 |
+| pr_input MCS1, MCS2 (n current switch) | 7 | 14 | 16 | | | |
+| pr_input MS1 to MS4 (level shifter) | 2 | 8 | 10 | | | |
+| poly resistors (pr_out RZP, RZN; pr_bias RF0) | | | 1.2 | | | 1.9 |
+
+The bottom mirror's flicker noise dominates below 100 kHz, and the folded branches' devices
+together outweigh the input pairs at every level. In the p range the n current switch adds nearly
+as much as the p-pair, because it carries the whole n tail into the fold nodes. The poly resistors
+make their thermal noise in ngspice's .noise. A scratch deck on the kit's tt resistor models at
+27 C fed each resistor from an ac current source and read its open-circuit noise: 10.578 nV/rtHz
+from an rppd of 1 by 26 um (6.750 kohm, as RZP), 18.141 nV/rtHz from an rppd of 1 by 77 um
+(19.85 kohm, as RF0) and 96.31 nV/rtHz from an rhigh of 0.5 by 34 um with four bends
+(559.6 kohm, as RPDN), each its 4kTR within 0.001% from 10 Hz to 100 kHz. The rhigh reads 0.04%
+low at 1 MHz, where its own capacitance begins to shunt it. None of them carries DC current in
+the buffer, so their flicker noise is not exercised.
+
+ngspice's own integrated input noise (inoise_total) reads 82.2 uV at VDD/2 against 81.5 uV here,
+because ngspice divides each segment by the gain at its upper end.
+
 ## Test modes
 
 In the p-alone mode (TM_NOFF) the n tail is switched off. Its 28 uA would then flow into the

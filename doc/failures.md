@@ -390,3 +390,8 @@ benches. All on the schematic.
    fell short of both ends. Fix: the strap spans from the lesser to the greater of the two x;
    pr_bias's GDS is unchanged. Run: `signoff run signoff/pr_steer.toml --only drc,lvs` after
    `make layout`.
+50. **The noise bench wrote no tables.** Symptom: `signoff sim bench/records.toml noise --corner
+   tt` failed in its post with no noise.txt; the log read "no data saved for Noise analysis;
+   analysis not run". Cause: a `save` line limiting the op and ac vectors, with which ngspice 45
+   saves nothing for .noise. Fix: no save line in bench/noise_runs.inc, with a comment saying why.
+   Run: that command on the first draft of the bench.

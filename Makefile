@@ -8,7 +8,7 @@ PY      ?= python3
 CONF    := signoff/poise_rail.toml
 SIM     := build/signoff/poise_rail.sim
 
-.PHONY: run deps test pytest layout draw signoff leaves bias-ref devices tracking crossings mismatch-step step-groups plots \
+.PHONY: run deps test pytest layout draw top wire-caps signoff leaves bias-ref devices tracking crossings mismatch-step step-groups plots \
         model-fit model-cards model-thd model-spectrum tmctl-flow cin pd-toggle clean
 
 # Main job: the whole buffer following the telemetry staircase at typical, with every leaf as
@@ -23,13 +23,15 @@ run: deps layout
 deps:
 	$(PY) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-# The test command (CI runs it): measurement-code tests, the drawn leaves, then the whole
-# sign-off run (on the extracted leaves) beside each drawn leaf's own sign-off (DRC, LVS, its
-# row, its fault). Every run writes to its own folder (build/signoff/NAME) and plants its faults
-# in its own copy of the project, so they run side by side.
+# The test command (CI runs it): measurement-code tests, the drawn leaves and the top, then the
+# whole sign-off run (on the extracted leaves) beside each drawn leaf's own sign-off (DRC, LVS,
+# its row, its fault) and the top's (DRC, LVS, LEF, pm on its flat extraction, its fault). Every
+# run writes to its own folder (build/signoff/NAME) and plants its faults in its own copy of the
+# project, so they run side by side.
 LEAVES := pr_input pr_out pr_bias pr_steer pr_sum
-test: deps pytest layout
-	$(MAKE) -j$(words signoff $(LEAVES)) --output-sync=target signoff $(addprefix signoff-,$(LEAVES))
+DRAWN  := $(LEAVES) poise_rail_top
+test: deps pytest layout top
+	$(MAKE) -j$(words signoff $(DRAWN)) --output-sync=target signoff $(addprefix signoff-,$(DRAWN))
 
 # The drawn leaves (klayout.db and the kit's PCells): build/gds/pr_*.gds. Every bench simulates
 # each leaf's extraction less its dummies with all four terminals on one net (build/joined/,
@@ -55,6 +57,19 @@ draw:
 	$(KLAYOUT_PY) layout/pr_bias.py
 	$(KLAYOUT_PY) layout/pr_steer.py
 	$(KLAYOUT_PY) layout/pr_sum.py
+
+# The whole buffer (layout/poise_rail.py) from the leaves' GDS of make draw: build/gds/poise_rail.gds
+# and its LEF abstract build/lef/poise_rail.lef (the top's LVS fault rebuilds with this alone)
+top:
+	$(KLAYOUT_PY) layout/poise_rail.py
+
+# The wire loads between the leaves in netlist/poise_rail.spice, from the top's flat extraction
+# less the leaves' own (scripts/wire_caps.py); commit the netlist with the layout change that
+# moved them.
+wire-caps: layout top
+	$(SIGNOFF) extract signoff/poise_rail_top.toml poise_rail
+	$(PY) scripts/wire_caps.py build/extracted/poise_rail.spice --leaves build/extracted \
+	  --lvs netlist/poise_rail_lvs.spice --write netlist/poise_rail.spice
 
 pytest:
 	$(PY) -m pytest -q tests

@@ -1,0 +1,44 @@
+* pm_top: phase margin over the hand-over on the whole buffer as drawn and extracted
+* The loop is broken and read as in bench/pm.sp (1 GH from OUT to INN, 1 F from an AC source
+* at INN, PM = 180 + arg T at |T| = 1), at 11 input levels from VCS - 0.2 V to VCS + 0.2 V (VCS
+* read from the first operating point), closest from VCS to 0.1 V above it, where the margin is
+* lowest. Rows go to pm.txt; measure/sweep.py pm (post) prints pm_min_deg.
+.include $ROOT/bench/harness.inc
+.options method=gear reltol=1e-4
+.options noopiter itl2=20
+Vdd vdd 0 {vdd}
+Vddd vddd 0 {vddd}
+Vtmn tmn_drv 0 0
+Vtmp tmp_drv 0 0
+Vcm cm 0 {vdd/2}
+Rinp cm inp 1k
+Lbrk out inn 1e9
+Cbrk inn inj 1
+Vinj inj 0 dc 0 ac 1
+.control
+set num_threads=1
+echo "vcm ok pm ugf" > pm.txt
+let level = vector(2)
+op
+let level[0] = v(xdut.vcs)
+setplot const
+destroy all
+compose offsets values (-0.2) (-0.1) (-0.05) 0 0.02 0.04 0.06 0.08 0.1 0.15 0.2
+let k = 0
+let n = length(offsets)
+repeat $&n
+  let vv = level[0] + offsets[k]
+  alter Vcm dc = $&vv
+  ac dec 20 10k 1g
+  let t = -v(out)/v(inn)
+  let tdb = db(t)
+  let tph = 180/pi*cph(t)
+  meas ac ugf when tdb=0
+  meas ac phu find tph when tdb=0
+  let pmv = 180 + phu
+  echo "$&vv 1 $&pmv $&ugf" >> pm.txt
+  destroy all
+  let k = k + 1
+end
+.endc
+.end

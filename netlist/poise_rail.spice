@@ -19,23 +19,34 @@ VPOUTP VDD VDD_OUT 0
 VPOUTN VSS_OUT VSS 0
 VPGP GP_SUM GP 0
 
-* wire-load estimates of the wiring between leaves, which no leaf's extraction holds; they
-* stand until the top is drawn and extracted
-CWGP GP VSS 20f
-CWGN GN VSS 20f
-CWOUT OUT VSS 30f
-CWVBNT VBN_T VSS 20f
-CWVBPT VBP_T VSS 20f
-CWVBPF VBP_F VSS 20f
-CWVCP VCP VSS 20f
-CWVCN VCN VSS 20f
-CWVABP VAB_P VSS 20f
-CWVABN VAB_N VSS 20f
-CWVCS VCS VSS 20f
-CWNOFF NOFF VSS 3f
-CWNOFFB NOFF_B VSS 3f
-CWPOFF POFF VSS 3f
-CWPOFFB POFF_B VSS 3f
-CWPDH PD_H VSS 5f
-CWPDL PD_L VSS 5f
+* wire loads between the leaves and to the pins, which no leaf's extraction holds: each
+* net's capacitance in the top's flat extraction less the leaves' own on its ports, lumped
+* to VSS; written by scripts/wire_caps.py from build/extracted/poise_rail.spice (make wire-caps)
+CWIBIAS IBIAS VSS 15.9f
+CWVBNT VBN_T VSS 19.1f
+CWVBPT VBP_T VSS 21.2f
+CWVBPF VBP_F VSS 17.2f
+CWVCP VCP VSS 13.8f
+CWVCN VCN VSS 13.9f
+CWVABP VAB_P VSS 14.5f
+CWVABN VAB_N VSS 20.5f
+CWVCS VCS VSS 17.4f
+CWPDH PD_H VSS 34.0f
+CWPDL PD_L VSS 28.8f
+CWTMNOFF TM_NOFF VSS 16.5f
+CWTMPOFF TM_POFF VSS 17.0f
+CWPD PD VSS 9.1f
+CWNOFF NOFF VSS 41.2f
+CWNOFFB NOFF_B VSS 39.8f
+CWPOFF POFF VSS 34.0f
+CWPOFFB POFF_B VSS 28.7f
+CWINP INP VSS 6.3f
+CWINN INN VSS 6.2f
+CWDN1 DN1 VSS 5.4f
+CWDN2 DN2 VSS 5.3f
+CWDP1 DP1 VSS 6.3f
+CWDP2 DP2 VSS 6.2f
+CWGP GP VSS 7.5f
+CWGN GN VSS 6.9f
+CWOUT OUT VSS 10.7f
 .ends poise_rail

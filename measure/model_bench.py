@@ -1,11 +1,17 @@
 """The model bench (signoff command bench `model`), run once for each corner.
 
-1. bench/model_runs.inc on the transistors ($SIGNOFF_HEADER, $SIGNOFF_NETLIST: pr_input
-   extracted, the other blocks as schematics), in $SIGNOFF_DIR/xtor.
+1. bench/model_runs.inc on the transistors ($SIGNOFF_HEADER, $SIGNOFF_NETLIST: every leaf as
+   extracted), in $SIGNOFF_DIR/xtor.
 2. The model's parameters fitted to those runs (measure/model_fit.py), written as a model card.
 3. model/poise_rail.va compiled by OpenVAF, and the same runs on the model, in $SIGNOFF_DIR/model.
-4. Figures: ugf_err_pct, the worst |UGF_model / UGF_transistors - 1| in % at the five points of
-   ugf.txt, both from this run; the model's own gm_ratio, ugf_min_mhz, gain_db and slew_vus.
+4. The wake-up lag tauwake fitted by runs of the power-down part alone on the model
+   (bench/model_wake.inc, in $SIGNOFF_DIR/model/wake), and the card rewritten with it.
+5. Figures: ugf_err_pct, the worst |UGF_model / UGF_transistors - 1| in % at the five points of
+   ugf.txt; thd_err_db, |THD_model - THD_transistors| at 100 kHz; wake_err_pct and
+   pd_idd_err_pct, the worst relative errors of the wake-up time and of the power-down supply
+   current at the two input levels; all from this run. Then the transistors' THD, wake-up and
+   power-down current for the record, and the model's own gm_ratio, ugf_min_mhz, gain_db and
+   slew_vus.
 
     python3 measure/model_bench.py            (environment as signoff sets it)
 """
@@ -261,9 +267,10 @@ def main():
     tau, card_text, wake_m = fit_wake(model, card_path.read_text(), corner, vdd, vddd,
                                       model_fit.scalars(xtor / "dc.txt")["vho"], temp, float(np.mean(wake_x)))
     card_path.write_text(card_text)
-    with open(work / "fit.txt", "a") as f:
-        f.write(f"tauwake {tau:.6g}\nwake_xtor_lo {wake_x[0]:.6g}\nwake_xtor_hi {wake_x[1]:.6g}\n"
-                f"wake_model_lo {wake_m[0]:.6g}\nwake_model_hi {wake_m[1]:.6g}\n")
+    fit_lines = [ln for ln in (work / "fit.txt").read_text().splitlines() if not ln.startswith("tauwake ")]
+    fit_lines += [f"tauwake {tau:.6g}", f"wake_xtor_lo {wake_x[0]:.6g}", f"wake_xtor_hi {wake_x[1]:.6g}",
+                  f"wake_model_lo {wake_m[0]:.6g}", f"wake_model_hi {wake_m[1]:.6g}"]
+    (work / "fit.txt").write_text("\n".join(fit_lines) + "\n")
     thd_x, thd_m = (thd_file(folder / "thd.txt") for folder in (xtor, model))
     ipd_x, ipd_m = (pd_currents(folder) for folder in (xtor, model))
 

@@ -639,16 +639,74 @@ coupling to PD_L, whose rise opposes XPD's fall), so the XPD devices come first 
 its tracks run beside quiet nets. The wake-up with VDDD removed (pd_wake bench, run 9) still grows by
 about a microsecond (case 40 and the table below).
 
+### The whole buffer
+
+`layout/poise_rail.py` (`make top`) reads the five leaves' GDS, places them and joins their
+Metal3 spines by straight tracks, and writes build/gds/poise_rail.gds and the LEF abstract
+build/lef/poise_rail.lef. The block measures 656.45 um by 348.48 um (228,760 um2, of which the
+leaves take 151,000). The leaves stand 4 um apart (NW.b1, and NBL.c between the ties' buried
+layers), 6 um between pr_sum and pr_input, and 3 um from the boundary:
+
+| leaf | orientation | x (um) | y (um) |
+|---|---|---|---|
+| pr_bias | mirrored, spines on its right | 3.0 to 147.9 | 3.0 to 345.5 |
+| pr_steer | as drawn, top of the second column | 151.9 to 265.1 | 224.4 to 345.5 |
+| pr_out | mirrored, under pr_steer | 175.6 to 265.1 | 102.5 to 171.5 |
+| pr_sum | mirrored, spines facing pr_input | 269.1 to 340.6 | 3.0 to 323.2 |
+| pr_input | upside down | 346.6 to 653.5 | 52.2 to 243.9 |
+
+The floorplan puts the nets that the phase margin rides on next to each other: DN1 and DN2 run
+straight from pr_input to pr_sum (45.0 and 42.8 um), DP1 and DP2 take one 3.2 um Metal5 jog each
+(43.8 and 41.6 um), and GP and GN run side by side from pr_sum to pr_out (49.1 um each). The
+pairs differ by 2.2 um because of the spines' order. Every joining track is a Metal4 line at a
+height listed in the script; where a leaf's spine does not reach that height, a Metal5 line
+carries it on above the spine. The leaves use Metal4 only for the straps of their passives, so
+the tracks pass over them elsewhere.
+
+The supplies run on two TopMetal1 straps 3 um wide across the block, at pr_out's VDD and VSS.
+The output's 1 mA peak flows through them and through pr_out's stacks at no more than a quarter
+of the kit's DC rating (TopMetal1 15 mA/um, Metal5 2 mA/um, 0.4 mA a Via3 or Via4 cut, 1.4 mA a
+TopVia1 cut), so OUT runs on 2 um of Metal5, and pr_out's VDD, VSS and OUT land on 4 x 3
+Via3/Via4 and 2 x 2 TopVia1 arrays. The pins lie on the boundary: INP, INN and OUT on Metal5 at
+the bottom edge, VDDD, TM_NOFF, TM_POFF, PD and IBIAS on Metal5 at the top edge, VDD and VSS as
+the TopMetal1 straps' ends on both sides. The LEF abstract is a CLASS BLOCK macro with the ten
+pins (direction and use) and an obstruction on every metal it uses.
+
+![poise_rail layout](poise_rail_layout.png)
+
+`signoff/poise_rail_top.toml` (kind analog) has the top as its only cell. Its LVS netlist,
+netlist/poise_rail_lvs.spice, wires the five leaves as netlist/poise_rail.spice does with the
+current probes' two sides as one net and no wire loads (tests/test_top_lvs.py compares the two),
+and the leaves' own netlists come with it. The configuration checks DRC with the kit's deck, LVS
+by Magic and netgen (163 devices after parallel fingers are merged, ten ports), the LEF, and one
+row on the flat extraction (4,188 fF of wiring): the phase margin at ff_hot, the locked pm row's
+worst corner, over the hand-over (bench/pm_top.sp, pm.sp's loop break at eleven levels from
+VCS - 0.2 V to VCS + 0.2 V, dense between VCS and VCS + 0.1 V where a 21-level scratch sweep put
+the minimum). It reads 63.05 deg at VCS + 0.04 V (VCS 2.554 V); at tt, as a scratch run, 69.36 deg
+at VCS + 0.02 V. The sweep takes about 32 CPU-s at ff_hot. The planted fault
+top_track_wrong_net draws GN's track at GP's height, and LVS finds the two nets merged.
+
+The wire loads in netlist/poise_rail.spice stand for the top's wiring in the main configuration,
+which simulates the leaves' extractions. `make wire-caps` extracts the top flat, takes each port
+net's capacitance there (coupling counted to the net) less what the leaves' own extractions hold
+on the ports that form it, and writes the difference as a capacitor to VSS
+(scripts/wire_caps.py, tests/test_wire_caps.py). The estimates were 20 fF on GP, GN and the bias
+lines, 30 fF on OUT and 3 to 5 fF on the steering outputs; the extraction gives 6.9 to 10.7 fF on
+GP, GN and OUT, 13.8 to 21.2 fF on the bias lines, 28.7 to 41.2 fF on the steering outputs (their
+tracks are the longest), and new lines for DN1 to DP2 (5.3 to 6.3 fF), IBIAS and the six pins. pm
+at ff_hot on the main configuration read 63.31 deg before and 63.42 deg after (scratch runs of
+`signoff sim signoff/poise_rail.toml pm --corner ff_hot`).
+
 ### Simulating the drawn buffer
 
 Every bench of the main configuration simulates the five extractions (capacitance only). The
-wire-load estimates that stood inside the leaves for wiring within them are gone; those on nets
-between leaves (GP, GN, OUT, the eight bias lines, the steering outputs) stay in the top netlist,
-marked, until the top is drawn, because no leaf's extraction holds them. The benches used to read
+wire-load estimates that stood inside the leaves for wiring within them are gone; the nets
+between leaves carry the top's wiring as capacitors in the top netlist, taken from the top's
+extraction (The whole buffer, above), because no leaf's extraction holds it. The benches used to read
 tail and output currents from device names (`@n.xdut.xsum.xmf1...`), which an extraction
 renames, so the top netlist carries 0 V current probes at the input core's drains (the tails),
 at the output stage's supply and ground, and on GP between the summing and the output stage; the
-top's LVS netlist will leave them out.
+top's LVS netlist leaves them out.
 
 Magic lists every finger as an instance, and the operating point that every point of the cm, pm
 and model sweeps finds from scratch (about 1,000 iterations, nearly all PSP evaluation) sets the

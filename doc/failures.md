@@ -395,3 +395,20 @@ benches. All on the schematic.
    analysis not run". Cause: a `save` line limiting the op and ac vectors, with which ngspice 45
    saves nothing for .noise. Fix: no save line in bench/noise_runs.inc, with a comment saying why.
    Run: that command on the first draft of the bench.
+51. **Metal4 slivers at the top's lone via landings.** Symptom: the first DRC of the top gave 23
+   M4.d errors (Metal4 area under 0.144 um2). Cause: the kit's one-cut via stack leaves a 0.29 x
+   0.2 um Metal4 landing where it passes through Metal4 with no track attached, at the entries of
+   the Metal5 carries and at the supply stacks. Fix: a 0.5 x 0.3 um Metal4 landing on such stacks
+   in layout/poise_rail.py. Run: `signoff run signoff/poise_rail_top.toml --only drc`.
+52. **pm_top lost two of its points.** Symptom: measure/sweep.py found 2 of 11 points missing.
+   Cause: ngspice read `compose ... values -0.2 -0.1 -0.05` as one expression (-0.35), so the
+   negative offsets from VCS merged. Fix: each negative value in parentheses. Run: `signoff sim
+   signoff/poise_rail_top.toml pm_top --corner ff_hot`.
+53. **The output-level sweep of the model bench found a false operating point at ss_cold.**
+   Symptom: the model bench's new sweep of the loop gain near the rails read 0.08 /s instead of
+   9.6e7 /s at 0.5 V and 0.6 V, and the run was voided for a transient operating point. Cause: the
+   sweep held OUT at the input level with the open-loop servo, and gmin and source stepping both
+   failed there from a cold start. Fix: the sweep runs in unity gain, where OUT is at the input
+   level by itself and |out/(inp-inn)| is still the open-loop gain; every point converges at
+   ss_cold. Runs: `signoff sim signoff/poise_rail.toml model --corner tt,ss_cold` before and
+   after (scratch output folders).

@@ -254,12 +254,36 @@ extracted). The summing stage's bottom mirror sets the flicker noise, and the fo
 give more of the integrated noise than the input pairs (doc/design.md). The n-pair's range reads
 about 20% lower.
 
-## Layout
+## Layout and abstract
+
+The buffer is one hard macro, 656.45 um by 348.48 um (228,760 um2), drawn by
+`layout/poise_rail.py` (`make top`) from the five blocks' layouts, with its LEF abstract
+(build/lef/poise_rail.lef: CLASS BLOCK, the ten pins, an obstruction on every metal from Metal1
+to TopMetal1 over the blocks). The blocks are joined on Metal4 and Metal5; VDD and VSS run across
+the macro on TopMetal1 straps 3 um wide, sized with the output's 1 mA peak at a quarter of the
+kit's DC rating. The configuration signoff/poise_rail_top.toml checks DRC with the kit's deck,
+LVS of the whole macro against the five blocks' schematics, the LEF, and the phase margin over
+the hand-over on the macro's flat extraction at ff_hot (PASS; run named in the results table).
+
+| pin | layer | edge | position from the lower left corner (um) | direction, use |
+|---|---|---|---|---|
+| VDD | TopMetal1, 3 x 3 um | left and right | y 123.15 to 126.15 | inout, power |
+| VSS | TopMetal1, 3 x 3 um | left and right | y 107.80 to 110.80 | inout, ground |
+| OUT | Metal5, 2 um wide | bottom | x 254.48 to 256.48 | output, analog |
+| INP | Metal5, 0.6 um wide | bottom | x 351.46 to 352.06 | input, analog |
+| INN | Metal5, 0.6 um wide | bottom | x 353.66 to 354.26 | input, analog |
+| VDDD | Metal5, 0.6 um wide | top | x 154.28 to 154.88 | inout, power |
+| TM_NOFF | Metal5, 0.6 um wide | top | x 155.48 to 156.08 | input, signal |
+| TM_POFF | Metal5, 0.6 um wide | top | x 156.68 to 157.28 | input, signal |
+| PD | Metal5, 0.6 um wide | top | x 157.88 to 158.48 | input, signal |
+| IBIAS | Metal5, 0.6 um wide | top | x 159.08 to 159.68 | input, analog |
+
+![poise_rail layout](poise_rail_layout.png)
 
 Each block is drawn by its own klayout.db script with the kit's PCells (`make layout`), is clean
-in DRC and matched in LVS, and is simulated as extracted in every row above; its own
-configuration checks one row on the block alone (CI run of commit e1b2717, SIGNOFF PASS for each).
-The top that places them, with its LEF, is not drawn yet.
+in DRC and matched in LVS, and is simulated as extracted in every row above, with the wiring
+between blocks as capacitors taken from the macro's extraction; its own configuration checks one
+row on the block alone.
 
 | block | size (um) | area (um2) | own row, tt / ss_cold / ff_hot |
 |---|---|---|---|

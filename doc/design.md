@@ -956,11 +956,17 @@ through the bottom mirror, and their high-frequency responses differ. A smooth c
 output swing. TM_NOFF and TM_POFF are decoded as the circuit decodes them (either alone selects),
 and each tail follows its pin through first-order lags with separate on and off time constants.
 The model also carries each pair's own offset, the quiescent supply current and a resistive load
-on IBIAS. It uses no cross, timer, transition, idtmod or absdelay.
+on IBIAS. Three parts serve the THD and the power-down: a charge on INP that follows the input
+capacitance against the input level, a factor on the loop gain with a logistic edge toward each
+rail, where the output stage leaves its high-gain region, and a power-down state. PD (read low
+when VDDD is absent, as are the test pins) takes the state down through taupd and back through
+tauwake; the state scales the tails and the output stage's drive, so OUT is left to the load,
+the integrator follows OUT while the output stage is off, and the supply draws ipd instead of
+the quiescent current. It uses no cross, timer, transition, idtmod or absdelay.
 
 The command bench `model` fits every parameter at each corner from transistor runs of the whole
-amplifier (pr_input extracted, the other blocks as schematics), then runs the same deck on the
-model and prints the agreement. The runs and what each parameter comes from:
+amplifier (every block as extracted), then runs the same deck on the model and prints the
+agreement. The runs and what each parameter comes from:
 
 | run (bench/model_runs.inc) | parameters |
 |---|---|
@@ -971,10 +977,15 @@ model and prints the agreement. The runs and what each parameter comes from:
 | open loop, 50 mV overdrive each way | vol, voh |
 | unity gain at 0.5 V and VDD-0.5 V | vosp, vosn |
 | operating point | iq, vibias |
-| unity gain at 0.5 V, TM_NOFF and TM_POFF pulses, tail currents at pr_sum's fold nodes | taunon, taunoff, taupon, taupoff |
+| unity gain at 0.5 V, TM_NOFF and TM_POFF pulses, tail currents at the input core's drains | taunon, taunoff, taupon, taupoff |
+| unity gain, 100 kHz sine from 0.2 V to VDD-0.2 V through 1 kohm (the thd bench's run): the input current (v(source) - v(INP)) / 1 kohm against C(v) dv/dt | cin0, cin1 (floor and slope), cinb, vinb, winb (the hand-over bump), cinr, vinr, winr (the rise near the top) |
+| unity gain, \|A\| at 100 kHz at nine levels from 0.2 V to 1.0 V and from VDD-1.0 V to VDD-0.2 V, over the pairs' fitted gm | vfl, wfl, vfh, wfh |
+| unity gain at 0.3 V and VDD-0.3 V, PD high from 0.5 us to 10.5 us | ipd (supply current at 10.5 us less the reference); tauwake (bisection over runs of the model until its mean wake-up equals the transistors') |
 
 The model and the transistors are then compared on the open-loop UGF at 0.2 V, 0.5 V, the
-hand-over (VCS), VDD/2 and VDD-0.5 V, both from the same run. The points cover each pair alone,
+hand-over (VCS), VDD/2 and VDD-0.5 V (the locked row model_ugf), on the THD at 100 kHz (project
+row model_thd_err, at most 3 dB), on the wake-up time (model_wake_err, at most 20 %) and on the
+supply current in power-down (model_pd_idd_err, at most 10 %), each from the same run. The points cover each pair alone,
 the hand-over and mid-rail; the architecture's list (0.2 V, 1.0 V, VDD/2, VDD-1.0 V, VDD-0.2 V)
 misses the hand-over, where the model is hardest to match. None of the five points is used by a
 fit. The cards of the five corners are committed in `model/cards/` (written by
@@ -988,9 +999,64 @@ the sum of the pairs alone within 0.3%) and was removed; a pole
 pair and zero for each pair's path gave 2.6 to 7.1% (ss_cold, at VDD-0.5 V; 6.7% at the
 hand-over; CI run of commit 127cb83, model against the extracted core). The model's UGF is below the transistors' at every point but one, by 0 to 7%.
 
-The model leaves out the input capacitance and the output stage's nonlinearity. Its THD at
-100 kHz is 5 to 17 dB below the transistors' (doc/datasheet.md), so its THD figures are a lower
-bound and are recorded as such (doc/failures.md case 21).
+### Model fit for THD
+
+Before the fit the model's THD at 100 kHz read 5 to 17 dB under the transistors' (doc/failures.md
+case 21). Each mechanism was first sized on the transistors at tt and ss_cold by scratch copies of
+the thd bench on the drawn buffer (commit be485ba): Rinp shorted, 1 uF on VCS, the 20 kohm load
+removed, each a run; and by splitting one as-built run with the identity OUT = source - (source -
+INP) - (INP - OUT), whose parts are the drop across the source and the amplifier's error. The
+error is compared with what the normal-mode gm alone would give, (dOUT/dt) / k(VCM) with k = gm/Cm
+from a 10 mV cm sweep at 100 kHz, and with the output stage's part, the swing of (GP + GN) / 2
+referred through the loop. "Without it" is the THD of OUT with the mechanism's harmonic phasors
+taken out (first order; for the source drop it agrees with the Rinp-shorted run within 0.02 dB),
+"alone" the THD of its own harmonics:
+
+| mechanism | sized by | tt: without it / alone (dB) | ss_cold: without it / alone (dB) |
+|---|---|---|---|
+| none (as built) | thd bench | -67.20 | -65.15 |
+| input capacitance against the level, through the 1 kohm source | Rinp shorted (run) | -71.25 / -72.1 | -68.91 / -70.5 |
+| of which the rise near the top | R C(v) dv/dt with C held at its floor above 2.30 V (ss_cold 1.90 V) | -71.48 | -69.68 |
+| of which the bump at the hand-over | the same with C straight across the bump | -66.97 | -64.97 |
+| output stage, as the loop gain's fall near the rails | (GP + GN) / 2 referred through the loop | -69.93 / -74.4 | -65.89 / -78.0 |
+| of which the load current | 20 kohm removed (run) | -68.35 | -65.49 |
+| gm transition as a whole | error from the measured k against a constant k | -67.42 / -87.0 | -67.97 / -70.8 |
+| gm dip and peak | error from the measured k against the model's two logistic steps | -66.66 / -89.9 | -64.43 / -83.3 |
+| VCS kick (7.9 mV, 7.0 mV) | 1 uF on VCS (run) | -67.23 | -65.18 |
+| a spike at each crossing of VCS, not explained | measured error less the gm and output-stage parts | -68.59 / -78.2 | -65.79 / -79.6 |
+
+Two mechanisms carry the gap. The input capacitance's rise near the top of the range (the
+followers losing their bootstrap, section Input capacitance against the input level) gives most
+of the second and third harmonics of the drop; the bump at the hand-over alone is near -92 dB. The
+output stage enters through the loop: the transistors' |A| at 100 kHz in unity gain falls by 23 %
+at 0.2 V and by 31 % at VDD-0.2 V (tt) against its value at mid-rail, because the output device
+that carries the load current leaves its high-gain region, and the error grows there. The VCS
+kick that remains is worth 0.03 dB, and the gm's dip and peak move the model away from the
+transistors rather than toward them, so neither is modelled. At ss_cold a second source of the
+second harmonic adds in phase: the p-pair's plateau gm is 10 % above the n-pair's and the
+hand-over lies 0.11 V under the sine's centre; the model has it already, since gmn and gmp are
+fitted apart. The spike at each crossing of VCS (0.7 to 0.9 mV of error against 8 to 9 mV there,
+its sign following the slope) is neither the kick, nor a lag, shift or scaling of the k curve,
+and its cause is not found; it is worth 0.6 to 1.4 dB and stays out of the model.
+
+The model therefore carries the input charge, fitted from the input current of the THD run itself
+(at 100 kHz the capacitance is within 0.13 % of its 10 kHz value), and the loop gain's factor
+against the output level. The first cut carried the charge alone and read 3.9 dB from the
+transistors at tt (doc/failures.md case 54). Model bench at the five corners (`make model-fit`
+on commit 3178ec6, every block drawn and extracted, the wire loads from the top's extraction):
+
+| corner | THD, transistors | THD, model | thd_err_db | wake-up, transistors / model (us) | power-down current, transistors (uA) |
+|---|---|---|---|---|---|
+| tt | -67.23 | -68.00 | 0.77 | 0.853 / 0.840 | 0.319 |
+| ss_cold | -65.16 | -65.32 | 0.16 | 0.952 / 0.897 | 0.165 |
+| ff_hot | -66.22 | -67.20 | 0.98 | 0.766 / 0.809 | 0.518 |
+| sf_hot | -64.63 | -65.53 | 0.90 | 0.801 / 0.821 | 0.239 |
+| fs_hot | -64.25 | -64.99 | 0.74 | 0.848 / 0.862 | 0.269 |
+
+The wake-up times are those of the input at 0.3 V (the worst of the two levels on the
+transistors); the model's wake error is at most 5.9 % and its power-down current within 0.3 %.
+The wake-up here is PD falling after 10 us of power-down with VDDD present; the pd_wake bench's
+worst cases (VCS started at a rail, VDDD removed with PD) are longer and not modelled.
 
 ## Test-mode controller
 

@@ -412,3 +412,22 @@ benches. All on the schematic.
    level by itself and |out/(inp-inn)| is still the open-loop gain; every point converges at
    ss_cold. Runs: `signoff sim signoff/poise_rail.toml model --corner tt,ss_cold` before and
    after (scratch output folders).
+54. **The model with the input charge alone missed its THD row at tt.** Symptom: with the input
+   capacitance against the level added as a charge on INP, the model bench read thd_err_db 3.88
+   at tt (model -71.08 dB, transistors -67.20) and 0.64 at ss_cold. Cause: the amplifier's own
+   error (INP - OUT) had a third harmonic of -74.3 dB on the transistors against -93.8 on the
+   model; the difference lay near the ends of the sine, where the transistors' loop gain at
+   100 kHz falls by 23 % (0.2 V) and 31 % (VDD-0.2 V) at tt as the output stage leaves its
+   high-gain region, while the model's gain did not depend on the output level. Fix: the loop
+   gain's factor with a logistic edge at each rail, fitted from a unity-gain sweep of |A| near
+   the rails (doc/design.md, Model fit for THD): 0.77 dB at tt and 0.16 at ss_cold. Runs:
+   `signoff sim signoff/poise_rail.toml model --corner tt,ss_cold` (scratch output folders), the
+   model half rerun on the same transistor runs.
+55. **The model's wake-up did not follow its lag.** Symptom: fitting tauwake by bisection left
+   the model waking in 0.31 us against the transistors' 0.85 us at tt, whatever tauwake was.
+   Cause: with the tails off the model's integrator held the level it had before power-down, so
+   on waking the output stage only had to come back, and a small share of its drive was enough
+   to bring OUT within 1 mV. Fix: in power-down the integrator follows OUT, as the transistors'
+   Miller capacitors hold the output's level while the output stage is off, so waking means
+   slewing back from where the load left OUT. Run: the model half of the model bench at tt and
+   ss_cold (wake_err_pct 2.1 and 7.1 %).

@@ -31,7 +31,7 @@ Cpoff tm_poff 0 0.2p
 Vtri_p src_p 0 pwl(0 {0.5-vtri} {0.5/ftri} {0.5+vtri} {1/ftri} {0.5-vtri}) r=0
 Rin_p src_p in_p 1k
 Iref_p vdd ibias_p 10u
-Np vdd 0 vddd in_p out_p out_p ibias_p tm_noff tm_poff poise_rail_model
+Np vdd 0 vddd in_p out_p out_p ibias_p tm_noff tm_poff 0 poise_rail_model
 Rtop_p vdd out_p 40k
 Rbot_p out_p 0 40k
 Cload_p out_p 0 5p
@@ -40,7 +40,7 @@ Cload_p out_p 0 5p
 Vtri_n src_n 0 pwl(0 {vdd-0.5-vtri} {0.5/ftri} {vdd-0.5+vtri} {1/ftri} {vdd-0.5-vtri}) r=0
 Rin_n src_n in_n 1k
 Iref_n vdd ibias_n 10u
-Nn vdd 0 vddd in_n out_n out_n ibias_n tm_noff tm_poff poise_rail_model
+Nn vdd 0 vddd in_n out_n out_n ibias_n tm_noff tm_poff 0 poise_rail_model
 Rtop_n vdd out_n 40k
 Rbot_n out_n 0 40k
 Cload_n out_n 0 5p

@@ -244,9 +244,11 @@ of commit e1b2717, with every block drawn. Other runs are named.
    * - R19
      - The model's THD at 100 kHz reads 5 to 17 dB under the transistors'.
      - medium
-     - Planned: model fit for THD, project row model_thd_err (V8).
+     - The model carries the input charge against the level and the loop gain's fall near the
+       rails, each fitted at the corner from runs of the model bench; project row
+       model_thd_err (V8).
      - model bench at the five corners
-     - planned
+     - Closed. CI run of commit b0b4f49: thd_err_db 0.16 (ss_cold) to 0.98 dB (ff_hot).
    * - R20
      - The follow bench's falling step from VDD-0.2 V to VDD/2 overshoots by 85 mV (tt) and
        91 mV (ff_hot), not stated in the datasheet.
@@ -298,10 +300,12 @@ of commit e1b2717, with every block drawn. Other runs are named.
      - medium
      - The port-net estimates stand in the top netlist, marked, since the leaves were drawn; the
        top's LVS netlist with the five leaves, the estimates from the top's extraction and pm at
-       ff_hot on the flat extraction are planned with the top.
+       ff_hot on the flat extraction come with the top.
      - the top's configuration
-     - Part done: estimates in the top netlist (CI run of commit e1b2717: pm 63.3 deg at
-       ff_hot with every block drawn); the top is planned.
+     - Closed. The top is drawn (layout/poise_rail.py) with an LVS netlist holding the five
+       leaves; its configuration poise_rail_top passes DRC, LVS and LEF, and pm_top reads
+       63.05 deg at ff_hot on the flat extraction; the wire loads come from that extraction
+       (make wire-caps). CI run of commit b0b4f49.
    * - V7
      - The model fault reruns the whole model bench at five corners one after another (about
        750 s of the faults stage).
@@ -318,10 +322,12 @@ of commit e1b2717, with every block drawn. Other runs are named.
      - medium
      - Sized first: with VCS held ideal THD improves by 0.1 to 0.2 dB only; the 1 kohm source on
        the changing input capacitance is worth 3.6 to 4.6 dB. The kick is cut about five-fold
-       (VCS stack four units wide, 7.4 pF). The model's part is planned with the THD fit.
+       (VCS stack four units wide, 7.4 pF). The model's part was left to the THD fit.
      - thd at tt and ss_cold with VCS held (scratch), thd's vcs_kick_mv at the five corners
      - Scratch runs (doc/design.md, The hand-over level's kick); CI run: vcs_kick_mv 6.8 to 8.3 mV
-       (32 to 41 before), THD -65.2 dB worst. The model's part: planned.
+       (32 to 41 before), THD -65.2 dB worst. The model's part: the kick left is worth 0.03 dB
+       (scratch runs with VCS held, doc/design.md, Model fit for THD), so the model has no
+       state for it; its THD row is met without (R19). Closed.
    * - V9
      - Power-down circuit as first built: PD high, then VDDD removed, leaves a stable
        half-powered-down state (38 to 99 uA, OUT at mid-supply), and the DC operating point with

@@ -76,8 +76,10 @@ mode only after 64 cycles of normal (1.28 us at 50 MHz).
 Rated load, unity gain unless stated, input through 1 kohm. Min and max are over the five
 corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, passives wcs), ff_hot (3.6 V, 105 C, passives
 bcs), sf_hot and fs_hot (3.0 V, 105 C); the corner of each extreme is named. Run: the CI run of
-commit e1b2717 (`.ci/run` from a clean clone, 2026-12-26, `signoff run signoff/poise_rail.toml`,
-SIGNOFF PASS), every block drawn. Rows marked with a bench are that bench's figures; "model
+commit b0b4f49 (`.ci/run` from a clean clone, 2026-12-26, `signoff run signoff/poise_rail.toml`),
+every block drawn, the wiring between blocks from the top's extraction. That run met every row
+but the controller's bench, whose deck had not been given the model's new PD pin (doc/failures.md
+case 56); the final CI run, named in the README, prints the same figures. Rows marked with a bench are that bench's figures; "model
 bench" rows come from the transistor runs that the model bench makes at each corner (its
 fit.txt).
 
@@ -89,13 +91,13 @@ fit.txt).
 | hand-over level VCS | | 1.39 (ss_cold) | 1.95 | 2.55 (ff_hot) | V | extracted (all), model bench |
 | hand-over level's kick | VCS peak to peak on the 100 kHz sine of the thd bench | 6.7 (sf_hot) | 7.9 | 8.2 (ff_hot) | mV | extracted (all), thd |
 | open-loop DC gain | VCM = VDD/2 | 86.3 (ff_hot) | 100.2 | 105.3 (ss_cold) | dB | extracted (all), ol |
-| open-loop UGF, worst VCM | VCM 0 V to VDD | 11.15 (fs_hot) | 15.85 | 18.58 (ss_cold) | MHz | extracted (all), cm |
-| phase margin | VCM 0.2 V to VDD-0.2 V, worst | 63.3 (ff_hot) | 69.6 | 76.4 (sf_hot) | deg | extracted (all), pm |
+| open-loop UGF, worst VCM | VCM 0 V to VDD | 11.15 (fs_hot) | 15.85 | 18.56 (ss_cold) | MHz | extracted (all), cm |
+| phase margin | VCM 0.2 V to VDD-0.2 V, worst | 63.4 (ff_hot) | 69.8 | 76.5 (sf_hot) | deg | extracted (all), pm |
 | slew rate, p-pair range | 0.8 V steps between 0.2 V and 1.0 V, 20 to 80%, fall / rise | 7.6 (sf_hot, fall) | 8.7 / 9.7 | 10.6 (ff_hot, rise) | V/us | extracted (all), model bench |
-| slew rate, n-pair range | 0.8 V steps between VDD-1.0 V and VDD-0.2 V, fall / rise | 8.4 (ss_cold, fall) | 9.3 / 11.7 | 13.7 (ff_hot, rise) | V/us | extracted (all), model bench |
+| slew rate, n-pair range | 0.8 V steps between VDD-1.0 V and VDD-0.2 V, fall / rise | 8.4 (ss_cold, fall) | 9.4 / 11.7 | 13.8 (ff_hot, rise) | V/us | extracted (all), model bench |
 | output to rail | open loop, 50 mV overdrive, rated load, low / high side | | 12 / 13 | 16 (fs_hot, high side) | mV | extracted (all), model bench |
-| THD | 100 kHz, 0.2 V to VDD-0.2 V | | -67.2 | -64.2 (fs_hot) | dB | extracted (all), thd |
-| THD under mismatch | as above, worst of 20 samples at each corner | | -65.2 | -62.5 (fs_hot) | dB | extracted (all), thd |
+| THD | 100 kHz, 0.2 V to VDD-0.2 V | | -67.2 | -64.25 (fs_hot) | dB | extracted (all), thd |
+| THD under mismatch | as above, worst of 20 samples at each corner | | -65.2 | -62.6 (fs_hot) | dB | extracted (all), thd |
 | input offset, 3 sigma | VCM = VDD/2, 50 samples, tt only | | 5.4 | | mV | extracted (all), offset |
 | input noise density | 1 kHz / 100 kHz, VCM = VDD/2, 0 ohm source, tt only | | 181.6 / 29.7 | | nV/rtHz | extracted (all), noise |
 | input noise | 10 Hz to 10 MHz, VCM = VDD/2, 0 ohm source, tt only | | 81.5 | | uV rms | extracted (all), noise |
@@ -112,11 +114,13 @@ fit.txt).
 | UGF, n-pair alone over normal | VCM = VDD-0.5 V | 1.0020 (sf_hot) | 1.0030 | 1.0038 (ss_cold) | | extracted (all), testmode |
 | switched-off tail current | in % of its on current | | 0.00007 | 0.0007 (ff_hot) | % | extracted (all), testmode |
 | n tail 1 us after TM_NOFF rises | in % of its on current | | 0.048 | 0.067 (sf_hot) | % | extracted (all), testmode |
-| tail turn-off | pin edge to 10% of the tail current, VCM = 0.5 V, n / p | 70 (ff_hot) | 82 / 78 | 136 (sf_hot, n) | ns | extracted (all), model bench |
-| tail restart | pin edge to 90% of the tail current, VCM = 0.5 V, n / p | 78 (ff_hot, n) | 86 / 192 | 208 (ss_cold, p) | ns | extracted (all), model bench |
+| tail turn-off | pin edge to 10% of the tail current, VCM = 0.5 V, n / p | 70 (ff_hot, p) | 84 / 80 | 142 (sf_hot, n) | ns | extracted (all), model bench |
+| tail restart | pin edge to 90% of the tail current, VCM = 0.5 V, n / p | 82 (ff_hot, n) | 92 / 192 | 208 (ss_cold, p) | ns | extracted (all), model bench |
 
 The noise rows come from `make noise` on commit d194e61 (bench/records.toml, outside CI), not
-from the CI run.
+from the CI run; the same command on commit b0b4f49, with the wiring between blocks from the
+top's extraction, prints the same figures to the digits shown. The kit's poly resistors make
+their thermal noise in .noise (4kTR within 0.001%, doc/design.md, Noise), so their share is in.
 
 The tail currents are read at the input core's drains (the top netlist's current probes) since
 the blocks are drawn; the turn-off and restart times read 36 to 74 ns and 52 to 194 ns in the
@@ -129,7 +133,7 @@ With PD high every bias line is clamped to its off rail (VBN_T, VCN and VAB_N to
 VBP_F, VCP and VAB_P to VDD), GP to VDD and GN to VSS, so no branch conducts and OUT is left to
 the load. The reference input stays connected to its diode. PD works with VDDD present, with or
 without the reference; with VDDD absent the buffer is in normal mode. Figures from the pd and
-pd_wake benches (CI run of commit e1b2717, drawn), rated load, input through 1 kohm:
+pd_wake benches (CI run of commit b0b4f49, drawn), rated load, input through 1 kohm:
 
 | parameter | conditions | min | typ (tt) | max | unit |
 |---|---|---|---|---|---|
@@ -162,11 +166,11 @@ An offset that the p path has and the n path has not makes the output step as th
 VCS. A rectangular error of height D on the full-scale sine carries harmonics of up to about
 0.29 D, so -60 dB of THD allows a step of 3.6 mV. With every block drawn the step's 3 sigma over
 the rows' 20 fixed-seed samples is 3.05 mV at tt and 3.26 mV at ff_hot (CI run of commit
-e1b2717). Over 100 samples (`make mismatch-step`, the same design and netlists) abs(mean) + 3
+b0b4f49). Over 100 samples (`make mismatch-step`, the same design and netlists) abs(mean) + 3
 sigma is 2.94 mV at tt and 3.20 mV at ff_hot, with a sigma of 0.91 and 0.96 mV, against the
 project's aim of 3.0 mV (signoff/pending). THD, which the step's bound stands for, is met in every
 one of 20 samples at every corner: the worst sample reads -65.2 dB at tt, -64.3 dB at ff_hot,
--63.1 dB at ss_cold and sf_hot and -62.5 dB at fs_hot. The largest share of the step is the
+-63.1 dB at ss_cold and sf_hot and -62.6 dB at fs_hot. The largest share of the step is the
 summing stage's bottom mirror (0.44 mV at tt and 0.52 mV at ff_hot of about 1.0 mV sigma, with
 the blocks as schematics); source degeneration there cut the step by about 10% but cost 1.6 to
 2.3 dB of THD, so it is not used (doc/design.md).
@@ -177,11 +181,11 @@ A falling step that lands in the p range just under VCS makes the p-pair's drain
 its tail node while the output slews, and the output runs past its level until DP2 is back. A
 diode-connected clamp on each p drain limits this. Largest excursion past the new level on the
 follow bench's staircase (10 ns input edges through 1 kohm, rated load; CI run of commit
-e1b2717, drawn):
+b0b4f49, drawn):
 
 | | tt | ss_cold | ff_hot | sf_hot | fs_hot |
 |---|---|---|---|---|---|
-| overshoot (mV) | 17.9 | 11.0 | 30.3 | 0.04 | 2.3 |
+| overshoot (mV) | 17.9 | 11.5 | 30.3 | 0.04 | 2.3 |
 | worst step | full-scale rise | 1.5 V to 0.45 V | full-scale rise | the last step | full-scale rise |
 | settling to 1 mV (us) | 0.334 | 0.323 | 0.344 | 0.371 | 0.370 |
 
@@ -195,8 +199,8 @@ With TM_NOFF high the n tail and the n side's 14 uA fold share switch off togeth
 branch keeps 21 uA and the p-pair alone has the UGF of normal mode within 0.4% at every corner.
 With TM_POFF high the n-pair alone matches normal mode within 0.4%. A switched-off tail carries
 under 0.001% of its current, and the UGF in the switched-off pair's own range is 0 (no crossing).
-A tail turns off within 70 to 136 ns of its pin edge and restarts to 90% within 78 to 102 ns (n)
-and 174 to 208 ns (p) (CI run of commit e1b2717, drawn). The controller's 64-cycle pass through
+A tail turns off within 70 to 142 ns of its pin edge and restarts to 90% within 82 to 108 ns (n)
+and 174 to 208 ns (p) (CI run of commit b0b4f49, drawn). The controller's 64-cycle pass through
 normal (1.28 us at 50 MHz) covers the slowest restart more than six times over.
 
 | controller figure | result | run |
@@ -215,27 +219,29 @@ The controller is placed and routed by the kit's stock OpenROAD flow on a 150 um
 ![gm against common mode](gm_vcm.png)
 
 Total input gm against the input common mode at the five corners (cm bench, CI run of commit
-e1b2717, drawn).
+b0b4f49, drawn).
 The small dip and peak at VCS is the hand-over; the level of each corner follows the pairs' gm.
 
 ![UGF and phase margin against common mode](ugf_pm_vcm.png)
 
 Open-loop UGF (cm bench) and unity-gain phase margin (pm bench) against the input common mode
-(CI run of commit e1b2717, drawn). The margin is lowest at ff_hot just above VCS, where the n range adds the
+(CI run of commit b0b4f49, drawn). The margin is lowest at ff_hot just above VCS, where the n range adds the
 bottom mirror's lag.
 
 ![THD against frequency](thd_freq.png)
 
 THD against frequency, 0.2 V to VDD-0.2 V: lines from the model on each corner's card fitted in
-the CI run of commit 7feb26b (`make plots`, scripts/model_thd.py), circles from the thd bench of
-the same run (transistors with the input core extracted and the other blocks as schematics,
-100 kHz; the drawn buffer reads -67.2 to -64.2 dB, table above). Above 300 kHz the output slews (a full-scale sine at 1 MHz needs 9 V/us).
-The model reads 5 to 17 dB below the transistors at 100 kHz because it leaves out the
-input capacitance seen through the 1 kohm source and the output stage's nonlinearity (with the
-source resistor shorted the transistors read -72.3 dB at tt), so the model's THD is a lower bound
-(doc/failures.md case 21). The THD lines and every model record below are on the cards of the
-CI run of commit 7feb26b (scripts/model_thd.py on that run's model-bench cards, as `make plots`,
-`make model-thd` and `make model-spectrum` run it; the cards are committed in model/cards/).
+the CI run of commit b0b4f49 (`make plots`, scripts/model_thd.py), circles from the thd bench of
+the same run (transistors, every block drawn and extracted, 100 kHz). At 100 kHz the model reads
+0.2 to 1.0 dB below the transistors (project row model_thd_err, at most 3 dB), since it carries
+the input capacitance against the level seen through the 1 kohm source and the loop gain's fall
+near the rails (doc/design.md, Model fit for THD). The model is fitted and compared with the
+transistors at 100 kHz only; the spike in the error at each crossing of VCS (0.6 to 1.4 dB at
+100 kHz) is not modelled, and at other frequencies the lines are not checked against
+transistor runs. Above 300 kHz the output slews (a full-scale sine at 1 MHz needs
+9 V/us). The THD lines and every model record below are on the cards of that CI run
+(scripts/model_thd.py on its model-bench cards, as `make plots`, `make model-thd` and
+`make model-spectrum` run it; the cards are committed in model/cards/).
 
 ![input capacitance against the input level](cin_level.png)
 
@@ -301,66 +307,93 @@ doc/pr_bias_layout.png and doc/pr_steer_layout.png (doc/design.md, Layout of the
 
 ## Behavioural model
 
-`model/poise_rail.va` (OpenVAF) has the buffer's pins. Each corner's parameters are in
+`model/poise_rail.va` (OpenVAF) has the buffer's ten pins. Each corner's parameters are in
 `model/cards/poise_rail_CORNER.lib`, written by the model bench from transistor runs at that
 corner (doc/design.md gives the runs and equations). The model's defaults are the tt card. Load
 it in ngspice with `osdi poise_rail.osdi` after `openvaf model/poise_rail.va`, then `.include` a
-card and instantiate `N1 VDD VSS VDDD INP INN OUT IBIAS TM_NOFF TM_POFF poise_rail_tt`. The model
-has no PD pin yet (signoff/pending), so it stands for the buffer in normal and test modes only.
+card and instantiate `N1 VDD VSS VDDD INP INN OUT IBIAS TM_NOFF TM_POFF PD poise_rail_tt`. It
+stands for the buffer in normal mode, in either test mode and in power-down (supply current, OUT
+left to the load, wake-up lag), and carries the input capacitance against the input level and
+the loop gain's fall near the rails, which set its THD. Cards and every figure below: the CI run
+of commit b0b4f49 (model bench, every block drawn and extracted).
 
-Open-loop UGF, transistors / model, MHz, at the five comparison points (model bench, CI run of
-commit e1b2717, every block drawn; the committed cards in model/cards/ are still those of the CI
-run of commit 7feb26b, on which the model records below were made):
+Open-loop UGF, transistors / model, MHz, at the five comparison points:
 
 | corner | 0.2 V | 0.5 V | VCS | VDD/2 | VDD-0.5 V |
 |---|---|---|---|---|---|
-| tt (VCS 1.95 V) | 16.52 / 16.09 (-2.6%) | 16.52 / 16.09 (-2.6%) | 18.33 / 17.21 (-6.1%) | 16.38 / 16.01 (-2.3%) | 16.64 / 15.98 (-4.0%) |
-| ss_cold (VCS 1.39 V) | 22.13 / 21.62 (-2.3%) | 22.12 / 21.62 (-2.2%) | 24.48 / 22.53 (-8.0%) | 19.61 / 19.63 (+0.1%) | 19.59 / 18.08 (-7.7%) |
-| ff_hot (VCS 2.55 V) | 13.59 / 13.57 (-0.2%) | 13.59 / 13.57 (-0.2%) | 15.08 / 14.63 (-3.0%) | 13.56 / 13.57 (+0.0%) | 14.53 / 14.43 (-0.7%) |
-| sf_hot (VCS 1.91 V) | 11.86 / 11.72 (-1.2%) | 11.87 / 11.72 (-1.2%) | 13.00 / 12.47 (-4.1%) | 11.80 / 11.69 (-0.9%) | 12.37 / 12.12 (-2.0%) |
-| fs_hot (VCS 1.81 V) | 11.69 / 11.54 (-1.2%) | 11.69 / 11.54 (-1.2%) | 13.07 / 12.50 (-4.4%) | 11.57 / 11.41 (-1.4%) | 12.77 / 12.41 (-2.8%) |
+| tt (VCS 1.94 V) | 16.52 / 16.11 (-2.5%) | 16.52 / 16.11 (-2.5%) | 18.32 / 17.22 (-6.0%) | 16.38 / 16.02 (-2.2%) | 16.64 / 15.98 (-4.0%) |
+| ss_cold (VCS 1.39 V) | 22.12 / 21.63 (-2.2%) | 22.10 / 21.63 (-2.1%) | 24.43 / 22.51 (-7.8%) | 19.58 / 19.62 (+0.2%) | 19.56 / 18.08 (-7.6%) |
+| ff_hot (VCS 2.55 V) | 13.60 / 13.58 (-0.2%) | 13.61 / 13.58 (-0.2%) | 15.09 / 14.64 (-3.0%) | 13.58 / 13.58 (+0.0%) | 14.53 / 14.43 (-0.7%) |
+| sf_hot (VCS 1.91 V) | 11.87 / 11.73 (-1.2%) | 11.87 / 11.73 (-1.2%) | 13.00 / 12.47 (-4.1%) | 11.81 / 11.70 (-0.9%) | 12.38 / 12.13 (-2.0%) |
+| fs_hot (VCS 1.81 V) | 11.69 / 11.55 (-1.2%) | 11.69 / 11.55 (-1.2%) | 13.07 / 12.50 (-4.3%) | 11.58 / 11.42 (-1.3%) | 12.77 / 12.42 (-2.7%) |
 
-The model's own figures in the same run:
+The model against the transistors in the same bench (project rows model_thd_err, model_wake_err
+and model_pd_idd_err):
 
 | figure | tt | ss_cold | ff_hot | sf_hot | fs_hot |
 |---|---|---|---|---|---|
-| gm max over min, 0 V to VDD | 1.082 | 1.120 | 1.138 | 1.093 | 1.137 |
-| lowest UGF, 0 V to VDD (MHz) | 15.72 | 18.10 | 13.17 | 11.39 | 11.15 |
+| THD at 100 kHz, transistors / model (dB) | -67.23 / -68.00 | -65.16 / -65.32 | -66.22 / -67.20 | -64.63 / -65.53 | -64.25 / -64.99 |
+| thd_err_db | 0.77 | 0.16 | 0.98 | 0.90 | 0.74 |
+| wake-up, input at 0.3 V, transistors / model (us) | 0.853 / 0.840 | 0.952 / 0.897 | 0.766 / 0.809 | 0.801 / 0.821 | 0.848 / 0.862 |
+| wake-up, input at VDD-0.3 V, transistors / model (us) | 0.807 / 0.826 | 0.867 / 0.918 | 0.757 / 0.724 | 0.775 / 0.758 | 0.802 / 0.801 |
+| wake_err_pct | 2.3 | 5.9 | 5.6 | 2.5 | 1.7 |
+| power-down supply current, transistors (uA) | 0.319 | 0.165 | 0.518 | 0.239 | 0.269 |
+| pd_idd_err_pct | 0.11 | 0.30 | 0.01 | 0.11 | 0.11 |
+
+A few of the fitted parameters:
+
+| figure | tt | ss_cold | ff_hot | sf_hot | fs_hot |
+|---|---|---|---|---|---|
+| input capacitance floor, cin0 (fF) | 679 | 665 | 664 | 692 | 705 |
+| rise near the top, cinr (fF), half-way at vinr (V) | 1563 at 2.57 | 1497 at 2.15 | 1560 at 3.02 | 1599 at 2.39 | 1617 at 2.34 |
+| loop gain's half-way levels, vfl / vfh (V) | 0.086 / 3.16 | 0.037 / 2.87 | 0.131 / 3.44 | 0.122 / 2.86 | 0.117 / 2.85 |
+| wake-up lag, tauwake (ns) | 294 | 344 | 240 | 254 | 271 |
+
+The model's own figures:
+
+| figure | tt | ss_cold | ff_hot | sf_hot | fs_hot |
+|---|---|---|---|---|---|
+| gm max over min, 0 V to VDD | 1.081 | 1.120 | 1.138 | 1.093 | 1.137 |
+| lowest UGF, 0 V to VDD (MHz) | 15.73 | 18.10 | 13.18 | 11.40 | 11.15 |
 | DC gain (dB) | 100.2 | 105.2 | 86.3 | 88.6 | 92.2 |
-| slowest slew rate (V/us) | 9.1 | 8.3 | 9.9 | 7.8 | 7.9 |
+| slowest slew rate (V/us) | 9.1 | 8.3 | 9.9 | 7.8 | 7.8 |
 
 The model's gm is a sum of two logistic steps, so it has no dip and peak at the hand-over and its
-gm ratio reads 0.02 to 0.03 below the transistors'. Its slew rate is the mean of the rising and
-falling rates, so it lies between them. Records made with the model (`make model-thd`,
-`make model-spectrum`, on the committed cards of the CI run of commit 7feb26b):
+gm ratio reads 0.02 to 0.03 below the transistors'; the dip and peak are worth under 1 dB of THD
+(doc/design.md, Model fit for THD). Its slew rate is the mean of the rising and falling rates, so
+it lies between them. Its wake-up is fitted to the case of PD falling after 10 us with VDDD
+present; a wake-up with VCS at a rail or with VDDD removed is longer on the transistors (Power-down,
+above). Records made with the model (`make model-thd`, `make model-spectrum`, on the committed
+cards):
 
 THD at 100 kHz against the sine's distance from each rail (dB):
 
 | distance (V) | tt | ss_cold | ff_hot | sf_hot | fs_hot |
 |---|---|---|---|---|---|
-| 0.05 | -50.5 | -49.6 | -50.9 | -47.5 | -47.2 |
-| 0.1 | -67.5 | -65.2 | -66.9 | -63.3 | -62.4 |
-| 0.2 | -84.7 | -70.5 | -74.6 | -76.3 | -70.4 |
-| 0.4 | -83.4 | -70.5 | -74.4 | -75.4 | -70.0 |
-| 0.8 | -79.7 | -70.5 | -75.0 | -73.7 | -69.2 |
-| 1.2 | -77.2 | -70.7 | -88.3 | -82.6 | -78.1 |
+| 0.05 | -45.6 | -45.1 | -45.2 | -42.7 | -42.5 |
+| 0.1 | -58.6 | -58.6 | -57.0 | -54.6 | -54.2 |
+| 0.2 | -68.0 | -65.3 | -67.2 | -65.5 | -65.0 |
+| 0.4 | -72.9 | -66.6 | -74.2 | -73.4 | -69.9 |
+| 0.8 | -80.5 | -70.7 | -75.2 | -73.8 | -69.2 |
+| 1.2 | -78.0 | -72.9 | -88.4 | -81.3 | -77.7 |
 
 Harmonics of a 64-period record at 100 kHz, 0.2 V to VDD-0.2 V (dB below the fundamental):
 
 | k | tt | ss_cold | ff_hot | sf_hot | fs_hot |
 |---|---|---|---|---|---|
-| 2 | -99.1 | -71.5 | -78.2 | -80.9 | -72.8 |
-| 3 | -93.6 | -108.7 | -80.8 | -87.8 | -82.0 |
-| 4 | -93.5 | -79.6 | -98.2 | -87.2 | -81.0 |
-| 5 | -100.5 | -101.2 | -84.9 | -85.0 | -81.3 |
-| 6 | -90.8 | -83.6 | -85.4 | -102.1 | -88.6 |
-| 7 | -99.9 | -101.2 | -102.2 | -84.6 | -80.9 |
-| 8 | -92.1 | -86.3 | -85.8 | -90.0 | -105.2 |
-| 9 | -92.2 | -101.5 | -87.1 | -88.4 | -82.0 |
-| 10 | -97.8 | -88.2 | -101.0 | -85.5 | -88.4 |
+| 2 | -75.8 | -66.5 | -87.8 | -96.3 | -79.9 |
+| 3 | -70.5 | -72.4 | -72.8 | -68.8 | -69.4 |
+| 4 | -78.7 | -87.1 | -81.1 | -79.3 | -75.7 |
+| 5 | -77.3 | -94.3 | -70.1 | -69.4 | -68.8 |
+| 6 | -87.2 | -112.6 | -81.6 | -98.0 | -86.8 |
+| 7 | -91.4 | -91.0 | -76.9 | -83.3 | -90.3 |
+| 8 | -107.3 | -104.2 | -84.7 | -85.0 | -93.7 |
+| 9 | -81.7 | -83.4 | -98.9 | -80.5 | -76.2 |
+| 10 | -89.2 | -86.0 | -111.9 | -82.3 | -82.2 |
 
-THD rises to -62 to -67 dB when the sine's peaks come within 0.1 V of a rail and to -47 to
--51 dB at 0.05 V, where the output clips. These model figures share the lower-bound caveat above.
+THD rises to -54 to -59 dB when the sine's peaks come within 0.1 V of a rail and to -42 to
+-46 dB at 0.05 V, where the loop gain has fallen and the output approaches its clamp. These
+records are the model's alone; the transistors are compared only at 0.2 V from each rail.
 
 ## Views and files
 

@@ -821,14 +821,16 @@ That is the cliff of doc/failures.md case 17, which the present compensation rem
 
 ## CI time
 
-`make test` (`.ci/run` from a clean clone with an empty HOME, commit e1b2717) took 1395 s on 8
-cores with every block drawn: pytest and the layouts about 40 s, the main configuration's spec
-stage 1019 s and its faults stage 347 s, with the five blocks' own configurations beside the spec
-stage (pr_input 394 s for its core bench at three corners, the other four 30 to 60 s each).
-`make run` took 56 s before it. The clean-clone run of commit 7287963 (the review's mends,
-every printed figure the same) took 1340 s (spec 986 s, faults 328 s). The previous landing,
-with only pr_input drawn, took 1777 s, and
-the first CI run of this one, before the last two steps below, 2058 s with 700 s of faults.
+The first clean-clone `.ci/run` of this landing (commit b0b4f49, empty HOME, 8 cores) took
+1522 s in all, `make run` 53 s; it failed only the controller's bench (doc/failures.md case 56).
+The main configuration's spec stage took
+1101 s and its faults stage 338 s, with the five blocks' own configurations and the macro's
+beside the spec stage (pr_input 404 s for its core bench at three corners, the macro 73 s for
+its DRC, LVS, LEF and pm_top, the other four 30 to 60 s each). The model bench grew from 935 to
+1382 CPU-s over the five corners with its THD, output-level and power-down runs and the fit of
+the wake-up lag; it runs beside cm and pm, which still set the spec stage. The landing before,
+with the wiring between blocks as estimates, took 1395 s (commit e1b2717) and 1340 s (commit
+7287963).
 
 - The drawn leaves' run time (doc/failures.md case 45, the section Simulating the drawn buffer):
   joined fingers in pr_out, pr_bias and pr_steer, no dummies on one net in any leaf, and 20
@@ -871,35 +873,38 @@ fault kept:
   points; the printed figures are the same to every digit at tt and ss_cold (244 to 111 CPU-s
   at tt).
 
-CPU of each bench in the CI run of commit e1b2717, from `python3 scripts/run_times.py` on the
+CPU of each bench in the CI run of commit b0b4f49, from `python3 scripts/run_times.py` on the
 run's folders (the sum of each bench's run times; each run is one ngspice thread, except that a
 model_gm run holds two, and runs share the 8 cores, so a run's wall time is its CPU time only
 roughly):
 
 | stage | bench | runs | sum of run times (s) | longest run (s) |
 |---|---|---|---|---|
-| spec | cm | 5 | 1522 | 351 |
-| spec | pm | 5 | 1409 | 414 |
-| spec | model | 5 | 935 | 229 |
-| spec | thd | 105 | 902 | 13 |
-| spec | startup | 5 | 606 | 125 |
-| spec | model_gm (two processes a run) | 5 | 479 | 117 |
-| spec | pd_wake | 5 | 474 | 111 |
-| spec | pd | 5 | 307 | 69 |
-| spec | testmode | 5 | 265 | 64 |
-| spec | offstep | 40 | 200 | 6 |
-| spec | follow | 5 | 189 | 41 |
-| spec | offset | 50 | 169 | 4 |
-| spec | cmrr | 1 | 144 | 144 |
-| spec | vcsinit | 5 | 86 | 22 |
-| spec | ol, tmctl_flow, iq, power, tmctl_sim, tmctl_reset | 14 | 155 | 47 |
-| spec, all | | 260 | 7843 | |
-| faults | edge_fraction (model_gm) | 5 | 610 | 151 |
-| faults | pd_clamp_polarity (pd) | 5 | 536 | 120 |
-| faults | tail_switch_polarity, tail_switch_polarity_off (testmode) | 10 | 798 | 100 |
-| faults | replica_width (power), mbb_wait_dropped (tmctl_sim) | 2 | 9 | 7 |
-| pr_input | core | 3 | 1058 | |
-| pr_sum, pr_steer, pr_bias, pr_out | ol, steer, bias, swing | 12 | 245 | |
+| spec | cm | 5 | 1636 | 354 |
+| spec | pm | 5 | 1399 | 427 |
+| spec | model | 5 | 1382 | 339 |
+| spec | thd | 105 | 925 | 15 |
+| spec | startup | 5 | 625 | 137 |
+| spec | model_gm (two processes a run) | 5 | 491 | 119 |
+| spec | pd_wake | 5 | 472 | 110 |
+| spec | pd | 5 | 307 | 67 |
+| spec | testmode | 5 | 280 | 73 |
+| spec | offstep | 40 | 211 | 7 |
+| spec | follow | 5 | 186 | 40 |
+| spec | offset | 50 | 171 | 4 |
+| spec | cmrr | 1 | 145 | 145 |
+| spec | vcsinit | 5 | 87 | 21 |
+| spec | ol, tmctl_flow, iq, power, tmctl_sim, tmctl_reset | 14 | 168 | 50 |
+| spec, all | | 260 | 8485 | |
+| faults | edge_fraction (model_gm) | 5 | 592 | 143 |
+| faults | pd_clamp_polarity (pd) | 5 | 507 | 119 |
+| faults | tail_switch_polarity, tail_switch_polarity_off (testmode) | 10 | 829 | 111 |
+| faults | replica_width (power), mbb_wait_dropped (tmctl_sim) | 2 | 7 | 7 |
+| pr_input | core | 3 | 1065 | 399 |
+| pr_sum, pr_steer, pr_bias, pr_out | ol, steer, bias, swing | 12 | 264 | 38 |
+| poise_rail_top | pm_top (ff_hot) | 1 | 60 | 60 |
+
+tmctl_sim failed to load in that run (0 s); it takes about 3 s.
 
 ## Margins and known weaknesses
 
@@ -1043,7 +1048,8 @@ The model therefore carries the input charge, fitted from the input current of t
 (at 100 kHz the capacitance is within 0.13 % of its 10 kHz value), and the loop gain's factor
 against the output level. The first cut carried the charge alone and read 3.9 dB from the
 transistors at tt (doc/failures.md case 54). Model bench at the five corners (`make model-fit`
-on commit 3178ec6, every block drawn and extracted, the wire loads from the top's extraction):
+on commit 3178ec6, every block drawn and extracted, the wire loads from the top's extraction;
+the CI run of commit b0b4f49 prints the same figures):
 
 | corner | THD, transistors | THD, model | thd_err_db | wake-up, transistors / model (us) | power-down current, transistors (uA) |
 |---|---|---|---|---|---|

@@ -431,3 +431,9 @@ benches. All on the schematic.
    Miller capacitors hold the output's level while the output stage is off, so waking means
    slewing back from where the load left OUT. Run: the model half of the model bench at tt and
    ss_cold (wake_err_pct 2.1 and 7.1 %).
+56. **The controller's co-simulation lost its model.** Symptom: the first CI run of the model
+   with PD (commit b0b4f49) failed tmctl_bench: ngspice wrote no record, and the planted fault
+   mbb_wait_dropped could therefore catch nothing. Cause: bench/tmctl_sim.sp instantiates the
+   model twice with the nine pins it had before PD, so the deck did not load. Fix: PD tied to
+   ground on both instances. Run: `signoff sim signoff/poise_rail.toml tmctl_sim --corner tt`
+   (failures 0), then the clean-clone CI run.

@@ -11,8 +11,10 @@ own). V14 is the main job's failure on a fresh clone. High severity means a spec
 passes a broken circuit. Medium means a check reads wrong or a case is not shown. "CI run" in
 the rows up to V3 is ``make test`` of the landing that closed them (commit 127cb83), in R17 to V8
 ``make test`` of the landing of commit 7feb26b, and in V4 (closed) and V9 to V14 the clean-clone
-``.ci/run`` of commit 1f74fbb; all with pr_input extracted. V5 and V6 name the clean-clone run
-of commit e1b2717, with every block drawn. Other runs are named.
+``.ci/run`` of commit 1f74fbb; all with pr_input extracted. V5 names the clean-clone run of
+commit e1b2717, with every block drawn, and the closures of R19, V6 and V8 the clean-clone run of
+commit b0b4f49, with the macro drawn and the model fitted for THD (the run of commit 26eda56
+printed the same figures with every configuration SIGNOFF PASS). Other runs are named.
 
 .. list-table::
    :header-rows: 1

@@ -40,13 +40,14 @@ extracted by Magic (capacitance only; pr_out, pr_bias and pr_steer with each dev
 joined, pr_input and pr_sum finger by finger), the wiring between blocks as capacitors taken from
 the macro's extraction; "macro extracted" is the whole macro's flat extraction. "Model" is the Verilog-A model on the
 card fitted at that corner; "logic" is the controller's RTL, "routed" its layout from the stock
-flow. Verdict: SIGNOFF PASS for poise_rail (spec 35 of 35 rows met, 6 of 6 planted faults
-caught) and for each of pr_input, pr_sum, pr_out, pr_bias and pr_steer (DRC, LVS, extraction and
-the block's own row; pr_input's layout fault caught). `make run` took 56 s and `make test` 1395 s
-on 8 cores (spec 1019 s and faults 347 s for the main configuration, the blocks' configurations
-beside them). The review's mends after it (commit 7287963: netlist comments, one shared
-open-loop gain include, one spine helper, records) ran again from a clean clone with every
-printed figure the same, every configuration SIGNOFF PASS, `make run` 49 s and `make test` 1340 s.
+flow. That run met every row but the controller's bench (tmctl_bench), whose deck still gave the
+model nine pins (doc/failures.md case 56). With that deck mended, the clean-clone run of commit
+26eda56 printed every figure the same and tmctl_bench 0: SIGNOFF PASS for poise_rail (spec 38 of
+38 rows met, 6 of 6 planted faults caught), for each of pr_input, pr_sum, pr_out, pr_bias and
+pr_steer (DRC, LVS, extraction and the block's own row; pr_input's layout fault caught) and for
+the macro poise_rail_top (DRC, LVS, LEF, extraction, top_pm; its LVS fault caught). `make run`
+took 49 s and `make test` 1384 s on 8 cores (spec 1025 s and faults 329 s for the main
+configuration, the blocks' and the macro's configurations beside them).
 Only SIGNOFF PASS is signed off. The project's own aims that are not met, and the
 parts not built yet, stand on `signoff/pending` (below).
 

@@ -79,7 +79,8 @@ bcs), sf_hot and fs_hot (3.0 V, 105 C); the corner of each extreme is named. Run
 commit b0b4f49 (`.ci/run` from a clean clone, 2026-12-26, `signoff run signoff/poise_rail.toml`),
 every block drawn, the wiring between blocks from the top's extraction. That run met every row
 but the controller's bench, whose deck had not been given the model's new PD pin (doc/failures.md
-case 56); the final CI run, named in the README, prints the same figures. Rows marked with a bench are that bench's figures; "model
+case 56); the clean-clone run of commit 26eda56 printed the same figures with every row met and
+every configuration SIGNOFF PASS. Rows marked with a bench are that bench's figures; "model
 bench" rows come from the transistor runs that the model bench makes at each corner (its
 fit.txt).
 

@@ -821,9 +821,13 @@ That is the cliff of doc/failures.md case 17, which the present compensation rem
 
 ## CI time
 
-The first clean-clone `.ci/run` of this landing (commit b0b4f49, empty HOME, 8 cores) took
-1522 s in all, `make run` 53 s; it failed only the controller's bench (doc/failures.md case 56).
-The main configuration's spec stage took
+`make test` (`.ci/run` from a clean clone with an empty HOME, commit 26eda56) took 1384 s on 8
+cores, `make run` 49 s before it: the main configuration's spec stage 1025 s and its faults stage
+329 s, with the five blocks' own configurations and the macro's beside the spec stage (pr_input
+387 s, the macro 64 s for pm_top and 7 s for its fault). The first clean-clone run of this landing
+(commit b0b4f49) took 1522 s in all and failed only the controller's bench (doc/failures.md case
+56); the figures and CPU below are from it, and the final run printed the same figures. There
+the main configuration's spec stage took
 1101 s and its faults stage 338 s, with the five blocks' own configurations and the macro's
 beside the spec stage (pr_input 404 s for its core bench at three corners, the macro 73 s for
 its DRC, LVS, LEF and pm_top, the other four 30 to 60 s each). The model bench grew from 935 to
@@ -921,10 +925,11 @@ schematic, this landing's, commit 7feb26b, with the extracted core):
 | thd_mismatch, worst sample | <= -60 dB | -51.0 (ff_hot), missed | -63.6 (ff_hot) |
 | follow.overshoot_mv, worst corner | | | 26.2 (ff_hot; 91 before the clamps) |
 
-With every block drawn (CI run of commit e1b2717) the thinnest margins are the hand-over step
-(3.26 of 3.6 mV at ff_hot, and 3.20 mV over 100 samples against the 3.0 mV aim), the wake-up with
-VDDD removed (3.72 of 5 us at ss_cold) and the phase margin (63.3 of 55 deg at ff_hot); the
-follow overshoot reads 30.3 mV at ff_hot.
+With every block drawn and the wiring between blocks from the macro's extraction (CI run of
+commit b0b4f49) the thinnest margins are the hand-over step (3.26 of 3.6 mV at ff_hot, and
+3.20 mV over 100 samples against the 3.0 mV aim), the wake-up with VDDD removed (3.72 of 5 us at
+ss_cold) and the phase margin (63.4 of 55 deg at ff_hot, 63.05 deg on the macro's flat
+extraction); the follow overshoot reads 30.3 mV at ff_hot.
 
 - The drawn steering block's XPD node is slow to fall on its 60 nA sink: it costs about a
   microsecond of wake-up with VDDD removed and, with the reference late, about 2.5 us of
@@ -939,15 +944,19 @@ follow overshoot reads 30.3 mV at ff_hot.
   switch like the n side's would keep its current constant and cancel that share, at the cost of
   a second switch pair and a second replica level; it is not built.
 - VCS still moves by 7 to 8 mV on the 100 kHz sine and 14 to 19 mV on a full-scale step as the
-  switch gates' charge comes and goes; the THD it costs is 0.1 to 0.2 dB.
+  switch gates' charge comes and goes; the THD it costs is 0.03 dB (Model fit for THD).
+- The amplifier's error shows a spike of 0.7 to 0.9 mV at each crossing of VCS, its sign
+  following the slope, worth 0.6 to 1.4 dB of THD at 100 kHz; it is neither the kick nor a lag
+  or shift of the gm curve, and its cause is not found.
 - The 1 kohm source resistor on the inputs' changing capacitance costs 3.6 to 4.6 dB of THD at
-  100 kHz, the largest single mechanism at the input. The capacitance changes most near the top
+  100 kHz, the largest single mechanism; the next is the loop gain's fall as the output nears a
+  rail (2.7 dB at tt). The capacitance changes most near the top
   of the range, where the followers stop following (section Input capacitance against the input
   level).
 - The input core's layout is a first floorplan: 306.9 um by 191.8 um with an empty corner,
   wiring at a wide space to keep the differential nets apart. The other blocks are drawn as
-  stacks of bands with a spine at the side; none has been compacted, and the top that places
-  them is not drawn yet.
+  stacks of bands with a spine at the side; none has been compacted. The macro that places them
+  is 656 by 348 um with the leaves taking two thirds of its area (section The whole buffer).
 
 ## The behavioural model
 

@@ -28,16 +28,7 @@ let k = 0
 let n = length(offsets)
 repeat $&n
   let vv = level[0] + offsets[k]
-  alter Vcm dc = $&vv
-  ac dec 20 10k 1g
-  let t = -v(out)/v(inn)
-  let tdb = db(t)
-  let tph = 180/pi*cph(t)
-  meas ac ugf when tdb=0
-  meas ac phu find tph when tdb=0
-  let pmv = 180 + phu
-  echo "$&vv 1 $&pmv $&ugf" >> pm.txt
-  destroy all
+  .include $ROOT/bench/pm_point.inc
   let k = k + 1
 end
 .endc

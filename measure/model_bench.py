@@ -8,8 +8,9 @@
    (bench/model_wake.inc, in $SIGNOFF_DIR/model/wake), and the card rewritten with it.
 5. Figures: ugf_err_pct, the worst |UGF_model / UGF_transistors - 1| in % at the five points of
    ugf.txt; thd_err_db, |THD_model - THD_transistors| at 100 kHz; wake_err_pct and
-   pd_idd_err_pct, the worst relative errors of the wake-up time and of the power-down supply
-   current at the two input levels; all from this run. Then the transistors' THD, wake-up and
+   pd_idd_err_pct, the relative errors of the wake-up time and of the power-down supply current
+   with the input at VDD-0.3 V, where neither is fitted (both are fitted at 0.3 V); all from
+   this run. Then the transistors' THD, wake-up and
    power-down current for the record, and the model's own gm_ratio, ugf_min_mhz, gain_db and
    slew_vus.
 
@@ -224,9 +225,10 @@ def wake_times(folder):
 
 
 def fit_wake(model, card_text, corner, vdd, vddd, vho, temp, target, runs=8):
-    """tauwake that gives the model the transistors' mean wake-up time (target, s), by bisection
-    in log tauwake between 1 ns and the target, each trial a run of bench/model_wake.inc on the
-    compiled model in model/wake. Returns tauwake, the card with it, and the model's two times."""
+    """tauwake that gives the model the transistors' wake-up time with the input at 0.3 V
+    (target, s), by bisection in log tauwake between 1 ns and the target, each trial a run of
+    bench/model_wake.inc on the compiled model in model/wake. Returns tauwake, the card with it,
+    and the model's two times (0.3 V, VDD-0.3 V)."""
     folder = model / "wake"
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(model / ".spiceinit", folder / ".spiceinit")
@@ -244,7 +246,7 @@ def fit_wake(model, card_text, corner, vdd, vddd, vho, temp, target, runs=8):
     for _ in range(runs):
         mid = 0.5 * (lo + hi)
         _, times = trial(math.exp(mid))
-        if np.mean(times) > target:
+        if times[0] > target:
             hi = mid
         else:
             lo = mid
@@ -265,7 +267,7 @@ def main():
     if not np.all(wake_x > 0):
         raise BadInput(f"{xtor}: a transistor wake-up time is not positive ({wake_x})")
     tau, card_text, wake_m = fit_wake(model, card_path.read_text(), corner, vdd, vddd,
-                                      model_fit.scalars(xtor / "dc.txt")["vho"], temp, float(np.mean(wake_x)))
+                                      model_fit.scalars(xtor / "dc.txt")["vho"], temp, float(wake_x[0]))
     card_path.write_text(card_text)
     fit_lines = [ln for ln in (work / "fit.txt").read_text().splitlines() if not ln.startswith("tauwake ")]
     fit_lines += [f"tauwake {tau:.6g}", f"wake_xtor_lo {wake_x[0]:.6g}", f"wake_xtor_hi {wake_x[1]:.6g}",
@@ -290,9 +292,9 @@ def main():
         "thd_err_db": abs(thd_m - thd_x),
         "thd_xtor_db": thd_x,
         "thd_model_db": thd_m,
-        "wake_err_pct": float(np.max(np.abs(wake_m / wake_x - 1)) * 100),
+        "wake_err_pct": float(abs(wake_m[1] / wake_x[1] - 1) * 100),
         "wake_xtor_us": float(np.max(wake_x)) * 1e6,
-        "pd_idd_err_pct": float(np.max(np.abs(ipd_m / ipd_x - 1)) * 100),
+        "pd_idd_err_pct": float(abs(ipd_m[1] / ipd_x[1] - 1) * 100),
         "pd_idd_xtor_ua": float(np.max(ipd_x)) * 1e6,
         "gm_ratio": ratio_m,
         "ugf_min_mhz": ugf_min / 1e6,

@@ -197,11 +197,12 @@ def fit_all(run, vdd, vddd):
                                     vdd, dc["vho"])
     params.update(cin)
 
-    # power-down supply current (pd.txt: less the reference)
+    # power-down supply current (pd.txt: less the reference) at the input at 0.3 V; the run at
+    # VDD-0.3 V is left for the check
     pd = scalars(f"{run}/pd.txt")
-    if not all(k in pd and math.isfinite(pd[k]) for k in ("ipd_lo", "ipd_hi")):
+    if not ("ipd_lo" in pd and math.isfinite(pd["ipd_lo"])):
         raise BadInput(f"{run}/pd.txt: no power-down current")
-    params["ipd"] = max(0.5 * (pd["ipd_lo"] + pd["ipd_hi"]), 0.0)
+    params["ipd"] = max(pd["ipd_lo"], 0.0)
     params["tauwake"] = 1e-6   # a start: the model bench fits it by runs of the model
 
     record = {**gm_record, "fit_rms_cin": cin_rms, "fit_rms_outlev": out_rms, "fit_rms_resp_n_db": resp_rms[0], "fit_rms_resp_p_db": resp_rms[1], "vho": dc["vho"],

@@ -1,7 +1,8 @@
 // Poise-Rail behavioural model for OpenVAF. Continuous time only, so no cross, timer,
 // transition, idtmod or absdelay: the test-pin lags are RC nodes instead.
 // Defaults are the tt card (model/cards/poise_rail_tt.lib, 3.3 V, 27 C) to four digits; the
-// model bench refits every parameter at each corner.
+// model bench refits every parameter on the card at each corner (vsoft, rout, iref, vtw and
+// taupd are fixed).
 
 `include "constants.vams"
 `include "disciplines.vams"
@@ -11,73 +12,70 @@ module poise_rail(VDD, VSS, VDDD, INP, INN, OUT, IBIAS, TM_NOFF, TM_POFF, PD);
     electrical VDD, VSS, VDDD, INP, INN, OUT, IBIAS, TM_NOFF, TM_POFF, PD;
     electrical xn, xp, yn, yp, dyn, dyp, sn, sp, son;
 
-    // input pairs: plateau gm, hand-over centre, width and tail sharpness (V above VSS),
-    // tail-limited current
-    parameter real gmn = 0.0002172 from (0:inf);
-    parameter real gmp = 0.0002196 from (0:inf);
+    // input pairs: plateau gm, hand-over centre and width (V above VSS), tail-limited current
+    parameter real gmn = 0.0002159 from (0:inf);
+    parameter real gmp = 0.0002181 from (0:inf);
     parameter real vcn = 1.924;
     parameter real wn = 0.04981 from (0:inf);
     parameter real vcp = 1.934;
     parameter real wp = 0.05943 from (0:inf);
-    parameter real nun = 1 from (0:inf);
-    parameter real nup = 1 from (0:inf);
-    parameter real ilimn = 2.581e-05 from (0:inf);
-    parameter real ilimp = 2.243e-05 from (0:inf);
-    parameter real vosn = 3.571e-05;
-    parameter real vosp = 5.777e-05;
+    parameter real ilimn = 2.523e-05 from (0:inf);
+    parameter real ilimp = 2.21e-05 from (0:inf);
+    parameter real vosn = 3.563e-05;
+    parameter real vosp = 5.8e-05;
     parameter real vos = 0;
 
     // first stage (Miller integrator); each pair's path to the output has its own
     // non-dominant pole pair and zero (n: fold cascodes, p: bottom mirror)
     parameter real cm = 2.4e-12 from (0:inf);
-    parameter real r1 = 4.659e+08 from (0:inf);
-    parameter real tau2n = 3.822e-09 from (0:inf);
-    parameter real q2n = 1.11 from (0:inf);
-    parameter real tauzn = 2.063e-09;
-    parameter real tau2p = 3.78e-09 from (0:inf);
-    parameter real q2p = 0.8447 from (0:inf);
-    parameter real tauzp = 3.764e-09;
+    parameter real r1 = 4.735e+08 from (0:inf);
+    parameter real tau2n = 4.019e-09 from (0:inf);
+    parameter real q2n = 1.096 from (0:inf);
+    parameter real tauzn = 2.083e-09;
+    parameter real tau2p = 3.912e-09 from (0:inf);
+    parameter real q2p = 1.001 from (0:inf);
+    parameter real tauzp = 2.751e-09;
 
     // loop gain's fall with the output level near each rail (the output stage leaving its
     // high-gain region): a logistic edge at each side, its level and width
-    parameter real vfl = -1;
-    parameter real wfl = 0.05 from (0:inf);
-    parameter real vfh = 4.6;
-    parameter real wfh = 0.05 from (0:inf);
+    parameter real vfl = 0.08647;
+    parameter real wfl = 0.09122 from (0:inf);
+    parameter real vfh = 3.161;
+    parameter real wfh = 0.07182 from (0:inf);
 
     // output swing and drive
-    parameter real vol = 0.01093 from [0:inf);
-    parameter real voh = 0.01379 from [0:inf);
+    parameter real vol = 0.01175 from [0:inf);
+    parameter real voh = 0.01286 from [0:inf);
     parameter real vsoft = 0.02 from (0:inf);
     parameter real rout = 20 from (0:inf);
 
     // input capacitance at INP as seen in unity gain: floor, slope, hand-over bump, rise near
     // the top of the range (the followers' bootstrap lost)
-    parameter real cin0 = 0.6e-12 from [0:inf);
-    parameter real cin1 = 0;
-    parameter real cinb = 0 from [0:inf);
-    parameter real vinb = 1.9;
-    parameter real winb = 0.1 from (0:inf);
-    parameter real cinr = 0 from [0:inf);
-    parameter real vinr = 2.7;
-    parameter real winr = 0.1 from (0:inf);
+    parameter real cin0 = 6.794e-13 from [0:inf);
+    parameter real cin1 = -1.063e-13;
+    parameter real cinb = 2.658e-13 from [0:inf);
+    parameter real vinb = 1.917;
+    parameter real winb = 0.06281 from (0:inf);
+    parameter real cinr = 1.563e-12 from [0:inf);
+    parameter real vinr = 2.57;
+    parameter real winr = 0.0786 from (0:inf);
 
     // supply and reference
-    parameter real iq = 0.0003519 from [0:inf);
+    parameter real iq = 0.0003805 from [0:inf);
     parameter real vibias = 0.7922 from (0:inf);
     parameter real iref = 10e-6 from (0:inf);
 
     // test pins: decode threshold at VDDD/2, tail lags
     parameter real vtw = 0.03 from (0:inf);
-    parameter real taunon = 2.432e-08 from (0:inf);
-    parameter real taunoff = 1.824e-08 from (0:inf);
-    parameter real taupon = 7.904e-08 from (0:inf);
-    parameter real taupoff = 1.824e-08 from (0:inf);
+    parameter real taunon = 3.996e-08 from (0:inf);
+    parameter real taunoff = 3.648e-08 from (0:inf);
+    parameter real taupon = 8.338e-08 from (0:inf);
+    parameter real taupoff = 3.474e-08 from (0:inf);
 
     // power-down: supply current, bias going off and waking up
-    parameter real ipd = 0.5e-6 from [0:inf);
+    parameter real ipd = 3.185e-07 from [0:inf);
     parameter real taupd = 0.1e-6 from (0:inf);
-    parameter real tauwake = 0.5e-6 from (0:inf);
+    parameter real tauwake = 3.012e-07 from (0:inf);
 
     real vcm_in, vd, vdd, biasok, noff, poff, tn, tp, kn, kp, taun, taup;
     real in1, ip1, vmid, vlo, vhi, vsum, vc, vo, iout, ibias;
@@ -126,10 +124,9 @@ module poise_rail(VDD, VSS, VDDD, INP, INN, OUT, IBIAS, TM_NOFF, TM_POFF, PD);
         I(sp) <+ (V(sp) - tp) / taup;
         I(sp) <+ ddt(V(sp));
 
-        // pair weights against the input common mode: logistic transitions, raised to a power
-        // that sharpens the tail where each pair turns off
-        kn = on * V(sn) * pow(sig((vcm_in - vcn) / wn), nun);
-        kp = on * V(sp) * pow(sig((vcp - vcm_in) / wp), nup);
+        // pair weights against the input common mode: logistic transitions
+        kn = on * V(sn) * sig((vcm_in - vcn) / wn);
+        kp = on * V(sp) * sig((vcp - vcm_in) / wp);
 
         // input charge at INP
         vin = V(INP, VSS);

@@ -682,7 +682,8 @@ by Magic and netgen (163 devices after parallel fingers are merged, ten ports), 
 row on the flat extraction (4,188 fF of wiring): the phase margin at ff_hot, the locked pm row's
 worst corner, over the hand-over (bench/pm_top.sp, pm.sp's loop break at eleven levels from
 VCS - 0.2 V to VCS + 0.2 V, dense between VCS and VCS + 0.1 V where a 21-level scratch sweep put
-the minimum). It reads 63.05 deg at VCS + 0.04 V (VCS 2.554 V); at tt, as a scratch run, 69.36 deg
+the minimum). It reads 63.05 deg at VCS + 0.04 V (VCS 2.554 V) in the CI run of commit 26eda56;
+at tt, as a scratch run (`signoff sim signoff/poise_rail_top.toml pm_top --corner tt`), 69.36 deg
 at VCS + 0.02 V. The sweep takes about 32 CPU-s at ff_hot. The planted fault
 top_track_wrong_net draws GN's track at GP's height, and LVS finds the two nets merged.
 
@@ -690,7 +691,8 @@ The wire loads in netlist/poise_rail.spice stand for the top's wiring in the mai
 which simulates the leaves' extractions. `make wire-caps` extracts the top flat, takes each port
 net's capacitance there (coupling counted to the net) less what the leaves' own extractions hold
 on the ports that form it, and writes the difference as a capacitor to VSS
-(scripts/wire_caps.py, tests/test_wire_caps.py). The estimates were 20 fF on GP, GN and the bias
+(scripts/wire_caps.py, tests/test_wire_caps.py; the values in the netlist from commit 02ff57b).
+The estimates were 20 fF on GP, GN and the bias
 lines, 30 fF on OUT and 3 to 5 fF on the steering outputs; the extraction gives 6.9 to 10.7 fF on
 GP, GN and OUT, 13.8 to 21.2 fF on the bias lines, 28.7 to 41.2 fF on the steering outputs (their
 tracks are the longest), and new lines for DN1 to DP2 (5.3 to 6.3 fF), IBIAS and the six pins. pm
@@ -994,12 +996,17 @@ agreement. The runs and what each parameter comes from:
 | unity gain at 0.5 V, TM_NOFF and TM_POFF pulses, tail currents at the input core's drains | taunon, taunoff, taupon, taupoff |
 | unity gain, 100 kHz sine from 0.2 V to VDD-0.2 V through 1 kohm (the thd bench's run): the input current (v(source) - v(INP)) / 1 kohm against C(v) dv/dt | cin0, cin1 (floor and slope), cinb, vinb, winb (the hand-over bump), cinr, vinr, winr (the rise near the top) |
 | unity gain, \|A\| at 100 kHz at nine levels from 0.2 V to 1.0 V and from VDD-1.0 V to VDD-0.2 V, over the pairs' fitted gm | vfl, wfl, vfh, wfh |
-| unity gain at 0.3 V and VDD-0.3 V, PD high from 0.5 us to 10.5 us | ipd (supply current at 10.5 us less the reference); tauwake (bisection over runs of the model until its mean wake-up equals the transistors') |
+| unity gain at 0.3 V and VDD-0.3 V, PD high from 0.5 us to 10.5 us | ipd (supply current at 10.5 us less the reference, input at 0.3 V); tauwake (bisection over runs of the model until its wake-up with the input at 0.3 V equals the transistors'); the run at VDD-0.3 V is the check |
 
 The model and the transistors are then compared on the open-loop UGF at 0.2 V, 0.5 V, the
 hand-over (VCS), VDD/2 and VDD-0.5 V (the locked row model_ugf), on the THD at 100 kHz (project
 row model_thd_err, at most 3 dB), on the wake-up time (model_wake_err, at most 20 %) and on the
-supply current in power-down (model_pd_idd_err, at most 10 %), each from the same run. The points cover each pair alone,
+supply current in power-down (model_pd_idd_err, at most 10 %), each from the same run. The
+wake-up and the power-down current are compared with the input at VDD-0.3 V, which their fit
+does not use. The THD comparison is not held out in the same way: the input charge is fitted to
+the input current of the very run whose output THD the row compares, so the row shows that the
+charge, the loop gain's edges (fitted from another run) and the rest of the model together give
+the output's distortion, not that the charge would predict an unseen run. The points cover each pair alone,
 the hand-over and mid-rail; the architecture's list (0.2 V, 1.0 V, VDD/2, VDD-1.0 V, VDD-0.2 V)
 misses the hand-over, where the model is hardest to match. None of the five points is used by a
 fit. The cards of the five corners are committed in `model/cards/` (written by
@@ -1057,21 +1064,26 @@ The model therefore carries the input charge, fitted from the input current of t
 (at 100 kHz the capacitance is within 0.13 % of its 10 kHz value), and the loop gain's factor
 against the output level. The first cut carried the charge alone and read 3.9 dB from the
 transistors at tt (doc/failures.md case 54). Model bench at the five corners (`make model-fit`
-on commit 3178ec6, every block drawn and extracted, the wire loads from the top's extraction;
-the CI run of commit b0b4f49 prints the same figures):
+on commit 26eda56 with the held-out check below, every block drawn and extracted, the wire loads
+from the top's extraction; the THD figures are those of the CI run of commit b0b4f49):
 
-| corner | THD, transistors | THD, model | thd_err_db | wake-up, transistors / model (us) | power-down current, transistors (uA) |
-|---|---|---|---|---|---|
-| tt | -67.23 | -68.00 | 0.77 | 0.853 / 0.840 | 0.319 |
-| ss_cold | -65.16 | -65.32 | 0.16 | 0.952 / 0.897 | 0.165 |
-| ff_hot | -66.22 | -67.20 | 0.98 | 0.766 / 0.809 | 0.518 |
-| sf_hot | -64.63 | -65.53 | 0.90 | 0.801 / 0.821 | 0.239 |
-| fs_hot | -64.25 | -64.99 | 0.74 | 0.848 / 0.862 | 0.269 |
+| corner | THD, transistors | THD, model | thd_err_db | wake-up at 0.3 V (fitted), transistors / model (us) | wake-up at VDD-0.3 V (checked), transistors / model (us) | power-down current, transistors (uA) |
+|---|---|---|---|---|---|---|
+| tt | -67.23 | -68.00 | 0.77 | 0.853 / 0.859 | 0.807 / 0.845 | 0.319 |
+| ss_cold | -65.16 | -65.32 | 0.16 | 0.952 / 0.957 | 0.867 / 0.980 | 0.165 |
+| ff_hot | -66.22 | -67.20 | 0.98 | 0.766 / 0.772 | 0.757 / 0.692 | 0.518 |
+| sf_hot | -64.63 | -65.53 | 0.90 | 0.801 / 0.791 | 0.775 / 0.730 | 0.239 |
+| fs_hot | -64.25 | -64.99 | 0.74 | 0.848 / 0.837 | 0.802 / 0.778 | 0.269 |
 
-The wake-up times are those of the input at 0.3 V (the worst of the two levels on the
-transistors); the model's wake error is at most 5.9 % and its power-down current within 0.3 %.
-The wake-up here is PD falling after 10 us of power-down with VDDD present; the pd_wake bench's
-worst cases (VCS started at a rail, VDDD removed with PD) are longer and not modelled.
+The wake-up and the power-down current are fitted with the input at 0.3 V and checked at VDD-0.3 V:
+the model's wake-up there is 3.0 % (fs_hot) to 13.1 % (ss_cold) off (model_wake_err), because one
+lag serves both levels and the model's difference between them is not the transistors' (at
+ss_cold the model wakes 13 % late at VDD-0.3 V, at ff_hot 9 % early), and its power-down current
+is within 0.6 %. A first form fitted both to the mean
+of the two levels and compared on the same two, which could hardly fail (2 to 6 % and 0.3 %);
+the held-out check replaced it. The wake-up here is PD falling after 10 us of power-down with
+VDDD present; the pd_wake bench's worst cases (VCS started at a rail, VDDD removed with PD) are
+longer and not modelled.
 
 ## Test-mode controller
 

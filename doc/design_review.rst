@@ -13,8 +13,8 @@ the rows up to V3 is ``make test`` of the landing that closed them (commit 127cb
 ``make test`` of the landing of commit 7feb26b, and in V4 (closed) and V9 to V14 the clean-clone
 ``.ci/run`` of commit 1f74fbb; all with pr_input extracted. V5 names the clean-clone run of
 commit e1b2717, with every block drawn, and the closures of R19, V6 and V8 the clean-clone run of
-commit b0b4f49, with the macro drawn and the model fitted for THD (the run of commit 26eda56
-printed the same figures with every configuration SIGNOFF PASS). Other runs are named.
+commit b0b4f49, with the macro drawn and the model fitted for THD (the runs of commits 26eda56
+and f582b41 printed the same figures for them with every configuration SIGNOFF PASS). Other runs are named.
 
 .. list-table::
    :header-rows: 1

@@ -42,12 +42,16 @@ the macro's extraction; "macro extracted" is the whole macro's flat extraction. 
 card fitted at that corner; "logic" is the controller's RTL, "routed" its layout from the stock
 flow. That run met every row but the controller's bench (tmctl_bench), whose deck still gave the
 model nine pins (doc/failures.md case 56). With that deck mended, the clean-clone run of commit
-26eda56 printed every figure the same and tmctl_bench 0: SIGNOFF PASS for poise_rail (spec 38 of
-38 rows met, 6 of 6 planted faults caught), for each of pr_input, pr_sum, pr_out, pr_bias and
-pr_steer (DRC, LVS, extraction and the block's own row; pr_input's layout fault caught) and for
-the macro poise_rail_top (DRC, LVS, LEF, extraction, top_pm; its LVS fault caught). `make run`
-took 49 s and `make test` 1384 s on 8 cores (spec 1025 s and faults 329 s for the main
-configuration, the blocks' and the macro's configurations beside them).
+26eda56 printed every figure the same and tmctl_bench 0 (`make test` 1384 s). Reading the change
+then showed that the model's power-down rows were not held out (case 57); the final clean-clone
+run, of commit f582b41, printed
+every figure above the same except the two rows that changed with it (model_wake_err,
+model_pd_idd_err, as in the table): SIGNOFF PASS for poise_rail (spec 38 of 38 rows met, 6 of 6
+planted faults caught), for each of pr_input, pr_sum, pr_out, pr_bias and pr_steer (DRC, LVS,
+extraction and the block's own row; pr_input's layout fault caught) and for the macro
+poise_rail_top (DRC, LVS, LEF, extraction, top_pm; its LVS fault caught). `make run` took 51 s
+and `make test` 1352 s on 8 cores (spec 992 s and faults 330 s for the main configuration, the
+blocks' and the macro's configurations beside them).
 Only SIGNOFF PASS is signed off. The project's own aims that are not met, and the
 parts not built yet, stand on `signoff/pending` (below).
 
@@ -92,8 +96,8 @@ parts not built yet, stand on `signoff/pending` (below).
 | VCS started from each rail (vcs_start) | <= 20 us | ss_cold: 1.62 us | extracted, all blocks | met |
 | the model's gm max/min, VCM 0 to VDD (model_gm_ratio, bench model_gm) | <= 1.4 | ff_hot: 1.138 (tt 1.081) | model | met |
 | the model's THD against the transistors', 100 kHz (model_thd_err, bench model) | <= 3 dB | ff_hot: 0.98 dB (tt 0.77 dB) | model against extracted | met |
-| the model's wake-up from power-down against the transistors' (model_wake_err) | <= 20 % | ss_cold: 5.9 % (tt 2.3 %) | model against extracted | met |
-| the model's supply current in power-down against the transistors' (model_pd_idd_err) | <= 10 % | ss_cold: 0.30 % (tt 0.11 %) | model against extracted | met |
+| the model's wake-up from power-down against the transistors', input at VDD-0.3 V, fitted at 0.3 V (model_wake_err, run f582b41) | <= 20 % | ss_cold: 13.1 % (tt 4.7 %) | model against extracted | met |
+| the model's supply current in power-down, the same way (model_pd_idd_err, run f582b41) | <= 10 % | ss_cold: 0.59 % (tt 0.21 %) | model against extracted | met |
 | phase margin over the hand-over on the whole macro (top_pm, signoff/poise_rail_top.toml) | >= 55 deg | ff_hot: 63.05 deg at VCS + 0.04 V | macro extracted | met |
 | summing stage's gain at mid-rail (sum_gain, signoff/pr_sum.toml) | >= 75 dB | ff_hot: 86.3 dB (tt 100.2 dB) | pr_sum extracted, others schematic | met |
 | output's distance from each rail, rated load (out_swing, signoff/pr_out.toml) | <= 25 mV | ff_hot: 14.4 mV (tt 12.8 mV) | pr_out extracted, others schematic | met |
@@ -143,7 +147,8 @@ against transistor runs. The input noise is recorded outside CI (`make noise`, t
 The datasheet (`doc/datasheet.md`) has the electrical characteristics at the five corners and
 the main curves: `doc/gm_vcm.png`, `doc/ugf_pm_vcm.png` and `doc/follow_tt.png` from the CI run
 of commit b0b4f49 (extracted, all blocks), `doc/thd_freq.png` (the model on the cards of that
-run, and the transistors' 100 kHz points of the same run), `doc/noise_density.png` (`make
+run, redrawn on the cards of the run of commit f582b41, whose THD figures are the same, and the
+transistors' 100 kHz points), `doc/noise_density.png` (`make
 noise`, tt), `doc/poise_rail_layout.png` (the macro, `make top`), and
 one layout PNG a block (`doc/pr_NAME_layout.png`, from `make layout`).
 

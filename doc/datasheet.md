@@ -79,8 +79,8 @@ bcs), sf_hot and fs_hot (3.0 V, 105 C); the corner of each extreme is named. Run
 commit b0b4f49 (`.ci/run` from a clean clone, 2026-12-26, `signoff run signoff/poise_rail.toml`),
 every block drawn, the wiring between blocks from the top's extraction. That run met every row
 but the controller's bench, whose deck had not been given the model's new PD pin (doc/failures.md
-case 56); the clean-clone run of commit 26eda56 printed the same figures with every row met and
-every configuration SIGNOFF PASS. Rows marked with a bench are that bench's figures; "model
+case 56); the clean-clone runs of commits 26eda56 and f582b41 printed the same figures in this
+table with every row met and every configuration SIGNOFF PASS. Rows marked with a bench are that bench's figures; "model
 bench" rows come from the transistor runs that the model bench makes at each corner (its
 fit.txt).
 
@@ -232,7 +232,7 @@ bottom mirror's lag.
 ![THD against frequency](thd_freq.png)
 
 THD against frequency, 0.2 V to VDD-0.2 V: lines from the model on each corner's card fitted in
-the CI run of commit b0b4f49 (`make plots`, scripts/model_thd.py), circles from the thd bench of
+the CI run of commit f582b41 (`make plots`, scripts/model_thd.py), circles from the thd bench of
 the same run (transistors, every block drawn and extracted, 100 kHz). At 100 kHz the model reads
 0.2 to 1.0 dB below the transistors (project row model_thd_err, at most 3 dB), since it carries
 the input capacitance against the level seen through the 1 kohm source and the loop gain's fall
@@ -316,7 +316,8 @@ card and instantiate `N1 VDD VSS VDDD INP INN OUT IBIAS TM_NOFF TM_POFF PD poise
 stands for the buffer in normal mode, in either test mode and in power-down (supply current, OUT
 left to the load, wake-up lag), and carries the input capacitance against the input level and
 the loop gain's fall near the rails, which set its THD. Cards and every figure below: the CI run
-of commit b0b4f49 (model bench, every block drawn and extracted).
+of commit f582b41 (model bench, every block drawn and extracted); the THD and UGF figures are
+the same in the CI run of commit b0b4f49.
 
 Open-loop UGF, transistors / model, MHz, at the five comparison points:
 
@@ -329,17 +330,19 @@ Open-loop UGF, transistors / model, MHz, at the five comparison points:
 | fs_hot (VCS 1.81 V) | 11.69 / 11.55 (-1.2%) | 11.69 / 11.55 (-1.2%) | 13.07 / 12.50 (-4.3%) | 11.58 / 11.42 (-1.3%) | 12.77 / 12.42 (-2.7%) |
 
 The model against the transistors in the same bench (project rows model_thd_err, model_wake_err
-and model_pd_idd_err):
+and model_pd_idd_err; the wake-up lag and the power-down current are fitted with the input at
+0.3 V and compared at VDD-0.3 V, while the input charge is fitted from the same THD run that the
+THD row compares):
 
 | figure | tt | ss_cold | ff_hot | sf_hot | fs_hot |
 |---|---|---|---|---|---|
 | THD at 100 kHz, transistors / model (dB) | -67.23 / -68.00 | -65.16 / -65.32 | -66.22 / -67.20 | -64.63 / -65.53 | -64.25 / -64.99 |
 | thd_err_db | 0.77 | 0.16 | 0.98 | 0.90 | 0.74 |
-| wake-up, input at 0.3 V, transistors / model (us) | 0.853 / 0.840 | 0.952 / 0.897 | 0.766 / 0.809 | 0.801 / 0.821 | 0.848 / 0.862 |
-| wake-up, input at VDD-0.3 V, transistors / model (us) | 0.807 / 0.826 | 0.867 / 0.918 | 0.757 / 0.724 | 0.775 / 0.758 | 0.802 / 0.801 |
-| wake_err_pct | 2.3 | 5.9 | 5.6 | 2.5 | 1.7 |
+| wake-up, input at 0.3 V (fitted), transistors / model (us) | 0.853 / 0.859 | 0.952 / 0.957 | 0.766 / 0.772 | 0.801 / 0.791 | 0.848 / 0.837 |
+| wake-up, input at VDD-0.3 V (checked), transistors / model (us) | 0.807 / 0.845 | 0.867 / 0.980 | 0.757 / 0.692 | 0.775 / 0.730 | 0.802 / 0.778 |
+| wake_err_pct (at VDD-0.3 V) | 4.7 | 13.1 | 8.6 | 5.9 | 3.0 |
 | power-down supply current, transistors (uA) | 0.319 | 0.165 | 0.518 | 0.239 | 0.269 |
-| pd_idd_err_pct | 0.11 | 0.30 | 0.01 | 0.11 | 0.11 |
+| pd_idd_err_pct (at VDD-0.3 V; fitted at 0.3 V) | 0.21 | 0.59 | 0.02 | 0.22 | 0.22 |
 
 A few of the fitted parameters:
 
@@ -348,7 +351,7 @@ A few of the fitted parameters:
 | input capacitance floor, cin0 (fF) | 679 | 665 | 664 | 692 | 705 |
 | rise near the top, cinr (fF), half-way at vinr (V) | 1563 at 2.57 | 1497 at 2.15 | 1560 at 3.02 | 1599 at 2.39 | 1617 at 2.34 |
 | loop gain's half-way levels, vfl / vfh (V) | 0.086 / 3.16 | 0.037 / 2.87 | 0.131 / 3.44 | 0.122 / 2.86 | 0.117 / 2.85 |
-| wake-up lag, tauwake (ns) | 294 | 344 | 240 | 254 | 271 |
+| wake-up lag, tauwake (ns) | 301 | 368 | 229 | 244 | 263 |
 
 The model's own figures:
 

@@ -682,7 +682,8 @@ by Magic and netgen (163 devices after parallel fingers are merged, ten ports), 
 row on the flat extraction (4,188 fF of wiring): the phase margin at ff_hot, the locked pm row's
 worst corner, over the hand-over (bench/pm_top.sp, pm.sp's loop break at eleven levels from
 VCS - 0.2 V to VCS + 0.2 V, dense between VCS and VCS + 0.1 V where a 21-level scratch sweep put
-the minimum). It reads 63.05 deg at VCS + 0.04 V (VCS 2.554 V) in the CI run of commit 26eda56;
+the minimum). It reads 63.05 deg at VCS + 0.04 V (VCS 2.554 V) in the CI runs of commits 26eda56
+and f582b41;
 at tt, as a scratch run (`signoff sim signoff/poise_rail_top.toml pm_top --corner tt`), 69.36 deg
 at VCS + 0.02 V. The sweep takes about 32 CPU-s at ff_hot. The planted fault
 top_track_wrong_net draws GN's track at GP's height, and LVS finds the two nets merged.
@@ -823,10 +824,11 @@ That is the cliff of doc/failures.md case 17, which the present compensation rem
 
 ## CI time
 
-`make test` (`.ci/run` from a clean clone with an empty HOME, commit 26eda56) took 1384 s on 8
-cores, `make run` 49 s before it: the main configuration's spec stage 1025 s and its faults stage
-329 s, with the five blocks' own configurations and the macro's beside the spec stage (pr_input
-387 s, the macro 64 s for pm_top and 7 s for its fault). The first clean-clone run of this landing
+`make test` (`.ci/run` from a clean clone with an empty HOME, commit f582b41) took 1352 s on 8
+cores, `make run` 51 s before it: the main configuration's spec stage 992 s and its faults stage
+330 s, with the five blocks' own configurations and the macro's beside the spec stage (pr_input
+347 s, the macro 64 s for pm_top and 7 s for its fault). The run of commit 26eda56 before the
+review's mends took 1384 s. The first clean-clone run of this landing
 (commit b0b4f49) took 1522 s in all and failed only the controller's bench (doc/failures.md case
 56); the figures and CPU below are from it, and the final run printed the same figures. There
 the main configuration's spec stage took
@@ -1064,8 +1066,9 @@ The model therefore carries the input charge, fitted from the input current of t
 (at 100 kHz the capacitance is within 0.13 % of its 10 kHz value), and the loop gain's factor
 against the output level. The first cut carried the charge alone and read 3.9 dB from the
 transistors at tt (doc/failures.md case 54). Model bench at the five corners (`make model-fit`
-on commit 26eda56 with the held-out check below, every block drawn and extracted, the wire loads
-from the top's extraction; the THD figures are those of the CI run of commit b0b4f49):
+on the review's mends, the same figures as the CI run of commit f582b41, every block drawn and
+extracted, the wire loads from the top's extraction; the THD figures are those of the CI run of
+commit b0b4f49 too):
 
 | corner | THD, transistors | THD, model | thd_err_db | wake-up at 0.3 V (fitted), transistors / model (us) | wake-up at VDD-0.3 V (checked), transistors / model (us) | power-down current, transistors (uA) |
 |---|---|---|---|---|---|---|

@@ -437,3 +437,12 @@ benches. All on the schematic.
    model twice with the nine pins it had before PD, so the deck did not load. Fix: PD tied to
    ground on both instances. Run: `signoff sim signoff/poise_rail.toml tmctl_sim --corner tt`
    (failures 0), then the clean-clone CI run.
+57. **The model's power-down rows could hardly fail.** Symptom: found on reading the change,
+   not by a run: model_wake_err and model_pd_idd_err read 1.7 to 5.9 % and at most 0.3 %.
+   Cause: the wake-up lag was fitted to the mean of the transistors' wake-up at the two input
+   levels and ipd to the mean of their power-down currents, and both rows compared the model on
+   the same two levels, so they measured only how far the two levels differ. Fix: both fitted
+   with the input at 0.3 V and compared at VDD-0.3 V; the wake-up error is now 3.0 to 13.1 %
+   (ss_cold), the current's at most 0.6 %. The THD row keeps its fit and comparison on one run,
+   which doc/design.md states. Run: `make model-fit`, then the clean-clone CI run of commit
+   f582b41.

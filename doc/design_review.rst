@@ -381,3 +381,9 @@ and f582b41 printed the same figures for them with every configuration SIGNOFF P
        ``make test``.
      - ``.ci/run`` (clean clone, empty HOME)
      - CI run: ``make run`` passed.
+   * - V15
+     - The datasheet claimed LEF obstructions on every metal and "no crossing" for a switched-off pair.
+     - low
+     - Obstructions stated per layer; the off-pair UGF given as its bound.
+     - datasheet, README
+     - Corrected.

@@ -89,7 +89,7 @@ parts not built yet, stand on `signoff/pending` (below).
 | wake-up to within 1 mV (pd_wake, bench pd_wake) | <= 5 us | ss_cold: 3.72 us (VDDD removed with PD) | extracted, all blocks | met |
 | follow error at every corner (follow_err_all) | <= 2 mV | ff_hot: 0.28 mV | extracted, all blocks | met |
 | switched-off tail current (noff_tail, poff_tail) | <= 1 % | ff_hot: 0.0007 % | extracted, all blocks | met |
-| UGF in the switched-off pair's own range (noff_ugf, poff_ugf) | <= 5 % | 0 % at every corner | extracted, all blocks | met |
+| UGF in the switched-off pair's own range, open loop from 1 kHz up (noff_ugf, poff_ugf) | <= 5 % of normal | printed 0 at every corner (gain under 1 from 1 kHz up; the pair left on still has some gain below) | extracted, all blocks | met |
 | n tail 1 us after a TM_NOFF edge (noff_edge) | <= 1 % | sf_hot: 0.067 % | extracted, all blocks | met |
 | output quiescent current over VCM (iq_over_cm) | +-15 % | ss_cold: +-0.91 % | extracted, all blocks | met |
 | biases and supply current 20 us after power-up (startup_bias, startup_idd) | <= 5 % | fs_hot: 0.0002 % | extracted, all blocks | met |
@@ -121,8 +121,9 @@ The drawn blocks, each DRC clean (the kit's KLayout deck) and LVS matched (Magic
 pr_input 306.9 by 191.8 um, pr_sum 71.5 by 320.2 um, pr_out 89.5 by 69.0 um, pr_bias 144.9 by
 342.5 um, pr_steer 113.2 by 121.1 um. The macro that places them (signoff/poise_rail_top.toml):
 656.45 by 348.48 um, DRC clean, LVS matched against the five blocks' schematics (163 devices, ten
-ports), its LEF abstract passed (ten pins on the boundary, obstructions over the blocks), 4,188 fF
-of wiring in its flat extraction. Planted faults, each caught in the CI run and each on a
+ports), its LEF abstract passed (ten pins on the boundary, obstructions over each block's whole
+area on Metal1 to Metal3, and over the drawn shapes alone on Metal4, Metal5 and TopMetal1, where
+chip wiring can cross the blocks), 4,188 fF of wiring in its flat extraction. Planted faults, each caught in the CI run and each on a
 drawn block rebuilt with `make layout`: the tail switches' polarity swapped (fails testmode_n and
 poff_ugf), MB9 half a finger of MPO wide (fails power), the VCS replica's sink at 0.7 instead of
 0.35 of the tail replica's current (fails model_gm_ratio), the controller's make-before-break

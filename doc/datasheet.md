@@ -199,7 +199,12 @@ settling figure of the table above.
 With TM_NOFF high the n tail and the n side's 14 uA fold share switch off together, so each fold
 branch keeps 21 uA and the p-pair alone has the UGF of normal mode within 0.4% at every corner.
 With TM_POFF high the n-pair alone matches normal mode within 0.4%. A switched-off tail carries
-under 0.001% of its current, and the UGF in the switched-off pair's own range is 0 (no crossing).
+under 0.001% of its current. In the switched-off pair's own range (0.2 V from its rail) the UGF
+stays under 5% of normal mode at every corner (rows noff_ugf and poff_ugf). The testmode bench
+measures it open loop, OUT held at VDD/2 by a DC servo on INN, rated load, from 1 kHz up; there
+the gain stays under 1, so it prints 0. The pair left on is in weak inversion at that level, not
+cut off, and keeps some gain at low frequency, so a production limit belongs on the 5% bound and
+not on the absence of a crossing.
 A tail turns off within 70 to 142 ns of its pin edge and restarts to 90% within 82 to 108 ns (n)
 and 174 to 208 ns (p) (CI run of commit b0b4f49, drawn). The controller's 64-cycle pass through
 normal (1.28 us at 50 MHz) covers the slowest restart more than six times over.
@@ -265,8 +270,11 @@ about 20% lower.
 
 The buffer is one hard macro, 656.45 um by 348.48 um (228,760 um2), drawn by
 `layout/poise_rail.py` (`make top`) from the five blocks' layouts, with its LEF abstract
-(build/lef/poise_rail.lef: CLASS BLOCK, the ten pins, an obstruction on every metal from Metal1
-to TopMetal1 over the blocks). The blocks are joined on Metal4 and Metal5; VDD and VSS run across
+(build/lef/poise_rail.lef: CLASS BLOCK, the ten pins, obstructions over each block's whole area
+on Metal1 to Metal3, and over the drawn shapes alone on Metal4, Metal5 and TopMetal1, where chip
+wiring can cross the blocks). Wiring routed over the input pairs, the VCS capacitor in pr_bias or
+the summing stage's fold nodes couples onto them, so noisy or fast nets should be kept off those
+areas on the upper metals. The blocks are joined on Metal4 and Metal5; VDD and VSS run across
 the macro on TopMetal1 straps 3 um wide, sized with the output's 1 mA peak at a quarter of the
 kit's DC rating. The configuration signoff/poise_rail_top.toml checks DRC with the kit's deck,
 LVS of the whole macro against the five blocks' schematics, the LEF, and the phase margin over

@@ -670,7 +670,9 @@ TopVia1 cut), so OUT runs on 2 um of Metal5, and pr_out's VDD, VSS and OUT land 
 Via3/Via4 and 2 x 2 TopVia1 arrays. The pins lie on the boundary: INP, INN and OUT on Metal5 at
 the bottom edge, VDDD, TM_NOFF, TM_POFF, PD and IBIAS on Metal5 at the top edge, VDD and VSS as
 the TopMetal1 straps' ends on both sides. The LEF abstract is a CLASS BLOCK macro with the ten
-pins (direction and use) and an obstruction on every metal it uses.
+pins (direction and use), obstructions over each leaf's whole box on Metal1 to Metal3, and over the
+drawn shapes alone on Metal4, Metal5 and TopMetal1, so chip wiring can cross the leaves on those
+three layers.
 
 ![poise_rail layout](poise_rail_layout.png)
 

@@ -1,8 +1,8 @@
 * pm: phase margin in unity gain against the input common mode
-* Loop broken at INN by a probe that keeps the DC point: 1 GH from OUT to INN closes the loop
-* at DC, 1 F from an AC source injects at INN. Loop gain T = -v(out)/v(inn); PM = 180 + arg T
-* at |T| = 1. VCM from 0.2 V to VDD-0.2 V in 50 mV steps, plus a 10 mV grid over VCS +- 0.45 V,
-* where the pairs hand over and the gm peaks (VCS read from the first operating point). Rows go to pm.txt;
+* The loop stays closed as in use, OUT driving INN, the input through 1 kohm and the rated load
+* on OUT; it is read by double injection at the OUT-INN junction (bench/pm_point.inc). VCM from
+* 0.2 V to VDD-0.2 V in 50 mV steps, plus a 10 mV grid over VCS +- 0.45 V, where the pairs hand
+* over and the gm peaks (VCS read from the first operating point). Rows go to pm.txt;
 * measure/sweep.py (post) prints pm_min_deg, failing if any point is missing.
 .include $ROOT/netlist/poise_rail.spice
 .include $ROOT/bench/harness.inc
@@ -20,9 +20,8 @@ Vtmn tmn_drv 0 0
 Vtmp tmp_drv 0 0
 Vcm cm 0 {vdd/2}
 Rinp cm inp 1k
-Lbrk out inn 1e9
-Cbrk inn inj 1
-Vinj inj 0 dc 0 ac 1
+Vtst out inn dc 0 ac 1
+Iinj 0 out dc 0 ac 0
 .control
 set num_threads=1
 echo "vcm ok pm ugf" > pm.txt

@@ -1,8 +1,8 @@
 * pm_top: phase margin over the hand-over on the whole buffer as drawn and extracted
-* The loop is broken and read as in bench/pm.sp (1 GH from OUT to INN, 1 F from an AC source
-* at INN, PM = 180 + arg T at |T| = 1), at 11 input levels from VCS - 0.2 V to VCS + 0.2 V (VCS
-* read from the first operating point), closest from VCS to 0.1 V above it, where the margin is
-* lowest. Rows go to pm.txt; measure/sweep.py pm (post) prints pm_min_deg.
+* The loop is read as in bench/pm.sp (double injection at the OUT-INN junction, bench/pm_point.inc)
+* at 11 input levels from VCS - 0.2 V to VCS + 0.2 V (VCS read from the first operating point),
+* closest from VCS to 0.1 V above it, where the margin is lowest. Rows go to pm.txt;
+* measure/sweep.py pm (post) prints pm_min_deg.
 .include $ROOT/bench/harness.inc
 .options method=gear reltol=1e-4
 .options noopiter itl2=20
@@ -12,9 +12,8 @@ Vtmn tmn_drv 0 0
 Vtmp tmp_drv 0 0
 Vcm cm 0 {vdd/2}
 Rinp cm inp 1k
-Lbrk out inn 1e9
-Cbrk inn inj 1
-Vinj inj 0 dc 0 ac 1
+Vtst out inn dc 0 ac 1
+Iinj 0 out dc 0 ac 0
 .control
 set num_threads=1
 echo "vcm ok pm ugf" > pm.txt

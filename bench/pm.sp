@@ -7,9 +7,9 @@
 .include $ROOT/netlist/poise_rail.spice
 .include $ROOT/bench/harness.inc
 .options method=gear reltol=1e-4
-* Every ac finds its own operating point from scratch, where Newton's direct attempt fails at
-* every point (500 iterations) before gmin stepping converges: go straight to gmin stepping, and
-* let each gmin step give up after 20 iterations instead of 50 (a quarter fewer in all).
+* Every point's .sp finds its own operating point from scratch, where Newton's direct attempt
+* fails at every point (500 iterations) before gmin stepping converges: go straight to gmin
+* stepping, and let each gmin step give up after 20 iterations instead of 50 (a quarter fewer).
 .options noopiter itl2=20
 .csparam vlo=0.2
 .csparam vhi={vdd-0.2}
@@ -20,8 +20,10 @@ Vtmn tmn_drv 0 0
 Vtmp tmp_drv 0 0
 Vcm cm 0 {vdd/2}
 Rinp cm inp 1k
-Vtst out inn dc 0 ac 1
-Iinj 0 out dc 0 ac 0
+* injection ports of bench/pm_point.inc: OUT to INN (1 ohm reference, no DC current) and OUT
+* to ground (1 Gohm reference, its source set to the input level, so no DC current either)
+Vtv out inn dc 0 portnum 1 z0 1
+Vti out 0 dc 0 portnum 2 z0 1e9
 .control
 set num_threads=1
 echo "vcm ok pm ugf" > pm.txt

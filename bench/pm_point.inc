@@ -1,26 +1,39 @@
 * one point of the phase-margin sweep (bench/pm.sp, bench/pm_top.sp), inside their loops: the
-* unity-gain loop measured where OUT drives INN, by double injection at that junction (Vtst in
-* series from OUT to INN, Iinj into OUT), its crossing and margin appended to pm.txt as
-* "vcm ok pm ugf".
-* Voltage run: Tv = -v(out)/v(inn). Current run: of the current injected into OUT, i(Vtst) flows
-* on into INN and the rest into the amplifier's output, Ti = (1 - i(Vtst))/i(Vtst). The loop
-* gain is T = (Tv Ti - 1)/(Tv + Ti + 2), and PM = 180 + arg T at |T| = 1.
+* unity-gain loop at the input level vv, measured where OUT drives INN, its crossing and margin
+* appended to pm.txt as "vcm ok pm ugf".
+* Tian's double injection, both runs solved on one operating point: port 1 (Vtv) is the series
+* voltage injection from OUT to INN, port 2 (Vti) the current injection into OUT, and .sp gives
+* the admittances Y of the loop at those two ports. Voltage run (port 2 open):
+* Tv = -v(out)/v(inn) = -Y21/(Y21 + Y22). Current run (port 1 shorted), the part of the injected
+* current flowing into the amplifier's output over the part flowing on into INN:
+* Ti = -(Y22 + Y12)/Y12. Loop gain T = (Tv Ti - 1)/(Tv + Ti + 2), PM = 180 + arg T at |T| = 1.
 alter Vcm dc = $&vv
-alter @vtst[acmag] = 1
-alter @iinj[acmag] = 0
-ac dec 20 10k 1g
-let tv = -v(out)/v(inn)
-set vrun = $curplot
-alter @vtst[acmag] = 0
-alter @iinj[acmag] = 1
-ac dec 20 10k 1g
-let ti = (1 - i(vtst))/i(vtst)
-let tvi = {$vrun}.tv
-let t = (tvi*ti - 1)/(tvi + ti + 2)
+alter Vti dc = $&vv
+sp dec 20 10k 1g
+let tv = -y_2_1/(y_2_1 + y_2_2)
+let ti = -(y_2_2 + y_1_2)/y_1_2
+let t = (tv*ti - 1)/(tv + ti + 2)
 let tdb = db(t)
 let tph = 180/pi*cph(t)
-meas ac ugf when tdb=0
-meas ac phu find tph when tdb=0
+
+* first fall through 0 dB, interpolated as ngspice's meas does; meas itself crashes on .sp data
+let f = real(frequency)
+let ugf = 0
+let phu = 0
+let j = 1
+while j < length(f)
+  let jm = j - 1
+  if ugf = 0
+    if tdb[$&j] <= 0
+      if tdb[$&jm] > 0
+        let x = tdb[$&jm]/(tdb[$&jm] - tdb[$&j])
+        let ugf = f[$&jm] + x*(f[$&j] - f[$&jm])
+        let phu = tph[$&jm] + x*(tph[$&j] - tph[$&jm])
+      end
+    end
+  end
+  let j = j + 1
+end
 let pmv = 180 + phu
 echo "$&vv 1 $&pmv $&ugf" >> pm.txt
 destroy all

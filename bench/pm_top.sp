@@ -12,8 +12,10 @@ Vtmn tmn_drv 0 0
 Vtmp tmp_drv 0 0
 Vcm cm 0 {vdd/2}
 Rinp cm inp 1k
-Vtst out inn dc 0 ac 1
-Iinj 0 out dc 0 ac 0
+* injection ports of bench/pm_point.inc: OUT to INN (1 ohm reference, no DC current) and OUT
+* to ground (1 Gohm reference, its source set to the input level, so no DC current either)
+Vtv out inn dc 0 portnum 1 z0 1
+Vti out 0 dc 0 portnum 2 z0 1e9
 .control
 set num_threads=1
 echo "vcm ok pm ugf" > pm.txt

@@ -25,10 +25,10 @@ VPGP GP_SUM GP 0
 CWIBIAS IBIAS VSS 15.9f
 CWVBNT VBN_T VSS 19.1f
 CWVBPT VBP_T VSS 21.2f
-CWVBPF VBP_F VSS 17.2f
+CWVBPF VBP_F VSS 17.3f
 CWVCP VCP VSS 13.8f
-CWVCN VCN VSS 13.8f
-CWVABP VAB_P VSS 14.5f
+CWVCN VCN VSS 13.9f
+CWVABP VAB_P VSS 14.9f
 CWVABN VAB_N VSS 20.5f
 CWVCS VCS VSS 17.4f
 CWPDH PD_H VSS 34.0f
@@ -38,15 +38,15 @@ CWTMPOFF TM_POFF VSS 17.0f
 CWPD PD VSS 9.1f
 CWNOFF NOFF VSS 41.2f
 CWNOFFB NOFF_B VSS 39.8f
-CWPOFF POFF VSS 33.9f
+CWPOFF POFF VSS 34.0f
 CWPOFFB POFF_B VSS 28.7f
 CWINP INP VSS 6.3f
 CWINN INN VSS 6.2f
-CWDN1 DN1 VSS 5.5f
+CWDN1 DN1 VSS 5.4f
 CWDN2 DN2 VSS 5.3f
-CWDP1 DP1 VSS 6.2f
-CWDP2 DP2 VSS 6.1f
-CWGP GP VSS 7.4f
+CWDP1 DP1 VSS 6.3f
+CWDP2 DP2 VSS 6.2f
+CWGP GP VSS 7.5f
 CWGN GN VSS 6.9f
-CWOUT OUT VSS 10.7f
+CWOUT OUT VSS 10.8f
 .ends poise_rail

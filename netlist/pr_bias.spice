@@ -15,9 +15,9 @@ XMB4 VBP_F VBP_F VDD VDD sg13_hv_pmos w=10u l=2u            ; own diode, so tail
 
 * cascode gates
 XMB5 VCP VBN_T VSS VSS sg13_hv_nmos w=5u l=2u               ; 5 uA
-XMB6 VCP VCP VDD VDD sg13_hv_pmos w=2u l=2u                 ; 5 uA/sq against the short cascodes, leaves the fold sources ~0.35 V
+XMB6 VCP VCP VDD VDD sg13_hv_pmos w=1u l=2u                 ; 10 uA/sq, leaves the fold sources ~0.35 V
 XMB7 VCN VBP_T VDD VDD sg13_hv_pmos w=10u l=2u              ; 5 uA
-XMB8 VCN VCN VSS VSS sg13_hv_nmos w=1.5u l=3u               ; 10 uA/sq against the short cascodes, leaves the bottom mirror ~0.3 V
+XMB8 VCN VCN VSS VSS sg13_hv_nmos w=1u l=3u                 ; 15 uA/sq, leaves the bottom mirror ~0.3 V
 
 * class-AB stacks, wells on their sources
 XMB9 VABP_M VABP_M VDD VDD sg13_hv_pmos w=1.5u l=0.5u ng=1  ; one finger of MPO at 5 uA

@@ -16,8 +16,8 @@ XMSW8 VBP_F NOFF FGS VDD sg13_hv_pmos w=1u l=0.5u       ; transmission gate from
 XMSW9 FGS NOFF_B VDD VDD sg13_hv_pmos w=1u l=0.5u       ; pulls the share's gate up when NOFF is high
 
 * pmos cascodes, wells on their sources
-XMC3 A VCP DN1 DN1 sg13_hv_pmos w=28u l=0.5u ng=4       ; 21 uA in every mode; short and wide, so DN1's pole sits far above the fast-cold crossover
-XMC4 GP VCP DN2 DN2 sg13_hv_pmos w=28u l=0.5u ng=4      ; as XMC3
+XMC3 A VCP DN1 DN1 sg13_hv_pmos w=14u l=1u ng=2         ; W/L 14 at 21 uA in every mode
+XMC4 GP VCP DN2 DN2 sg13_hv_pmos w=14u l=1u ng=2        ; as XMC3
 
 * floating current source
 XMFP B VAB_P A A sg13_hv_pmos w=35u l=1u ng=4           ; as XMABP, so both branches look alike
@@ -28,8 +28,8 @@ XMABP GN VAB_P GP GP sg13_hv_pmos w=35u l=1u ng=4       ; ~10 uA at 0.3 uA/sq: n
 XMABN GP VAB_N GN VSS sg13_hv_nmos w=12.5u l=1u ng=2    ; ~10 uA at 0.9 uA/sq, as XMABP
 
 * nmos cascodes
-XMC5 B VCN DP1 VSS sg13_hv_nmos w=20u l=0.5u ng=2       ; W/L 40 at the branch current, short for the pole at DP1
-XMC6 GN VCN DP2 VSS sg13_hv_nmos w=20u l=0.5u ng=2       ; as XMC5
+XMC5 B VCN DP1 VSS sg13_hv_nmos w=20u l=1u ng=2         ; W/L 20 at the branch current
+XMC6 GN VCN DP2 VSS sg13_hv_nmos w=20u l=1u ng=2        ; as XMC5
 
 * bottom mirror
 XMB1 DP1 B VSS VSS sg13_hv_nmos w=42u l=2u ng=8         ; branch plus p drain, 22 to 38 uA at tt; large gate area for the step, L 2 um for gain

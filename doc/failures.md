@@ -446,3 +446,44 @@ benches. All on the schematic.
    (ss_cold), the current's at most 0.6 %. The THD row keeps its fit and comparison on one run,
    which doc/design.md states. Run: `make model-fit`, then the clean-clone CI run of commit
    f582b41.
+58. **The phase-margin benches read high.** Symptom: with the loop measured as it is used (OUT
+   driving INN, Tian's double injection at that junction) the macro read 59.3 deg at ff_hot
+   against pm_top's 63.05, and 52.5 deg at ff, 3.6 V, -40 C, a corner that no run had. Cause: pm
+   and pm_top broke the loop at INN with 1 GH from OUT and 1 F from an AC source, so OUT never
+   drove INN's capacitance, and the margin read 3.8 to 4.8 deg high; and no corner, locked or
+   crossing, had fast transistors at -40 C, where the gm peak puts the crossover at 25 MHz. Fix:
+   both benches inject a series voltage and a current at the OUT-INN junction
+   (bench/pm_point.inc, T = (Tv Ti - 1)/(Tv + Ti + 2)); project rows pm_fast_cold and
+   top_pm_fast_cold hold 55 deg at ff, -40 C, 3.0 and 3.6 V. Runs: `signoff sim
+   signoff/poise_rail_top.toml pm_top --corner ff_hot`, also `--at temp=-40 --at vdd=3.6,3.0`,
+   and the pm bench there on the main configuration (53.2 and 53.4 deg), on commit 4b47f70.
+59. **Phase margin under 55 deg at fast and cold.** Symptom: 53.2 deg at VCS + 15 mV at ff,
+   3.6 V, -40 C with every block drawn, 62.1 deg with every block as its schematic. Cause: the
+   gm peak and the cold mobility put the crossover at 25.4 MHz, where the drawn blocks'
+   capacitance on the summing stage's low-impedance nodes lags. Removing the extraction's wiring
+   capacitors gave +4.4 deg in pr_sum (A and B 1.3, GP and GN 2.0, DN1 and DN2 1.2, DP1 and DP2
+   1.0), +4.8 in pr_input (2.7 of it on its DN and DP nets) and +1.1 in pr_out. Attempt 1
+   (commit ef9589a): short cascodes, MC3/MC4 28u/0.5u in four fingers and MC5/MC6 20u/0.5u, with
+   their gate lines re-sized so the fold sources and the bottom mirror keep their voltages: 59.0
+   deg, no loss of bandwidth, the hand-over step over 100 samples 3.02 mV at ff_hot against 3.20.
+   Left out: the new drawing of pr_sum gave every finger of its bottom mirror another random
+   number, and offset_step read 3.67 mV over the rows' 20 samples at ff_hot (3.26 before), a
+   missed row in the clean-clone CI run. Fix: Miller capacitors 1.2 -> 1.33 pF (pr_out cmim
+   30 x 30 um), which puts the crossover there at 23.9 MHz, under the lags: 59.4 deg on the main
+   configuration and 58.7 deg on the macro. pr_input and pr_sum are untouched, so every mismatch
+   row keeps its draw (offset_step 3.26 mV). It costs bandwidth: ugf_min 11.15 -> 10.22 MHz at
+   fs_hot, THD there -64.25 -> -63.68 dB, the worst mismatch sample -62.6 -> -62.0 dB, settling
+   0.37 -> 0.42 us. Runs: two-level scratch copies of the pm deck on the extracted netlists
+   (capacitors removed by net group, sizes edited), `signoff sim` of pm, cm, thd, follow,
+   offstep and pd_wake on each design, the CI run of commit ef9589a.
+60. **The double injection doubled the pm bench's time.** Symptom: the clean-clone CI run of
+   commit ef9589a took 2421 s, its pm runs 4672 s in all against 1399 s before. Cause: two AC
+   runs a point, each finding its own operating point from scratch, which is nearly all of a
+   point's time (six points at ff, -40 C: 7.7 s for the operating points alone, 8.4 s with one
+   AC run, 15.6 s with two). Fix: the two injections are the two ports of one .sp analysis,
+   which solves both on one operating point, and T follows from the junction's admittances
+   (9.97 s for the six points; the margins equal the two runs' within 0.01 deg). ngspice's meas
+   crashed (segmentation fault) on the .sp data, so the deck finds the crossing itself. Runs:
+   scratch copies of the pm deck at six points; `signoff sim signoff/poise_rail_top.toml
+   pm_top --corner ff_hot` on the design of commit ef9589a (64.366 against the two runs' 64.361
+   deg).

@@ -10,7 +10,7 @@ from scipy.optimize import curve_fit, least_squares
 
 from measure.tables import BadInput, column, read
 
-CM = 2.4e-12
+CM = 2.66e-12
 SR_LO, SR_HI = 0.2, 0.8
 
 

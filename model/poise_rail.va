@@ -13,35 +13,35 @@ module poise_rail(VDD, VSS, VDDD, INP, INN, OUT, IBIAS, TM_NOFF, TM_POFF, PD);
     electrical xn, xp, yn, yp, dyn, dyp, sn, sp, son;
 
     // input pairs: plateau gm, hand-over centre and width (V above VSS), tail-limited current
-    parameter real gmn = 0.0002159 from (0:inf);
-    parameter real gmp = 0.0002181 from (0:inf);
+    parameter real gmn = 0.0002163 from (0:inf);
+    parameter real gmp = 0.0002185 from (0:inf);
     parameter real vcn = 1.924;
     parameter real wn = 0.04981 from (0:inf);
     parameter real vcp = 1.934;
     parameter real wp = 0.05943 from (0:inf);
-    parameter real ilimn = 2.523e-05 from (0:inf);
-    parameter real ilimp = 2.21e-05 from (0:inf);
+    parameter real ilimn = 2.529e-05 from (0:inf);
+    parameter real ilimp = 2.206e-05 from (0:inf);
     parameter real vosn = 3.563e-05;
     parameter real vosp = 5.8e-05;
     parameter real vos = 0;
 
     // first stage (Miller integrator); each pair's path to the output has its own
     // non-dominant pole pair and zero (n: fold cascodes, p: bottom mirror)
-    parameter real cm = 2.4e-12 from (0:inf);
-    parameter real r1 = 4.735e+08 from (0:inf);
-    parameter real tau2n = 4.019e-09 from (0:inf);
-    parameter real q2n = 1.096 from (0:inf);
-    parameter real tauzn = 2.083e-09;
-    parameter real tau2p = 3.912e-09 from (0:inf);
-    parameter real q2p = 1.001 from (0:inf);
-    parameter real tauzp = 2.751e-09;
+    parameter real cm = 2.66e-12 from (0:inf);
+    parameter real r1 = 4.726e+08 from (0:inf);
+    parameter real tau2n = 4.388e-09 from (0:inf);
+    parameter real q2n = 1.049 from (0:inf);
+    parameter real tauzn = 3.418e-09;
+    parameter real tau2p = 4.272e-09 from (0:inf);
+    parameter real q2p = 0.9324 from (0:inf);
+    parameter real tauzp = 4.272e-09;
 
     // loop gain's fall with the output level near each rail (the output stage leaving its
     // high-gain region): a logistic edge at each side, its level and width
-    parameter real vfl = 0.08647;
-    parameter real wfl = 0.09122 from (0:inf);
+    parameter real vfl = 0.0851;
+    parameter real wfl = 0.09148 from (0:inf);
     parameter real vfh = 3.161;
-    parameter real wfh = 0.07182 from (0:inf);
+    parameter real wfh = 0.07178 from (0:inf);
 
     // output swing and drive
     parameter real vol = 0.01175 from [0:inf);
@@ -53,12 +53,12 @@ module poise_rail(VDD, VSS, VDDD, INP, INN, OUT, IBIAS, TM_NOFF, TM_POFF, PD);
     // the top of the range (the followers' bootstrap lost)
     parameter real cin0 = 6.794e-13 from [0:inf);
     parameter real cin1 = -1.063e-13;
-    parameter real cinb = 2.658e-13 from [0:inf);
+    parameter real cinb = 2.657e-13 from [0:inf);
     parameter real vinb = 1.917;
-    parameter real winb = 0.06281 from (0:inf);
+    parameter real winb = 0.06284 from (0:inf);
     parameter real cinr = 1.563e-12 from [0:inf);
     parameter real vinr = 2.57;
-    parameter real winr = 0.0786 from (0:inf);
+    parameter real winr = 0.07862 from (0:inf);
 
     // supply and reference
     parameter real iq = 0.0003805 from [0:inf);
@@ -75,7 +75,7 @@ module poise_rail(VDD, VSS, VDDD, INP, INN, OUT, IBIAS, TM_NOFF, TM_POFF, PD);
     // power-down: supply current, bias going off and waking up
     parameter real ipd = 3.185e-07 from [0:inf);
     parameter real taupd = 0.1e-6 from (0:inf);
-    parameter real tauwake = 3.012e-07 from (0:inf);
+    parameter real tauwake = 3.024e-07 from (0:inf);
 
     real vcm_in, vd, vdd, biasok, noff, poff, tn, tp, kn, kp, taun, taup;
     real in1, ip1, vmid, vlo, vhi, vsum, vc, vo, iout, ibias;

@@ -7,7 +7,9 @@ change as built (V1 to V3: one fresh reading of the specification and the change
 small decks of the reviewer's own), and of the built buffer with the plan beyond the
 specification (R17 to R21, V4 to V8), and of the power-down circuit as first built (V9 to V13:
 one fresh reading of the specification and the circuit, with scratch decks of the reviewer's
-own). V14 is the main job's failure on a fresh clone. High severity means a specification row fails or a check
+own). V14 is the main job's failure on a fresh clone; V15 and V16 are findings on the landed macro
+(its documents, and the phase margin at fast and cold), V16 closed by the clean-clone run of
+commit 75fac25. High severity means a specification row fails or a check
 passes a broken circuit. Medium means a check reads wrong or a case is not shown. "CI run" in
 the rows up to V3 is ``make test`` of the landing that closed them (commit 127cb83), in R17 to V8
 ``make test`` of the landing of commit 7feb26b, and in V4 (closed) and V9 to V14 the clean-clone
@@ -387,3 +389,9 @@ and f582b41 printed the same figures for them with every configuration SIGNOFF P
      - Obstructions stated per layer; the off-pair UGF given as its bound.
      - datasheet, README
      - Corrected.
+   * - V16
+     - Loop broken at INN read 3.8 to 4.8 deg high; ff at -40 C, in no run, gave 52.5 deg.
+     - high
+     - Injection at OUT-INN; Miller capacitors 1.33 pF (failures 58 to 60).
+     - pm_fast_cold, top_pm_fast_cold
+     - CI run: 59.4 and 58.7 deg.

@@ -32,26 +32,23 @@ records too long for transistors. The reference manual is doc/datasheet.md.
 
 ## Results
 
-Run: `.ci/run` from a clean clone with an empty HOME on 2026-12-26, commit b0b4f49 (`make run`,
+Run: `.ci/run` from a clean clone with an empty HOME on 2026-12-27, commit 75fac25 (`make run`,
 then pytest, the layouts and the macro, and `signoff run signoff/poise_rail.toml` at the five
-locked corners beside the five drawn blocks' own configurations and the macro's). View:
+locked corners and at ff, -40 C, 3.0 and 3.6 V, beside the five drawn blocks' own configurations
+and the macro's). View:
 "extracted, all blocks" is the whole buffer with all five blocks as their drawn layouts,
 extracted by Magic (capacitance only; pr_out, pr_bias and pr_steer with each device's fingers
 joined, pr_input and pr_sum finger by finger), the wiring between blocks as capacitors taken from
 the macro's extraction; "macro extracted" is the whole macro's flat extraction. "Model" is the Verilog-A model on the
 card fitted at that corner; "logic" is the controller's RTL, "routed" its layout from the stock
-flow. That run met every row but the controller's bench (tmctl_bench), whose deck still gave the
-model nine pins (doc/failures.md case 56). With that deck mended, the clean-clone run of commit
-26eda56 printed every figure the same and tmctl_bench 0 (`make test` 1384 s). Reading the change
-then showed that the model's power-down rows were not held out (case 57); the final clean-clone
-run, of commit f582b41, printed
-every figure above the same except the two rows that changed with it (model_wake_err,
-model_pd_idd_err, as in the table): SIGNOFF PASS for poise_rail (spec 38 of 38 rows met, 6 of 6
-planted faults caught), for each of pr_input, pr_sum, pr_out, pr_bias and pr_steer (DRC, LVS,
-extraction and the block's own row; pr_input's layout fault caught) and for the macro
-poise_rail_top (DRC, LVS, LEF, extraction, top_pm; its LVS fault caught). `make run` took 51 s
-and `make test` 1352 s on 8 cores (spec 992 s and faults 330 s for the main configuration, the
-blocks' and the macro's configurations beside them).
+flow. The run printed SIGNOFF PASS for poise_rail (spec 39 of 39 rows met, 6 of 6 planted faults
+caught), for each of pr_input, pr_sum, pr_out, pr_bias and pr_steer (DRC, LVS, extraction and
+the block's own row; pr_input's layout fault caught) and for the macro poise_rail_top (DRC, LVS,
+LEF, extraction, top_pm and top_pm_fast_cold; its LVS fault caught). `make run` took 57 s
+and `make test` 1764 s on 8 cores (spec 1341 s and faults 388 s for the main configuration, the
+blocks' and the macro's configurations beside them). The phase margin is measured with the loop
+closed as it is used, OUT driving INN, by Tian's double injection at that junction
+(doc/design.md, Compensation and phase margin).
 Only SIGNOFF PASS is signed off. The project's own aims that are not met, and the
 parts not built yet, stand on `signoff/pending` (below).
 
@@ -59,18 +56,18 @@ parts not built yet, stand on `signoff/pending` (below).
 |---|---|---|---|---|---|
 | total gm max/min, VCM 0 to VDD (cm.gm_ratio) | <= 1.4 | 1.107 | ff_hot: 1.156 | extracted, all blocks | met |
 | open-loop DC gain at mid-rail (ol.gain_db) | >= 75 dB | 100.2 dB | ff_hot: 86.3 dB | extracted, all blocks | met |
-| UGF at the worst VCM (cm.ugf_min_mhz) | >= 8 MHz | 15.8 MHz | fs_hot: 11.1 MHz | extracted, all blocks | met |
-| phase margin, VCM 0.2 to VDD-0.2 V (pm.pm_min_deg) | >= 55 deg | 69.8 deg | ff_hot: 63.4 deg | extracted, all blocks | met |
-| THD, 100 kHz, 0.2 to VDD-0.2 V (thd.thd_db) | <= -60 dB | -67.2 dB | fs_hot: -64.25 dB | extracted, all blocks | met |
+| UGF at the worst VCM (cm.ugf_min_mhz) | >= 8 MHz | 14.6 MHz | fs_hot: 10.2 MHz | extracted, all blocks | met |
+| phase margin, VCM 0.2 to VDD-0.2 V, OUT driving INN (pm.pm_min_deg) | >= 55 deg | 71.4 deg | ff_hot: 65.1 deg | extracted, all blocks | met |
+| THD, 100 kHz, 0.2 to VDD-0.2 V (thd.thd_db) | <= -60 dB | -66.9 dB | fs_hot: -63.68 dB | extracted, all blocks | met |
 | p-pair alone, UGF ratio at 0.5 V (testmode.p_ugf_ratio) | 0.8 to 1.2 | 1.000 | ss_cold: 1.003 | extracted, all blocks | met |
-| n-pair alone, UGF ratio at VDD-0.5 V (testmode.n_ugf_ratio) | 0.8 to 1.2 | 1.003 | ss_cold: 1.004 | extracted, all blocks | met |
+| n-pair alone, UGF ratio at VDD-0.5 V (testmode.n_ugf_ratio) | 0.8 to 1.2 | 1.002 | ss_cold: 1.004 | extracted, all blocks | met |
 | supply power, tt 3.3 V 27 C (power.mw) | <= 1.4 mW | 1.289 mW | tt only | extracted, all blocks | met |
 | offset 3 sigma at mid-rail, 50 samples (offset.vos_mv, stretch) | <= 9 mV | 5.4 mV | tt only | extracted, all blocks | met |
 | CMRR 0.2 to VDD-0.2 V (cmrr.cmrr_db, stretch) | >= 66 dB | 97.8 dB | tt only | extracted, all blocks | met |
 | follow accuracy (follow.err_mv) | <= 1 mV | 0.071 mV | tt only | extracted, all blocks | met |
-| follow settling (follow.settle_us) | <= 1 us | 0.33 us | sf_hot: 0.37 us | extracted, all blocks | met |
-| start-up (startup.settle_us) | <= 20 us | 3.21 us | ss_cold: 3.59 us | extracted, all blocks | met |
-| model UGF error at five VCM points (model.ugf_err_pct) | <= 10 % | 6.0 % | ss_cold: 7.8 % | model against extracted | met |
+| follow settling (follow.settle_us) | <= 1 us | 0.38 us | sf_hot: 0.42 us | extracted, all blocks | met |
+| start-up (startup.settle_us) | <= 20 us | 3.22 us | ss_cold: 3.59 us | extracted, all blocks | met |
+| model UGF error at five VCM points (model.ugf_err_pct) | <= 10 % | 5.7 % | ss_cold: 6.9 % | model against extracted | met |
 | controller bench failures (tmctl_sim.failures) | 0 | 0 | one run | logic and model | met |
 | unknown outputs after reset (tmctl_reset.unknown_outputs) | 0 | 0 | one run | logic | met |
 | setup slack, slow and fast, 5% derate (tmctl_flow.setup_slack_ns) | >= 0 | 4.28 ns | one run (slow) | routed | met |
@@ -81,8 +78,8 @@ parts not built yet, stand on `signoff/pending` (below).
 | project row | limit | worst corner: figure | view | status |
 |---|---|---|---|---|
 | random hand-over step, 3 sigma of 20 samples (offstep.dvos_mv), tt and ff_hot | +-3.6 mV | ff_hot: 3.26 mV (tt 3.05 mV) | extracted, all blocks | met |
-| THD in every one of 20 mismatch samples (thd_mismatch), tt and ff_hot | <= -60 dB | ff_hot: -64.4 dB (tt -65.2 dB) | extracted, all blocks | met |
-| the same at ss_cold, sf_hot and fs_hot (thd_mismatch_3v0) | <= -60 dB | fs_hot: -62.6 dB (ss_cold -63.1, sf_hot -63.1 dB) | extracted, all blocks | met |
+| THD in every one of 20 mismatch samples (thd_mismatch), tt and ff_hot | <= -60 dB | ff_hot: -64.0 dB (tt -65.0 dB) | extracted, all blocks | met |
+| the same at ss_cold, sf_hot and fs_hot (thd_mismatch_3v0) | <= -60 dB | fs_hot: -62.0 dB (ss_cold -62.7, sf_hot -62.7 dB) | extracted, all blocks | met |
 | power-down supply current, tt (pd_idd_tt, bench pd) | <= 1 uA | tt: 0.32 uA | extracted, all blocks | met |
 | power-down supply current, every corner (pd_idd) | <= 5 uA | ff_hot: 0.52 uA | extracted, all blocks | met |
 | OUT current in power-down, OUT at 0.1 V and VDD-0.1 V (pd_leak) | <= 1 uA | ff_hot: 0.018 uA | extracted, all blocks | met |
@@ -95,35 +92,35 @@ parts not built yet, stand on `signoff/pending` (below).
 | biases and supply current 20 us after power-up (startup_bias, startup_idd) | <= 5 % | fs_hot: 0.0002 % | extracted, all blocks | met |
 | VCS started from each rail (vcs_start) | <= 20 us | ss_cold: 1.62 us | extracted, all blocks | met |
 | the model's gm max/min, VCM 0 to VDD (model_gm_ratio, bench model_gm) | <= 1.4 | ff_hot: 1.138 (tt 1.081) | model | met |
-| the model's THD against the transistors', 100 kHz (model_thd_err, bench model) | <= 3 dB | ff_hot: 0.98 dB (tt 0.77 dB) | model against extracted | met |
-| the model's wake-up from power-down against the transistors', input at VDD-0.3 V, fitted at 0.3 V (model_wake_err, run f582b41) | <= 20 % | ss_cold: 13.1 % (tt 4.7 %) | model against extracted | met |
-| the model's supply current in power-down, the same way (model_pd_idd_err, run f582b41) | <= 10 % | ss_cold: 0.59 % (tt 0.21 %) | model against extracted | met |
-| phase margin over the hand-over on the whole macro (top_pm, signoff/poise_rail_top.toml) | >= 55 deg | ff_hot: 63.05 deg at VCS + 0.04 V | macro extracted | met |
+| the model's THD against the transistors', 100 kHz (model_thd_err, bench model) | <= 3 dB | ff_hot: 0.90 dB (tt 0.75 dB) | model against extracted | met |
+| the model's wake-up from power-down against the transistors', input at VDD-0.3 V, fitted at 0.3 V (model_wake_err) | <= 20 % | ss_cold: 12.9 % (tt 4.1 %) | model against extracted | met |
+| the model's supply current in power-down, the same way (model_pd_idd_err) | <= 10 % | ss_cold: 0.59 % (tt 0.21 %) | model against extracted | met |
+| phase margin with fast transistors at -40 C, 3.0 and 3.6 V, passives bcs (pm_fast_cold) | >= 55 deg | 3.6 V: 59.4 deg (3.0 V 59.7 deg) | extracted, all blocks | met |
+| phase margin over the hand-over on the whole macro (top_pm, signoff/poise_rail_top.toml) | >= 55 deg | ff_hot: 64.71 deg at VCS + 0.06 V | macro extracted | met |
+| the same with fast transistors at -40 C, 3.0 and 3.6 V (top_pm_fast_cold) | >= 55 deg | 3.6 V: 58.73 deg (3.0 V 59.11 deg) at VCS + 0.02 V | macro extracted | met |
 | summing stage's gain at mid-rail (sum_gain, signoff/pr_sum.toml) | >= 75 dB | ff_hot: 86.3 dB (tt 100.2 dB) | pr_sum extracted, others schematic | met |
 | output's distance from each rail, rated load (out_swing, signoff/pr_out.toml) | <= 25 mV | ff_hot: 14.4 mV (tt 12.8 mV) | pr_out extracted, others schematic | met |
 | bias lines against the schematic's (bias_lines, signoff/pr_bias.toml) | <= 5 mV | ff_hot: 0.03 mV | pr_bias extracted, others schematic | met |
 | steering outputs against their rails (steer_levels, signoff/pr_steer.toml) | <= 5 % | ff_hot: 4e-5 % | pr_steer extracted, others schematic | met |
 
 Recorded with the rows, gating nothing: the largest overshoot of the follow staircase
-(follow.overshoot_mv) is 17.9 mV at tt and 30.3 mV at ff_hot, the hand-over level's kick on the
+(follow.overshoot_mv) is 12.7 mV at tt and 24.7 mV at ff_hot, the hand-over level's kick on the
 thd bench's sine (thd.vcs_kick_mv) 6.7 to 8.2 mV, and in power-down the PD pin draws 0.11 to
 0.41 uA from its driver (pd.pd_pin_ua) and the buffer 0.11 to 0.45 uA with the reference off
-(pd.idd_noref_ua). The model bench prints the transistors' THD at 100 kHz (-67.23 dB at tt,
-the thd bench's figure), their wake-up from a 10 us power-down (0.77 to 0.95 us) and their
+(pd.idd_noref_ua). The model bench prints the transistors' THD at 100 kHz (-66.90 dB at tt,
+the thd bench's figure), their wake-up from a 10 us power-down (0.76 to 0.95 us) and their
 power-down current beside the model's. doc/design.md (Drawn against schematic) sets each row
 beside the landing before the blocks were drawn and explains every move of more than 2 degrees,
-1 dB or 5%. Against the previous landing (estimates for the wiring between blocks), the loads
-from the macro's extraction moved pm at ff_hot from 63.3 to 63.4 deg, model_ugf from 8.0 to 7.8 %
-and thd_mismatch_3v0 from -62.5 to -62.6 dB; every other worst figure reads the same to the
-digits printed here.
+1 dB or 5%; doc/design.md (Compensation and phase margin) has the phase margin at every crossing
+of process, supply, temperature and passives on the macro's extraction, at least 58.7 deg.
 
 The drawn blocks, each DRC clean (the kit's KLayout deck) and LVS matched (Magic and netgen):
-pr_input 306.9 by 191.8 um, pr_sum 71.5 by 320.2 um, pr_out 89.5 by 69.0 um, pr_bias 144.9 by
+pr_input 306.9 by 191.8 um, pr_sum 71.5 by 320.2 um, pr_out 92.5 by 70.5 um, pr_bias 144.9 by
 342.5 um, pr_steer 113.2 by 121.1 um. The macro that places them (signoff/poise_rail_top.toml):
 656.45 by 348.48 um, DRC clean, LVS matched against the five blocks' schematics (163 devices, ten
 ports), its LEF abstract passed (ten pins on the boundary, obstructions over each block's whole
 area on Metal1 to Metal3, and over the drawn shapes alone on Metal4, Metal5 and TopMetal1, where
-chip wiring can cross the blocks), 4,188 fF of wiring in its flat extraction. Planted faults, each caught in the CI run and each on a
+chip wiring can cross the blocks), 4,190 fF of wiring in its flat extraction. Planted faults, each caught in the CI run and each on a
 drawn block rebuilt with `make layout`: the tail switches' polarity swapped (fails testmode_n and
 poff_ugf), MB9 half a finger of MPO wide (fails power), the VCS replica's sink at 0.7 instead of
 0.35 of the tail replica's current (fails model_gm_ratio), the controller's make-before-break
@@ -147,9 +144,8 @@ against transistor runs. The input noise is recorded outside CI (`make noise`, t
 
 The datasheet (`doc/datasheet.md`) has the electrical characteristics at the five corners and
 the main curves: `doc/gm_vcm.png`, `doc/ugf_pm_vcm.png` and `doc/follow_tt.png` from the CI run
-of commit b0b4f49 (extracted, all blocks), `doc/thd_freq.png` (the model on the cards of that
-run, redrawn on the cards of the run of commit f582b41, whose THD figures are the same, and the
-transistors' 100 kHz points), `doc/noise_density.png` (`make
+of commit 75fac25 (extracted, all blocks), `doc/thd_freq.png` (the model on the cards of that
+run and the transistors' 100 kHz points), `doc/noise_density.png` (`make
 noise`, tt), `doc/poise_rail_layout.png` (the macro, `make top`), and
 one layout PNG a block (`doc/pr_NAME_layout.png`, from `make layout`).
 

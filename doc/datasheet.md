@@ -76,13 +76,14 @@ mode only after 64 cycles of normal (1.28 us at 50 MHz).
 Rated load, unity gain unless stated, input through 1 kohm. Min and max are over the five
 corners tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C, passives wcs), ff_hot (3.6 V, 105 C, passives
 bcs), sf_hot and fs_hot (3.0 V, 105 C); the corner of each extreme is named. Run: the CI run of
-commit b0b4f49 (`.ci/run` from a clean clone, 2026-12-26, `signoff run signoff/poise_rail.toml`),
-every block drawn, the wiring between blocks from the top's extraction. That run met every row
-but the controller's bench, whose deck had not been given the model's new PD pin (doc/failures.md
-case 56); the clean-clone runs of commits 26eda56 and f582b41 printed the same figures in this
-table with every row met and every configuration SIGNOFF PASS. Rows marked with a bench are that bench's figures; "model
-bench" rows come from the transistor runs that the model bench makes at each corner (its
-fit.txt).
+commit 75fac25 (`.ci/run` from a clean clone, 2026-12-27, `signoff run signoff/poise_rail.toml`),
+every block drawn, the wiring between blocks from the top's extraction, every row met and every
+configuration SIGNOFF PASS. Rows marked with a bench are that bench's figures; "model bench" rows
+come from the transistor runs that the model bench makes at each corner (its fit.txt). The
+phase margin is measured with the loop closed as it is used, OUT driving INN (doc/design.md,
+Compensation and phase margin); it is lowest with fast transistors at -40 C, which the project
+row pm_fast_cold holds to 55 deg, and at least 58.7 deg on the whole macro's extraction at every
+crossing of process, supply, temperature and passives (doc/design.md).
 
 | parameter | conditions | min | typ (tt) | max | unit | view |
 |---|---|---|---|---|---|---|
@@ -92,35 +93,35 @@ fit.txt).
 | hand-over level VCS | | 1.39 (ss_cold) | 1.95 | 2.55 (ff_hot) | V | extracted (all), model bench |
 | hand-over level's kick | VCS peak to peak on the 100 kHz sine of the thd bench | 6.7 (sf_hot) | 7.9 | 8.2 (ff_hot) | mV | extracted (all), thd |
 | open-loop DC gain | VCM = VDD/2 | 86.3 (ff_hot) | 100.2 | 105.3 (ss_cold) | dB | extracted (all), ol |
-| open-loop UGF, worst VCM | VCM 0 V to VDD | 11.15 (fs_hot) | 15.85 | 18.56 (ss_cold) | MHz | extracted (all), cm |
-| phase margin | VCM 0.2 V to VDD-0.2 V, worst | 63.4 (ff_hot) | 69.8 | 76.5 (sf_hot) | deg | extracted (all), pm |
-| slew rate, p-pair range | 0.8 V steps between 0.2 V and 1.0 V, 20 to 80%, fall / rise | 7.6 (sf_hot, fall) | 8.7 / 9.7 | 10.6 (ff_hot, rise) | V/us | extracted (all), model bench |
-| slew rate, n-pair range | 0.8 V steps between VDD-1.0 V and VDD-0.2 V, fall / rise | 8.4 (ss_cold, fall) | 9.4 / 11.7 | 13.8 (ff_hot, rise) | V/us | extracted (all), model bench |
+| open-loop UGF, worst VCM | VCM 0 V to VDD | 10.22 (fs_hot) | 14.63 | 17.14 (ss_cold) | MHz | extracted (all), cm |
+| phase margin | VCM 0.2 V to VDD-0.2 V, worst, OUT driving INN (Tian's double injection) | 65.1 (ff_hot) | 71.4 | 78.1 (sf_hot) | deg | extracted (all), pm |
+| phase margin, fast and cold | as above, ff, -40 C, passives bcs, at 3.6 V / 3.0 V | 59.4 / 59.7 | | | deg | extracted (all), pm |
+| slew rate, p-pair range | 0.8 V steps between 0.2 V and 1.0 V, 20 to 80%, fall / rise | 6.9 (sf_hot, fall) | 7.9 / 8.7 | 9.6 (ff_hot, rise) | V/us | extracted (all), model bench |
+| slew rate, n-pair range | 0.8 V steps between VDD-1.0 V and VDD-0.2 V, fall / rise | 7.7 (ss_cold, fall) | 8.5 / 10.5 | 12.0 (ff_hot, rise) | V/us | extracted (all), model bench |
 | output to rail | open loop, 50 mV overdrive, rated load, low / high side | | 12 / 13 | 16 (fs_hot, high side) | mV | extracted (all), model bench |
-| THD | 100 kHz, 0.2 V to VDD-0.2 V | | -67.2 | -64.25 (fs_hot) | dB | extracted (all), thd |
-| THD under mismatch | as above, worst of 20 samples at each corner | | -65.2 | -62.6 (fs_hot) | dB | extracted (all), thd |
+| THD | 100 kHz, 0.2 V to VDD-0.2 V | | -66.9 | -63.68 (fs_hot) | dB | extracted (all), thd |
+| THD under mismatch | as above, worst of 20 samples at each corner | | -65.0 | -62.0 (fs_hot) | dB | extracted (all), thd |
 | input offset, 3 sigma | VCM = VDD/2, 50 samples, tt only | | 5.4 | | mV | extracted (all), offset |
 | input noise density | 1 kHz / 100 kHz, VCM = VDD/2, 0 ohm source, tt only | | 181.6 / 29.7 | | nV/rtHz | extracted (all), noise |
-| input noise | 10 Hz to 10 MHz, VCM = VDD/2, 0 ohm source, tt only | | 81.5 | | uV rms | extracted (all), noise |
+| input noise | 10 Hz to 10 MHz, VCM = VDD/2, 0 ohm source, tt only | | 81.7 | | uV rms | extracted (all), noise |
 | hand-over step, abs(mean) + 3 sigma | offset at 0.5 V minus offset at VDD-0.5 V, 20 samples | | 3.05 | 3.26 (ff_hot) | mV | extracted (all), offstep |
 | CMRR | DC, VCM 0.2 V to VDD-0.2 V, tt only | | 97.8 | | dB | extracted (all), cmrr |
 | follow error | telemetry staircase, settled abs(out - in) | 0.043 (ss_cold) | 0.071 | 0.280 (ff_hot) | mV | extracted (all), follow |
-| settling to 1 mV | telemetry staircase, 10 ns input edges | 0.323 (ss_cold) | 0.334 | 0.371 (sf_hot) | us | extracted (all), follow |
-| step overshoot | telemetry staircase, largest excursion past the new level | 0.04 (sf_hot) | 17.9 | 30.3 (ff_hot) | mV | extracted (all), follow |
+| settling to 1 mV | telemetry staircase, 10 ns input edges | 0.354 (ss_cold) | 0.378 | 0.416 (sf_hot) | us | extracted (all), follow |
+| step overshoot | telemetry staircase, largest excursion past the new level | 0.02 (fs_hot) | 12.7 | 24.7 (ff_hot) | mV | extracted (all), follow |
 | start-up | after the supply ramp, to within 1 mV of the input; worst of fast and slow ramps and a reference 60 us late | 2.78 (sf_hot) | 3.21 | 3.59 (ss_cold) | us | extracted (all), startup |
 | VCS start from a rail | to within 1% of its value | 1.16 (ff_hot) | 1.30 | 1.62 (ss_cold) | us | extracted (all), vcsinit |
 | output quiescent current | MPO's current over VCM 0 V to VDD, OUT at VDD/2 | 146 (ss_cold) | 155 to 157 | 164 (ff_hot) | uA | extracted (all), iq |
 | output quiescent current over VCM | deviation about the middle of its range, VCM 0 V to VDD | | 0.54 | 0.91 (ss_cold) | +-% | extracted (all), iq |
-| UGF, p-pair alone over normal | VCM = 0.5 V | 0.9995 (ff_hot) | 1.0001 | 1.0032 (ss_cold) | | extracted (all), testmode |
-| UGF, n-pair alone over normal | VCM = VDD-0.5 V | 1.0020 (sf_hot) | 1.0030 | 1.0038 (ss_cold) | | extracted (all), testmode |
+| UGF, p-pair alone over normal | VCM = 0.5 V | 0.9996 (ff_hot) | 1.0002 | 1.0034 (ss_cold) | | extracted (all), testmode |
+| UGF, n-pair alone over normal | VCM = VDD-0.5 V | 1.0020 (sf_hot) | 1.0025 | 1.0037 (ss_cold) | | extracted (all), testmode |
 | switched-off tail current | in % of its on current | | 0.00007 | 0.0007 (ff_hot) | % | extracted (all), testmode |
 | n tail 1 us after TM_NOFF rises | in % of its on current | | 0.048 | 0.067 (sf_hot) | % | extracted (all), testmode |
 | tail turn-off | pin edge to 10% of the tail current, VCM = 0.5 V, n / p | 70 (ff_hot, p) | 84 / 80 | 142 (sf_hot, n) | ns | extracted (all), model bench |
 | tail restart | pin edge to 90% of the tail current, VCM = 0.5 V, n / p | 82 (ff_hot, n) | 92 / 192 | 208 (ss_cold, p) | ns | extracted (all), model bench |
 
-The noise rows come from `make noise` on commit d194e61 (bench/records.toml, outside CI), not
-from the CI run; the same command on commit b0b4f49, with the wiring between blocks from the
-top's extraction, prints the same figures to the digits shown. The kit's poly resistors make
+The noise rows come from `make noise` on commit 75fac25 (bench/records.toml, outside CI), not
+from the CI run. The kit's poly resistors make
 their thermal noise in .noise (4kTR within 0.001%, doc/design.md, Noise), so their share is in.
 
 The tail currents are read at the input core's drains (the top netlist's current probes) since
@@ -134,14 +135,14 @@ With PD high every bias line is clamped to its off rail (VBN_T, VCN and VAB_N to
 VBP_F, VCP and VAB_P to VDD), GP to VDD and GN to VSS, so no branch conducts and OUT is left to
 the load. The reference input stays connected to its diode. PD works with VDDD present, with or
 without the reference; with VDDD absent the buffer is in normal mode. Figures from the pd and
-pd_wake benches (CI run of commit b0b4f49, drawn), rated load, input through 1 kohm:
+pd_wake benches (CI run of commit 75fac25, drawn), rated load, input through 1 kohm:
 
 | parameter | conditions | min | typ (tt) | max | unit |
 |---|---|---|---|---|---|
 | supply current in power-down | VDD and VDDD, 10 us after PD rises, test pins low or either high | 0.16 (ss_cold) | 0.32 | 0.52 (ff_hot) | uA |
 | supply current in power-down, no reference | as above, IBIAS open | 0.11 (ss_cold) | 0.26 | 0.45 (ff_hot) | uA |
 | OUT current in power-down | OUT at 0.1 V and at VDD-0.1 V, no load | | 0.010 | 0.018 (ff_hot) | uA |
-| wake-up, worst case | PD falling to OUT within 1 mV, inputs 0.3 V and VDD-0.3 V, VCS as it was or at either rail, and VDDD removed with PD | 2.93 (sf_hot) | 3.40 | 3.72 (ss_cold) | us |
+| wake-up, worst case | PD falling to OUT within 1 mV, inputs 0.3 V and VDD-0.3 V, VCS as it was or at either rail, and VDDD removed with PD | 2.93 (sf_hot) | 3.41 | 3.72 (ss_cold) | us |
 | PD input current | PD at VDDD | 0.11 (ss_cold) | 0.25 | 0.41 (ff_hot) | uA |
 | normal-mode current of the power-down circuits | supply power the same with and without them (1.21988 mW, four blocks as schematics) | | below 0.01 | | uA |
 
@@ -167,11 +168,11 @@ An offset that the p path has and the n path has not makes the output step as th
 VCS. A rectangular error of height D on the full-scale sine carries harmonics of up to about
 0.29 D, so -60 dB of THD allows a step of 3.6 mV. With every block drawn the step's 3 sigma over
 the rows' 20 fixed-seed samples is 3.05 mV at tt and 3.26 mV at ff_hot (CI run of commit
-b0b4f49). Over 100 samples (`make mismatch-step`, the same design and netlists) abs(mean) + 3
+75fac25). Over 100 samples (`make mismatch-step`, the same design and netlists) abs(mean) + 3
 sigma is 2.94 mV at tt and 3.20 mV at ff_hot, with a sigma of 0.91 and 0.96 mV, against the
 project's aim of 3.0 mV (signoff/pending). THD, which the step's bound stands for, is met in every
-one of 20 samples at every corner: the worst sample reads -65.2 dB at tt, -64.3 dB at ff_hot,
--63.1 dB at ss_cold and sf_hot and -62.6 dB at fs_hot. The largest share of the step is the
+one of 20 samples at every corner: the worst sample reads -65.0 dB at tt, -64.0 dB at ff_hot,
+-62.7 dB at ss_cold and sf_hot and -62.0 dB at fs_hot. The largest share of the step is the
 summing stage's bottom mirror (0.44 mV at tt and 0.52 mV at ff_hot of about 1.0 mV sigma, with
 the blocks as schematics); source degeneration there cut the step by about 10% but cost 1.6 to
 2.3 dB of THD, so it is not used (doc/design.md).
@@ -182,13 +183,13 @@ A falling step that lands in the p range just under VCS makes the p-pair's drain
 its tail node while the output slews, and the output runs past its level until DP2 is back. A
 diode-connected clamp on each p drain limits this. Largest excursion past the new level on the
 follow bench's staircase (10 ns input edges through 1 kohm, rated load; CI run of commit
-b0b4f49, drawn):
+75fac25, drawn):
 
 | | tt | ss_cold | ff_hot | sf_hot | fs_hot |
 |---|---|---|---|---|---|
-| overshoot (mV) | 17.9 | 11.5 | 30.3 | 0.04 | 2.3 |
-| worst step | full-scale rise | 1.5 V to 0.45 V | full-scale rise | the last step | full-scale rise |
-| settling to 1 mV (us) | 0.334 | 0.323 | 0.344 | 0.371 | 0.370 |
+| overshoot (mV) | 12.7 | 4.8 | 24.7 | 0.03 | 0.02 |
+| worst step | full-scale rise | 1.5 V to 0.45 V | full-scale rise | the last step | the last step |
+| settling to 1 mV (us) | 0.378 | 0.354 | 0.388 | 0.416 | 0.414 |
 
 Without the clamps the same staircase overshot by 85 mV at tt and 91 mV at ff_hot for about
 15 to 20 ns (falling step from VDD-0.2 V to VDD/2). Every step settles to 1 mV within the
@@ -206,7 +207,7 @@ the gain stays under 1, so it prints 0. The pair left on is in weak inversion at
 cut off, and keeps some gain at low frequency, so a production limit belongs on the 5% bound and
 not on the absence of a crossing.
 A tail turns off within 70 to 142 ns of its pin edge and restarts to 90% within 82 to 108 ns (n)
-and 174 to 208 ns (p) (CI run of commit b0b4f49, drawn). The controller's 64-cycle pass through
+and 174 to 208 ns (p) (CI run of commit 75fac25, drawn). The controller's 64-cycle pass through
 normal (1.28 us at 50 MHz) covers the slowest restart more than six times over.
 
 | controller figure | result | run |
@@ -225,21 +226,22 @@ The controller is placed and routed by the kit's stock OpenROAD flow on a 150 um
 ![gm against common mode](gm_vcm.png)
 
 Total input gm against the input common mode at the five corners (cm bench, CI run of commit
-b0b4f49, drawn).
+75fac25, drawn).
 The small dip and peak at VCS is the hand-over; the level of each corner follows the pairs' gm.
 
 ![UGF and phase margin against common mode](ugf_pm_vcm.png)
 
-Open-loop UGF (cm bench) and unity-gain phase margin (pm bench) against the input common mode
-(CI run of commit b0b4f49, drawn). The margin is lowest at ff_hot just above VCS, where the n range adds the
-bottom mirror's lag.
+Open-loop UGF (cm bench) and unity-gain phase margin (pm bench, OUT driving INN) against the
+input common mode at the five locked corners (CI run of commit 75fac25, drawn). Among these the
+margin is lowest at ff_hot just above VCS, where the n range adds the bottom mirror's lag; fast
+transistors at -40 C read lower still (59.4 deg, table above).
 
 ![THD against frequency](thd_freq.png)
 
 THD against frequency, 0.2 V to VDD-0.2 V: lines from the model on each corner's card fitted in
-the CI run of commit f582b41 (`make plots`, scripts/model_thd.py), circles from the thd bench of
+the CI run of commit 75fac25 (`make plots`, scripts/model_thd.py), circles from the thd bench of
 the same run (transistors, every block drawn and extracted, 100 kHz). At 100 kHz the model reads
-0.2 to 1.0 dB below the transistors (project row model_thd_err, at most 3 dB), since it carries
+0.1 to 0.9 dB below the transistors (project row model_thd_err, at most 3 dB), since it carries
 the input capacitance against the level seen through the 1 kohm source and the loop gain's fall
 near the rails (doc/design.md, Model fit for THD). The model is fitted and compared with the
 transistors at 100 kHz only; the spike in the error at each crossing of VCS (0.6 to 1.4 dB at
@@ -261,7 +263,7 @@ near the top is the level shifter's follower losing its bootstrap as its source 
 ![input-referred noise density](noise_density.png)
 
 Input-referred noise density in unity gain at tt with a 0 ohm source, at VDD/2 (in the p-pair's
-range, since VCS is 1.95 V), 0.5 V and VDD-0.5 V (`make noise` on commit d194e61, every block
+range, since VCS is 1.95 V), 0.5 V and VDD-0.5 V (`make noise` on commit 75fac25, every block
 extracted). The summing stage's bottom mirror sets the flicker noise, and the folded branches
 give more of the integrated noise than the input pairs (doc/design.md). The n-pair's range reads
 about 20% lower.
@@ -278,7 +280,8 @@ areas on the upper metals. The blocks are joined on Metal4 and Metal5; VDD and V
 the macro on TopMetal1 straps 3 um wide, sized with the output's 1 mA peak at a quarter of the
 kit's DC rating. The configuration signoff/poise_rail_top.toml checks DRC with the kit's deck,
 LVS of the whole macro against the five blocks' schematics, the LEF, and the phase margin over
-the hand-over on the macro's flat extraction at ff_hot (PASS; run named in the results table).
+the hand-over on the macro's flat extraction at ff_hot and with fast transistors at -40 C at 3.0
+and 3.6 V (PASS; run named in the README's results).
 
 | pin | layer | edge | position from the lower left corner (um) | direction, use |
 |---|---|---|---|---|
@@ -304,7 +307,7 @@ row on the block alone.
 |---|---|---|---|
 | pr_input, input core | 306.9 x 191.8 | 58,846 | core.gm_ratio 1.107 / 1.151 / 1.156 |
 | pr_sum, summing stage | 71.5 x 320.2 | 22,888 | ol.gain_db 100.2 / 105.3 / 86.3 dB |
-| pr_out, output stage | 89.5 x 69.0 | 6,176 | swing.headroom_mv 12.8 / 13.5 / 14.4 mV |
+| pr_out, output stage | 92.5 x 70.5 | 6,521 | swing.headroom_mv 12.8 / 13.5 / 14.4 mV |
 | pr_bias, bias block | 144.9 x 342.5 | 49,619 | bias.line_dev_mv 0.02 / 0.02 / 0.03 mV |
 | pr_steer, steering | 113.2 x 121.1 | 13,709 | steer.level_err_pct 1e-5 / 8e-6 / 4e-5 % |
 
@@ -324,18 +327,18 @@ card and instantiate `N1 VDD VSS VDDD INP INN OUT IBIAS TM_NOFF TM_POFF PD poise
 stands for the buffer in normal mode, in either test mode and in power-down (supply current, OUT
 left to the load, wake-up lag), and carries the input capacitance against the input level and
 the loop gain's fall near the rails, which set its THD. Cards and every figure below: the CI run
-of commit f582b41 (model bench, every block drawn and extracted); the THD and UGF figures are
-the same in the CI run of commit b0b4f49.
+of commit 75fac25 (model bench, every block drawn and extracted; `make model-fit` on the same
+commit wrote the committed cards).
 
 Open-loop UGF, transistors / model, MHz, at the five comparison points:
 
 | corner | 0.2 V | 0.5 V | VCS | VDD/2 | VDD-0.5 V |
 |---|---|---|---|---|---|
-| tt (VCS 1.94 V) | 16.52 / 16.11 (-2.5%) | 16.52 / 16.11 (-2.5%) | 18.32 / 17.22 (-6.0%) | 16.38 / 16.02 (-2.2%) | 16.64 / 15.98 (-4.0%) |
-| ss_cold (VCS 1.39 V) | 22.12 / 21.63 (-2.2%) | 22.10 / 21.63 (-2.1%) | 24.43 / 22.51 (-7.8%) | 19.58 / 19.62 (+0.2%) | 19.56 / 18.08 (-7.6%) |
-| ff_hot (VCS 2.55 V) | 13.60 / 13.58 (-0.2%) | 13.61 / 13.58 (-0.2%) | 15.09 / 14.64 (-3.0%) | 13.58 / 13.58 (+0.0%) | 14.53 / 14.43 (-0.7%) |
-| sf_hot (VCS 1.91 V) | 11.87 / 11.73 (-1.2%) | 11.87 / 11.73 (-1.2%) | 13.00 / 12.47 (-4.1%) | 11.81 / 11.70 (-0.9%) | 12.38 / 12.13 (-2.0%) |
-| fs_hot (VCS 1.81 V) | 11.69 / 11.55 (-1.2%) | 11.69 / 11.55 (-1.2%) | 13.07 / 12.50 (-4.3%) | 11.58 / 11.42 (-1.3%) | 12.77 / 12.42 (-2.7%) |
+| tt (VCS 1.94 V) | 15.27 / 14.92 (-2.3%) | 15.27 / 14.92 (-2.3%) | 16.93 / 15.96 (-5.7%) | 15.13 / 14.84 (-1.9%) | 15.33 / 14.74 (-3.9%) |
+| ss_cold (VCS 1.39 V) | 20.79 / 20.54 (-1.2%) | 20.77 / 20.54 (-1.1%) | 22.99 / 21.41 (-6.9%) | 18.16 / 18.46 (+1.7%) | 18.12 / 16.91 (-6.7%) |
+| ff_hot (VCS 2.55 V) | 12.52 / 12.47 (-0.4%) | 12.52 / 12.47 (-0.4%) | 13.89 / 13.47 (-3.1%) | 12.49 / 12.47 (-0.2%) | 13.37 / 13.25 (-0.9%) |
+| sf_hot (VCS 1.91 V) | 10.91 / 10.79 (-1.1%) | 10.91 / 10.79 (-1.1%) | 11.93 / 11.48 (-3.7%) | 10.84 / 10.75 (-0.8%) | 11.35 / 11.13 (-1.9%) |
+| fs_hot (VCS 1.81 V) | 10.73 / 10.61 (-1.1%) | 10.73 / 10.61 (-1.1%) | 11.99 / 11.54 (-3.8%) | 10.62 / 10.49 (-1.2%) | 11.72 / 11.46 (-2.2%) |
 
 The model against the transistors in the same bench (project rows model_thd_err, model_wake_err
 and model_pd_idd_err; the wake-up lag and the power-down current are fitted with the input at
@@ -344,11 +347,11 @@ THD row compares):
 
 | figure | tt | ss_cold | ff_hot | sf_hot | fs_hot |
 |---|---|---|---|---|---|
-| THD at 100 kHz, transistors / model (dB) | -67.23 / -68.00 | -65.16 / -65.32 | -66.22 / -67.20 | -64.63 / -65.53 | -64.25 / -64.99 |
-| thd_err_db | 0.77 | 0.16 | 0.98 | 0.90 | 0.74 |
-| wake-up, input at 0.3 V (fitted), transistors / model (us) | 0.853 / 0.859 | 0.952 / 0.957 | 0.766 / 0.772 | 0.801 / 0.791 | 0.848 / 0.837 |
-| wake-up, input at VDD-0.3 V (checked), transistors / model (us) | 0.807 / 0.845 | 0.867 / 0.980 | 0.757 / 0.692 | 0.775 / 0.730 | 0.802 / 0.778 |
-| wake_err_pct (at VDD-0.3 V) | 4.7 | 13.1 | 8.6 | 5.9 | 3.0 |
+| THD at 100 kHz, transistors / model (dB) | -66.90 / -67.65 | -64.73 / -64.86 | -65.73 / -66.63 | -64.13 / -64.96 | -63.68 / -64.34 |
+| thd_err_db | 0.75 | 0.13 | 0.90 | 0.83 | 0.66 |
+| wake-up, input at 0.3 V (fitted), transistors / model (us) | 0.857 / 0.863 | 0.953 / 0.958 | 0.776 / 0.781 | 0.805 / 0.815 | 0.852 / 0.842 |
+| wake-up, input at VDD-0.3 V (checked), transistors / model (us) | 0.815 / 0.848 | 0.868 / 0.980 | 0.763 / 0.699 | 0.776 / 0.752 | 0.805 / 0.781 |
+| wake_err_pct (at VDD-0.3 V) | 4.1 | 12.9 | 8.3 | 3.1 | 3.0 |
 | power-down supply current, transistors (uA) | 0.319 | 0.165 | 0.518 | 0.239 | 0.269 |
 | pd_idd_err_pct (at VDD-0.3 V; fitted at 0.3 V) | 0.21 | 0.59 | 0.02 | 0.22 | 0.22 |
 
@@ -357,18 +360,18 @@ A few of the fitted parameters:
 | figure | tt | ss_cold | ff_hot | sf_hot | fs_hot |
 |---|---|---|---|---|---|
 | input capacitance floor, cin0 (fF) | 679 | 665 | 664 | 692 | 705 |
-| rise near the top, cinr (fF), half-way at vinr (V) | 1563 at 2.57 | 1497 at 2.15 | 1560 at 3.02 | 1599 at 2.39 | 1617 at 2.34 |
-| loop gain's half-way levels, vfl / vfh (V) | 0.086 / 3.16 | 0.037 / 2.87 | 0.131 / 3.44 | 0.122 / 2.86 | 0.117 / 2.85 |
-| wake-up lag, tauwake (ns) | 301 | 368 | 229 | 244 | 263 |
+| rise near the top, cinr (fF), half-way at vinr (V) | 1563 at 2.57 | 1497 at 2.15 | 1560 at 3.02 | 1600 at 2.39 | 1617 at 2.34 |
+| loop gain's half-way levels, vfl / vfh (V) | 0.085 / 3.16 | 0.036 / 2.88 | 0.129 / 3.44 | 0.121 / 2.86 | 0.116 / 2.85 |
+| wake-up lag, tauwake (ns) | 302 | 368 | 232 | 252 | 264 |
 
 The model's own figures:
 
 | figure | tt | ss_cold | ff_hot | sf_hot | fs_hot |
 |---|---|---|---|---|---|
 | gm max over min, 0 V to VDD | 1.081 | 1.120 | 1.138 | 1.093 | 1.137 |
-| lowest UGF, 0 V to VDD (MHz) | 15.73 | 18.10 | 13.18 | 11.40 | 11.15 |
+| lowest UGF, 0 V to VDD (MHz) | 14.57 | 16.96 | 12.10 | 10.48 | 10.26 |
 | DC gain (dB) | 100.2 | 105.2 | 86.3 | 88.6 | 92.2 |
-| slowest slew rate (V/us) | 9.1 | 8.3 | 9.9 | 7.8 | 7.8 |
+| slowest slew rate (V/us) | 8.2 | 7.5 | 8.9 | 7.0 | 7.0 |
 
 The model's gm is a sum of two logistic steps, so it has no dip and peak at the hand-over and its
 gm ratio reads 0.02 to 0.03 below the transistors'; the dip and peak are worth under 1 dB of THD
@@ -382,28 +385,28 @@ THD at 100 kHz against the sine's distance from each rail (dB):
 
 | distance (V) | tt | ss_cold | ff_hot | sf_hot | fs_hot |
 |---|---|---|---|---|---|
-| 0.05 | -45.6 | -45.1 | -45.2 | -42.7 | -42.5 |
-| 0.1 | -58.6 | -58.6 | -57.0 | -54.6 | -54.2 |
-| 0.2 | -68.0 | -65.3 | -67.2 | -65.5 | -65.0 |
-| 0.4 | -72.9 | -66.6 | -74.2 | -73.4 | -69.9 |
-| 0.8 | -80.5 | -70.7 | -75.2 | -73.8 | -69.2 |
-| 1.2 | -78.0 | -72.9 | -88.4 | -81.3 | -77.7 |
+| 0.05 | -45.6 | -45.2 | -45.2 | -42.7 | -42.5 |
+| 0.1 | -58.3 | -58.4 | -56.7 | -54.3 | -53.9 |
+| 0.2 | -67.6 | -64.9 | -66.6 | -65.0 | -64.3 |
+| 0.4 | -72.7 | -66.1 | -73.5 | -72.8 | -69.1 |
+| 0.8 | -79.6 | -69.8 | -74.3 | -72.9 | -68.3 |
+| 1.2 | -77.1 | -71.8 | -87.6 | -80.6 | -76.9 |
 
 Harmonics of a 64-period record at 100 kHz, 0.2 V to VDD-0.2 V (dB below the fundamental):
 
 | k | tt | ss_cold | ff_hot | sf_hot | fs_hot |
 |---|---|---|---|---|---|
-| 2 | -75.8 | -66.5 | -87.8 | -96.3 | -79.9 |
-| 3 | -70.5 | -72.4 | -72.8 | -68.8 | -69.4 |
-| 4 | -78.7 | -87.1 | -81.1 | -79.3 | -75.7 |
-| 5 | -77.3 | -94.3 | -70.1 | -69.4 | -68.8 |
-| 6 | -87.2 | -112.6 | -81.6 | -98.0 | -86.8 |
-| 7 | -91.4 | -91.0 | -76.9 | -83.3 | -90.3 |
-| 8 | -107.3 | -104.2 | -84.7 | -85.0 | -93.7 |
-| 9 | -81.7 | -83.4 | -98.9 | -80.5 | -76.2 |
-| 10 | -89.2 | -86.0 | -111.9 | -82.3 | -82.2 |
+| 2 | -75.8 | -66.0 | -85.5 | -101.2 | -77.8 |
+| 3 | -70.2 | -72.1 | -72.6 | -68.4 | -69.1 |
+| 4 | -78.5 | -85.2 | -81.1 | -79.0 | -75.2 |
+| 5 | -76.6 | -92.1 | -69.4 | -68.7 | -68.0 |
+| 6 | -86.8 | -104.6 | -80.9 | -97.6 | -86.3 |
+| 7 | -89.3 | -89.4 | -76.2 | -82.3 | -88.9 |
+| 8 | -101.4 | -110.4 | -84.1 | -84.6 | -94.2 |
+| 9 | -81.0 | -83.2 | -97.1 | -79.6 | -75.4 |
+| 10 | -89.3 | -85.2 | -108.0 | -81.6 | -81.6 |
 
-THD rises to -54 to -59 dB when the sine's peaks come within 0.1 V of a rail and to -42 to
+THD rises to -54 to -58 dB when the sine's peaks come within 0.1 V of a rail and to -42 to
 -46 dB at 0.05 V, where the loop gain has fallen and the output approaches its clamp. These
 records are the model's alone; the transistors are compared only at 0.2 V from each rail.
 

@@ -286,24 +286,24 @@ measure/noise.py) holds the buffer in unity gain at the rated load and runs .noi
 1 kohm source of the thd and cin benches would add its own 4.07 nV/rtHz. The input-referred
 density is the output density divided by the closed-loop gain of an ac analysis at the same
 frequencies, and each segment between points is integrated as a power law. Figures at tt
-(`make noise` on commit d194e61, every leaf extracted; ngspice takes 22 s of CPU for the three
-levels):
+(`make noise` on commit 75fac25, every leaf extracted; ngspice takes about 30 s of CPU for the
+three levels):
 
 | input level | at 1 kHz | at 100 kHz | 10 Hz to 10 MHz, input-referred | 10 Hz to 10 MHz at OUT |
 |---|---|---|---|---|
-| VDD/2 (1.65 V) | 181.6 nV/rtHz | 29.7 nV/rtHz | 81.5 uV rms | 78.1 uV rms |
-| 0.5 V, p-pair alone | 180.6 | 29.5 | 81.1 | 77.3 |
-| VDD-0.5 V, n-pair alone | 142.9 | 23.1 | 64.2 | 61.5 |
+| VDD/2 (1.65 V) | 181.6 nV/rtHz | 29.7 nV/rtHz | 81.7 uV rms | 76.8 uV rms |
+| 0.5 V, p-pair alone | 180.6 | 29.5 | 81.2 | 76.0 |
+| VDD-0.5 V, n-pair alone | 142.9 | 23.1 | 64.4 | 60.6 |
 
 ![input-referred noise density](noise_density.png)
 
 VDD/2 lies 0.3 V under VCS (1.945 V at tt), so the p-pair carries the signal there and the first
 two rows agree. Flicker noise sets the density up to a corner near 50 kHz, and the white floor
 (24.8 nV/rtHz at VDD/2, 19.4 nV/rtHz at VDD-0.5 V, both near 2 MHz) sets the integral. The gain
-is 0.89 at 10 MHz, so the input-referred integral reads 4% above the one at OUT.
+is 0.85 at 10 MHz, so the input-referred integral reads 6% above the one at OUT.
 
-The shares of the output noise power below come from scratch copies of the bench's deck (same
-netlists, tt) with ngspice's per-device contributions, each schematic device's extracted fingers
+The shares of the output noise power below come from scratch copies of the bench's deck (the
+netlists of commit d194e61, with 1.2 pF Miller capacitors, tt) with ngspice's per-device contributions, each schematic device's extracted fingers
 summed. They are summed over each device's noise sources, because ngspice's own total for a PSP
 device does not equal the sum of its sources; the sources add up to the output noise exactly.
 The 0.5 V run splits as VDD/2 does within 0.2 of a point.
@@ -439,22 +439,61 @@ hand-over step):
 
 ## Compensation and phase margin
 
-Each output gate has a 1.2 pF cmim Miller capacitor in series with a 26-square rppd nulling
+Each output gate has a 1.33 pF cmim Miller capacitor in series with a 26-square rppd nulling
 resistor of about 6.9 kohm, above 1/gm of the output devices, so the zero lies in the left
 half-plane and adds phase near the UGF. The zero also lifts the open-loop gain near the crossing,
-which is why ugf_min lies above gm/(2 pi Cm). The output devices run at about 136 uA at tt (24 times
-the class-AB stacks' replicas at 5 uA) for the output pole.
+which is why ugf_min lies above gm/(2 pi Cm). The output devices run at about 156 uA at tt (24
+times the class-AB stacks' replicas at 5 uA) for the output pole.
 
-The margin is smallest at ff_hot at the hand-over, where the gm peaks and the n range adds the
-lag of the bottom mirror: the large n-pair's tail node turns the loop's common-mode part into
-equal currents in both fold branches, and the mirror side arrives late (doc/failures.md case 12).
-A larger nulling resistor helps there but, at ss_cold, lifts the gain so far that the crossing
-jumps to 41 MHz (case 17), so the resistor stays at 26 squares and the Miller capacitors grew
-instead. Phase margin (pm bench, CI run, extracted core):
+The pm bench measures the loop as it is used: OUT drives INN, the input comes through 1 kohm and
+OUT carries the rated load. The loop gain comes from Tian's double injection at the OUT-INN
+junction, a voltage in series from OUT to INN (Tv = -v(out)/v(inn)) and a current into OUT (Ti,
+the part that flows into the amplifier's output over the part that flows on into INN), combined
+as T = (Tv Ti - 1)/(Tv + Ti + 2). The two injections are the two ports of one .sp analysis, so
+both are solved on one operating point and T follows from the admittances at the junction
+(bench/pm_point.inc); the margin equals that of two separate AC runs within 0.01 deg. A loop
+broken at INN by a large inductor and capacitor reads 3.8 to 4.8 deg high here, because OUT then
+does not drive INN's capacitance (doc/failures.md case 58).
 
-| corner | tt | ss_cold | ff_hot | sf_hot | fs_hot |
-|---|---|---|---|---|---|
-| pm_min_deg | 72.5 | 74.7 | 65.6 | 79.1 | 78.6 |
+The margin is smallest with fast transistors at -40 C just above VCS. The gm peaks at the
+hand-over and the cold mobility raises it further, so the loop crosses 0 dB near 24 MHz, where
+the summing stage's low-impedance nodes (the fold nodes DN1 and DN2, the mirror nodes DP1 and
+DP2, A and B, GP and GN) and their drawn wiring add their lag. The Miller capacitors are sized
+for that corner: with 1.2 pF the loop crossed at 25.4 MHz with 53.2 deg of margin (62.1 deg with
+every block as its schematic), with 1.33 pF at 23.9 MHz with 59.4 deg (case 59). At ff_hot the
+n range adds the lag of the bottom mirror (case 12). A larger nulling resistor lifts the gain at
+ss_cold so far that the crossing jumps to 41 MHz (case 17), so the resistor stays at 26 squares. Phase margin at the worst level from 0.2 V to VDD-0.2 V (pm bench, every
+block drawn, CI run named in the README's results; the last two columns are the project row
+pm_fast_cold, passives bcs as at ff_hot):
+
+| corner | tt | ss_cold | ff_hot | sf_hot | fs_hot | ff, 3.0 V, -40 C | ff, 3.6 V, -40 C |
+|---|---|---|---|---|---|---|---|
+| pm_min_deg | 71.4 | 70.8 | 65.1 | 78.1 | 77.7 | 59.7 | 59.4 |
+| at VCM (V) | 1.975 | 1.391 | 2.604 | 1.947 | 1.856 | 1.611 | 2.218 |
+| highest loop crossing (MHz) | 17.2 | 22.9 | 14.4 | 12.3 | 12.5 | 22.9 | 23.9 |
+
+Every crossing of process, supply and temperature was run once on the macro's flat extraction
+(pm_top, eleven levels over VCS +- 0.2 V, each corner's passives; `signoff sim
+signoff/poise_rail_top.toml pm_top` with `--at temp=-40,105 --at vdd=3.0,3.6` from a scratch
+configuration with all five process corners, commit ba79a44's design). Worst margin in degrees:
+
+| process, passives | 3.0 V, -40 C | 3.6 V, -40 C | 3.0 V, 105 C | 3.6 V, 105 C |
+|---|---|---|---|---|
+| tt, typical | 65.7 | 64.6 | 71.3 | 71.7 |
+| ss, wcs | 69.9 | 67.8 | 77.4 | 77.8 |
+| ff, bcs | 59.1 | 58.7 | 64.1 | 64.7 |
+| sf, wcs | 67.6 | 65.1 | 77.8 | 78.3 |
+| fs, wcs | 67.2 | 64.5 | 77.4 | 77.7 |
+| tt, bcs | 60.6 | 60.1 | | |
+| ss, bcs | 61.4 | 61.1 | | |
+| sf, bcs | 60.8 | 60.3 | | |
+| fs, bcs | 60.3 | 59.6 | | |
+| ff, wcs | 64.7 | 62.6 | | 78.1 |
+
+The lowest, 58.7 deg, is the project row top_pm_fast_cold's corner. With the passives at bcs the
+Miller capacitors are smallest, and at -40 C every process loses 4 to 9 deg against its own
+passives. The main configuration's full sweep from 0.2 V to VDD-0.2 V reads 0.3 to 1.0 deg above
+the macro at the same corners (section Crossings).
 
 ## Blocks and sizes
 
@@ -472,7 +511,7 @@ The reason for each size is beside the device in netlist/.
 - pr_sum: fold sources 21 + 14 uA (1.25 times the tail), pMOS and nMOS cascodes, floating current
   source and class-AB control pair, low-voltage cascode bottom mirror 42u/2u, a diode-connected
   2u/1u clamp on each p drain.
-- pr_out: MPO 36u/0.5u and MNO 12u/0.5u at about 136 uA; 1.2 pF Miller capacitors with
+- pr_out: MPO 36u/0.5u and MNO 12u/0.5u at about 156 uA; 1.33 pF Miller capacitors with
   26-square nulling resistors.
 - pr_steer: lv decode in the VDDD domain, two current-mirror level shifters whose no-input state
   is "tail on", VDD-domain gates that can never switch both tails off.
@@ -490,14 +529,14 @@ rhigh and cmim with their terminals taken to tracks or to Metal4 straps. The scr
 blocks' bands and choose the matching; none routes.
 
 Sizes and wiring (Magic's capacitance on the leaf's nets) are the figures of the CI run of
-commit e1b2717; each own row is met at tt, ss_cold and ff_hot there (drawn against schematic,
-below).
+commit e1b2717, pr_out's those of commit 75fac25 with its 1.33 pF Miller capacitors; each own
+row is met at tt, ss_cold and ff_hot there (drawn against schematic, below).
 
 | leaf | size (um) | area (um2) | wiring (fF) | matching as drawn | own row (configuration) |
 |---|---|---|---|---|---|
 | pr_input | 306.9 x 191.8 | 58,846 | 1,627 | n-pair with the current switch as one group of four, p-pair, follower sources: two-row common centroid with dummies; followers as well islands ABBA over BAAB | core.gm_ratio <= 1.4 (pr_input, locked) |
 | pr_sum | 71.5 x 320.2 | 22,888 | 467 | fold sources MF1/MF2 and the bottom mirror MB1/MB2 ABBA over ABBA, MF3/MF4 AB over BA, cascodes and the class-AB pairs as islands AB over BA, dummies on all but MFN/MABN | sum_gain, ol.gain_db >= 75 dB (pr_sum) |
-| pr_out | 89.5 x 69.0 | 6,176 | 128 | MPO and MNO 24 fingers each, of the finger width of their replicas MB9 and MB14; the two compensation paths mirror images; OUT, VDD and VSS on 1.6 um lines | out_swing, swing.headroom_mv <= 25 mV (pr_out) |
+| pr_out | 92.5 x 70.5 | 6,521 | 130 | MPO and MNO 24 fingers each, of the finger width of their replicas MB9 and MB14; the two compensation paths mirror images; OUT, VDD and VSS on 1.6 um lines | out_swing, swing.headroom_mv <= 25 mV (pr_out) |
 | pr_bias | 144.9 x 342.5 | 49,619 | 864 | nMOS sinks about the reference diode, MR4 split either side; pMOS mirror units in one row; MR5 drawn as the p-pair, MR7 as the followers, MR6 as the p tail; MB9 and MB14 one output finger each | bias_lines, bias.line_dev_mv <= 5 mV (pr_bias) |
 | pr_steer | 113.2 x 121.1 | 13,709 | 667 | none; thin-oxide logic in its own VDDD row and well, thick-oxide shifters and gates, pull-down rows between tie strips | steer_levels, steer.level_err_pct <= 5 % (pr_steer) |
 
@@ -651,7 +690,7 @@ layers), 6 um between pr_sum and pr_input, and 3 um from the boundary:
 |---|---|---|---|
 | pr_bias | mirrored, spines on its right | 3.0 to 147.9 | 3.0 to 345.5 |
 | pr_steer | as drawn, top of the second column | 151.9 to 265.1 | 224.4 to 345.5 |
-| pr_out | mirrored, under pr_steer | 175.6 to 265.1 | 102.5 to 171.5 |
+| pr_out | mirrored, under pr_steer | 172.6 to 265.1 | 102.5 to 173.0 |
 | pr_sum | mirrored, spines facing pr_input | 269.1 to 340.6 | 3.0 to 323.2 |
 | pr_input | upside down | 346.6 to 653.5 | 52.2 to 243.9 |
 
@@ -681,20 +720,21 @@ netlist/poise_rail_lvs.spice, wires the five leaves as netlist/poise_rail.spice 
 current probes' two sides as one net and no wire loads (tests/test_top_lvs.py compares the two),
 and the leaves' own netlists come with it. The configuration checks DRC with the kit's deck, LVS
 by Magic and netgen (163 devices after parallel fingers are merged, ten ports), the LEF, and one
-row on the flat extraction (4,188 fF of wiring): the phase margin at ff_hot, the locked pm row's
-worst corner, over the hand-over (bench/pm_top.sp, pm.sp's loop break at eleven levels from
-VCS - 0.2 V to VCS + 0.2 V, dense between VCS and VCS + 0.1 V where a 21-level scratch sweep put
-the minimum). It reads 63.05 deg at VCS + 0.04 V (VCS 2.554 V) in the CI runs of commits 26eda56
-and f582b41;
-at tt, as a scratch run (`signoff sim signoff/poise_rail_top.toml pm_top --corner tt`), 69.36 deg
-at VCS + 0.02 V. The sweep takes about 32 CPU-s at ff_hot. The planted fault
-top_track_wrong_net draws GN's track at GP's height, and LVS finds the two nets merged.
+rows on the flat extraction (4,190 fF of wiring): the phase margin over the hand-over at ff_hot,
+the locked pm row's worst hot corner (top_pm), and with fast transistors at -40 C at 3.0 V and
+3.6 V (top_pm_fast_cold), the worst of all (bench/pm_top.sp: the loop measured as pm.sp measures
+it, at eleven levels from VCS - 0.2 V to VCS + 0.2 V, dense between VCS and VCS + 0.1 V where a
+21-level scratch sweep put the minimum). They read 64.71 deg at ff_hot (VCS + 0.06 V) and 59.11
+and 58.73 deg fast and cold at 3.0 and 3.6 V (VCS + 0.02 V) in the CI run named in Compensation
+and phase margin. Each sweep takes 60 to 100 CPU-s. The planted fault top_track_wrong_net draws
+GN's track at GP's height, and LVS finds the two nets merged.
 
 The wire loads in netlist/poise_rail.spice stand for the top's wiring in the main configuration,
 which simulates the leaves' extractions. `make wire-caps` extracts the top flat, takes each port
 net's capacitance there (coupling counted to the net) less what the leaves' own extractions hold
 on the ports that form it, and writes the difference as a capacitor to VSS
-(scripts/wire_caps.py, tests/test_wire_caps.py; the values in the netlist from commit 02ff57b).
+(scripts/wire_caps.py, tests/test_wire_caps.py; the values in the netlist from commit ba79a44,
+where the larger Miller capacitors moved VAB_P's by 0.4 fF and VBP_F's and OUT's by 0.1 fF).
 The estimates were 20 fF on GP, GN and the bias
 lines, 30 fF on OUT and 3 to 5 fF on the steering outputs; the extraction gives 6.9 to 10.7 fF on
 GP, GN and OUT, 13.8 to 21.2 fF on the bias lines, 28.7 to 41.2 fF on the steering outputs (their
@@ -813,7 +853,7 @@ operating points go straight to gmin stepping (doc/failures.md case 28).
 | cm | gm_ratio | <= 1.4 | 1.155 | 1.140 | 1.151 | 1.156 |
 | cm | ugf_min_mhz | >= 8 MHz | 19.2 | 12.9 | 18.8 | 11.8 |
 | cm | tail_vds_v, src_vsd_v | | 0.998, 0.802 V | 1.140, 0.512 V | 0.518, 0.801 V | 1.633, 0.513 V |
-| pm | pm_min_deg | >= 55 deg | 73.3 (at 2.00 V) | 65.2 | 63.9 | 79.0 |
+| pm | pm_min_deg | >= 55 deg | 68.7 (at 2.00 V) | 64.4 | 62.1 | 78.4 |
 | thd | thd_db | <= -60 dB | -65.9 | -66.9 | -66.0 | -66.5 |
 | testmode | p_ugf_ratio, n_ugf_ratio | 0.8 to 1.2 | 1.004, 1.003 | 1.000, 1.002 | 1.004, 1.002 | 1.000, 1.002 |
 | testmode | off tails, off UGF, 1 us edge | 1 %, 5 %, 1 % | 0.0003 %, 0 %, 0.038 % | 0.0005 %, 0 %, 0.058 % | 0.0001 %, 0 %, 0.039 % | 0.0008 %, 0 %, 0.056 % |
@@ -824,23 +864,25 @@ An earlier pass, on the compensation before 1.2 pF and 26 squares (1 pF, 36 squa
 at ss, 3.0 V, -40 C with res and cap at bcs: 49.4 degrees at 1.41 V with a loop UGF of 33 MHz.
 That is the cliff of doc/failures.md case 17, which the present compensation removes.
 
+The pm row is from `signoff sim bench/crossings.toml pm` at the four crossings on commit
+ba79a44's design, every block drawn and the loop measured as it is used (section Compensation
+and phase margin); the other rows are from commit e6ddb27. The same runs also took the project
+row pm_fast_cold's levels: ss with bcs passives at 3.6 V and -40 C reads 61.8 deg, ff with wcs
+passives at -40 C 65.6 deg (3.0 V) and 63.6 deg (3.6 V).
+
 ## CI time
 
-`make test` (`.ci/run` from a clean clone with an empty HOME, commit f582b41) took 1352 s on 8
-cores, `make run` 51 s before it: the main configuration's spec stage 992 s and its faults stage
-330 s, with the five blocks' own configurations and the macro's beside the spec stage (pr_input
-347 s, the macro 64 s for pm_top and 7 s for its fault). The run of commit 26eda56 before the
-review's mends took 1384 s. The first clean-clone run of this landing
-(commit b0b4f49) took 1522 s in all and failed only the controller's bench (doc/failures.md case
-56); the figures and CPU below are from it, and the final run printed the same figures. There
-the main configuration's spec stage took
-1101 s and its faults stage 338 s, with the five blocks' own configurations and the macro's
-beside the spec stage (pr_input 404 s for its core bench at three corners, the macro 73 s for
-its DRC, LVS, LEF and pm_top, the other four 30 to 60 s each). The model bench grew from 935 to
-1382 CPU-s over the five corners with its THD, output-level and power-down runs and the fit of
-the wake-up lag; it runs beside cm and pm, which still set the spec stage. The landing before,
-with the wiring between blocks as estimates, took 1395 s (commit e1b2717) and 1340 s (commit
-7287963).
+`make test` (`.ci/run` from a clean clone with an empty HOME, commit 75fac25) took 1764 s on 8
+cores, `make run` 57 s before it: the main configuration's spec stage 1341 s and its faults stage
+388 s, with the five blocks' own configurations and the macro's beside the spec stage (pr_input
+474 s, the macro 113 s for its DRC, LVS, LEF and its three pm_top runs). The spec stage is
+CPU-bound: its runs kept all 8 cores busy until its last two minutes. Against the previous
+landing's run (commit f582b41, 1352 s) the pm bench adds two runs (ff at -40 C, 3.0 and 3.6 V,
+503 s between them) and each pm point now solves the two injections on one operating point (.sp),
+where the loop break needed one AC run; the benches that this landing leaves alone took 5 to 25 %
+longer than in that run (cm 1842 against 1636 s, thd 1023 against 925 s), which is the machine's
+and the load's share. An earlier form of the double injection, two AC runs a point, took 2421 s
+in all (doc/failures.md case 60).
 
 - The drawn leaves' run time (doc/failures.md case 45, the section Simulating the drawn buffer):
   joined fingers in pr_out, pr_bias and pr_steer, no dummies on one net in any leaf, and 20
@@ -883,38 +925,35 @@ fault kept:
   points; the printed figures are the same to every digit at tt and ss_cold (244 to 111 CPU-s
   at tt).
 
-CPU of each bench in the CI run of commit b0b4f49, from `python3 scripts/run_times.py` on the
+CPU of each bench in the CI run of commit 75fac25, from `python3 scripts/run_times.py` on the
 run's folders (the sum of each bench's run times; each run is one ngspice thread, except that a
 model_gm run holds two, and runs share the 8 cores, so a run's wall time is its CPU time only
 roughly):
 
 | stage | bench | runs | sum of run times (s) | longest run (s) |
 |---|---|---|---|---|
-| spec | cm | 5 | 1636 | 354 |
-| spec | pm | 5 | 1399 | 427 |
-| spec | model | 5 | 1382 | 339 |
-| spec | thd | 105 | 925 | 15 |
-| spec | startup | 5 | 625 | 137 |
-| spec | model_gm (two processes a run) | 5 | 491 | 119 |
-| spec | pd_wake | 5 | 472 | 110 |
-| spec | pd | 5 | 307 | 67 |
-| spec | testmode | 5 | 280 | 73 |
-| spec | offstep | 40 | 211 | 7 |
-| spec | follow | 5 | 186 | 40 |
-| spec | offset | 50 | 171 | 4 |
-| spec | cmrr | 1 | 145 | 145 |
-| spec | vcsinit | 5 | 87 | 21 |
-| spec | ol, tmctl_flow, iq, power, tmctl_sim, tmctl_reset | 14 | 168 | 50 |
-| spec, all | | 260 | 8485 | |
-| faults | edge_fraction (model_gm) | 5 | 592 | 143 |
-| faults | pd_clamp_polarity (pd) | 5 | 507 | 119 |
-| faults | tail_switch_polarity, tail_switch_polarity_off (testmode) | 10 | 829 | 111 |
-| faults | replica_width (power), mbb_wait_dropped (tmctl_sim) | 2 | 7 | 7 |
-| pr_input | core | 3 | 1065 | 399 |
-| pr_sum, pr_steer, pr_bias, pr_out | ol, steer, bias, swing | 12 | 264 | 38 |
-| poise_rail_top | pm_top (ff_hot) | 1 | 60 | 60 |
-
-tmctl_sim failed to load in that run (0 s); it takes about 3 s.
+| spec | pm (five corners, and ff at -40 C at 3.0 and 3.6 V) | 7 | 2267 | 493 |
+| spec | cm | 5 | 1842 | 408 |
+| spec | model | 5 | 1562 | 375 |
+| spec | thd | 105 | 1023 | 16 |
+| spec | startup | 5 | 750 | 160 |
+| spec | model_gm (two processes a run) | 5 | 538 | 130 |
+| spec | pd_wake | 5 | 524 | 121 |
+| spec | pd | 5 | 372 | 83 |
+| spec | testmode | 5 | 313 | 80 |
+| spec | follow | 5 | 242 | 53 |
+| spec | offstep | 40 | 228 | 9 |
+| spec | offset | 50 | 193 | 5 |
+| spec | cmrr | 1 | 165 | 165 |
+| spec | ol, vcsinit, tmctl_flow, iq, power, tmctl_sim, tmctl_reset | 19 | 308 | 59 |
+| spec, all | | 262 | 10327 | |
+| faults | edge_fraction (model_gm) | 5 | 684 | |
+| faults | pd_clamp_polarity (pd) | 5 | 582 | |
+| faults | tail_switch_polarity, tail_switch_polarity_off (testmode) | 10 | 973 | |
+| faults | replica_width (power), mbb_wait_dropped (tmctl_sim) | 2 | 11 | |
+| pr_input | core | 3 | 1228 | 467 |
+| pr_sum, pr_steer, pr_bias, pr_out | ol, steer, bias, swing | 12 | 333 | 49 |
+| poise_rail_top | pm_top (ff_hot, and ff at -40 C at 3.0 and 3.6 V) | 3 | 274 | 98 |
 
 ## Margins and known weaknesses
 
@@ -932,10 +971,10 @@ schematic, this landing's, commit 7feb26b, with the extracted core):
 | follow.overshoot_mv, worst corner | | | 26.2 (ff_hot; 91 before the clamps) |
 
 With every block drawn and the wiring between blocks from the macro's extraction (CI run of
-commit b0b4f49) the thinnest margins are the hand-over step (3.26 of 3.6 mV at ff_hot, and
+commit 75fac25) the thinnest margins are the hand-over step (3.26 of 3.6 mV at ff_hot, and
 3.20 mV over 100 samples against the 3.0 mV aim), the wake-up with VDDD removed (3.72 of 5 us at
-ss_cold) and the phase margin (63.4 of 55 deg at ff_hot, 63.05 deg on the macro's flat
-extraction); the follow overshoot reads 30.3 mV at ff_hot.
+ss_cold) and the phase margin with fast transistors at -40 C (59.4 of 55 deg, 58.7 deg on the
+macro's flat extraction); the follow overshoot reads 24.7 mV at ff_hot.
 
 - The drawn steering block's XPD node is slow to fall on its 60 nA sink: it costs about a
   microsecond of wake-up with VDDD removed and, with the reference late, about 2.5 us of
@@ -1068,22 +1107,21 @@ The model therefore carries the input charge, fitted from the input current of t
 (at 100 kHz the capacitance is within 0.13 % of its 10 kHz value), and the loop gain's factor
 against the output level. The first cut carried the charge alone and read 3.9 dB from the
 transistors at tt (doc/failures.md case 54). Model bench at the five corners (`make model-fit`
-on the review's mends, the same figures as the CI run of commit f582b41, every block drawn and
-extracted, the wire loads from the top's extraction; the THD figures are those of the CI run of
-commit b0b4f49 too):
+on commit 75fac25, the same figures as that commit's CI run, every block drawn and extracted,
+the wire loads from the top's extraction):
 
 | corner | THD, transistors | THD, model | thd_err_db | wake-up at 0.3 V (fitted), transistors / model (us) | wake-up at VDD-0.3 V (checked), transistors / model (us) | power-down current, transistors (uA) |
 |---|---|---|---|---|---|---|
-| tt | -67.23 | -68.00 | 0.77 | 0.853 / 0.859 | 0.807 / 0.845 | 0.319 |
-| ss_cold | -65.16 | -65.32 | 0.16 | 0.952 / 0.957 | 0.867 / 0.980 | 0.165 |
-| ff_hot | -66.22 | -67.20 | 0.98 | 0.766 / 0.772 | 0.757 / 0.692 | 0.518 |
-| sf_hot | -64.63 | -65.53 | 0.90 | 0.801 / 0.791 | 0.775 / 0.730 | 0.239 |
-| fs_hot | -64.25 | -64.99 | 0.74 | 0.848 / 0.837 | 0.802 / 0.778 | 0.269 |
+| tt | -66.90 | -67.65 | 0.75 | 0.857 / 0.863 | 0.815 / 0.848 | 0.319 |
+| ss_cold | -64.73 | -64.86 | 0.13 | 0.953 / 0.958 | 0.868 / 0.980 | 0.165 |
+| ff_hot | -65.73 | -66.63 | 0.90 | 0.776 / 0.781 | 0.763 / 0.699 | 0.518 |
+| sf_hot | -64.13 | -64.96 | 0.83 | 0.805 / 0.815 | 0.776 / 0.752 | 0.239 |
+| fs_hot | -63.68 | -64.34 | 0.66 | 0.852 / 0.842 | 0.805 / 0.781 | 0.269 |
 
 The wake-up and the power-down current are fitted with the input at 0.3 V and checked at VDD-0.3 V:
-the model's wake-up there is 3.0 % (fs_hot) to 13.1 % (ss_cold) off (model_wake_err), because one
+the model's wake-up there is 3.0 % (fs_hot) to 12.9 % (ss_cold) off (model_wake_err), because one
 lag serves both levels and the model's difference between them is not the transistors' (at
-ss_cold the model wakes 13 % late at VDD-0.3 V, at ff_hot 9 % early), and its power-down current
+ss_cold the model wakes 13 % late at VDD-0.3 V, at ff_hot 8 % early), and its power-down current
 is within 0.6 %. A first form fitted both to the mean
 of the two levels and compared on the same two, which could hardly fail (2 to 6 % and 0.3 %);
 the held-out check replaced it. The wake-up here is PD falling after 10 us of power-down with
@@ -1182,10 +1220,12 @@ mode (iq bench, CI run of commit e1b2717, every block extracted). With the outpu
 earlier 9 and 6 um fingers Iq read 135 to 137 uA. In triode MPO sources more than 0.5 mA 0.15 V
 below VDD. The rated load is 5 pF in parallel with 20 kohm to VDD/2.
 
-Each gate has a 1.2 pF cmim Miller capacitor in series with a 26-square rppd nulling resistor of
-about 6.9 kohm, well above 1/gm of the output devices, so the zero lies in the left half-plane
-and adds phase near the UGF. A 36-square resistor with 1 pF lifted the open-loop gain so far at
-ss_cold that the loop crossed near 41 MHz with 40 degrees of margin (doc/failures.md case 17).
+Each gate has a 1.33 pF cmim Miller capacitor (30 um square) in series with a 26-square rppd
+nulling resistor of about 6.9 kohm, well above 1/gm of the output devices, so the zero lies in
+the left half-plane and adds phase near the UGF. The capacitors are sized for the loop's highest
+crossing, fast and cold at the gm peak (section Compensation and phase margin). A 36-square
+resistor with 1 pF lifted the open-loop gain so far at ss_cold that the loop crossed near 41 MHz
+with 40 degrees of margin (doc/failures.md case 17).
 
 ### Test-mode steering (pr_steer)
 

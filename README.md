@@ -46,7 +46,9 @@ caught), for each of pr_input, pr_sum, pr_out, pr_bias and pr_steer (DRC, LVS, e
 the block's own row; pr_input's layout fault caught) and for the macro poise_rail_top (DRC, LVS,
 LEF, extraction, top_pm and top_pm_fast_cold; its LVS fault caught). `make run` took 57 s
 and `make test` 1764 s on 8 cores (spec 1341 s and faults 388 s for the main configuration, the
-blocks' and the macro's configurations beside them). The phase margin is measured with the loop
+blocks' and the macro's configurations beside them). The clean-clone run of commit f37d985, which
+changed documents only, printed every figure the same, its `make test` in 2051 s: the same work
+16 % slower, over the 30-minute aim (doc/design.md, CI time). The phase margin is measured with the loop
 closed as it is used, OUT driving INN, by Tian's double injection at that junction
 (doc/design.md, Compensation and phase margin).
 Only SIGNOFF PASS is signed off. The project's own aims that are not met, and the

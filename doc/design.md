@@ -881,8 +881,11 @@ landing's run (commit f582b41, 1352 s) the pm bench adds two runs (ff at -40 C, 
 503 s between them) and each pm point now solves the two injections on one operating point (.sp),
 where the loop break needed one AC run; the benches that this landing leaves alone took 5 to 25 %
 longer than in that run (cm 1842 against 1636 s, thd 1023 against 925 s), which is the machine's
-and the load's share. An earlier form of the double injection, two AC runs a point, took 2421 s
-in all (doc/failures.md case 60).
+and the load's share. The clean-clone run of commit f37d985 (documents only) printed every figure
+the same with `make test` in 2051 s, its spec stage 1546 s and its runs 11,952 s in all, 16 %
+more than the same runs above: on this machine the 30-minute aim holds in one run and not in
+the other, and the pm bench, now 2,267 s, is the largest share. An earlier form of the double
+injection, two AC runs a point, took 2421 s in all (doc/failures.md case 60).
 
 - The drawn leaves' run time (doc/failures.md case 45, the section Simulating the drawn buffer):
   joined fingers in pr_out, pr_bias and pr_steer, no dummies on one net in any leaf, and 20

@@ -1,7 +1,8 @@
 * cm: total input gm and unity-gain frequency against the input common mode (open loop)
 * VCM from 0 V to VDD in 50 mV steps, both ends included; OUT held at VDD/2 by the servo.
-* gm is taken from the Miller integrator's gain at 100 kHz, gm = 2 pi f Cm |A|, with the
-* nominal Cm = 2.66 pF (two 1.33 pF Miller capacitors; Cm cancels in gm_ratio). UGF from an AC sweep.
+* gm is taken from the Miller integrator's gain at 100 kHz, gm = 2 pi f Cm |A|, with
+* Cm = 2.66 pF, a fixed scale 2% under the two Miller capacitors' typical 2.71 pF (Cm cancels in
+* gm_ratio). UGF from an AC sweep.
 * Each point writes a row of cm.txt; measure/sweep.py (post) prints gm_ratio and ugf_min_mhz,
 * and a failing figure if any point is missing. The sweep itself is bench/cm_sweep.inc, shared
 * with bench/core.sp (the same sweep on the drawn and extracted input core).

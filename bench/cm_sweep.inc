@@ -1,7 +1,7 @@
 * cm_sweep.inc: the input common-mode sweep shared by bench/cm.sp and bench/core.sp.
 * VCM from 0 V to VDD in 50 mV steps, both ends included, with OUT held at VDD/2 by the servo
 * (bench/servo.inc); each point writes "vcm ok gm ugf" to cm.txt, which measure/sweep.py cm reads.
-* gm = 2 pi f Cm |A| at 100 kHz with the nominal Cm = 2.66 pF (Cm cancels in gm_ratio); UGF where
+* gm = 2 pi f Cm |A| at 100 kHz with Cm = 2.66 pF as in bench/cm.sp (Cm cancels in gm_ratio); UGF where
 * the open-loop gain crosses 0 dB. The ac analysis finds its own operating point, so no op
 * precedes it. Node voltages only (no device probes), so it runs on an
 * extracted netlist too. Needs the sources Vcm (common mode) and the nodes inp, inn, out.

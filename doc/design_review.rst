@@ -392,6 +392,6 @@ and f582b41 printed the same figures for them with every configuration SIGNOFF P
    * - V16
      - Loop broken at INN read 3.8 to 4.8 deg high; ff at -40 C, in no run, gave 52.5 deg.
      - high
-     - Injection at OUT-INN; Miller capacitors 1.33 pF (failures 58 to 60).
+     - Injection at OUT-INN; Miller capacitors 1.35 pF (failures 58 to 60).
      - pm_fast_cold, top_pm_fast_cold
      - CI run: 59.4 and 58.7 deg.

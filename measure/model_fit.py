@@ -10,7 +10,7 @@ from scipy.optimize import curve_fit, least_squares
 
 from measure.tables import BadInput, column, read
 
-CM = 2.66e-12
+CM = 2.66e-12  # gm scale: the two Miller capacitors, 2% under their typical 2.71 pF
 SR_LO, SR_HI = 0.2, 0.8
 
 

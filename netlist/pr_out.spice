@@ -11,7 +11,7 @@ XMPCP GP PD_L VDD VDD sg13_hv_pmos w=0.6u l=0.4u        ; off-state leakage unde
 XMPCN GN PD_H VSS VSS sg13_hv_nmos w=0.3u l=0.45u       ; as XMPCP
 
 * miller compensation
-XCMP GP CMPX cap_cmim w=30e-6 l=30e-6                   ; 1.33 pF, so the fast, cold crossover at the gm peak stays under the summing stage's node lags
+XCMP GP CMPX cap_cmim w=30e-6 l=30e-6                   ; 1.35 pF at typical, so the fast, cold crossover at the gm peak stays under the summing stage's node lags
 XRZP CMPX OUT VSS rppd w=1e-6 l=26e-6                   ; 26 sq, ~6.9 kohm, above 1/gm of MPO and MNO: a left-half-plane zero near the UGF
 XCMN GN CMNX cap_cmim w=30e-6 l=30e-6                   ; as XCMP
 XRZN CMNX OUT VSS rppd w=1e-6 l=26e-6                   ; as XRZP

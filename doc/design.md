@@ -439,7 +439,7 @@ hand-over step):
 
 ## Compensation and phase margin
 
-Each output gate has a 1.33 pF cmim Miller capacitor in series with a 26-square rppd nulling
+Each output gate has a 1.35 pF cmim Miller capacitor (typical) in series with a 26-square rppd nulling
 resistor of about 6.9 kohm, above 1/gm of the output devices, so the zero lies in the left
 half-plane and adds phase near the UGF. The zero also lifts the open-loop gain near the crossing,
 which is why ugf_min lies above gm/(2 pi Cm). The output devices run at about 156 uA at tt (24
@@ -460,7 +460,7 @@ hand-over and the cold mobility raises it further, so the loop crosses 0 dB near
 the summing stage's low-impedance nodes (the fold nodes DN1 and DN2, the mirror nodes DP1 and
 DP2, A and B, GP and GN) and their drawn wiring add their lag. The Miller capacitors are sized
 for that corner: with 1.2 pF the loop crossed at 25.4 MHz with 53.2 deg of margin (62.1 deg with
-every block as its schematic), with 1.33 pF at 23.9 MHz with 59.4 deg (case 59). At ff_hot the
+every block as its schematic), with 1.35 pF at 23.9 MHz with 59.4 deg (case 59). At ff_hot the
 n range adds the lag of the bottom mirror (case 12). A larger nulling resistor lifts the gain at
 ss_cold so far that the crossing jumps to 41 MHz (case 17), so the resistor stays at 26 squares. Phase margin at the worst level from 0.2 V to VDD-0.2 V (pm bench, every
 block drawn, CI run named in the README's results; the last two columns are the project row
@@ -511,7 +511,7 @@ The reason for each size is beside the device in netlist/.
 - pr_sum: fold sources 21 + 14 uA (1.25 times the tail), pMOS and nMOS cascodes, floating current
   source and class-AB control pair, low-voltage cascode bottom mirror 42u/2u, a diode-connected
   2u/1u clamp on each p drain.
-- pr_out: MPO 36u/0.5u and MNO 12u/0.5u at about 156 uA; 1.33 pF Miller capacitors with
+- pr_out: MPO 36u/0.5u and MNO 12u/0.5u at about 156 uA; 1.35 pF Miller capacitors with
   26-square nulling resistors.
 - pr_steer: lv decode in the VDDD domain, two current-mirror level shifters whose no-input state
   is "tail on", VDD-domain gates that can never switch both tails off.
@@ -529,7 +529,7 @@ rhigh and cmim with their terminals taken to tracks or to Metal4 straps. The scr
 blocks' bands and choose the matching; none routes.
 
 Sizes and wiring (Magic's capacitance on the leaf's nets) are the figures of the CI run of
-commit e1b2717, pr_out's those of commit 75fac25 with its 1.33 pF Miller capacitors; each own
+commit e1b2717, pr_out's those of commit 75fac25 with its 1.35 pF Miller capacitors; each own
 row is met at tt, ss_cold and ff_hot there (drawn against schematic, below).
 
 | leaf | size (um) | area (um2) | wiring (fF) | matching as drawn | own row (configuration) |
@@ -1223,7 +1223,7 @@ mode (iq bench, CI run of commit e1b2717, every block extracted). With the outpu
 earlier 9 and 6 um fingers Iq read 135 to 137 uA. In triode MPO sources more than 0.5 mA 0.15 V
 below VDD. The rated load is 5 pF in parallel with 20 kohm to VDD/2.
 
-Each gate has a 1.33 pF cmim Miller capacitor (30 um square) in series with a 26-square rppd
+Each gate has a 1.35 pF cmim Miller capacitor (30 um square, typical) in series with a 26-square rppd
 nulling resistor of about 6.9 kohm, well above 1/gm of the output devices, so the zero lies in
 the left half-plane and adds phase near the UGF. The capacitors are sized for the loop's highest
 crossing, fast and cold at the gm peak (section Compensation and phase margin). A 36-square

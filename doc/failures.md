@@ -468,7 +468,7 @@ benches. All on the schematic.
    deg, no loss of bandwidth, the hand-over step over 100 samples 3.02 mV at ff_hot against 3.20.
    Left out: the new drawing of pr_sum gave every finger of its bottom mirror another random
    number, and offset_step read 3.67 mV over the rows' 20 samples at ff_hot (3.26 before), a
-   missed row in the clean-clone CI run. Fix: Miller capacitors 1.2 -> 1.33 pF (pr_out cmim
+   missed row in the clean-clone CI run. Fix: Miller capacitors 1.2 -> 1.35 pF (pr_out cmim
    30 x 30 um), which puts the crossover there at 23.9 MHz, under the lags: 59.4 deg on the main
    configuration and 58.7 deg on the macro. pr_input and pr_sum are untouched, so every mismatch
    row keeps its draw (offset_step 3.26 mV). It costs bandwidth: ugf_min 11.15 -> 10.22 MHz at
